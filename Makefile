@@ -1,0 +1,72 @@
+# leanlock build and test targets
+
+SHELL := /bin/bash
+CORNER ?= tt
+CORNERS := tt ss ff
+N ?= 32
+RANGE ?= 0.05
+VENV := build/venv
+PY := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export TMPDIR := /tmp
+
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; point it at the folder that holds sky130A)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice),)
+$(error the sky130A kit is missing under PDK_ROOT=$(PDK_ROOT))
+endif
+
+.PHONY: all venv rtl tables afc-table loop sim check test pending clean corner-check
+
+all: venv rtl
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q -r requirements.txt
+	touch $@
+
+rtl: build/rtl/leanlock.vvp
+
+build/rtl/leanlock.vvp: rtl/afc_table_pkg.sv rtl/leanlock_ctrl.sv rtl/leanlock_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# shipped decoder tables, for the range that the bands reach
+tables: venv
+	$(PY) -m model.afc_table --ratio 32 --range 0.125 --out rtl/afc_table_pkg.sv
+
+afc-table: venv
+	mkdir -p build/afc
+	$(PY) -m model.afc_table --ratio $(N) --range $(RANGE) --out build/afc/afc_table_pkg.sv
+
+corner-check:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
+
+# two-run form: settling with the behavioural oscillator, then ten cycles on transistors
+loop: corner-check venv rtl
+	LEANLOCK_LOOP_FORM=two-run signoff sim signoff/leanlock.toml loop --corner $(CORNER)
+
+# one bench at one corner
+sim: corner-check venv rtl
+	signoff sim signoff/leanlock.toml $(BENCH) --corner $(CORNER)
+
+test: venv
+	$(PY) -m pytest -q tests
+
+check: venv rtl
+	$(PY) -m pytest -q tests
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=$$?; \
+	done; \
+	$(MAKE) -s pending; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build/signoff build/rtl build/afc build/work

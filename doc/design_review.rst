@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it, working concrete
+cases through it by arithmetic and per-cycle phase scripts. Nothing was simulated for the review
+itself. The table keeps each finding, its severity, the fix taken into the plan, and the test or
+run that covers it now. Where that test is not built yet, the row says so and the item stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At 3.15 GHz the samples alternate in sign, so six zero codes can stop the sweep 48 MHz
+       off any harmonic and the loop sits there; one run declared lock at 3.1499 GHz.
+     - high
+     - The sweep stops only on six equal non-zero codes, a stop with no lock within 2 us resumes
+       the sweep, and every sequencer state has a cycle limit ending in cal_done or cal_fail.
+     - Not built yet: model acquisition from all codes and start phases, and logic bench cases
+       parked at 3.15 and 3.175 GHz and with a plant that never locks.
+   * - R2
+     - Pull-in took 1 to 14 us from the sweep stop, so three attempts took 20 to 40 us.
+     - high
+     - Acquisition gear (four Gm cells, half the filter resistor) until lock; corrections aim
+       below 3.2 GHz and sweep up.
+     - The gear is in sspd and lpf, and the detector bench prints the Gm ratio. The model run at
+       the lowest-gain fit and the loop settling run from a 7 MHz offset are not built yet.
+   * - R3
+     - The loop assumed 0.5 V/rad while the comparator assumed 200 to 350 mV; at 0.2 V/rad the
+       bandwidth and phase margin rows fail.
+     - high
+     - One regulated amplitude of 300 mV at both samplers, Gm 25 uS, product of amplitude, Gm
+       and gain within 1.8 times either way.
+     - VCO bench prints the buffer amplitude of every band at every corner. The model rows are
+       not built yet.
+   * - R4
+     - With the sweep entering vctrl, vctrl fell 158 mV at the stop, 16 to 24 MHz away from
+       the harmonic just found.
+     - high
+     - The sweep current enters the C1 node only.
+     - Detector bench, ``sweep_step_mv`` under 15 mV.
+   * - R5
+     - The typical band union moved 4.5 % misses 3.12 GHz at ff and 3.28 GHz at ss, and small
+       MIM capacitors move +17 %/-15 %.
+     - high
+     - Typical union 2.95 to 3.47 GHz, bank step about 25 MHz, tables for i from -4 to +4.
+     - VCO bench band rows at tt, ss and ff. The crossings run is not done yet.
+   * - R6
+     - Skew of +22 ps at 350 mV puts the locked tap-0 sample on the threshold, so 64 equal codes
+       never come; tap error mixes zero and high codes in true lock.
+     - medium to high
+     - Lock judged on the main held voltage; i = 0 for any pattern without both high and low
+       codes; skew budget +-30 ps; tables over the whole spread, ambiguity fails the generator.
+     - pytest on the table generator's ambiguity check. Logic bench cases at the skew and tap
+       error limits and the skew bench are not built yet.
+   * - R7
+     - A select change 0.5 ns after the reference edge samples tap 0 216 degrees off; for taps 8
+       and above the next evaluation overwrites the result before it is captured.
+     - high
+     - The select advances on the falling edge of the selected tap; the logic arms one
+       evaluation at a time and the result is held until captured.
+     - Aux bench on transistors stepping all sixteen taps at 3.1, 3.2 and 3.3 GHz with the
+       select timing swept; the loop bench reads all sixteen taps in lock.
+   * - R8
+     - Loss of lock restarted acquisition with a preset while the PHY runs.
+     - medium
+     - Loss of lock relocks from the present code and vctrl with no preset; only a failed
+       recheck restarts acquisition.
+     - In the logic; the logic bench case with a frequency step after lock is not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The tap select ring had no reset and nothing aligned it with the logic's tap count; a
+       ring started eight taps off reads 3.3 GHz as 3.1 GHz.
+     - high
+     - aux has ring_rst, which sets the ring to tap 15 alone; the logic asserts it before every
+       pattern read.
+     - Aux bench starts each pass with ring_rst; the loop bench reads sixteen taps after it.
+   * - S2
+     - A one-cycle step level spans two falling edges of the selected taps, so one tap is
+       skipped in every pass round the ring.
+     - high
+     - step is a toggle, synchronised in aux by two flip-flops on the selected tap's falling
+       edge, one advance per change; the logic arms only after that latency.
+     - Aux bench with the step timing swept across the period.
+   * - S3
+     - Calibration accepts a lock with vctrl at the edge of the control range, and a small
+       drift loses it.
+     - medium
+     - Not built yet: a vctrl window comparator read by the logic.
+     - Pending.
+   * - S4
+     - The comparator reads the held voltage at tap 8, but a reference with 45 % duty reopens
+       tracking at 4.5 ns.
+     - high
+     - refbuf tracks only while tap 12 is high and the reference is low, so the hold lasts
+       to 7.5 ns whatever the duty cycle.
+     - refbuf bench prints the track window; a duty-cycle case is not built yet.
+   * - S5
+     - With lock_threshold at 200 or more, the 2 us pull-in limit restarts the sweep before the
+       count completes, so calibration never succeeds.
+     - medium
+     - Not built yet: the pull-in limit becomes 2 us plus lock_threshold cycles.
+     - Pending, with a logic bench case at a threshold of 255.
