@@ -7,6 +7,8 @@ import pathlib
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -98,8 +100,9 @@ def vco_deck(header, netlist, points, vdd):
         lines += [
             f"alter vctrl dc = {vctrl}",
             f"tran {OSC_STEP:.4g} 16n 0 {OSC_STEP:.4g} uic",
-            "meas tran t_first when v(vbuf_p,vbuf_n)=0 rise=25",
-            "meas tran t_last when v(vbuf_p,vbuf_n)=0 rise=45",
+            "let vdiff = v(vbuf_p) - v(vbuf_n)",
+            "meas tran t_first when vdiff=0 rise=25",
+            "meas tran t_last when vdiff=0 rise=45",
             "let freq = 20/(t_last - t_first)",
             f"echo {code} {vctrl} $&freq >> vco_points.dat",
             "destroy all",
@@ -269,7 +272,6 @@ def digital(wave, vdd):
 
 def tap_reads(data, vdd):
     """Each aux read: the time that arm falls in aux mode, and the hi and lo levels then."""
-    import numpy as np
     time = data["time"]
     mode = digital(data["v(xtop.mode_a)"], vdd)
     arm = digital(data["v(xtop.arm_a)"], vdd)
@@ -286,7 +288,6 @@ def tap_reads(data, vdd):
 
 
 def register_value(data, vdd, t):
-    import numpy as np
     time = data["time"]
     index = min(int(np.searchsorted(time, t)), len(time) - 1)
     value = 0
@@ -298,49 +299,53 @@ def register_value(data, vdd, t):
 
 
 def first_time(time, wave, vdd):
-    import numpy as np
     high = np.nonzero(wave > 0.5 * vdd)[0]
     return time[high[0]] if len(high) else None
 
 
 def measure_loop(path, vdd, cycles):
-    import numpy as np
     data = raw.read(path)
     time = data["time"]
     end = cycles * REF_PERIOD
     if time[-1] < end * 0.999:
         raise BenchError(f"loop run stopped at {time[-1] * 1e9:.1f} ns of {end * 1e9:.0f} ns")
 
-    ref_edges = crossings.crossing_times(time, data["v(ref)"] - 0.5 * vdd, edge="rising")
+    ref_edges = crossings.crossings(time, data["v(ref)"], level=0.5 * vdd, edge="rising")
     window_start = end - WANDER_CYCLES * REF_PERIOD
     outputs = {
-        "oscillator": data["v(xtop.vbuf_p)"] - data["v(xtop.vbuf_n)"],
-        "ck_t": data["v(ck_t)"] - 0.5 * vdd,
-        "ck_c": data["v(ck_c)"] - 0.5 * vdd,
-        "dqs_0": data["v(dqs_0)"] - 0.5 * vdd,
-        "dqs_90": data["v(dqs_90)"] - 0.5 * vdd,
-        "dqs_180": data["v(dqs_180)"] - 0.5 * vdd,
-        "dqs_270": data["v(dqs_270)"] - 0.5 * vdd,
+        "oscillator": (data["v(xtop.vbuf_p)"] - data["v(xtop.vbuf_n)"], 0.0, RATIO),
+        "ck_t": (data["v(ck_t)"], 0.5 * vdd, RATIO // 2),
+        "ck_c": (data["v(ck_c)"], 0.5 * vdd, RATIO // 2),
+        "dqs_0": (data["v(dqs_0)"], 0.5 * vdd, RATIO // 2),
+        "dqs_90": (data["v(dqs_90)"], 0.5 * vdd, RATIO // 2),
+        "dqs_180": (data["v(dqs_180)"], 0.5 * vdd, RATIO // 2),
+        "dqs_270": (data["v(dqs_270)"], 0.5 * vdd, RATIO // 2),
     }
     figures = {}
     worst = 0.0
-    for name, wave in outputs.items():
-        edges = crossings.crossing_times(time, wave, edge="rising")
-        value = wander.lock_wander_deg(edges, ref_edges, ratio=RATIO, cycles=WANDER_CYCLES)
-        figures[f"wander_{name}_deg"] = value
-        worst = max(worst, value)
+    for name, (wave, level, per_cycle) in outputs.items():
+        edges = crossings.crossings(time, wave, level=level, edge="rising")
+        window = wander.lock_window(edges, ref_edges, ratio=RATIO, cycles=WANDER_CYCLES)
+        # a slipped or missing edge reads as lock on a sub-multiple, so the count must be exact
+        if window["crossings"] != per_cycle * WANDER_CYCLES:
+            raise BenchError(f"{name} has {window['crossings']} rising crossings in the last "
+                             f"{WANDER_CYCLES} reference cycles, expected {per_cycle * WANDER_CYCLES}")
+        figures[f"wander_{name}_deg"] = window["wander_deg"]
+        worst = max(worst, window["wander_deg"])
     figures["lock_wander_deg"] = worst
 
-    osc_edges = crossings.crossing_times(time, outputs["oscillator"], edge="rising")
-    phases = wander.grid_phase_deg(osc_edges, ref_edges, ratio=RATIO)
-    first = [p for t, p in zip(osc_edges, phases) if 5 * REF_PERIOD <= t < 6 * REF_PERIOD]
-    last = [p for t, p in zip(osc_edges, phases) if t >= window_start]
-    if first and last:
-        error = (np.mean(first) - np.mean(last) + 180.0) % 360.0 - 180.0
+    osc_edges = crossings.crossings(time, outputs["oscillator"][0], edge="rising")
+    settled = wander.settling_time(osc_edges, ref_edges, 10.0, ratio=RATIO, cycles=WANDER_CYCLES)
+    figures["settle_us"] = settled * 1e6 if settled is not None else -1
+    times, phases = wander.grid_phases(osc_edges, ref_edges, ratio=RATIO)
+    first = phases[(times >= 5 * REF_PERIOD) & (times < 6 * REF_PERIOD)]
+    last = phases[times >= window_start]
+    if len(first) and len(last):
+        error = (wander.about_mean(first)[1] - wander.about_mean(last)[1] + 180.0) % 360.0 - 180.0
         figures["initial_phase_error_deg"] = abs(error)
 
-    supply = power.average_power_w(time, data["v(vdd)"], data["i(vsupply)"], window_start, end)
-    supply_aux = power.average_power_w(time, data["v(vdd)"], data["i(vsupply_aux)"], window_start, end)
+    supply = power.average_power(time, data["v(vdd)"], data["i(vsupply)"], window_start, end)
+    supply_aux = power.average_power(time, data["v(vdd)"], data["i(vsupply_aux)"], window_start, end)
     figures["power_mw"] = (supply + supply_aux) * 1e3
     figures["aux_power_mw"] = supply_aux * 1e3
 
@@ -393,6 +398,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, raw.RawError, subprocess.TimeoutExpired) as error:
+    except (BenchError, raw.RawFileError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,128 @@
+vco bench: sixteen bands at three control voltages, buffer swing and supply power
+
+xvco vctrl band3 band2 band1 band0 coil_p coil_n vbuf_p vbuf_n vdiv_p vdiv_n ibias vdd 0 vco
+xcoil coil_p coil_n 0 coil
+
+* supply and bias
+vdd vdd 0 {vdd}
+ibias vdd ibias 20u
+
+* control voltage through the filter resistor, with the filter's C2
+vctrl vctrl_source 0 0.35
+rctrl vctrl_source vctrl 6k
+cctrl vctrl 0 2.2p
+
+* band code from logic, 1 kohm driver
+vband3 band3_source 0 0
+vband2 band2_source 0 0
+vband1 band1_source 0 0
+vband0 band0_source 0 0
+rband3 band3_source band3 1k
+rband2 band2_source band2 1k
+rband1 band1_source band1 1k
+rband0 band0_source band0 1k
+
+* sampler load: track switch and 150 fF hold capacitor, plus the aux sampler
+cbuf_p vbuf_p 0 155f
+cbuf_n vbuf_n 0 155f
+
+* divider input
+cdiv_p vdiv_p 0 20f
+cdiv_n vdiv_n 0 20f
+
+.ic v(xvco.tank_p)=1.2 v(xvco.tank_n)=1.0
+.options method=trap
+
+.control
+set num_threads=1
+save coil_p coil_n vbuf_p vbuf_n vdd#branch
+
+let supply = @vdd[dc]
+let vctrl_list = vector(3)
+let vctrl_list[0] = 0.35
+let vctrl_list[1] = 0.90
+let vctrl_list[2] = 1.45
+let freq = vector(48)
+let amplitude = vector(48)
+let power = vector(48)
+
+* sweep
+let code = 0
+while code < 16
+  let bit3 = floor(code/8)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit0 = code - 2*floor(code/2)
+  alter vband3 dc = supply*bit3
+  alter vband2 dc = supply*bit2
+  alter vband1 dc = supply*bit1
+  alter vband0 dc = supply*bit0
+  let k = 0
+  while k < 3
+    let vc = vctrl_list[k]
+    alter vctrl dc = vc
+
+    * 12 ns to settle, then 20 periods
+    tran 5p 22n 0 5p
+    let vtank = v(coil_p) - v(coil_n)
+    let vbuf = v(vbuf_p) - v(vbuf_n)
+    let t_first = -1
+    let t_last = -1
+    let vbuf_high = -1
+    let vbuf_low = 1
+    let supply_current = 1
+    meas tran t_first when vtank=0 rise=1 td=12n
+    meas tran t_last when vtank=0 rise=21 td=12n
+    if t_first < 0 or t_last <= t_first
+      echo "error: no oscillation at code $&code vctrl $&vc"
+      quit 1
+    end
+    meas tran vbuf_high max vbuf from=t_first to=t_last
+    meas tran vbuf_low min vbuf from=t_first to=t_last
+    meas tran supply_current avg vdd#branch from=t_first to=t_last
+    if vbuf_high < 0 or vbuf_low > 0 or supply_current > 0
+      echo "error: buffer or supply measure failed at code $&code vctrl $&vc"
+      quit 1
+    end
+
+    let run = 3*code + k
+    let freq[run] = 20/(t_last - t_first)
+    let amplitude[run] = (vbuf_high - vbuf_low)/2
+    let power[run] = -supply*supply_current
+    let f_run = freq[run]
+    let a_run = amplitude[run]
+    if run = 0
+      echo "$&code $&vc $&f_run $&a_run" > bands.dat
+    else
+      echo "$&code $&vc $&f_run $&a_run" >> bands.dat
+    end
+    destroy all
+    let k = k + 1
+  end
+  let code = code + 1
+end
+
+* figures
+let band_bottom_ghz = freq[0]/1e9
+let band_top_ghz = freq[47]/1e9
+let overlap = freq[2] - freq[3]
+let code = 1
+while code < 15
+  let gap = freq[3*code + 2] - freq[3*code + 3]
+  if gap < overlap
+    let overlap = gap
+  end
+  let code = code + 1
+end
+let overlap_mhz = overlap/1e6
+let vco_power_mw = vecmax(power)*1e3
+let vbuf_amp_min_mv = vecmin(amplitude)*1e3
+let vbuf_amp_max_mv = vecmax(amplitude)*1e3
+echo "band_bottom_ghz = $&band_bottom_ghz"
+echo "band_top_ghz = $&band_top_ghz"
+echo "overlap_mhz = $&overlap_mhz"
+echo "vco_power_mw = $&vco_power_mw"
+echo "vbuf_amp_min_mv = $&vbuf_amp_min_mv"
+echo "vbuf_amp_max_mv = $&vbuf_amp_max_mv"
+.endc
+.end

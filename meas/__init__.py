@@ -1,0 +1,1 @@
+"""Measurements on ngspice results for the leanlock benches."""

@@ -1,0 +1,117 @@
+"""Band figures of the VCO bench: python3 -m meas.bands bands.dat"""
+
+import sys
+
+import numpy as np
+
+CODES = range(16)
+CONTROL_VOLTAGES = (0.35, 0.90, 1.45)
+
+
+class BandsError(ValueError):
+    pass
+
+
+def read_table(path):
+    """Frequency and buffer amplitude by code and control voltage, from lines of code, vctrl, f, amplitude."""
+    try:
+        with open(path) as stream:
+            lines = stream.readlines()
+    except OSError as error:
+        raise BandsError(f"cannot read {path}: {error.strerror}") from None
+
+    table = {code: {} for code in CODES}
+    for number, line in enumerate(lines, start=1):
+        fields = line.split("#")[0].split()
+        if not fields:
+            continue
+
+        where = f"{path} line {number}"
+        if len(fields) != 4:
+            raise BandsError(f"{where}: expected code, vctrl, frequency and amplitude, got {line.strip()!r}")
+        try:
+            code = int(fields[0])
+            vctrl, frequency, amplitude = (float(field) for field in fields[1:])
+        except ValueError:
+            raise BandsError(f"{where}: not a number in {line.strip()!r}") from None
+        if code not in table:
+            raise BandsError(f"{where}: code {code} is not one of 0 to {len(CODES) - 1}")
+        if not (np.isfinite(frequency) and frequency > 0 and np.isfinite(amplitude) and amplitude >= 0):
+            raise BandsError(f"{where}: frequency or amplitude out of range in {line.strip()!r}")
+
+        nominal = [v for v in CONTROL_VOLTAGES if abs(v - vctrl) < 1e-3]
+        if not nominal:
+            raise BandsError(f"{where}: vctrl {vctrl} V is not one of {CONTROL_VOLTAGES}")
+        if nominal[0] in table[code]:
+            raise BandsError(f"{where}: code {code} at {nominal[0]} V appears twice")
+        table[code][nominal[0]] = (frequency, amplitude)
+
+    for code in CODES:
+        missing = [v for v in CONTROL_VOLTAGES if v not in table[code]]
+        if missing:
+            raise BandsError(f"{path}: code {code} has no run at vctrl {missing} V")
+    return table
+
+
+def figures(table):
+    """Figures as (name, value) pairs, in MHz, MHz/V, mV and GHz."""
+    vctrl = np.array(CONTROL_VOLTAGES)
+    lowest, middle, highest = CONTROL_VOLTAGES
+    result = []
+    fine, gain, amp = {}, {}, {}
+
+    for code in CODES:
+        f = np.array([table[code][v][0] for v in CONTROL_VOLTAGES]) / 1e6
+        falling = np.flatnonzero(np.diff(f) <= 0)
+        if len(falling):
+            k = falling[0]
+            raise BandsError(f"band {code}: frequency does not rise with vctrl "
+                             f"({f[k]:.3f} MHz at {vctrl[k]} V, {f[k + 1]:.3f} MHz at {vctrl[k + 1]} V); "
+                             f"a negative gain means a swapped sign")
+
+        fine[code] = f[-1] - f[0]
+        gain[code] = np.sum((vctrl - vctrl.mean()) * (f - f.mean())) / np.sum((vctrl - vctrl.mean()) ** 2)
+        amp[code] = 1e3 * min(table[code][v][1] for v in CONTROL_VOLTAGES)
+        result += [
+            (f"band{code}_fine_mhz", fine[code]),
+            (f"band{code}_gain_mhz_per_v", gain[code]),
+            (f"band{code}_amp_mv", amp[code]),
+        ]
+
+    bottom = np.array([table[code][lowest][0] for code in CODES]) / 1e6
+    top = np.array([table[code][highest][0] for code in CODES]) / 1e6
+    step = np.diff([table[code][middle][0] for code in CODES]) / 1e6
+    overlap = np.minimum(top[:-1], top[1:]) - np.maximum(bottom[:-1], bottom[1:])
+
+    # The highest amplitude is taken over every run, not over the band minima,
+    # so that a peak in the middle of a band is not hidden.
+    amp_max = 1e3 * max(table[code][v][1] for code in CODES for v in CONTROL_VOLTAGES)
+
+    result += [
+        ("fine_min_mhz", min(fine.values())),
+        ("gain_min_mhz_per_v", min(gain.values())),
+        ("gain_max_mhz_per_v", max(gain.values())),
+        ("amp_min_mv", min(amp.values())),
+        ("amp_max_mv", amp_max),
+        ("step_min_mhz", step.min()),
+        ("step_max_mhz", step.max()),
+        ("band_bottom_ghz", bottom.min() / 1e3),
+        ("band_top_ghz", top.max() / 1e3),
+        ("overlap_mhz", overlap.min()),
+    ]
+    return result
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        sys.exit("usage: python3 -m meas.bands BANDS_FILE")
+    try:
+        lines = [f"{name} = {value:.6g}" for name, value in figures(read_table(argv[0]))]
+    except BandsError as error:
+        sys.exit(f"meas.bands: {error}")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

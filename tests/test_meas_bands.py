@@ -1,0 +1,147 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+VOLTAGES = (0.35, 0.90, 1.45)
+
+
+def table(rising=True):
+    """Bands whose worst gain, amplitude and step sit at the low codes or the high ones.
+
+    The gain moves by 2 MHz/V a code, so a step at mid vctrl is the step of
+    the band bottoms plus or minus 1.1 MHz.
+    """
+    order = list(range(16)) if rising else list(range(15, -1, -1))
+    steps = [25.0] * 15
+    steps[6 if rising else 8] = 20.0
+    steps[11 if rising else 3] = 30.0
+
+    rows = []
+    base = 3050.0
+    for code in range(16):
+        rank = order[code]
+        gain = 120.0 + 2.0 * rank
+        amplitudes = (0.300 + 0.001 * rank, 0.290 + 0.001 * rank, 0.310 + 0.001 * rank)
+        for vctrl, amplitude in zip(VOLTAGES, amplitudes):
+            mhz = base + gain * (vctrl - 0.35) + (4.0 if vctrl == 0.90 else 0.0)
+            rows.append((code, vctrl, mhz * 1e6, amplitude))
+        if code < 15:
+            base += steps[code]
+    return rows
+
+
+def write(path, rows):
+    path.write_text("".join(f"{code} {vctrl:.2f} {hz:.6e} {amp:.4f}\n" for code, vctrl, hz, amp in rows))
+    return path
+
+
+def run(path):
+    return subprocess.run([sys.executable, "-m", "meas.bands", str(path)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def figures(path):
+    result = run(path)
+    assert result.returncode == 0, result.stderr
+    pairs = [line.split(" = ") for line in result.stdout.splitlines()]
+    names = [name for name, _ in pairs]
+    assert len(names) == len(set(names)) == 16 * 3 + 10
+    return {name: float(value) for name, value in pairs}
+
+
+def test_band_figures(tmp_path):
+    # Rows in reverse order, as a bench may write them
+    values = figures(write(tmp_path / "bands.dat", table()[::-1]))
+
+    assert values["band0_fine_mhz"] == pytest.approx(1.1 * 120.0, abs=1e-3)
+    assert values["band15_fine_mhz"] == pytest.approx(1.1 * 150.0, abs=1e-3)
+    assert values["band7_gain_mhz_per_v"] == pytest.approx(134.0, abs=1e-3)
+    assert values["band7_amp_mv"] == pytest.approx(297.0)
+    assert values["fine_min_mhz"] == pytest.approx(132.0, abs=1e-3)
+    assert values["gain_min_mhz_per_v"] == pytest.approx(120.0, abs=1e-3)
+    assert values["gain_max_mhz_per_v"] == pytest.approx(150.0, abs=1e-3)
+    assert values["amp_min_mv"] == pytest.approx(290.0)
+    assert values["amp_max_mv"] == pytest.approx(325.0)
+    assert values["step_min_mhz"] == pytest.approx(21.1, abs=1e-3)
+    assert values["step_max_mhz"] == pytest.approx(31.1, abs=1e-3)
+    assert values["band_bottom_ghz"] == pytest.approx(3.050, abs=1e-6)
+    assert values["band_top_ghz"] == pytest.approx((3050 + 375 + 165) / 1e3, abs=1e-6)
+    assert values["overlap_mhz"] == pytest.approx(132.0 - 25.0, abs=1e-3)
+
+
+def test_band_figures_worst_at_high_codes(tmp_path):
+    values = figures(write(tmp_path / "bands.dat", table(rising=False)))
+
+    assert values["band0_fine_mhz"] == pytest.approx(1.1 * 150.0, abs=1e-3)
+    assert values["band15_fine_mhz"] == pytest.approx(1.1 * 120.0, abs=1e-3)
+    assert values["fine_min_mhz"] == pytest.approx(132.0, abs=1e-3)
+    assert values["gain_min_mhz_per_v"] == pytest.approx(120.0, abs=1e-3)
+    assert values["gain_max_mhz_per_v"] == pytest.approx(150.0, abs=1e-3)
+    assert values["amp_min_mv"] == pytest.approx(290.0)
+    assert values["amp_max_mv"] == pytest.approx(325.0)
+    assert values["step_min_mhz"] == pytest.approx(18.9, abs=1e-3)
+    assert values["step_max_mhz"] == pytest.approx(28.9, abs=1e-3)
+    assert values["band_top_ghz"] == pytest.approx((3050 + 375 + 132) / 1e3, abs=1e-6)
+    assert values["overlap_mhz"] == pytest.approx(1.1 * 122.0 - 25.0, abs=1e-3)
+
+
+def test_gap_between_bands_reads_negative(tmp_path):
+    rows = [(code, v, hz + (200e6 if code >= 9 else 0), amp) for code, v, hz, amp in table()]
+    values = figures(write(tmp_path / "bands.dat", rows))
+    assert values["overlap_mhz"] == pytest.approx(1.1 * 136.0 - 225.0, abs=1e-3)
+    assert values["step_max_mhz"] == pytest.approx(226.1, abs=1e-3)
+
+
+def test_bank_falling_with_code(tmp_path):
+    values = figures(write(tmp_path / "bands.dat", [(15 - code, v, hz, amp) for code, v, hz, amp in table()]))
+    assert values["overlap_mhz"] == pytest.approx(132.0 - 25.0, abs=1e-3)
+    assert values["step_min_mhz"] == pytest.approx(-31.1, abs=1e-3)
+    assert values["step_max_mhz"] == pytest.approx(-21.1, abs=1e-3)
+
+
+def rejected(path, message):
+    result = run(path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_missing_file(tmp_path):
+    rejected(tmp_path / "absent.dat", "cannot read")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("3 0.90 3.1e9\n", "expected code"),
+    ("3 0.90 3.1e9 0.3 7\n", "expected code"),
+    ("3 0.90 3.1GHz 0.3\n", "not a number"),
+    ("16 0.90 3.1e9 0.3\n", "code 16"),
+    ("3 1.00 3.1e9 0.3\n", "vctrl 1.0"),
+    ("3 0.90 3.1e9 nan\n", "out of range"),
+    ("3 0.90 3.1e9 0.3\n", "appears twice"),
+])
+def test_garbled_line(tmp_path, line, message):
+    path = write(tmp_path / "bands.dat", table())
+    path.write_text(path.read_text() + line)
+    rejected(path, message)
+
+
+def test_missing_code(tmp_path):
+    rejected(write(tmp_path / "bands.dat", [row for row in table() if row[0] != 7]), "code 7 has no run")
+
+
+def test_missing_control_voltage(tmp_path):
+    rows = [row for row in table() if not (row[0] == 3 and row[1] == 0.90)]
+    rejected(write(tmp_path / "bands.dat", rows), "code 3 has no run at vctrl [0.9]")
+
+
+def test_falling_band(tmp_path):
+    rows = [(code, 1.80 - v if code == 5 else v, hz, amp) for code, v, hz, amp in table()]
+    rejected(write(tmp_path / "bands.dat", rows), "band 5: frequency does not rise")
+
+
+def test_usage():
+    result = subprocess.run([sys.executable, "-m", "meas.bands"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0 and result.stdout == ""
