@@ -17,7 +17,7 @@ ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice),)
 $(error the sky130A kit is missing under PDK_ROOT=$(PDK_ROOT))
 endif
 
-.PHONY: all venv rtl tables afc-table loop sim check test pending clean corner-check
+.PHONY: all venv rtl afc-table loop sim check test pending clean corner-check
 
 all: venv rtl
 
@@ -32,15 +32,15 @@ rtl: build/rtl/leanlock.vvp
 
 build/rtl/leanlock.vvp: rtl/afc_table_pkg.sv rtl/leanlock_ctrl.sv rtl/leanlock_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -o $@ -s leanlock_cosim $^
 
-# shipped decoder tables, for the range that the bands reach
-tables: venv
-	$(PY) -m model.afc_table --ratio 32 --range 0.125 --out rtl/afc_table_pkg.sv
+# The skew budget is held to +-26 ps: at +-30 ps with +-12 ps of tap error the i = +4
+# patterns can lose every high code and read as true lock.
+SKEW_PS ?= 26
 
 afc-table: venv
 	mkdir -p build/afc
-	$(PY) -m model.afc_table --ratio $(N) --range $(RANGE) --out build/afc/afc_table_pkg.sv
+	$(PY) -m model.afc_table --ratio $(N) --range $(RANGE) --skew-ps $(SKEW_PS) --out build/afc/afc_table_pkg.sv
 
 corner-check:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac

@@ -220,7 +220,7 @@ def loop_deck(header, netlist, vdd, code, vctrl, vctl_dll, ref_delay, cycles):
     warm = 0x10 | code
     lines = [deck_head("leanlock loop bench: whole transistor loop", header, netlist)]
     lines += [
-        f".model leanlock_logic d_cosim simulation=\"ivlng\" sim_args=[\"{ROOT}/build/rtl/leanlock.vvp\"]",
+        f".model leanlock_logic d_cosim simulation=\"ivlng\" sim_args=[\"{ROOT}/build/rtl/leanlock.vvp\"] delay=300p",
         "vsupply vdd 0 {vdd}",
         "vsupply_aux vdd_aux 0 {vdd}",
         f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6g} 0.3n 0.3n 4.7n 10n)",

@@ -84,7 +84,9 @@ xbuf_rd0 reg_rdata0_l vss vss vdd vdd reg_rdata0 sky130_fd_sc_hd__buf_2
 
 * bridge models
 * Bridge delays default to 1 ns; 10 ps keeps the logic's own timing in charge.
-.model to_logic adc_bridge (in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=10p fall_delay=10p)
+* One threshold for both levels: a gap between them makes X on each edge, which Icarus counts
+* as a second rising edge.
+.model to_logic adc_bridge (in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model from_logic dac_bridge (out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
 
 .ends leanlock

@@ -37,7 +37,7 @@ Two commands do all the set-up on a fresh machine with the kit under `PDK_ROOT`:
 
 Other targets: `make sim BENCH=vco CORNER=ss` runs one bench at one corner, `make afc-table
 N=32 RANGE=0.05` applies the sampler-count criterion and writes decoder tables for both edge
-polarities under `build/afc/`, `make tables` regenerates the shipped tables, and `make rtl`
+polarities under `build/afc/` (the shipped package's first line holds its own command), and `make rtl`
 compiles the logic for ngspice's d_cosim.
 
 ## Sign-off
