@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop bench: the whole transistor loop from a preset code and voltages until settled."""
 
+import math
 import resource
 import os
 import pathlib
@@ -16,6 +17,7 @@ from meas import crossings, power, raw, wander  # noqa: E402
 
 REF_PERIOD = 10e-9
 RATIO = 32
+REF_EDGE = 0.3e-9
 TARGET_HZ = RATIO / REF_PERIOD
 OSC_STEP = 1 / TARGET_HZ / 50
 CODES = range(16)
@@ -99,12 +101,12 @@ def vco_deck(header, netlist, points, vdd):
             lines.append(f"alter vband{bit} dc = {vdd if (code >> bit) & 1 else 0}")
         lines += [
             f"alter vctrl dc = {vctrl}",
-            f"tran {OSC_STEP:.4g} 16n 0 {OSC_STEP:.4g} uic",
+            f"tran {OSC_STEP:.4g} 16n 0 {OSC_STEP:.4g}",
             "let vdiff = v(vbuf_p) - v(vbuf_n)",
             "meas tran t_first when vdiff=0 rise=25",
             "meas tran t_last when vdiff=0 rise=45",
             "let freq = 20/(t_last - t_first)",
-            f"echo {code} {vctrl} $&freq >> vco_points.dat",
+            f"echo {code} {vctrl} $&freq $&t_first >> vco_points.dat",
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
@@ -115,9 +117,9 @@ def read_points(path, expected):
     rows = []
     for line in path.read_text().splitlines():
         parts = line.split()
-        if len(parts) != 3:
+        if len(parts) != 4:
             raise BenchError(f"garbled oscillator point '{line}' in {path}")
-        rows.append((int(parts[0]), float(parts[1]), float(parts[2])))
+        rows.append((int(parts[0]), float(parts[1]), float(parts[2]), float(parts[3])))
     if len(rows) != expected:
         raise BenchError(f"{path} holds {len(rows)} oscillator points, expected {expected}")
     return rows
@@ -136,25 +138,26 @@ def find_band(work, header, netlist, vdd):
     trial = [(code, 0.6), (code, 1.2)]
     deck.write_text(vco_deck(header, netlist, trial, vdd))
     run_ngspice(deck, work / "vco_refine.log", 600)
-    history = [(row[1], row[2]) for row in read_points(work / "vco_points.dat", 2)]
+    history = [(row[1], row[2], row[3]) for row in read_points(work / "vco_points.dat", 2)]
     for _ in range(3):
-        (v0, f0), (v1, f1) = history[-2], history[-1]
+        (v0, f0, _), (v1, f1, _) = history[-2], history[-1]
         if f1 == f0:
             raise BenchError("oscillator frequency does not move with vctrl")
         guess = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
         guess = min(max(guess, 0.35), 1.45)
         deck.write_text(vco_deck(header, netlist, [(code, round(guess, 4))], vdd))
         run_ngspice(deck, work / "vco_refine.log", 600)
-        history.append((guess, read_points(work / "vco_points.dat", 1)[0][2]))
-    vctrl, freq = min(history, key=lambda row: abs(row[1] - TARGET_HZ))
-    (v0, f0), (v1, f1) = sorted(history[:2])
+        point = read_points(work / "vco_points.dat", 1)[0]
+        history.append((guess, point[2], point[3]))
+    vctrl, freq, crossing = min(history, key=lambda row: abs(row[1] - TARGET_HZ))
+    (v0, f0, _), (v1, f1, _) = sorted(history[:2])
     gain = (f1 - f0) / (v1 - v0)
-    return code, vctrl, freq, gain
+    return code, vctrl, freq, gain, crossing
 
 
 # DLL alone
 
-def dll_deck(header, netlist, cycles):
+def dll_deck(header, netlist, cycles, vdd):
     lines = [deck_head("leanlock loop bench: DLL lock", header, netlist)]
     lines += [
         "vsupply vdd 0 {vdd}",
@@ -177,7 +180,10 @@ def dll_deck(header, netlist, cycles):
         "set num_threads=1",
         f"tran 20p {cycles * REF_PERIOD:.4g}",
         "let vctl_end = v(xdll.vctl)[length(v(xdll.vctl)) - 1]",
-        "echo $&vctl_end > dll_vctl.dat",
+        f"meas tran t_ref when v(ref)={vdd / 2} rise={cycles - 2}",
+        f"meas tran t_hold when v(trk_p)={vdd / 2} fall={cycles - 2}",
+        "let sample_delay = t_hold - t_ref",
+        "echo $&vctl_end $&sample_delay > dll_vctl.dat",
         ".endc",
         ".end",
         "",
@@ -185,14 +191,14 @@ def dll_deck(header, netlist, cycles):
     return "\n".join(lines)
 
 
-def find_dll(work, header, netlist):
+def find_dll(work, header, netlist, vdd):
     deck = work / "dll_lock.sp"
-    deck.write_text(dll_deck(header, netlist, 80))
+    deck.write_text(dll_deck(header, netlist, 80, vdd))
     run_ngspice(deck, work / "dll_lock.log", 1200)
     text = (work / "dll_vctl.dat").read_text().split()
-    if len(text) != 1:
-        raise BenchError("DLL run wrote no control voltage")
-    return float(text[0])
+    if len(text) != 2:
+        raise BenchError("DLL run wrote no control voltage and sampling delay")
+    return float(text[0]), float(text[1])
 
 
 # whole loop
@@ -257,7 +263,7 @@ def loop_deck(header, netlist, vdd, code, vctrl, vctl_dll, ref_delay, cycles):
         "+ v(xtop.vctrl) v(xtop.hold_p) v(xtop.hold_n) v(xtop.clk) i(vsupply) i(vsupply_aux) v(vdd)",
         "+ v(locked) v(cal_done) v(cal_fail) v(xtop.mode_a) v(xtop.step_a) v(xtop.arm_a) v(xtop.hi) v(xtop.lo)",
         "+ v(reg_rdata7) v(reg_rdata3) v(reg_rdata2) v(reg_rdata1) v(reg_rdata0) v(xtop.ring_rst_a)",
-        f"tran {OSC_STEP:.4g} {cycles * REF_PERIOD:.6g} 0 {OSC_STEP:.4g} uic",
+        f"tran {OSC_STEP:.4g} {cycles * REF_PERIOD:.6g} 0 {OSC_STEP:.4g}",
         "write loop.raw",
         ".endc",
         ".end",
@@ -373,14 +379,17 @@ def main():
     if not vvp.exists():
         raise BenchError(f"{vvp} is missing; run 'make rtl' first")
 
-    code, vctrl, freq, gain = find_band(work, header, netlist, vdd)
+    code, vctrl, freq, gain, crossing = find_band(work, header, netlist, vdd)
     print(f"corner {corner}: code {code}, vctrl {vctrl:.4f} V gives {freq / 1e9:.5f} GHz, "
           f"gain {gain / 1e6:.1f} MHz/V (transistors, oscillator run)")
-    vctl_dll = find_dll(work, header, netlist)
-    print(f"DLL control {vctl_dll:.4f} V after 80 cycles (transistors, DLL run)")
+    vctl_dll, sample_delay = find_dll(work, header, netlist, vdd)
+    print(f"DLL control {vctl_dll:.4f} V after 80 cycles, reference to hold {sample_delay * 1e12:.0f} ps "
+          "(transistors, DLL run)")
 
-    # reference edge placed so that the first sample misses the zero crossing
-    ref_delay = 2e-9 + PHASE_OFFSET_DEG / 360.0 / TARGET_HZ
+    # first samples PHASE_OFFSET_DEG after a rising crossing of the oscillator run
+    period = 1 / TARGET_HZ
+    ref_delay = crossing - sample_delay - REF_EDGE / 2 + PHASE_OFFSET_DEG / 360.0 * period
+    ref_delay -= math.floor((ref_delay - 2e-9) / period) * period
     deck = work / "loop.sp"
     deck.write_text(loop_deck(header, netlist, vdd, code, vctrl, vctl_dll, ref_delay, RUN_CYCLES))
     run_ngspice(deck, work / "loop.log", 3 * 3600)

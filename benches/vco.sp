@@ -7,9 +7,9 @@ xcoil coil_p coil_n 0 coil
 vdd vdd 0 {vdd}
 ibias vdd ibias 20u
 
-* control voltage through the filter resistor, with the filter's C2
+* control voltage through 1 kohm, with the filter's C2
 vctrl vctrl_source 0 0.35
-rctrl vctrl_source vctrl 6k
+rctrl vctrl_source vctrl 1k
 cctrl vctrl 0 2.2p
 
 * band code from logic, 1 kohm driver
@@ -71,9 +71,13 @@ while code < 16
     let vbuf_high = -1
     let vbuf_low = 1
     let supply_current = 1
+    let tank_high = -1
     meas tran t_first when vtank=0 rise=1 td=12n
     meas tran t_last when vtank=0 rise=21 td=12n
-    if t_first < 0 or t_last <= t_first
+    meas tran tank_high max vtank from=12n to=22n
+
+    * A decaying ring from the initial kick still crosses zero, so the tank amplitude is checked too.
+    if t_first < 0 or t_last <= t_first or tank_high < 0.1
       echo "error: no oscillation at code $&code vctrl $&vc"
       quit 1
     end
@@ -103,26 +107,9 @@ while code < 16
 end
 
 * figures
-let band_bottom_ghz = freq[0]/1e9
-let band_top_ghz = freq[47]/1e9
-let overlap = freq[2] - freq[3]
-let code = 1
-while code < 15
-  let gap = freq[3*code + 2] - freq[3*code + 3]
-  if gap < overlap
-    let overlap = gap
-  end
-  let code = code + 1
-end
-let overlap_mhz = overlap/1e6
+* The band rows, fine range, gain and amplitude come from meas.bands on bands.dat.
+* highest supply power of all runs
 let vco_power_mw = vecmax(power)*1e3
-let vbuf_amp_min_mv = vecmin(amplitude)*1e3
-let vbuf_amp_max_mv = vecmax(amplitude)*1e3
-echo "band_bottom_ghz = $&band_bottom_ghz"
-echo "band_top_ghz = $&band_top_ghz"
-echo "overlap_mhz = $&overlap_mhz"
 echo "vco_power_mw = $&vco_power_mw"
-echo "vbuf_amp_min_mv = $&vbuf_amp_min_mv"
-echo "vbuf_amp_max_mv = $&vbuf_amp_max_mv"
 .endc
 .end
