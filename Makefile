@@ -28,11 +28,16 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install -q -r requirements.txt
 	touch $@
 
-rtl: build/rtl/leanlock.vvp
+rtl: build/rtl/leanlock.vvp build/rtl/leanlock_settle.vvp
 
 build/rtl/leanlock.vvp: rtl/afc_table_pkg.sv rtl/leanlock_ctrl.sv rtl/leanlock_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s leanlock_cosim $^
+
+# control logic with the DLL and aux stand-in of the loop bench's settling run
+build/rtl/leanlock_settle.vvp: rtl/afc_table_pkg.sv rtl/leanlock_ctrl.sv benches/behavioural/settle_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s leanlock_settle_cosim $^
 
 # The skew budget is held to +-26 ps: at +-30 ps with +-12 ps of tap error the i = +4
 # patterns can lose every high code and read as true lock.

@@ -1,32 +1,46 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole transistor loop from a preset code and voltages until settled."""
+"""Loop bench in its two-run form: settling with a fitted behavioural oscillator, then cycles on transistors."""
 
 import math
-import resource
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+BEHAVIOURAL = ROOT / "benches/behavioural"
 sys.path.insert(0, str(ROOT))
 
 from meas import crossings, power, raw, wander  # noqa: E402
 
 REF_PERIOD = 10e-9
-RATIO = 32
 REF_EDGE = 0.3e-9
+RATIO = 32
 TARGET_HZ = RATIO / REF_PERIOD
-OSC_STEP = 1 / TARGET_HZ / 50
+OSC_PERIOD = 1 / TARGET_HZ
+OSC_STEP = OSC_PERIOD / 50
+SETTLE_STEP = OSC_PERIOD / 25
 CODES = range(16)
+BISECTIONS = 7
 
-# loop run timing, in reference cycles
+# settling run, in reference cycles
 RESET_CYCLES = 3
-RUN_CYCLES = 300
+SETTLE_CYCLES = int(os.environ.get("LEANLOCK_SETTLE_CYCLES", 260))
+START_ERROR_DEG = 60.0
+
+# transistor run
+TRANSISTOR_CYCLES = 12
 WANDER_CYCLES = 10
-PHASE_OFFSET_DEG = 45.0
+TRANSISTOR_ERROR_DEG = 10.0
+
+ADDR_WARM_START = 6
+ADDR_HARMONIC = 7
+TOP_KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
+FATAL = ("Error", "error:", "Timestep too small", "simulation(s) aborted", "singular matrix",
+         "measure failed", "no such vector")
 
 
 class BenchError(Exception):
@@ -38,10 +52,6 @@ def setting(name):
     if not value:
         raise BenchError(f"{name} is not set; run this bench through signoff")
     return value
-
-
-FATAL = ("Error", "error:", "Timestep too small", "simulation(s) aborted", "singular matrix",
-         "measure failed", "no such vector")
 
 
 def run_ngspice(deck_path, log_path, limit_s):
@@ -58,16 +68,30 @@ def run_ngspice(deck_path, log_path, limit_s):
     return text
 
 
-def deck_head(title, header, netlist):
-    return "\n".join([
-        title,
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/blocks/leanlock.spice",
-        f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-        ".options method=trap",
-        "",
-    ])
+def kit_cells(work, names):
+    """The top level's own kit cells, taken from the kit's library into the run folder.
+
+    Including the whole library costs over a minute of subcircuit expansion a run.
+    """
+    library = pathlib.Path(setting("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = library.read_text().splitlines()
+    found = []
+    for name in names:
+        start = next((i for i, line in enumerate(text) if line.split()[:2] == [".subckt", name]), None)
+        if start is None:
+            raise BenchError(f"{name} is not in {library}")
+        end = next(i for i in range(start, len(text)) if text[i].startswith(".ends"))
+        found += text[start:end + 1]
+    path = work / "top_cells.spice"
+    path.write_text("\n".join(found) + "\n")
+    return path
+
+
+def deck_head(title, header, netlist, includes=()):
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in includes]
+    lines += [".options method=trap klu", ""]
+    return "\n".join(lines)
 
 
 # oscillator alone
@@ -81,8 +105,7 @@ def vco_deck(header, netlist, points, vdd):
         "rctrl vctrl_src vctrl 1k",
         "vctrl vctrl_src 0 0.9",
     ]
-    for bit in range(4):
-        lines.append(f"vband{bit} band{bit} 0 0")
+    lines += [f"vband{bit} band{bit} 0 0" for bit in range(4)]
     lines += [
         "xvco vctrl band3 band2 band1 band0 coil_p coil_n vbuf_p vbuf_n vdiv_p vdiv_n ib vdd 0 vco",
         "xcoil coil_p coil_n 0 coil",
@@ -97,8 +120,7 @@ def vco_deck(header, netlist, points, vdd):
         "echo -n > vco_points.dat",
     ]
     for code, vctrl in points:
-        for bit in range(4):
-            lines.append(f"alter vband{bit} dc = {vdd if (code >> bit) & 1 else 0}")
+        lines += [f"alter vband{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
         lines += [
             f"alter vctrl dc = {vctrl}",
             f"tran {OSC_STEP:.4g} 16n 0 {OSC_STEP:.4g}",
@@ -125,8 +147,16 @@ def read_points(path, expected):
     return rows
 
 
+def measure_point(work, header, netlist, vdd, code, vctrl):
+    deck = work / "vco_point.sp"
+    deck.write_text(vco_deck(header, netlist, [(code, round(vctrl, 5))], vdd))
+    run_ngspice(deck, work / "vco_point.log", 600)
+    _, _, freq, crossing = read_points(work / "vco_points.dat", 1)[0]
+    return freq, crossing
+
+
 def find_band(work, header, netlist, vdd):
-    """Code whose middle control voltage is nearest 3.2 GHz, then vctrl for 3.2 GHz."""
+    """Code whose middle control voltage is nearest 3.2 GHz, then vctrl for 3.2 GHz by bisection."""
     sweep = [(code, 0.9) for code in CODES]
     deck = work / "vco_search.sp"
     deck.write_text(vco_deck(header, netlist, sweep, vdd))
@@ -134,85 +164,79 @@ def find_band(work, header, netlist, vdd):
     points = read_points(work / "vco_points.dat", len(sweep))
     code = min(points, key=lambda row: abs(row[2] - TARGET_HZ))[0]
 
-    # secant search on vctrl, limited by count
-    trial = [(code, 0.6), (code, 1.2)]
-    deck.write_text(vco_deck(header, netlist, trial, vdd))
-    run_ngspice(deck, work / "vco_refine.log", 600)
-    history = [(row[1], row[2], row[3]) for row in read_points(work / "vco_points.dat", 2)]
-    for _ in range(3):
-        (v0, f0, _), (v1, f1, _) = history[-2], history[-1]
-        if f1 == f0:
-            raise BenchError("oscillator frequency does not move with vctrl")
-        guess = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
-        guess = min(max(guess, 0.35), 1.45)
-        deck.write_text(vco_deck(header, netlist, [(code, round(guess, 4))], vdd))
-        run_ngspice(deck, work / "vco_refine.log", 600)
-        point = read_points(work / "vco_points.dat", 1)[0]
-        history.append((guess, point[2], point[3]))
-    vctrl, freq, crossing = min(history, key=lambda row: abs(row[1] - TARGET_HZ))
-    (v0, f0, _), (v1, f1, _) = sorted(history[:2])
-    gain = (f1 - f0) / (v1 - v0)
+    # the tuning curve bends hard near 0.9 V, so bisect rather than use a secant
+    low = (0.35, measure_point(work, header, netlist, vdd, code, 0.35)[0])
+    high = (1.45, measure_point(work, header, netlist, vdd, code, 1.45)[0])
+    if not low[1] < TARGET_HZ < high[1]:
+        raise BenchError(f"code {code} spans {low[1] / 1e9:.4f} to {high[1] / 1e9:.4f} GHz, "
+                         "which misses 3.2 GHz")
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low[0] + high[0])
+        freq = measure_point(work, header, netlist, vdd, code, middle)[0]
+        if freq < TARGET_HZ:
+            low = (middle, freq)
+        else:
+            high = (middle, freq)
+    gain = (high[1] - low[1]) / (high[0] - low[0])
+    vctrl = low[0] + (TARGET_HZ - low[1]) / gain
+    freq, crossing = measure_point(work, header, netlist, vdd, code, vctrl)
     return code, vctrl, freq, gain, crossing
 
 
-# DLL alone
+# sampling instant
 
-def dll_deck(header, netlist, cycles, vdd):
-    lines = [deck_head("leanlock loop bench: DLL lock", header, netlist)]
+def sample_delay(work, header, netlist, vdd):
+    """Reference edge to the end of track, from refbuf alone with taps from the ideal DLL timing."""
+    lines = [deck_head("leanlock loop bench: sampling instant", header, netlist)]
     lines += [
         "vsupply vdd 0 {vdd}",
-        "vref ref_src 0 pulse(0 {vdd} 2n 0.3n 0.3n 4.7n 10n)",
+        f"vref ref_src 0 pulse(0 {{vdd}} 2n {REF_EDGE} {REF_EDGE} 4.7n 10n)",
         "rref ref_src ref 50",
-        "xrefbuf ref tap2 tap4 tap12 trk_p trk_n pump_en clk dll_ref vdd 0 refbuf",
-        "xdll dll_ref vdd tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 "
-        "tap13 tap14 tap15 ib_dll vdd 0 dll",
-        "xbias vdd 0 vdd ib_sspd ib_vco ib_dll ib_aux ib_div vpreset bias",
-        "* receiving blocks' bias loads, estimated",
-        "xload_sspd ib_sspd ib_sspd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        "xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        "xload_aux ib_aux ib_aux 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        "xload_div ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        "* sampler, comparator and multiplexer loads on the taps, estimated",
     ]
-    lines += [f"ctap{k} tap{k} 0 10f" for k in range(16)]
+    for tap in (2, 4, 12):
+        delay = 2e-9 + REF_EDGE / 2 + tap * REF_PERIOD / 16 - 30e-12
+        lines += [f"vtap{tap} tap{tap}_src 0 pulse(0 {{vdd}} {delay:.4g} 60p 60p 4.94n 10n)",
+                  f"rtap{tap} tap{tap}_src tap{tap} 200"]
     lines += [
+        "xrefbuf ref tap2 tap4 tap12 trk_p trk_n pump_en clk dll_ref vdd 0 refbuf",
+        "* track switch, pump and flip-flop clock loads, estimated",
+        "ctrk_p trk_p 0 40f",
+        "ctrk_n trk_n 0 40f",
+        "cpump pump_en 0 20f",
+        "cclk clk 0 30f",
+        "cdll dll_ref 0 20f",
         ".control",
         "set num_threads=1",
-        f"tran 20p {cycles * REF_PERIOD:.4g}",
-        "let vctl_end = v(xdll.vctl)[length(v(xdll.vctl)) - 1]",
-        f"meas tran t_ref when v(ref)={vdd / 2} rise={cycles - 2}",
-        f"meas tran t_hold when v(trk_p)={vdd / 2} fall={cycles - 2}",
-        "let sample_delay = t_hold - t_ref",
-        "echo $&vctl_end $&sample_delay > dll_vctl.dat",
+        "tran 5p 35n",
+        f"meas tran t_ref when v(ref)={vdd / 2} rise=3",
+        f"meas tran t_hold when v(trk_p)={vdd / 2} fall=3",
+        "let delay = t_hold - t_ref",
+        "echo $&delay > sample_delay.dat",
         ".endc",
         ".end",
         "",
     ]
-    return "\n".join(lines)
+    deck = work / "sample_delay.sp"
+    deck.write_text("\n".join(lines))
+    run_ngspice(deck, work / "sample_delay.log", 600)
+    value = float((work / "sample_delay.dat").read_text().split()[0])
+    if not 0 < value < 2e-9:
+        raise BenchError(f"reference to hold delay {value} s is outside 0 to 2 ns")
+    return value
 
 
-def find_dll(work, header, netlist, vdd):
-    deck = work / "dll_lock.sp"
-    deck.write_text(dll_deck(header, netlist, 80, vdd))
-    run_ngspice(deck, work / "dll_lock.log", 1200)
-    text = (work / "dll_vctl.dat").read_text().split()
-    if len(text) != 2:
-        raise BenchError("DLL run wrote no control voltage and sampling delay")
-    return float(text[0]), float(text[1])
-
-
-# whole loop
+# loop decks
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def register_wave(bit_of_cycle, cycles, vdd):
+def logic_wave(level_of_cycle, cycles, vdd):
     """A logic input that changes half a reference cycle before the sampling edge."""
     points = [(0, 0)]
     level = 0
     for cycle in range(cycles):
-        new = vdd if bit_of_cycle(cycle) else 0
+        new = vdd if level_of_cycle(cycle) else 0
         if new != level:
             t = (cycle + 0.5) * REF_PERIOD
             points += [(t, level), (t + 0.2e-9, new)]
@@ -220,51 +244,59 @@ def register_wave(bit_of_cycle, cycles, vdd):
     return pwl(points)
 
 
-def loop_deck(header, netlist, vdd, code, vctrl, vctl_dll, ref_delay, cycles):
-    """Whole transistor deck: logic writes warm_start = code, then reads the harmonic register."""
-    write_cycle = RESET_CYCLES + 2
-    warm = 0x10 | code
-    lines = [deck_head("leanlock loop bench: whole transistor loop", header, netlist)]
+def register_sources(writes, read_address, cycles, vdd):
+    """Register writes as (cycle, address, data); the address rests on read_address otherwise."""
+    by_cycle = {cycle: (address, data) for cycle, address, data in writes}
+
+    def address_at(cycle):
+        return by_cycle.get(cycle, (read_address, 0))[0]
+
+    def data_at(cycle):
+        return by_cycle.get(cycle, (read_address, 0))[1]
+
+    lines = [f"vrst rst_src 0 {logic_wave(lambda c: c >= RESET_CYCLES, cycles, vdd)}",
+             "rrst rst_src rst_n 1k",
+             f"vwe we_src 0 {logic_wave(lambda c: c in by_cycle, cycles, vdd)}",
+             "rwe we_src reg_we 1k"]
+    for bit in range(3):
+        wave = logic_wave(lambda c, b=bit: (address_at(c) >> b) & 1, cycles, vdd)
+        lines += [f"vaddr{bit} addr{bit}_src 0 {wave}", f"raddr{bit} addr{bit}_src reg_addr{bit} 1k"]
+    for bit in range(8):
+        wave = logic_wave(lambda c, b=bit: (data_at(c) >> b) & 1, cycles, vdd)
+        lines += [f"vwdata{bit} wdata{bit}_src 0 {wave}", f"rwdata{bit} wdata{bit}_src reg_wdata{bit} 1k"]
+    return lines
+
+
+def loop_deck(title, header, netlist, includes, top, vdd, ref_delay, writes, initial, cycles, step, save):
+    """A deck around the top level `top` (leanlock, or the settling run's leanlock_settle)."""
+    lines = [deck_head(title, header, netlist, includes)]
     lines += [
-        f".model leanlock_logic d_cosim simulation=\"ivlng\" sim_args=[\"{ROOT}/build/rtl/leanlock.vvp\"] delay=300p",
+        f".model {top}_logic d_cosim simulation=\"ivlng\" sim_args=[\"{ROOT}/build/rtl/{top}.vvp\"] "
+        "delay=300p",
         "vsupply vdd 0 {vdd}",
         "vsupply_aux vdd_aux 0 {vdd}",
-        f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6g} 0.3n 0.3n 4.7n 10n)",
+        f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6g} {REF_EDGE} {REF_EDGE} 4.7n 10n)",
         "rref ref_src ref 50",
-        f"vrst rst_src 0 {register_wave(lambda c: c >= RESET_CYCLES, cycles, vdd)}",
-        "rrst rst_src rst_n 1k",
-        f"vwe we_src 0 {register_wave(lambda c: c == write_cycle, cycles, vdd)}",
-        "rwe we_src reg_we 1k",
     ]
-    for bit in range(3):
-        address = lambda c, b=bit: ((6 if c <= write_cycle else 7) >> b) & 1
-        lines += [f"vaddr{bit} addr{bit}_src 0 {register_wave(address, cycles, vdd)}",
-                  f"raddr{bit} addr{bit}_src reg_addr{bit} 1k"]
-    for bit in range(8):
-        level = vdd if (warm >> bit) & 1 else 0
-        lines += [f"vwdata{bit} wdata{bit}_src 0 {level}", f"rwdata{bit} wdata{bit}_src reg_wdata{bit} 1k"]
+    lines += register_sources(writes, ADDR_HARMONIC, cycles, vdd)
     lines += [
         "xtop vdd vdd_aux 0 ref rst_n reg_addr2 reg_addr1 reg_addr0",
         "+ reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0 reg_we",
         "+ reg_rdata7 reg_rdata6 reg_rdata5 reg_rdata4 reg_rdata3 reg_rdata2 reg_rdata1 reg_rdata0",
-        "+ ck_t ck_c dqs_0 dqs_90 dqs_180 dqs_270 locked cal_done cal_fail coil_p coil_n leanlock",
+        f"+ ck_t ck_c dqs_0 dqs_90 dqs_180 dqs_270 locked cal_done cal_fail coil_p coil_n {top}",
         "xcoil coil_p coil_n 0 coil",
-        "* output pads and their wires, estimated",
+        "* output pins and their wires, estimated",
     ]
     lines += [f"c{name} {name} 0 20f" for name in
               ("locked", "cal_done", "cal_fail") + tuple(f"reg_rdata{b}" for b in range(8))]
+    lines += [".ic " + " ".join(f"v({node})={value:.5g}" for node, value in initial.items())]
     lines += [
-        f".ic v(xtop.vctrl)={vctrl:.4f} v(xtop.vc1)={vctrl:.4f} v(xtop.xdll.vctl)={vctl_dll:.4f}",
-        ".ic v(xtop.xvco.tank_p)=1.0 v(xtop.xvco.tank_n)=0.8",
-        ".ic v(xtop.xdivider.latch1_p)={vdd} v(xtop.xdivider.latch1_n)=0",
         ".control",
         "set num_threads=1",
-        "save v(ref) v(xtop.vbuf_p) v(xtop.vbuf_n) v(ck_t) v(ck_c) v(dqs_0) v(dqs_90) v(dqs_180) v(dqs_270)",
-        "+ v(xtop.vctrl) v(xtop.hold_p) v(xtop.hold_n) v(xtop.clk) i(vsupply) i(vsupply_aux) v(vdd)",
-        "+ v(locked) v(cal_done) v(cal_fail) v(xtop.mode_a) v(xtop.step_a) v(xtop.arm_a) v(xtop.hi) v(xtop.lo)",
-        "+ v(reg_rdata7) v(reg_rdata3) v(reg_rdata2) v(reg_rdata1) v(reg_rdata0) v(xtop.ring_rst_a)",
-        f"tran {OSC_STEP:.4g} {cycles * REF_PERIOD:.6g} 0 {OSC_STEP:.4g}",
+        "save " + " ".join(save),
+        f"tran {step:.4g} {cycles * REF_PERIOD:.6g} 0 {step:.4g}",
         "write loop.raw",
+        "rusage totiter traniter tranpoints trancuts time",
         ".endc",
         ".end",
         "",
@@ -272,101 +304,152 @@ def loop_deck(header, netlist, vdd, code, vctrl, vctl_dll, ref_delay, cycles):
     return "\n".join(lines)
 
 
+COMMON_SAVE = [
+    "v(ref)", "v(xtop.vbuf_p)", "v(xtop.vbuf_n)", "v(xtop.vctrl)", "v(xtop.vc1)",
+    "v(xtop.hold_p)", "v(xtop.hold_n)", "v(xtop.pump_en)", "v(locked)", "v(cal_done)", "v(cal_fail)",
+    "v(xtop.mode_a)", "v(xtop.step_a)", "v(xtop.arm_a)", "v(xtop.hi)", "v(xtop.lo)", "v(xtop.gear_a)",
+    "v(xtop.ring_rst_a)", "v(reg_rdata7)", "v(reg_rdata3)", "v(reg_rdata2)", "v(reg_rdata1)", "v(reg_rdata0)",
+]
+OUTPUT_SAVE = ["v(xtop.xdll.vctl)", "v(ck_t)", "v(ck_c)", "v(dqs_0)", "v(dqs_90)", "v(dqs_180)", "v(dqs_270)",
+               "i(vsupply)", "i(vsupply_aux)", "v(vdd)"]
+
+
+# measurements
+
 def digital(wave, vdd):
     return wave > 0.5 * vdd
 
 
+def value_at(data, name, t):
+    index = min(int(np.searchsorted(data["time"], t)), len(data["time"]) - 1)
+    return float(data[name][index])
+
+
+def first_high(data, name, vdd):
+    high = np.flatnonzero(data[name] > 0.5 * vdd)
+    return data["time"][high[0]] if len(high) else None
+
+
 def tap_reads(data, vdd):
-    """Each aux read: the time that arm falls in aux mode, and the hi and lo levels then."""
+    """Each aux read: when arm falls in aux mode, and the window code the logic captured before it."""
     time = data["time"]
     mode = digital(data["v(xtop.mode_a)"], vdd)
     arm = digital(data["v(xtop.arm_a)"], vdd)
     hi = digital(data["v(xtop.hi)"], vdd)
     lo = digital(data["v(xtop.lo)"], vdd)
-    falls = np.nonzero(arm[:-1] & ~arm[1:])[0]
     reads = []
-    for index in falls:
+    for index in np.flatnonzero(arm[:-1] & ~arm[1:]):
         if mode[index]:
-            # the logic captures a cycle before it lowers arm
-            back = int(np.searchsorted(time, time[index] - 0.5 * REF_PERIOD))
-            reads.append((time[index], bool(hi[back]), bool(lo[back])))
+            before = int(np.searchsorted(time, time[index] - 0.5 * REF_PERIOD))
+            reads.append((time[index], bool(hi[before]), bool(lo[before])))
     return reads
 
 
-def register_value(data, vdd, t):
-    time = data["time"]
-    index = min(int(np.searchsorted(time, t)), len(time) - 1)
+def harmonic_register(data, vdd, t):
     value = 0
     for bit in (3, 2, 1, 0):
-        value = (value << 1) | int(data[f"v(reg_rdata{bit})"][index] > 0.5 * vdd)
-    done = data["v(reg_rdata7)"][index] > 0.5 * vdd
-    harmonic = value - 16 if value >= 8 else value
-    return done, harmonic
+        value = (value << 1) | int(value_at(data, f"v(reg_rdata{bit})", t) > 0.5 * vdd)
+    done = value_at(data, "v(reg_rdata7)", t) > 0.5 * vdd
+    return done, value - 16 if value >= 8 else value
 
 
-def first_time(time, wave, vdd):
-    high = np.nonzero(wave > 0.5 * vdd)[0]
-    return time[high[0]] if len(high) else None
+def reference_edges(data, vdd):
+    return crossings.crossings(data["time"], data["v(ref)"], level=0.5 * vdd, edge="rising")
 
 
-def measure_loop(path, vdd, cycles):
+def oscillator_edges(data):
+    return crossings.crossings(data["time"], data["v(xtop.vbuf_p)"] - data["v(xtop.vbuf_n)"], edge="rising")
+
+
+def checked_window(name, edges, ref_edges, per_cycle):
+    window = wander.lock_window(edges, ref_edges, ratio=RATIO, cycles=WANDER_CYCLES)
+    # a slipped or missing edge reads as lock on a sub-multiple, so the count must be exact
+    if window["crossings"] != per_cycle * WANDER_CYCLES:
+        raise BenchError(f"{name} has {window['crossings']} rising crossings in the last {WANDER_CYCLES} "
+                         f"reference cycles, expected {per_cycle * WANDER_CYCLES}")
+    return window
+
+
+def measure_settling(path, vdd, cycles):
     data = raw.read(path)
     time = data["time"]
     end = cycles * REF_PERIOD
     if time[-1] < end * 0.999:
-        raise BenchError(f"loop run stopped at {time[-1] * 1e9:.1f} ns of {end * 1e9:.0f} ns")
+        raise BenchError(f"settling run stopped at {time[-1] * 1e9:.1f} ns of {end * 1e9:.0f} ns")
 
-    ref_edges = crossings.crossings(time, data["v(ref)"], level=0.5 * vdd, edge="rising")
-    window_start = end - WANDER_CYCLES * REF_PERIOD
-    outputs = {
-        "oscillator": (data["v(xtop.vbuf_p)"] - data["v(xtop.vbuf_n)"], 0.0, RATIO),
-        "ck_t": (data["v(ck_t)"], 0.5 * vdd, RATIO // 2),
-        "ck_c": (data["v(ck_c)"], 0.5 * vdd, RATIO // 2),
-        "dqs_0": (data["v(dqs_0)"], 0.5 * vdd, RATIO // 2),
-        "dqs_90": (data["v(dqs_90)"], 0.5 * vdd, RATIO // 2),
-        "dqs_180": (data["v(dqs_180)"], 0.5 * vdd, RATIO // 2),
-        "dqs_270": (data["v(dqs_270)"], 0.5 * vdd, RATIO // 2),
-    }
-    figures = {}
-    worst = 0.0
-    for name, (wave, level, per_cycle) in outputs.items():
-        edges = crossings.crossings(time, wave, level=level, edge="rising")
-        window = wander.lock_window(edges, ref_edges, ratio=RATIO, cycles=WANDER_CYCLES)
-        # a slipped or missing edge reads as lock on a sub-multiple, so the count must be exact
-        if window["crossings"] != per_cycle * WANDER_CYCLES:
-            raise BenchError(f"{name} has {window['crossings']} rising crossings in the last "
-                             f"{WANDER_CYCLES} reference cycles, expected {per_cycle * WANDER_CYCLES}")
-        figures[f"wander_{name}_deg"] = window["wander_deg"]
-        worst = max(worst, window["wander_deg"])
-    figures["lock_wander_deg"] = worst
+    ref_edges = reference_edges(data, vdd)
+    osc_edges = oscillator_edges(data)
+    window = checked_window("oscillator", osc_edges, ref_edges, RATIO)
+    figures = {"settle_wander_deg": window["wander_deg"]}
+    lock_phase = window["phase_deg"]
 
-    osc_edges = crossings.crossings(time, outputs["oscillator"][0], edge="rising")
     settled = wander.settling_time(osc_edges, ref_edges, 10.0, ratio=RATIO, cycles=WANDER_CYCLES)
     figures["settle_us"] = settled * 1e6 if settled is not None else -1
     times, phases = wander.grid_phases(osc_edges, ref_edges, ratio=RATIO)
-    first = phases[(times >= 5 * REF_PERIOD) & (times < 6 * REF_PERIOD)]
-    last = phases[times >= window_start]
-    if len(first) and len(last):
-        error = (wander.about_mean(first)[1] - wander.about_mean(last)[1] + 180.0) % 360.0 - 180.0
+    start = phases[(times >= ref_edges[0]) & (times < ref_edges[1])]
+    if len(start):
+        error = (wander.about_mean(start)[1] - lock_phase + 180.0) % 360.0 - 180.0
         figures["initial_phase_error_deg"] = abs(error)
 
-    supply = power.average_power(time, data["v(vdd)"], data["i(vsupply)"], window_start, end)
-    supply_aux = power.average_power(time, data["v(vdd)"], data["i(vsupply_aux)"], window_start, end)
-    figures["power_mw"] = (supply + supply_aux) * 1e3
-    figures["aux_power_mw"] = supply_aux * 1e3
-
-    reads = tap_reads(data, vdd)
-    figures["aux_reads"] = len(reads)
-    done, harmonic = register_value(data, vdd, end - 0.5 * REF_PERIOD)
+    locked_at = first_high(data, "v(locked)", vdd)
+    figures["lock_declared_us"] = locked_at * 1e6 if locked_at is not None else -1
+    done, harmonic = harmonic_register(data, vdd, end - 0.5 * REF_PERIOD)
     figures["decoded"] = int(done)
     figures["harmonic"] = harmonic
-    figures["cal_done"] = int(data["v(cal_done)"][-1] > 0.5 * vdd)
-    figures["locked"] = int(data["v(locked)"][-1] > 0.5 * vdd)
-    locked_at = first_time(time, data["v(locked)"], vdd)
-    figures["lock_declared_us"] = locked_at * 1e6 if locked_at is not None else -1
-    vctrl = data["v(xtop.vctrl)"]
-    figures["vctrl_end_v"] = float(vctrl[-1])
-    return figures, reads
+    figures["cal_done"] = int(value_at(data, "v(cal_done)", end) > 0.5 * vdd)
+    reads = tap_reads(data, vdd)
+    figures["aux_reads"] = len(reads)
+
+    final = {
+        "xtop.vctrl": value_at(data, "v(xtop.vctrl)", end),
+        "xtop.vc1": value_at(data, "v(xtop.vc1)", end),
+    }
+    return figures, reads, lock_phase, final
+
+
+def measure_transistors(path, vdd, cycles, lock_phase, error_deg):
+    data = raw.read(path)
+    time = data["time"]
+    end = cycles * REF_PERIOD
+    if time[-1] < end * 0.999:
+        raise BenchError(f"transistor run stopped at {time[-1] * 1e9:.1f} ns of {end * 1e9:.0f} ns")
+
+    ref_edges = reference_edges(data, vdd)
+    outputs = {
+        "oscillator": (oscillator_edges(data), RATIO),
+        **{name: (crossings.crossings(time, data[f"v({name})"], level=0.5 * vdd, edge="rising"), RATIO // 2)
+           for name in ("ck_t", "ck_c", "dqs_0", "dqs_90", "dqs_180", "dqs_270")},
+    }
+    figures = {}
+    for name, (edges, per_cycle) in outputs.items():
+        figures[f"wander_{name}_deg"] = checked_window(name, edges, ref_edges, per_cycle)["wander_deg"]
+    figures["lock_wander_deg"] = max(figures.values())
+
+    # oscillator periods in every reference cycle of the window
+    osc_edges = outputs["oscillator"][0]
+    counts = [int(np.sum((osc_edges >= a) & (osc_edges < b)))
+              for a, b in zip(ref_edges[-WANDER_CYCLES - 1:-1], ref_edges[-WANDER_CYCLES:])]
+    figures["cycle_count_min"] = min(counts)
+    figures["cycle_count_max"] = max(counts)
+
+    # started late by error_deg, so vctrl must rise
+    window = wander.lock_window(osc_edges, ref_edges, ratio=RATIO, cycles=WANDER_CYCLES)
+    figures["phase_from_lock_deg"] = (window["phase_deg"] - lock_phase + 180.0) % 360.0 - 180.0
+    start, stop = ref_edges[-WANDER_CYCLES - 1], ref_edges[-1]
+    figures["vctrl_change_mv"] = (value_at(data, "v(xtop.vctrl)", stop) - value_at(data, "v(xtop.vctrl)", start)) * 1e3
+    figures["correction_sign_ok"] = int(np.sign(figures["vctrl_change_mv"]) == np.sign(error_deg))
+
+    supply = power.average_power(time, data["v(vdd)"], data["i(vsupply)"], start, stop)
+    supply_aux = power.average_power(time, data["v(vdd)"], data["i(vsupply_aux)"], start, stop)
+    figures["power_mw"] = (supply + supply_aux) * 1e3
+    figures["aux_power_mw"] = supply_aux * 1e3
+    return figures
+
+
+def print_figures(figures, run):
+    print(f"figures of the {run}:")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def main():
@@ -375,33 +458,57 @@ def main():
     work = pathlib.Path(setting("SIGNOFF_DIR"))
     vdd = float(setting("SIGNOFF_VDD"))
     corner = setting("SIGNOFF_CORNER")
-    vvp = ROOT / "build/rtl/leanlock.vvp"
-    if not vvp.exists():
-        raise BenchError(f"{vvp} is missing; run 'make rtl' first")
+    for name in ("leanlock", "leanlock_settle"):
+        if not (ROOT / f"build/rtl/{name}.vvp").exists():
+            raise BenchError(f"build/rtl/{name}.vvp is missing; run 'make rtl' first")
+    top_cells = kit_cells(work, TOP_KIT_CELLS)
 
     code, vctrl, freq, gain, crossing = find_band(work, header, netlist, vdd)
-    print(f"corner {corner}: code {code}, vctrl {vctrl:.4f} V gives {freq / 1e9:.5f} GHz, "
-          f"gain {gain / 1e6:.1f} MHz/V (transistors, oscillator run)")
-    vctl_dll, sample_delay = find_dll(work, header, netlist, vdd)
-    print(f"DLL control {vctl_dll:.4f} V after 80 cycles, reference to hold {sample_delay * 1e12:.0f} ps "
-          "(transistors, DLL run)")
+    print(f"corner {corner}: code {code}, vctrl {vctrl:.4f} V gives {freq / 1e9:.5f} GHz, local gain "
+          f"{gain / 1e6:.1f} MHz/V (transistors, oscillator run)")
+    delay = sample_delay(work, header, netlist, vdd)
+    print(f"reference edge to hold: {delay * 1e12:.0f} ps (transistors, refbuf run)")
 
-    # first samples PHASE_OFFSET_DEG after a rising crossing of the oscillator run
-    period = 1 / TARGET_HZ
-    ref_delay = crossing - sample_delay - REF_EDGE / 2 + PHASE_OFFSET_DEG / 360.0 * period
-    ref_delay -= math.floor((ref_delay - 2e-9) / period) * period
-    deck = work / "loop.sp"
-    deck.write_text(loop_deck(header, netlist, vdd, code, vctrl, vctl_dll, ref_delay, RUN_CYCLES))
-    run_ngspice(deck, work / "loop.log", 3 * 3600)
-    figures, reads = measure_loop(work / "loop.raw", vdd, RUN_CYCLES)
-
+    # settling run: the oscillator starts START_ERROR_DEG late at the first sampling instant
+    first_sample = 2e-9 + REF_EDGE / 2 + delay
+    phase0 = math.radians(-START_ERROR_DEG) - 2 * math.pi * TARGET_HZ * first_sample
+    writes = [(RESET_CYCLES + 1, ADDR_WARM_START, 0x10 | code)]
+    initial = {"xtop.vctrl": vctrl, "xtop.vc1": vctrl, "xtop.xvco.phase": phase0 % (2 * math.pi)}
+    fit = work / "settle_fit.spice"
+    fit.write_text(f".param f_fit={freq:.7g} gain_fit={gain:.5g} v_fit={vctrl:.5f}\n")
+    deck = work / "settle.sp"
+    deck.write_text(loop_deck("leanlock loop bench: settling run, behavioural oscillator", header, netlist,
+                              [fit, BEHAVIOURAL / "vco_behav.spice", BEHAVIOURAL / "leanlock_settle.spice",
+                               top_cells], "leanlock_settle", vdd, 2e-9, writes, initial, SETTLE_CYCLES,
+                              SETTLE_STEP, COMMON_SAVE))
+    run_ngspice(deck, work / "settle.log", 3 * 3600)
+    (work / "loop.raw").rename(work / "settle.raw")
+    settling, reads, lock_phase, final = measure_settling(work / "settle.raw", vdd, SETTLE_CYCLES)
     for index, (t, hi, lo) in enumerate(reads):
-        code_text = "high" if hi and not lo else "low" if lo and not hi else "zero" if not hi and not lo else "both"
-        print(f"aux read {index:2d} (tap {15 - index if index < 16 else '-'}) at {t * 1e9:8.1f} ns: {code_text}")
+        text = "both" if hi and lo else "high" if hi else "low" if lo else "zero"
+        print(f"aux read {index:2d} at {t * 1e9:8.1f} ns: {text}")
+    print_figures(settling, "settling run, behavioural oscillator and divider")
+
+    # transistor run: started at the settled voltages, TRANSISTOR_ERROR_DEG late
+    late = (lock_phase + TRANSISTOR_ERROR_DEG) / 360.0 * OSC_PERIOD
+    ref_delay = crossing - REF_EDGE / 2 - late
+    ref_delay -= math.floor((ref_delay - 2e-9) / OSC_PERIOD) * OSC_PERIOD
+    writes = [(RESET_CYCLES + 1, ADDR_WARM_START, 0x10 | code)]
+    initial = dict(final)
+    initial.update({"xtop.xvco.tank_p": 1.0, "xtop.xvco.tank_n": 0.8,
+                    "xtop.xdivider.latch1_p": vdd, "xtop.xdivider.latch1_n": 0.0})
+    deck = work / "transistors.sp"
+    deck.write_text(loop_deck("leanlock loop bench: transistor run started in lock", header, netlist,
+                              [ROOT / "blocks/leanlock.spice", top_cells], "leanlock", vdd, ref_delay, writes,
+                              initial,
+                              TRANSISTOR_CYCLES, OSC_STEP, COMMON_SAVE + OUTPUT_SAVE))
+    run_ngspice(deck, work / "transistors.log", 3 * 3600)
+    (work / "loop.raw").rename(work / "transistors.raw")
+    figures = measure_transistors(work / "transistors.raw", vdd, TRANSISTOR_CYCLES, lock_phase,
+                                  TRANSISTOR_ERROR_DEG)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["loop_cpu_s"] = children.ru_utime + children.ru_stime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures, "transistor run, ten reference cycles started in lock")
 
 
 if __name__ == "__main__":
