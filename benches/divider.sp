@@ -21,10 +21,9 @@ cload_dqs_180 dqs_180 0 150f
 cload_dqs_270 dqs_270 0 150f
 
 * The ring has a metastable DC point and the transient is noiseless, so one latch starts unbalanced.
-.ic v(xdiv.latch1_p)=1.7 v(xdiv.latch1_n)=1.3
+.ic v(xdiv.latch1_p)=1.6 v(xdiv.latch1_n)=1.5
 
 .control
-set wr_singlescale
 tran 1.5625p 12n 0 1.5625p
 
 let failed = 0

@@ -34,7 +34,7 @@ START_ERROR_DEG = 60.0
 # transistor run
 TRANSISTOR_CYCLES = 12
 WANDER_CYCLES = 10
-TRANSISTOR_ERROR_DEG = 10.0
+TRANSISTOR_ERROR_DEG = 5.0
 
 ADDR_WARM_START = 6
 ADDR_HARMONIC = 7
@@ -112,8 +112,8 @@ def vco_deck(header, netlist, points, vdd):
         "* sampler and divider loads, estimated",
         "cbuf_p vbuf_p 0 155f",
         "cbuf_n vbuf_n 0 155f",
-        "cdiv_p vdiv_p 0 20f",
-        "cdiv_n vdiv_n 0 20f",
+        "cdiv_p vdiv_p 0 55f",
+        "cdiv_n vdiv_n 0 55f",
         ".ic v(xvco.tank_p)=1.0 v(xvco.tank_n)=0.8",
         ".control",
         "set num_threads=1",
@@ -225,6 +225,55 @@ def sample_delay(work, header, netlist, vdd):
     return value
 
 
+# DLL control voltage
+
+def line_delay(work, header, netlist, vdd, control):
+    """Sixteen-stage line delay with the detector idle (dll_start low holds vctl where it is put)."""
+    lines = [deck_head("leanlock loop bench: DLL line at a fixed control", header, netlist)]
+    lines += [
+        "vsupply vdd 0 {vdd}",
+        "ibias vdd ib 20u",
+        f"vref ref_src 0 pulse(0 {{vdd}} 2n 0.1n 0.1n 4.9n 10n)",
+        "rref ref_src dll_ref 50",
+        "xdll dll_ref 0 " + " ".join(f"tap{k}" for k in range(16)) + " ib vdd 0 dll",
+        "* multiplexer, comparator and refbuf loads on the taps, estimated",
+    ]
+    lines += [f"ctap{k} tap{k} 0 10f" for k in range(16)]
+    lines += [
+        f".ic v(xdll.vctl)={control:.5f}",
+        ".control",
+        "set num_threads=1",
+        "tran 5p 15n 0 5p",
+        f"meas tran t_first when v(tap0)={vdd / 2} rise=1",
+        f"meas tran t_last when v(xdll.tap16)={vdd / 2} rise=1",
+        "let line = t_last - t_first",
+        "echo $&line > line_delay.dat",
+        ".endc",
+        ".end",
+        "",
+    ]
+    deck = work / "line_delay.sp"
+    deck.write_text("\n".join(lines))
+    run_ngspice(deck, work / "line_delay.log", 600)
+    return float((work / "line_delay.dat").read_text().split()[0])
+
+
+def find_dll_control(work, header, netlist, vdd):
+    """vctl for a line of one reference period, by bisection limited by count."""
+    low, high = 0.0, vdd
+    for _ in range(BISECTIONS + 1):
+        middle = 0.5 * (low + high)
+        if line_delay(work, header, netlist, vdd, middle) < REF_PERIOD:
+            low = middle
+        else:
+            high = middle
+    control = 0.5 * (low + high)
+    delay = line_delay(work, header, netlist, vdd, control)
+    if abs(delay - REF_PERIOD) > 0.01 * REF_PERIOD:
+        raise BenchError(f"the DLL line spans no reference period: {delay * 1e9:.3f} ns at vctl {control:.3f} V")
+    return control
+
+
 # loop decks
 
 def pwl(points):
@@ -305,7 +354,8 @@ def loop_deck(title, header, netlist, includes, top, vdd, ref_delay, writes, ini
 
 
 COMMON_SAVE = [
-    "v(ref)", "v(xtop.vbuf_p)", "v(xtop.vbuf_n)", "v(xtop.vctrl)", "v(xtop.vc1)",
+    "v(ref)", "v(xtop.vbuf_p)", "v(xtop.vbuf_n)", "v(xtop.vdiv_p)", "v(xtop.vdiv_n)", "v(xtop.vctrl)",
+    "v(xtop.vc1)", "v(coil_p)", "v(coil_n)",
     "v(xtop.hold_p)", "v(xtop.hold_n)", "v(xtop.pump_en)", "v(locked)", "v(cal_done)", "v(cal_fail)",
     "v(xtop.mode_a)", "v(xtop.step_a)", "v(xtop.arm_a)", "v(xtop.hi)", "v(xtop.lo)", "v(xtop.gear_a)",
     "v(xtop.ring_rst_a)", "v(reg_rdata7)", "v(reg_rdata3)", "v(reg_rdata2)", "v(reg_rdata1)", "v(reg_rdata0)",
@@ -357,8 +407,13 @@ def reference_edges(data, vdd):
     return crossings.crossings(data["time"], data["v(ref)"], level=0.5 * vdd, edge="rising")
 
 
-def oscillator_edges(data):
-    return crossings.crossings(data["time"], data["v(xtop.vbuf_p)"] - data["v(xtop.vbuf_n)"], edge="rising")
+def oscillator_edges(data, positive, negative):
+    """Rising crossings of the oscillator, taken where the samplers' switching does not load it.
+
+    The sampler buffer's crossings move by about 15 ps while the 150 fF track capacitors hang on
+    it, which is the buffer's loading, not the oscillator's phase.
+    """
+    return crossings.crossings(data["time"], data[positive] - data[negative], edge="rising")
 
 
 def checked_window(name, edges, ref_edges, per_cycle):
@@ -370,7 +425,11 @@ def checked_window(name, edges, ref_edges, per_cycle):
     return window
 
 
-def measure_settling(path, vdd, cycles):
+def held(data, t):
+    return value_at(data, "v(xtop.hold_p)", t) - value_at(data, "v(xtop.hold_n)", t)
+
+
+def measure_settling(path, vdd, cycles, delay):
     data = raw.read(path)
     time = data["time"]
     end = cycles * REF_PERIOD
@@ -378,7 +437,7 @@ def measure_settling(path, vdd, cycles):
         raise BenchError(f"settling run stopped at {time[-1] * 1e9:.1f} ns of {end * 1e9:.0f} ns")
 
     ref_edges = reference_edges(data, vdd)
-    osc_edges = oscillator_edges(data)
+    osc_edges = oscillator_edges(data, "v(xtop.vdiv_p)", "v(xtop.vdiv_n)")
     window = checked_window("oscillator", osc_edges, ref_edges, RATIO)
     figures = {"settle_wander_deg": window["wander_deg"]}
     lock_phase = window["phase_deg"]
@@ -400,14 +459,29 @@ def measure_settling(path, vdd, cycles):
     reads = tap_reads(data, vdd)
     figures["aux_reads"] = len(reads)
 
+    # which crossing the loop holds at the sampling instant, and the held voltage there
+    last = ref_edges[-WANDER_CYCLES - 1:-1] + delay
+    slopes = [value_at(data, "v(xtop.vbuf_p)", t + 2e-12) - value_at(data, "v(xtop.vbuf_n)", t + 2e-12)
+              - value_at(data, "v(xtop.vbuf_p)", t - 2e-12) + value_at(data, "v(xtop.vbuf_n)", t - 2e-12)
+              for t in last]
+    rising = bool(np.mean(slopes) > 0)
+    offset = float(np.mean([held(data, edge + 4e-9) for edge in ref_edges[-WANDER_CYCLES - 1:-1]]))
+    figures["held_offset_mv"] = offset * 1e3
+
+    # the loop's own sign: vctrl against the held voltage over the first pull-in cycles
+    early = [(held(data, edge + 4e-9) - offset,
+              value_at(data, "v(xtop.vctrl)", edge + REF_PERIOD) - value_at(data, "v(xtop.vctrl)", edge))
+             for edge in ref_edges[1:20]]
+    sign = float(np.sign(np.sum([h * v for h, v in early])))
+
     final = {
         "xtop.vctrl": value_at(data, "v(xtop.vctrl)", end),
         "xtop.vc1": value_at(data, "v(xtop.vc1)", end),
     }
-    return figures, reads, lock_phase, final
+    return figures, reads, {"rising": rising, "offset": offset, "sign": sign}, final
 
 
-def measure_transistors(path, vdd, cycles, lock_phase, error_deg):
+def measure_transistors(path, vdd, cycles, lock):
     data = raw.read(path)
     time = data["time"]
     end = cycles * REF_PERIOD
@@ -416,7 +490,7 @@ def measure_transistors(path, vdd, cycles, lock_phase, error_deg):
 
     ref_edges = reference_edges(data, vdd)
     outputs = {
-        "oscillator": (oscillator_edges(data), RATIO),
+        "oscillator": (oscillator_edges(data, "v(coil_p)", "v(coil_n)"), RATIO),
         **{name: (crossings.crossings(time, data[f"v({name})"], level=0.5 * vdd, edge="rising"), RATIO // 2)
            for name in ("ck_t", "ck_c", "dqs_0", "dqs_90", "dqs_180", "dqs_270")},
     }
@@ -432,12 +506,13 @@ def measure_transistors(path, vdd, cycles, lock_phase, error_deg):
     figures["cycle_count_min"] = min(counts)
     figures["cycle_count_max"] = max(counts)
 
-    # started late by error_deg, so vctrl must rise
-    window = wander.lock_window(osc_edges, ref_edges, ratio=RATIO, cycles=WANDER_CYCLES)
-    figures["phase_from_lock_deg"] = (window["phase_deg"] - lock_phase + 180.0) % 360.0 - 180.0
+    # started off lock on purpose: vctrl must move as it did while the settling run pulled in
     start, stop = ref_edges[-WANDER_CYCLES - 1], ref_edges[-1]
-    figures["vctrl_change_mv"] = (value_at(data, "v(xtop.vctrl)", stop) - value_at(data, "v(xtop.vctrl)", start)) * 1e3
-    figures["correction_sign_ok"] = int(np.sign(figures["vctrl_change_mv"]) == np.sign(error_deg))
+    error = np.mean([held(data, edge + 4e-9) for edge in ref_edges[-WANDER_CYCLES - 1:-1]]) - lock["offset"]
+    change = value_at(data, "v(xtop.vctrl)", stop) - value_at(data, "v(xtop.vctrl)", start)
+    figures["held_error_mv"] = error * 1e3
+    figures["vctrl_change_mv"] = change * 1e3
+    figures["correction_sign_ok"] = int(np.sign(error) * np.sign(change) == lock["sign"] != 0)
 
     supply = power.average_power(time, data["v(vdd)"], data["i(vsupply)"], start, stop)
     supply_aux = power.average_power(time, data["v(vdd)"], data["i(vsupply_aux)"], start, stop)
@@ -483,20 +558,22 @@ def main():
                               SETTLE_STEP, COMMON_SAVE))
     run_ngspice(deck, work / "settle.log", 3 * 3600)
     (work / "loop.raw").rename(work / "settle.raw")
-    settling, reads, lock_phase, final = measure_settling(work / "settle.raw", vdd, SETTLE_CYCLES)
+    settling, reads, lock, final = measure_settling(work / "settle.raw", vdd, SETTLE_CYCLES, delay)
     for index, (t, hi, lo) in enumerate(reads):
         text = "both" if hi and lo else "high" if hi else "low" if lo else "zero"
         print(f"aux read {index:2d} at {t * 1e9:8.1f} ns: {text}")
     print_figures(settling, "settling run, behavioural oscillator and divider")
 
-    # transistor run: started at the settled voltages, TRANSISTOR_ERROR_DEG late
-    late = (lock_phase + TRANSISTOR_ERROR_DEG) / 360.0 * OSC_PERIOD
-    ref_delay = crossing - REF_EDGE / 2 - late
+    # transistor run: the sampling instant TRANSISTOR_ERROR_DEG past the crossing that the loop holds
+    target = crossing + (0 if lock["rising"] else OSC_PERIOD / 2) + TRANSISTOR_ERROR_DEG / 360.0 * OSC_PERIOD
+    ref_delay = target - delay - REF_EDGE / 2
     ref_delay -= math.floor((ref_delay - 2e-9) / OSC_PERIOD) * OSC_PERIOD
     writes = [(RESET_CYCLES + 1, ADDR_WARM_START, 0x10 | code)]
+    control = find_dll_control(work, header, netlist, vdd)
+    print(f"DLL control for one period: {control:.4f} V (transistors, DLL line run)")
     initial = dict(final)
-    initial.update({"xtop.xvco.tank_p": 1.0, "xtop.xvco.tank_n": 0.8,
-                    "xtop.xdivider.latch1_p": vdd, "xtop.xdivider.latch1_n": 0.0})
+    initial.update({"xtop.xdll.vctl": control,"xtop.xvco.tank_p": 1.0, "xtop.xvco.tank_n": 0.8,
+                    "xtop.xdivider.latch1_p": 1.6, "xtop.xdivider.latch1_n": 1.5})
     deck = work / "transistors.sp"
     deck.write_text(loop_deck("leanlock loop bench: transistor run started in lock", header, netlist,
                               [ROOT / "blocks/leanlock.spice", top_cells], "leanlock", vdd, ref_delay, writes,
@@ -504,8 +581,7 @@ def main():
                               TRANSISTOR_CYCLES, OSC_STEP, COMMON_SAVE + OUTPUT_SAVE))
     run_ngspice(deck, work / "transistors.log", 3 * 3600)
     (work / "loop.raw").rename(work / "transistors.raw")
-    figures = measure_transistors(work / "transistors.raw", vdd, TRANSISTOR_CYCLES, lock_phase,
-                                  TRANSISTOR_ERROR_DEG)
+    figures = measure_transistors(work / "transistors.raw", vdd, TRANSISTOR_CYCLES, lock)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["loop_cpu_s"] = children.ru_utime + children.ru_stime
     print_figures(figures, "transistor run, ten reference cycles started in lock")

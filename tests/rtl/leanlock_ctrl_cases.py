@@ -330,6 +330,19 @@ async def warm_start_skips_preset_and_sweep(dut):
 
 
 @cocotb.test()
+async def highest_lock_threshold_still_calibrates(dut):
+    plant = Plant(dut, lambda band: 0)
+    recorder = Recorder(dut)
+    await reset(dut)
+    await write_register(dut, ADDR_LOCK_THRESHOLD, 255)
+    cocotb.start_soon(plant.run())
+    cocotb.start_soon(recorder.run())
+    await wait_for(dut, "cal_done", 1, 1200)
+    assert recorder.counts["sweep_starts"] == 1, "the pull-in limit restarted the sweep before the lock count"
+    assert int(dut.cal_fail.value) == 0
+
+
+@cocotb.test()
 async def bank_override_holds_the_code(dut):
     plant = Plant(dut, lambda band: -1)
     recorder = Recorder(dut)

@@ -16,6 +16,7 @@ CASES = [
     "false_lock_at_3p1_ghz_moves_the_code",
     "falling_edge_polarity_reads_3p3_ghz_pattern_as_below",
     "warm_start_skips_preset_and_sweep",
+    "highest_lock_threshold_still_calibrates",
     "bank_override_holds_the_code",
     "loss_of_lock_relocks_without_preset",
     "short_loss_is_ignored",

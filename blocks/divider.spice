@@ -1,0 +1,86 @@
+* divider: CML divide-by-two with CMOS quadrature and CK outputs
+
+* CML latch, transparent while ck_track is high
+.subckt divider_latch d_p d_n q_p q_n ck_track ck_hold nbias vdd vss
+XMtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 30x the bias diode, 600 uA
+XMck_track track ck_track tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ steers within 0.2 V of clock
+XMck_hold hold ck_hold tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as ck_track
+XMd_p q_n d_p track vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ full switch on 0.65 V swing
+XMd_n q_p d_n track vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as d_p
+XMx_p q_n q_p hold vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ strong hold, offsets stay out of the timing
+XMx_n q_p q_n hold vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as x_p
+XRload_p vdd q_p vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.1 kohm, 0.65 V swing
+XRload_n vdd q_n vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ as load_p
+Cwire_p q_p vss 5f $ estimated wire load
+Cwire_n q_n vss 5f $ estimated wire load
+.ends divider_latch
+
+* CML to CMOS, AC-coupled self-biased inverter, inverting
+.subckt divider_converter in out vdd vss
+XCin in gate sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF coupling
+XRfeedback out gate vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kohm, bias settles within 8 ns
+XMn out gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pulls the rising phase edge, sized for matching
+XMp out gate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ twice n, mid-rail trip
+Cwire_out out vss 2f $ estimated wire load
+.ends divider_converter
+
+* output inverter for 150 fF
+.subckt divider_driver in out vdd vss
+XMn out in vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 150 fF edges near 100 ps
+XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ twice n
+Cwire_out out vss 10f $ estimated wire load
+.ends divider_driver
+
+* CK buffer, taps a DQS output
+.subckt divider_ck_buffer in out vdd vss
+XMin_n middle in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ small tap on the DQS output
+XMin_p middle in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice n
+XMout_n out middle vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 150 fF edges near 100 ps
+XMout_p out middle vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twice n
+Cwire_middle middle vss 2f $ estimated wire load
+Cwire_out out vss 10f $ estimated wire load
+.ends divider_ck_buffer
+
+* same input as the CK buffer
+.subckt divider_dummy in vdd vss
+XMin_n middle in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the CK buffer input
+XMin_p middle in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the CK buffer input
+Cwire_middle middle vss 2f $ estimated wire load
+.ends divider_dummy
+
+.subckt divider vdiv_p vdiv_n ck_t ck_c dqs_0 dqs_90 dqs_180 dqs_270 ibias vdd vss
+
+* bias
+XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA diode, tail unit
+XRclock_top vdd clock_bias vss sky130_fd_pr__res_high_po w=0.35 l=35 $ 35 kohm, bias 0.65 vdd with bottom
+XRclock_bottom clock_bias vss vss sky130_fd_pr__res_high_po w=0.35 l=65 $ 65 kohm
+XCclock_bias clock_bias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF against the 6.4 GHz common mode
+
+* The clock is AC-coupled and re-biased near 1.17 V, so the tail keeps 0.4 V whatever the buffer's common mode.
+XCclock_p vdiv_p clock_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, about five times the gate load
+XCclock_n vdiv_n clock_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ as clock_p
+XRclock_p clock_p clock_bias vss sky130_fd_pr__res_high_po w=0.35 l=5 $ 6 kohm, corner near 90 MHz
+XRclock_n clock_n clock_bias vss sky130_fd_pr__res_high_po w=0.35 l=5 $ as clock_p
+Cwire_clock_p clock_p vss 5f $ estimated wire load
+Cwire_clock_n clock_n vss 5f $ estimated wire load
+
+* divide-by-two ring, I from latch1 and Q from latch2
+Xlatch1 latch2_n latch2_p latch1_p latch1_n clock_p clock_n ibias vdd vss divider_latch
+Xlatch2 latch1_p latch1_n latch2_p latch2_n clock_n clock_p ibias vdd vss divider_latch
+
+* quadrature paths, one per latch output
+Xconverter_0 latch1_p cmos_0 vdd vss divider_converter
+Xconverter_90 latch2_p cmos_90 vdd vss divider_converter
+Xconverter_180 latch1_n cmos_180 vdd vss divider_converter
+Xconverter_270 latch2_n cmos_270 vdd vss divider_converter
+Xdriver_0 cmos_0 dqs_0 vdd vss divider_driver
+Xdriver_90 cmos_90 dqs_90 vdd vss divider_driver
+Xdriver_180 cmos_180 dqs_180 vdd vss divider_driver
+Xdriver_270 cmos_270 dqs_270 vdd vss divider_driver
+
+* CK from the I phases; the Q phases carry the same input load
+Xck_t dqs_0 ck_t vdd vss divider_ck_buffer
+Xck_c dqs_180 ck_c vdd vss divider_ck_buffer
+Xdummy_90 dqs_90 vdd vss divider_dummy
+Xdummy_270 dqs_270 vdd vss divider_dummy
+.ends divider
