@@ -35,6 +35,9 @@ START_ERROR_DEG = 60.0
 TRANSISTOR_CYCLES = 12
 WANDER_CYCLES = 10
 TRANSISTOR_ERROR_DEG = 5.0
+PROBE_CYCLES = 4
+# held swing over buffer swing at 3.2 GHz, from the detector bench (0.23 V/rad of 0.3 V)
+TRACK_GAIN = 0.78
 
 ADDR_WARM_START = 6
 ADDR_HARMONIC = 7
@@ -54,7 +57,8 @@ def setting(name):
     return value
 
 
-def run_ngspice(deck_path, log_path, limit_s):
+def run_ngspice(deck_path, log_path, limit_s, may_fail=()):
+    """Run a deck; any error fails it, except a failed measure of a name in may_fail."""
     command = ["ngspice", "-b", str(deck_path)]
     with open(log_path, "w") as log:
         result = subprocess.run(command, cwd=deck_path.parent, stdout=log,
@@ -62,8 +66,10 @@ def run_ngspice(deck_path, log_path, limit_s):
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {deck_path.name} (exit {result.returncode}), see {log_path}")
+    lines = [line for line in text.splitlines()
+             if not any(f"measure  {name}  " in line for name in may_fail)]
     for marker in FATAL:
-        if marker in text:
+        if any(marker in line for line in lines):
             raise BenchError(f"ngspice reported '{marker}' on {deck_path.name}, see {log_path}")
     return text
 
@@ -101,7 +107,13 @@ def vco_deck(header, netlist, points, vdd):
     lines = [deck_head("leanlock loop bench: oscillator search", header, netlist)]
     lines += [
         "vsupply vdd 0 {vdd}",
-        "ibias vdd ib 20u",
+        "* the bias cell's own current, which moves the oscillator by several MHz against an ideal 20 uA",
+        "xbias vdd 0 vdd ib_sspd ib ib_dll ib_aux ib_div vpreset bias",
+        "* other blocks' bias diodes, estimated",
+        "rib_sspd ib_sspd 0 40k",
+        "rib_dll ib_dll 0 40k",
+        "rib_aux ib_aux 0 40k",
+        "rib_div ib_div 0 40k",
         "rctrl vctrl_src vctrl 1k",
         "vctrl vctrl_src 0 0.9",
     ]
@@ -208,8 +220,8 @@ def sample_delay(work, header, netlist, vdd):
         ".control",
         "set num_threads=1",
         "tran 5p 35n",
-        f"meas tran t_ref when v(ref)={vdd / 2} rise=3",
-        f"meas tran t_hold when v(trk_p)={vdd / 2} fall=3",
+        f"meas tran t_ref when v(ref)={vdd / 2} rise=1 td=21n",
+        f"meas tran t_hold when v(trk_p)={vdd / 2} fall=1 td=21n",
         "let delay = t_hold - t_ref",
         "echo $&delay > sample_delay.dat",
         ".endc",
@@ -243,8 +255,10 @@ def line_delay(work, header, netlist, vdd, control):
         f".ic v(xdll.vctl)={control:.5f}",
         ".control",
         "set num_threads=1",
-        "tran 5p 15n 0 5p",
+        "tran 5p 20n 0 5p",
         f"meas tran t_first when v(tap0)={vdd / 2} rise=1",
+        "* a line longer than the run keeps this value, which reads as too long",
+        "let t_last = 1",
         f"meas tran t_last when v(xdll.tap16)={vdd / 2} rise=1",
         "let line = t_last - t_first",
         "echo $&line > line_delay.dat",
@@ -254,7 +268,7 @@ def line_delay(work, header, netlist, vdd, control):
     ]
     deck = work / "line_delay.sp"
     deck.write_text("\n".join(lines))
-    run_ngspice(deck, work / "line_delay.log", 600)
+    run_ngspice(deck, work / "line_delay.log", 600, may_fail=("t_last",))
     return float((work / "line_delay.dat").read_text().split()[0])
 
 
@@ -319,9 +333,10 @@ def register_sources(writes, read_address, cycles, vdd):
 def loop_deck(title, header, netlist, includes, top, vdd, ref_delay, writes, initial, cycles, step, save):
     """A deck around the top level `top` (leanlock, or the settling run's leanlock_settle)."""
     lines = [deck_head(title, header, netlist, includes)]
+    if (ROOT / f"build/rtl/{top}.vvp").exists():
+        lines.append(f".model {top}_logic d_cosim simulation=\"ivlng\" sim_args=[\"{ROOT}/build/rtl/{top}.vvp\"] "
+                     "delay=300p")
     lines += [
-        f".model {top}_logic d_cosim simulation=\"ivlng\" sim_args=[\"{ROOT}/build/rtl/{top}.vvp\"] "
-        "delay=300p",
         "vsupply vdd 0 {vdd}",
         "vsupply_aux vdd_aux 0 {vdd}",
         f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6g} {REF_EDGE} {REF_EDGE} 4.7n 10n)",
@@ -362,6 +377,39 @@ COMMON_SAVE = [
 ]
 OUTPUT_SAVE = ["v(xtop.xdll.vctl)", "v(ck_t)", "v(ck_c)", "v(dqs_0)", "v(dqs_90)", "v(dqs_180)", "v(dqs_270)",
                "i(vsupply)", "i(vsupply_aux)", "v(vdd)"]
+
+
+def transistor_top(work, code, vdd):
+    """The top level with the logic's lock-state outputs held by the bench in place of the logic.
+
+    The logic's registers reset to their own start code and wait 32 cycles for the DLL, so a run
+    of a dozen cycles cannot start in lock through it. The held levels still reach the blocks
+    through the top level's own kit buffers.
+    """
+    text = (ROOT / "blocks/leanlock.spice").read_text().splitlines()
+    kept, skipping = [], False
+    for line in text:
+        if line.startswith(("aadc ", "alogic ", "adac ")):
+            skipping = True
+            continue
+        if skipping and line.startswith("+"):
+            continue
+        skipping = False
+        kept.append(line)
+    levels = {f"band{bit}_l": (code >> bit) & 1 for bit in range(4)}
+    levels.update({"step_l": 0, "arm_l": 0, "mode_l": 0, "ring_rst_l": 0, "sweep_l": 0, "preset_l": 0,
+                   "gear_l": 0, "pol_l": 0, "dll_start_l": 1, "locked_l": 1, "cal_done_l": 1,
+                   "cal_fail_l": 0})
+    levels.update({f"reg_rdata{bit}_l": 0 for bit in range(8)})
+    end = kept.index(".ends leanlock")
+    held = ["* lock-state logic levels, held by the bench"]
+    held += [f"vheld_{node} {node} vss {vdd if level else 0}" for node, level in levels.items()]
+    kept[end:end] = held
+    text = "\n".join(kept).replace(".subckt leanlock ", ".subckt leanlock_held ")
+    text = text.replace(".ends leanlock", ".ends leanlock_held")
+    path = work / "leanlock_held.spice"
+    path.write_text(text + "\n")
+    return path
 
 
 # measurements
@@ -418,8 +466,9 @@ def oscillator_edges(data, positive, negative):
 
 def checked_window(name, edges, ref_edges, per_cycle):
     window = wander.lock_window(edges, ref_edges, ratio=RATIO, cycles=WANDER_CYCLES)
-    # a slipped or missing edge reads as lock on a sub-multiple, so the count must be exact
-    if window["crossings"] != per_cycle * WANDER_CYCLES:
+    # An output at a sub-multiple reads as locked, so the count is checked too. A crossing that
+    # sits on a reference edge may fall on either side of it, hence one either way.
+    if abs(window["crossings"] - per_cycle * WANDER_CYCLES) > 1:
         raise BenchError(f"{name} has {window['crossings']} rising crossings in the last {WANDER_CYCLES} "
                          f"reference cycles, expected {per_cycle * WANDER_CYCLES}")
     return window
@@ -521,6 +570,22 @@ def measure_transistors(path, vdd, cycles, lock):
     return figures
 
 
+def probe_error(path, vdd, lock):
+    """How far past the held crossing the first samples of a short transistor run fall, in seconds.
+
+    The held voltage against the settled offset gives it through the sampler's sine, with the
+    amplitude taken as the held swing that the track bandwidth leaves of the buffer's.
+    """
+    data = raw.read(path)
+    ref_edges = reference_edges(data, vdd)
+    error = np.mean([held(data, edge + 4e-9) for edge in ref_edges[1:PROBE_CYCLES - 1]]) - lock["offset"]
+    swing = np.max(np.abs(data["v(xtop.vbuf_p)"] - data["v(xtop.vbuf_n)"])) * TRACK_GAIN
+    angle = math.asin(max(-1.0, min(1.0, error / swing)))
+    if not lock["rising"]:
+        angle = -angle
+    return angle / (2 * math.pi) * OSC_PERIOD, error
+
+
 def print_figures(figures, run):
     print(f"figures of the {run}:")
     for name, value in figures.items():
@@ -568,17 +633,31 @@ def main():
     target = crossing + (0 if lock["rising"] else OSC_PERIOD / 2) + TRANSISTOR_ERROR_DEG / 360.0 * OSC_PERIOD
     ref_delay = target - delay - REF_EDGE / 2
     ref_delay -= math.floor((ref_delay - 2e-9) / OSC_PERIOD) * OSC_PERIOD
-    writes = [(RESET_CYCLES + 1, ADDR_WARM_START, 0x10 | code)]
     control = find_dll_control(work, header, netlist, vdd)
     print(f"DLL control for one period: {control:.4f} V (transistors, DLL line run)")
     initial = dict(final)
-    initial.update({"xtop.xdll.vctl": control,"xtop.xvco.tank_p": 1.0, "xtop.xvco.tank_n": 0.8,
+    initial.update({"xtop.xdll.vctl": control, "xtop.xvco.tank_p": 1.0, "xtop.xvco.tank_n": 0.8,
                     "xtop.xdivider.latch1_p": 1.6, "xtop.xdivider.latch1_n": 1.5})
+    top = transistor_top(work, code, vdd)
+    save = COMMON_SAVE + OUTPUT_SAVE
+
+    # a short probe corrects the start phase for what the fitted run cannot see
+    deck = work / "probe.sp"
+    deck.write_text(loop_deck("leanlock loop bench: transistor probe of the start phase", header, netlist,
+                              [top, top_cells], "leanlock_held", vdd, ref_delay, [], initial, PROBE_CYCLES,
+                              OSC_STEP, save))
+    run_ngspice(deck, work / "probe.log", 3600)
+    (work / "loop.raw").rename(work / "probe.raw")
+    late, error = probe_error(work / "probe.raw", vdd, lock)
+    shift = late - TRANSISTOR_ERROR_DEG / 360.0 * OSC_PERIOD
+    ref_delay -= shift
+    print(f"probe: held voltage {error * 1e3:.1f} mV from the settled offset, samples "
+          f"{late * 1e12:.1f} ps past the crossing, reference moved {-shift * 1e12:.1f} ps (transistors, probe run)")
+
     deck = work / "transistors.sp"
     deck.write_text(loop_deck("leanlock loop bench: transistor run started in lock", header, netlist,
-                              [ROOT / "blocks/leanlock.spice", top_cells], "leanlock", vdd, ref_delay, writes,
-                              initial,
-                              TRANSISTOR_CYCLES, OSC_STEP, COMMON_SAVE + OUTPUT_SAVE))
+                              [top, top_cells], "leanlock_held", vdd, ref_delay, [], initial,
+                              TRANSISTOR_CYCLES, OSC_STEP, save))
     run_ngspice(deck, work / "transistors.log", 3 * 3600)
     (work / "loop.raw").rename(work / "transistors.raw")
     figures = measure_transistors(work / "transistors.raw", vdd, TRANSISTOR_CYCLES, lock)

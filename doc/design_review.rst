@@ -122,3 +122,31 @@ Second review
      - medium
      - Not built yet: the pull-in limit becomes 2 us plus lock_threshold cycles.
      - Pending, with a logic bench case at a threshold of 255.
+
+Found during design
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Over the planned spread (skew +-30 ps, tap error +-12 ps, 255 to 345 mV, thresholds
+       +-150 +-15 mV) the i = +4 samples near +-90 degrees can all fall in the zero window; the
+       pattern then has no high code and reads as true lock.
+     - high
+     - The main-to-tap0 skew budget is held to +-26 ps, where the table generator finds no
+       pattern that maps to two harmonics.
+     - pytest on the generator and the shipped package; ``make afc-table`` fails on ambiguity.
+       The skew bench that holds the budget is not built yet.
+   * - D2
+     - The whole transistor loop flattens to about 9,200 equations and runs at 38 ms a time point
+       at tt, so settling and a pattern read on it would take about five hours a corner.
+     - medium
+     - The loop bench uses the specification's two-run form at every corner.
+     - Loop bench; each figure names its run.

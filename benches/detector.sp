@@ -1,0 +1,286 @@
+detector: sspd and lpf, open loop
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param phase=0 gear=0 pol=0 vstart=0.9
+.param sweep_on=1 sweep_off=2 preset=0 preset_off=1
+.options method=trap
+
+vsupply vdd 0 {vdd}
+vsupply_sspd vdd_sspd 0 {vdd}
+
+* oscillator buffer, 300 mV differential peak
+vosc_p osc_p 0 sin(0.9 0.15 3.2g 0 0 {phase})
+vosc_n osc_n 0 sin(0.9 0.15 3.2g 0 0 {phase+180})
+rosc_p osc_p vbuf_p 100
+rosc_n osc_n vbuf_n 100
+
+* track, hold and pump pulses from the reference buffer
+* The run starts holding, so the gate bootstrap is charged before the first
+* track window (5 to 7.5 ns). The pump follows each sample at 8.75 to 10 ns.
+vtrack_p track_p_in 0 pulse({vdd} 0 4.975n 50p 50p 2.45n 10n)
+vtrack_n track_n_in 0 pulse(0 {vdd} 4.975n 50p 50p 2.45n 10n)
+vpump pump_in 0 pulse({vdd} 0 8.725n 50p 50p 1.2n 10n)
+xdrive_trk_p track_p_in 0 0 vdd vdd trk_p sky130_fd_sc_hd__inv_4
+xdrive_trk_n track_n_in 0 0 vdd vdd trk_n sky130_fd_sc_hd__inv_4
+xdrive_pump pump_in 0 0 vdd vdd pump_en sky130_fd_sc_hd__inv_2
+
+* controls from the logic
+vpol pol_in 0 {vdd*(1-pol)}
+vgear gear_in 0 {vdd*(1-gear)}
+vsweep sweep_in 0 pwl(0 {vdd} {sweep_on} {vdd} {sweep_on+50p} 0 {sweep_off} 0 {sweep_off+50p} {vdd})
+vpreset preset_in 0 pwl(0 {vdd*(1-preset)} {preset_off} {vdd*(1-preset)} {preset_off+50p} {vdd})
+xdrive_pol pol_in 0 0 vdd vdd pol sky130_fd_sc_hd__inv_1
+xdrive_gear gear_in 0 0 vdd vdd gear sky130_fd_sc_hd__inv_1
+xdrive_sweep sweep_in 0 0 vdd vdd sweep sky130_fd_sc_hd__inv_1
+xdrive_preset preset_in 0 0 vdd vdd preset sky130_fd_sc_hd__inv_1
+
+* bias cell outputs
+ibias vdd ibias 20u
+vpreset_level preset_level 0 0.35
+rpreset_level preset_level vpreset 500
+
+xsspd vbuf_p vbuf_n trk_p trk_n pump_en pol gear sweep preset vpreset hold_p hold_n vctrl_pin vc1_pin ibias vdd_sspd 0 sspd
+vmeter_vctrl vctrl_pin vctrl 0
+vmeter_vc1 vc1_pin vc1 0
+xlpf vctrl vc1 gear vdd 0 lpf
+
+* loads
+cvaractor vctrl 0 10f
+caux_p hold_p 0 10f
+caux_n hold_n 0 10f
+
+.ic v(vctrl)={vstart} v(vc1)={vstart} v(hold_p)=0.83 v(hold_n)=0.83
+
+.control
+set num_threads=1
+
+* results kept across runs
+let failures = 0
+let quadrature = vector(2)
+let held_run = vector(10)
+let charge_run = vector(10)
+let supply_run = vector(10)
+let zero_rad = 0
+let delta_rad = 0
+let sample_edge = 0
+let stop_level = 0
+let settled_level = 0
+let ramp_begin = 0
+let ramp_end = 0
+let ramp_charge_vc1 = 0
+let ramp_charge_vctrl = 0
+let preset_vctrl = 0
+let preset_vc1 = 0
+let pi = 3.14159265358979
+
+* Gm runs, by column: gear, above the zero crossing, start of vctrl, pol
+compose run_gear values 0 0 1 1 1 1 1 1 0 0
+compose run_above values 0 1 0 1 0 1 0 1 0 1
+compose run_start values 0.9 0.9 0.9 0.9 0.35 0.35 1.45 1.45 0.9 0.9
+compose run_pol values 0 0 0 0 0 0 0 0 1 1
+
+* zero crossing
+* Two samples in quadrature locate the zero crossing of the held voltage, so
+* the Gm runs sit on it whatever the track delay at this corner.
+foreach k 0 1
+  alterparam phase = {90*$k}
+  reset
+  tran 1.5625p 8.5n
+  let held = v(hold_p) - v(hold_n)
+  let sample = -1e30
+  let edge = -1e30
+  meas tran sample find held at=8n
+  meas tran edge when v(trk_n)=0.9 rise=1
+  if sample < -1e29
+    let failures[0] = 1
+  end
+  if edge < -1e29
+    let failures[0] = 1
+  end
+  let quadrature[$k] = sample
+  let sample_edge[0] = edge
+end
+let zero_rad[0] = -atan(quadrature[0]/quadrature[1])
+if quadrature[1] < 0
+  let zero_rad[0] = zero_rad + pi
+end
+let delta_rad[0] = 0.03/sqrt(quadrature[0]^2 + quadrature[1]^2)
+
+* Gm runs
+* The second pump pulse is measured, as the Gm inputs start from zero and the
+* first pulse comes only 1.25 ns after the first sample.
+foreach k 0 1 2 3 4 5 6 7 8 9
+  let setting = run_gear[$k]
+  alterparam gear = $&setting
+  let setting = run_pol[$k]
+  alterparam pol = $&setting
+  let setting = run_start[$k]
+  alterparam vstart = $&setting
+  let setting = (zero_rad + (2*run_above[$k] - 1)*delta_rad)*180/pi
+  alterparam phase = $&setting
+  reset
+  tran 1.5625p 27.5n
+  let held = v(hold_p) - v(hold_n)
+  let drawn = -v(vdd_sspd)*i(vsupply_sspd)
+  let sample = -1e30
+  let charge = -1e30
+  let supply = -1e30
+  meas tran sample find held at=19.4n
+  meas tran charge integ i(vmeter_vctrl) from=17.5n to=27.5n
+  meas tran supply avg drawn from=17.5n to=27.5n
+  if sample < -1e29
+    let failures[0] = 1
+  end
+  if charge < -1e29
+    let failures[0] = 1
+  end
+  if supply < -1e29
+    let failures[0] = 1
+  end
+  let held_run[$k] = sample
+  let charge_run[$k] = charge
+  let supply_run[$k] = supply
+end
+
+* sweep stop
+* Gear low is the worst case for the step, as the full 12 kohm separates vc1
+* from vctrl. This run and the preset run measure levels, not timing, so they
+* take the coarser step of 50 points an oscillator period.
+alterparam gear = 0
+alterparam pol = 0
+alterparam vstart = 0.87
+let setting = zero_rad*180/pi
+alterparam phase = $&setting
+alterparam sweep_on = 5n
+alterparam sweep_off = 165n
+reset
+tran 6.25p 192n
+let stop_time = -1e30
+let level = -1e30
+let settled = -1e30
+let ramp_start = -1e30
+let ramp_stop = -1e30
+let charge_vc1 = -1e30
+let charge_vctrl = -1e30
+meas tran stop_time when v(sweep)=0.9 fall=1
+meas tran ramp_start find v(vctrl) at=105n
+meas tran ramp_stop find v(vctrl) at=155n
+meas tran charge_vc1 integ i(vmeter_vc1) from=105n to=155n
+meas tran charge_vctrl integ i(vmeter_vctrl) from=105n to=155n
+if stop_time > 0
+  meas tran level find v(vctrl) at=$&stop_time
+  let settle_time = stop_time + 25n
+  meas tran settled find v(vctrl) at=$&settle_time
+end
+if level < 0.9
+  echo "Error: vctrl did not reach mid range before the sweep stopped"
+  let failures[0] = 1
+end
+if ramp_start < -1e29
+  let failures[0] = 1
+end
+if ramp_stop < -1e29
+  let failures[0] = 1
+end
+if charge_vc1 < -1e29
+  let failures[0] = 1
+end
+if charge_vctrl < -1e29
+  let failures[0] = 1
+end
+if settled < -1e29
+  let failures[0] = 1
+end
+let stop_level[0] = level
+let settled_level[0] = settled
+let ramp_begin[0] = ramp_start
+let ramp_end[0] = ramp_stop
+let ramp_charge_vc1[0] = charge_vc1
+let ramp_charge_vctrl[0] = charge_vctrl
+
+* preset from the top of the range, 16 reference cycles
+alterparam vstart = 1.45
+alterparam sweep_on = 1
+alterparam sweep_off = 2
+alterparam preset = 1
+alterparam preset_off = 160n
+reset
+tran 6.25p 161n
+let level_vctrl = -1e30
+let level_vc1 = -1e30
+meas tran level_vctrl find v(vctrl) at=160n
+meas tran level_vc1 find v(vc1) at=160n
+if level_vctrl < -1e29
+  let failures[0] = 1
+end
+if level_vc1 < -1e29
+  let failures[0] = 1
+end
+let preset_vctrl[0] = level_vctrl
+let preset_vc1[0] = level_vc1
+
+* figures
+let pump_time = 1.25n
+let gm = (charge_run[1] - charge_run[0])/(held_run[1] - held_run[0])/pump_time
+let gm_acquisition = (charge_run[3] - charge_run[2])/(held_run[3] - held_run[2])/pump_time
+let gm_acquisition_bottom = (charge_run[5] - charge_run[4])/(held_run[5] - held_run[4])/pump_time
+let gm_acquisition_top = (charge_run[7] - charge_run[6])/(held_run[7] - held_run[6])/pump_time
+* The drift at zero held voltage comes from the gear-low pair, interpolated to zero.
+let charge_zero = charge_run[0] - held_run[0]*gm*pump_time
+let gm_pol = (charge_run[9] - charge_run[8])/(held_run[9] - held_run[8])/pump_time
+let held_offset = -charge_zero/(gm*pump_time)
+let total_capacitance = (ramp_charge_vc1 + ramp_charge_vctrl)/(ramp_end - ramp_begin)
+let vctrl_leak = abs(charge_zero)/10n/total_capacitance
+let sweep_rate = (ramp_end - ramp_begin)/50n
+let sweep_current = ramp_charge_vc1/50n
+let sweep_step = abs(settled_level - stop_level)
+let sampler_gain = (held_run[1] - held_run[0])/(2*delta_rad)
+let oscillator_period = 1/3.2e9
+let sample_delay = -zero_rad/(2*pi)*oscillator_period - sample_edge
+let sample_delay = sample_delay - oscillator_period*floor(sample_delay/oscillator_period + 0.25)
+let preset_error = max(abs(preset_vctrl - 0.35), abs(preset_vc1 - 0.35))
+let power = 0.5*(supply_run[2] + supply_run[3])
+if held_run[1] - held_run[0] < 0.03
+  echo "Error: held voltage does not follow the oscillator phase"
+  let failures[0] = 1
+end
+
+let gm_us = gm*1e6
+let gm_acquisition_us = gm_acquisition*1e6
+let gm_gear_ratio = gm_acquisition/gm
+let gm_acquisition_bottom_us = gm_acquisition_bottom*1e6
+let gm_acquisition_top_us = gm_acquisition_top*1e6
+let gm_pol_us = gm_pol*1e6
+let sampler_gain_v_per_rad = sampler_gain
+let sample_delay_ps = sample_delay*1e12
+let held_offset_mv = held_offset*1e3
+let vctrl_leak_mv_per_us = vctrl_leak*1e-3
+let sweep_rate_v_per_us = sweep_rate*1e-6
+let sweep_current_ua = sweep_current*1e6
+let sweep_step_mv = sweep_step*1e3
+let filter_capacitance_pf = total_capacitance*1e12
+let preset_error_mv = preset_error*1e3
+let power_uw = power*1e6
+
+if failures = 0
+  echo "gm_us = $&gm_us"
+  echo "gm_acquisition_us = $&gm_acquisition_us"
+  echo "gm_gear_ratio = $&gm_gear_ratio"
+  echo "gm_acquisition_bottom_us = $&gm_acquisition_bottom_us"
+  echo "gm_acquisition_top_us = $&gm_acquisition_top_us"
+  echo "gm_pol_us = $&gm_pol_us"
+  echo "sampler_gain_v_per_rad = $&sampler_gain_v_per_rad"
+  echo "sample_delay_ps = $&sample_delay_ps"
+  echo "held_offset_mv = $&held_offset_mv"
+  echo "vctrl_leak_mv_per_us = $&vctrl_leak_mv_per_us"
+  echo "sweep_rate_v_per_us = $&sweep_rate_v_per_us"
+  echo "sweep_current_ua = $&sweep_current_ua"
+  echo "sweep_step_mv = $&sweep_step_mv"
+  echo "filter_capacitance_pf = $&filter_capacitance_pf"
+  echo "preset_error_mv = $&preset_error_mv"
+  echo "power_uw = $&power_uw"
+else
+  echo "Error: detector bench failed, no figures"
+end
+.endc
+.end
