@@ -50,9 +50,9 @@ afc-table: venv
 corner-check:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-# two-run form: settling with the behavioural oscillator, then ten cycles on transistors
+# two-run form: settling with the fitted oscillator, then the whole transistor deck in lock
 loop: corner-check venv rtl
-	LEANLOCK_LOOP_FORM=two-run signoff sim signoff/leanlock.toml loop --corner $(CORNER)
+	signoff sim signoff/leanlock.toml loop --corner $(CORNER)
 
 # one bench at one corner
 sim: corner-check venv rtl

@@ -68,8 +68,9 @@ First review
      - high
      - The select advances on the falling edge of the selected tap; the logic arms one
        evaluation at a time and the result is held until captured.
-     - Aux bench on transistors stepping all sixteen taps at 3.1, 3.2 and 3.3 GHz with the
-       select timing swept; the loop bench reads all sixteen taps in lock.
+     - The aux bench on transistors (stepping all sixteen taps at 3.1, 3.2 and 3.3 GHz with the
+       select timing swept) is written but not yet in the sign-off configuration; the loop
+       bench's settling run reads all sixteen taps through the Verilog stand-in of the aux block.
    * - R8
      - Loss of lock restarted acquisition with a preset while the PHY runs.
      - medium
@@ -95,14 +96,16 @@ Second review
      - high
      - aux has ring_rst, which sets the ring to tap 15 alone; the logic asserts it before every
        pattern read.
-     - Aux bench starts each pass with ring_rst; the loop bench reads sixteen taps after it.
+     - Logic tests check step and arm low during ring_rst; the loop bench's settling run reads
+       sixteen taps after it through the aux stand-in. The aux bench is not yet in sign-off.
    * - S2
      - A one-cycle step level spans two falling edges of the selected taps, so one tap is
        skipped in every pass round the ring.
      - high
      - step is a toggle, synchronised in aux by two flip-flops on the selected tap's falling
        edge, one advance per change; the logic arms only after that latency.
-     - Aux bench with the step timing swept across the period.
+     - The aux block synchronises step with two flip-flops on the selected tap's falling edge; the
+       aux bench that sweeps the step timing is not yet in sign-off.
    * - S3
      - Calibration accepts a lock with vctrl at the edge of the control range, and a small
        drift loses it.
@@ -115,7 +118,8 @@ Second review
      - high
      - refbuf tracks only while tap 12 is high and the reference is low, so the hold lasts
        to 7.5 ns whatever the duty cycle.
-     - refbuf bench prints the track window; a duty-cycle case is not built yet.
+     - refbuf tracks on tap12 and the low reference; the bench case with a 45 % duty reference is
+       not built yet (pending).
    * - S5
      - With lock_threshold at 200 or more, the 2 us pull-in limit restarts the sweep before the
        count completes, so calibration never succeeds.

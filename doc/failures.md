@@ -64,3 +64,14 @@ stated otherwise.
   is judged on the oscillator's tank or the divider buffer and on the outputs.
 - **Kit library expansion.** Including the whole standard-cell library cost 70 s of subcircuit
   expansion a run. The bench takes only the cells the top level adds.
+- **Slope read from one time point.** The transistor run's start phase depends on which crossing
+  the settling loop holds, taken from the buffer's slope 2 ps either side of the sampling
+  instant. Both reads could fall on the same stored point, so at ss the falling crossing was
+  chosen and the run started off lock (lock_corners missed at ss and ff, tt met). Not fixed in
+  this landing; the fix is an interpolated slope over a wider span.
+- **Logic outputs at reset in a short transistor run.** Through the logic, the band stayed at the
+  reset start code for the whole twelve-cycle run, because warm_start applies only after the
+  32-cycle DLL wait, and the oscillator ran 55 MHz off. The transistor run holds the logic's
+  lock-state levels instead.
+- **Bias cell against an ideal 20 uA.** The oscillator search first used an ideal 20 uA bias and
+  found a control voltage 4.5 MHz off what the whole deck needed. The search uses the bias cell.
