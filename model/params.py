@@ -67,6 +67,9 @@ class LoopParams:
     # noise, one-sided phase noise or current densities by source (set by the noise fit)
     noise: dict = field(default_factory=dict)
 
+    # buffer amplitude at 3.2 GHz by band code, where it differs from amplitude_v
+    band_amplitude_v: dict = field(default_factory=dict)
+
     def __post_init__(self):
         self.check()
 
@@ -99,6 +102,9 @@ class LoopParams:
             raise ParameterError(f"{self.corner}: skew_s = {self.skew_s:g} is over half a reference period")
         if len(self.tap_error_s) != TAPS or not np.all(np.abs(self.tap_error_s) < 100e-12):
             raise ParameterError(f"{self.corner}: tap_error_s needs {TAPS} values within 100 ps")
+        for code, value in self.band_amplitude_v.items():
+            if value is None or not np.isfinite(value) or not 0.05 <= value <= 0.9:
+                raise ParameterError(f"{self.corner}: band {code} amplitude {value!r} is outside 0.05 to 0.9 V")
         if len(self.bands) != CODES:
             raise ParameterError(f"{self.corner}: {len(self.bands)} tuning curves, {CODES} expected")
         for band in self.bands:

@@ -1,18 +1,23 @@
 // Start-up sequencer, lock detector, tap reader and register block of leanlock.
-// After the DLL wait the loop is preset, swept until the main held voltage shows six equal
-// window codes, and pulled in until lock_threshold zero codes in a row declare lock. The aux
-// sampler then reads taps 15 down to 0, and the generated table turns the pattern into the
-// harmonic offset i, which either ends calibration or moves the bank code for another attempt.
+// After the DLL wait the loop is preset, swept (at a quarter rate once the codes agree) until
+// the main held voltage shows six equal window codes, and pulled in until lock_threshold zero
+// codes in a row declare lock. The aux sampler then reads taps 15 down to 0, and the generated
+// table turns the pattern into the harmonic offset i, which either ends calibration or moves the
+// bank code for another attempt. Lock is reported only once a read has decoded i = 0, because a
+// loop parked at a half harmonic also gives long runs of zero codes.
 `timescale 1ns / 1ps
 
 module leanlock_ctrl
   import afc_table_pkg::*;
 #(
-  parameter int DLL_WAIT = 32,
+  parameter int DLL_WAIT = 128,
   parameter int STEP_WAIT = 3,
-  parameter int ARM_WAIT = 4,
+  parameter int ARM_WAIT = 5,
   parameter int PRESET_CYCLES = 16,
   parameter int SWEEP_STOP = 6,
+  parameter int SWEEP_BLANK = 32,
+  parameter int SLOW_RUN = 3,
+  parameter int SLOW_DIVIDE = 4,
   parameter int SWEEP_LIMIT = 400,
   parameter int PULL_IN_LIMIT = 200,
   parameter int LOSS_RUN = 4,
@@ -137,6 +142,8 @@ module leanlock_ctrl
   logic [15:0] state_cycles;
   logic [8:0]  sweep_time;
   logic [2:0]  sweep_run;
+  logic [5:0]  sweep_blank;
+  logic [3:0]  sweep_tick;
   logic        sweep_sign;
   logic [7:0]  zero_run;
   logic [2:0]  loss_run;
@@ -167,9 +174,12 @@ module leanlock_ctrl
 
   assign lock_seen = window_zero && zero_run + 8'd1 >= lock_threshold;
   assign loss_seen = !window_zero && loss_run + 3'd1 >= 3'(LOSS_RUN);
-  assign sweep_stop = !window_zero && sweep_sign == hi_q && sweep_run + 3'd1 >= 3'(SWEEP_STOP);
+  assign sweep_stop = !window_zero && sweep_sign == hi_q && sweep_run + 3'd1 >= 3'(SWEEP_STOP)
+                      && sweep_blank == '0;
   assign sweep_expired = sweep_time >= 9'(SWEEP_LIMIT - 1);
-  assign pull_in_expired = state_cycles >= 16'(PULL_IN_LIMIT) + 16'(lock_threshold);
+  // A run of zero codes under way is let finish, so PULL_IN lasts at most PULL_IN_LIMIT plus
+  // lock_threshold cycles. A fixed limit from the stop cut short pull-ins that lock late.
+  assign pull_in_expired = state_cycles >= 16'(PULL_IN_LIMIT) && !window_zero;
   assign calibrating = !cal_done && !cal_fail && !override_enable && state != DLL_SETTLE;
   assign cal_expired = calibrating && cal_timer >= 14'(CAL_LIMIT - 1);
 
@@ -220,6 +230,9 @@ module leanlock_ctrl
           if (state_cycles >= 16'(STEP_WAIT - 1))
             state_next = TAP_ARM;
 
+        // Taps are sampled STEP_WAIT + ARM_WAIT + 1 cycles apart, and that count must stay odd.
+        // At a half harmonic the phase turns half a cycle per reference cycle, so an even spacing
+        // reads every tap on one side of the sine, a one-sided pattern that decodes as true lock.
         TAP_ARM:
           if (state_cycles >= 16'(ARM_WAIT - 1))
             state_next = TAP_CAPTURE;
@@ -257,6 +270,8 @@ module leanlock_ctrl
       state_cycles  <= '0;
       sweep_time    <= '0;
       sweep_run     <= '0;
+      sweep_blank   <= '0;
+      sweep_tick    <= '0;
       sweep_sign    <= 1'b0;
       zero_run      <= '0;
       loss_run      <= '0;
@@ -290,6 +305,17 @@ module leanlock_ctrl
         sweep_sign <= hi_q;
       end
 
+      // A sweep that resumes after a failed pull-in ignores stops for SWEEP_BLANK cycles. A loop
+      // held at the end of the control range shows one code for ever and would stop it at once.
+      if (state == PULL_IN && state_next == SWEEP)
+        sweep_blank <= 6'(SWEEP_BLANK);
+      else if (state == SWEEP && sweep_blank != '0)
+        sweep_blank <= sweep_blank - 6'd1;
+      else if (state != SWEEP)
+        sweep_blank <= '0;
+
+      sweep_tick <= (sweep_tick + 4'd1 >= 4'(SLOW_DIVIDE)) ? 4'd0 : sweep_tick + 4'd1;
+
       // Sweep time per code
       if (state == SWEEP)
         sweep_time <= sweep_time + 9'd1;
@@ -319,7 +345,9 @@ module leanlock_ctrl
       end
 
       // Lock flag
-      if (state == PULL_IN && state_next == TRACK)
+      if (state == PULL_IN && state_next == TRACK && override_enable)
+        locked <= 1'b1;
+      else if (state == DECODE && state_next == TRACK)
         locked <= 1'b1;
       else if ((state == TRACK && state_next == PULL_IN) || state_next == FAIL
                || (state == DECODE && state_next != TRACK))
@@ -382,7 +410,10 @@ module leanlock_ctrl
     end else begin
       dll_start <= 1'b1;
       preset    <= state_next == PRESET;
-      sweep     <= state_next == SWEEP;
+      // Once SLOW_RUN equal codes show the beat under about 15 MHz, the sweep current flows only
+      // one cycle in SLOW_DIVIDE. At full rate the stop came 4 to 9 MHz past the harmonic, more
+      // than the gear pulls in within PULL_IN_LIMIT.
+      sweep     <= state_next == SWEEP && (sweep_run < 3'(SLOW_RUN) || sweep_tick == '0);
       gear      <= state_next == PRESET || state_next == SWEEP || state_next == PULL_IN;
       mode      <= state_next == RING_RESET || state_next == TAP_SELECT
                    || state_next == TAP_ARM || state_next == TAP_CAPTURE;

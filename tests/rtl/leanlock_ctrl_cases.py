@@ -21,6 +21,9 @@ ADDR_STATUS = 5
 ADDR_WARM_START = 6
 ADDR_HARMONIC = 7
 
+SWEEP_STATE = 2
+SWEEP_GAP = 4
+
 
 class Plant:
     """Loop and aux sampler seen through the window comparator, sampled at the falling clock edge.
@@ -40,6 +43,7 @@ class Plant:
         self.arm_delay = None
         self.aux_code = "0"
         self.beat = 0
+        self.cycle = 0
         self.loss_cycles = 0
         self.log = []
 
@@ -67,6 +71,7 @@ class Plant:
     async def run(self):
         while True:
             await FallingEdge(self.dut.clk)
+            self.cycle += 1
             band = int(self.dut.band.value)
             step = int(self.dut.step.value)
             arm = int(self.dut.arm.value)
@@ -144,17 +149,22 @@ class Recorder:
         self.dut = dut
         self.counts = {"preset": 0, "sweep_starts": 0, "ring_rst": 0, "arm_rises": 0, "step_changes": 0}
         self.bands = []
+        self.locked_bands = set()
         self.faults = []
 
     async def run(self):
+        # Near a harmonic the sweep output pulses one cycle in four, so a sweep start is a rise
+        # after more than three low cycles.
         last = {"sweep": 0, "arm": 0, "step": 0}
+        sweep_low = SWEEP_GAP
         while True:
             await RisingEdge(self.dut.clk)
             await Timer(1, unit="ns")
             now = {name: int(getattr(self.dut, name).value) for name in ("sweep", "arm", "step")}
             self.counts["preset"] += int(self.dut.preset.value)
             self.counts["ring_rst"] += int(self.dut.ring_rst.value)
-            self.counts["sweep_starts"] += int(now["sweep"] and not last["sweep"])
+            self.counts["sweep_starts"] += int(now["sweep"] and sweep_low >= SWEEP_GAP)
+            sweep_low = 0 if now["sweep"] else sweep_low + 1
             self.counts["arm_rises"] += int(now["arm"] and not last["arm"])
             self.counts["step_changes"] += int(now["step"] != last["step"])
             if int(self.dut.ring_rst.value) and (now["step"] or now["arm"]):
@@ -162,6 +172,8 @@ class Recorder:
             if now["arm"] and not int(self.dut.mode.value):
                 self.faults.append("arm high in mode 0")
             band = int(self.dut.band.value)
+            if int(self.dut.locked.value):
+                self.locked_bands.add(band)
             if not self.bands or self.bands[-1] != band:
                 self.bands.append(band)
             last = now
@@ -201,10 +213,9 @@ async def check_true_lock(dut, patterns):
     cocotb.start_soon(plant.run())
     cocotb.start_soon(recorder.run())
 
-    await wait_for(dut, "locked", 1, 400)
-    assert int(dut.gear.value) == 0
-    await wait_for(dut, "cal_done", 1, 300)
+    await wait_for(dut, "cal_done", 1, 900)
     assert int(dut.locked.value) == 1
+    assert int(dut.gear.value) == 0
     assert int(dut.mode.value) == 0
     assert await read_register(dut, ADDR_HARMONIC) == 0x80
     assert await read_register(dut, ADDR_STATUS) == 0xC8
@@ -236,17 +247,18 @@ async def sweep_stops_after_six_equal_codes(dut):
     script = {"codes": "HHHHHL" * 30 + "H0H0H0H0H0H" + "0" * 200, "index": 0}
 
     def main_code(band):
-        if not int(dut.sweep.value):
+        if script["index"] == 0 and not int(dut.sweep.value):
             return "0"
         code = script["codes"][script["index"]]
         script["index"] += 1
         return code
 
+    # The sweep output pulses once the codes agree, so the state itself shows the stop.
     plant.main_code = main_code
     await reset(dut)
     cocotb.start_soon(plant.run())
-    await wait_for(dut, "sweep", 1, 100)
-    cycles = await wait_for(dut, "sweep", 0, 300)
+    await wait_for(dut, "sweep", 1, 200)
+    cycles = await wait_for(dut, "state", SWEEP_STATE + 1, 300)
     # 180 codes that never give six equal in a row, then the sixth H among zeros; the input flop adds a cycle
     assert cycles == 180 + 11
 
@@ -269,11 +281,12 @@ async def lock_needs_exactly_threshold_zero_codes(dut):
     await reset(dut)
     await write_register(dut, ADDR_LOCK_THRESHOLD, 10)
     cocotb.start_soon(plant.run())
-    await wait_for(dut, "gear", 1, 60)
+    await wait_for(dut, "gear", 1, 160)
     for _ in range(150):
         await RisingEdge(dut.clk)
-        assert int(dut.locked.value) == 0, "locked after nine zero codes"
+        assert int(dut.mode.value) == 0, "lock declared after nine zero codes"
     run["zeros"] = 10
+    await wait_for(dut, "mode", 1, 200)
     await wait_for(dut, "locked", 1, 200)
 
 
@@ -288,14 +301,16 @@ async def false_lock_at_3p1_ghz_moves_the_code(dut):
     cocotb.start_soon(plant.run())
     cocotb.start_soon(recorder.run())
 
-    await wait_for(dut, "locked", 1, 400)
-    await wait_for(dut, "locked", 0, 300)
+    await wait_for(dut, "mode", 1, 500)
+    await wait_for(dut, "band", 11, 300)
+    assert int(dut.locked.value) == 0, "lock reported before the read"
     assert signed4(await read_register(dut, ADDR_HARMONIC) & 0x0F) == -1
     assert await read_register(dut, ADDR_HARMONIC) & 0x80
     assert int(dut.band.value) == 8 + 4 - 1
     await wait_for(dut, "cal_done", 1, 1000)
     assert await read_register(dut, ADDR_HARMONIC) == 0x80
     assert recorder.bands == [8, 11]
+    assert recorder.locked_bands == {11}, "lock reported at 3.1 GHz"
     assert recorder.counts["preset"] == 16, "the correction must sweep on with no preset"
     assert recorder.counts["sweep_starts"] == 2
 
@@ -321,7 +336,7 @@ async def warm_start_skips_preset_and_sweep(dut):
     await write_register(dut, ADDR_WARM_START, 0x10 | 5)
     cocotb.start_soon(plant.run())
     cocotb.start_soon(recorder.run())
-    await wait_for(dut, "gear", 1, 60)
+    await wait_for(dut, "gear", 1, 160)
     assert int(dut.band.value) == 5
     await wait_for(dut, "cal_done", 1, 400)
     assert recorder.counts["preset"] == 0
@@ -337,7 +352,7 @@ async def highest_lock_threshold_still_calibrates(dut):
     await write_register(dut, ADDR_LOCK_THRESHOLD, 255)
     cocotb.start_soon(plant.run())
     cocotb.start_soon(recorder.run())
-    await wait_for(dut, "cal_done", 1, 1200)
+    await wait_for(dut, "cal_done", 1, 1400)
     assert recorder.counts["sweep_starts"] == 1, "the pull-in limit restarted the sweep before the lock count"
     assert int(dut.cal_fail.value) == 0
 
@@ -350,7 +365,7 @@ async def bank_override_holds_the_code(dut):
     await write_register(dut, ADDR_OVERRIDE, 0x10 | 3)
     cocotb.start_soon(plant.run())
     cocotb.start_soon(recorder.run())
-    await wait_for(dut, "locked", 1, 400)
+    await wait_for(dut, "locked", 1, 500)
     for _ in range(400):
         await RisingEdge(dut.clk)
     assert int(dut.locked.value) == 1
@@ -367,7 +382,7 @@ async def loss_of_lock_relocks_without_preset(dut):
     await reset(dut)
     cocotb.start_soon(plant.run())
     cocotb.start_soon(recorder.run())
-    await wait_for(dut, "cal_done", 1, 700)
+    await wait_for(dut, "cal_done", 1, 900)
 
     plant.loss_cycles = 4
     await wait_for(dut, "locked", 0, 20)
@@ -387,7 +402,7 @@ async def short_loss_is_ignored(dut):
     plant = Plant(dut, lambda band: 0)
     await reset(dut)
     cocotb.start_soon(plant.run())
-    await wait_for(dut, "cal_done", 1, 700)
+    await wait_for(dut, "cal_done", 1, 900)
     plant.loss_cycles = 3
     for _ in range(20):
         await RisingEdge(dut.clk)
@@ -403,7 +418,7 @@ async def periodic_recheck_keeps_true_lock(dut):
     await write_register(dut, ADDR_RECHECK_PERIOD, 8)
     cocotb.start_soon(plant.run())
     cocotb.start_soon(recorder.run())
-    await wait_for(dut, "cal_done", 1, 700)
+    await wait_for(dut, "cal_done", 1, 900)
     start = recorder.counts["ring_rst"]
     for _ in range(3 * (256 + 140)):
         await RisingEdge(dut.clk)
@@ -421,7 +436,7 @@ async def failed_recheck_moves_the_code(dut):
     await write_register(dut, ADDR_RECHECK_PERIOD, 8)
     cocotb.start_soon(plant.run())
     cocotb.start_soon(recorder.run())
-    await wait_for(dut, "cal_done", 1, 700)
+    await wait_for(dut, "cal_done", 1, 900)
 
     # The loop has slipped to 3.3 GHz without the main window noticing
     state["harmonic"] = 1
@@ -461,18 +476,17 @@ async def second_hit_on_the_top_code_ends_in_cal_fail(dut):
 
 def park_at_half_harmonic(dut, plant):
     """3.15 GHz: the main samples alternate in sign and, at 100 mV of 300 mV, both read zero (R1)."""
+    # The oscillator keeps turning while the taps are read, so both use the plant's cycle count.
     phase = math.asin(0.1 / 0.3)
-    cycle = {"n": 0}
 
     def window(volts):
         return "H" if volts > 0.15 else "L" if volts < -0.15 else "0"
 
     def main_code(band):
-        cycle["n"] += 1
-        return window(0.3 * math.sin(phase + math.pi * cycle["n"]))
+        return window(0.3 * math.sin(phase + math.pi * plant.cycle))
 
     def aux_pattern(harmonic, polarity):
-        return "".join(window(0.3 * math.sin(phase + math.pi * cycle["n"] + 2 * math.pi * 31.5 * k / 16))
+        return "".join(window(0.3 * math.sin(phase + math.pi * plant.cycle + 2 * math.pi * 31.5 * k / 16))
                        for k in range(16))
 
     plant.main_code = main_code
@@ -485,7 +499,7 @@ async def half_harmonic_does_not_stop_the_sweep(dut):
     park_at_half_harmonic(dut, plant)
     await reset(dut)
     cocotb.start_soon(plant.run())
-    await wait_for(dut, "sweep", 1, 100)
+    await wait_for(dut, "sweep", 1, 200)
     for _ in range(3000):
         await RisingEdge(dut.clk)
         assert int(dut.locked.value) == 0, "lock reported at 3.15 GHz"

@@ -9,7 +9,7 @@ VVP = ROOT / "build" / "rtl" / "leanlock.vvp"
 SOURCES = ["rtl/afc_table_pkg.sv", "rtl/leanlock_ctrl.sv", "rtl/leanlock_cosim.sv"]
 OUTPUTS = ("band3 band2 band1 band0 step arm mode ring_rst sweep preset gear pol "
            "dll_start locked cal_done cal_fail r7 r6 r5 r4 r3 r2 r1 r0").split()
-TIMES_NS = [20, 40, 100, 400, 590]
+TIMES_NS = [20, 40, 100, 400, 1590]
 
 # reg_addr is held at 5 (status), so reg_rdata shows the band code.
 DECK = """leanlock_ctrl through d_cosim, reset smoke test
@@ -31,7 +31,7 @@ adac [{digital}] [{analog}] logic_out
 
 .control
 set num_threads=1
-tran 20p 600n
+tran 20p 1600n
 {measures}
 meas tran preset_on when v(preset)=0.9 rise=1
 meas tran preset_off when v(preset)=0.9 fall=1
@@ -83,8 +83,8 @@ def test_reset_values(measures):
 
 def test_sequence_after_reset(measures):
     assert level(measures, "dll_start", 40) == 1
-    # The first rising edge after reset is at 35 ns; the DLL wait takes 32 cycles, the preset 16.
-    assert measures["preset_on"] == pytest.approx(345.5e-9, abs=0.5e-9)
+    # The first rising edge after reset is at 35 ns; the DLL wait takes 128 cycles, the preset 16.
+    assert measures["preset_on"] == pytest.approx(1305.5e-9, abs=0.5e-9)
     assert measures["preset_off"] - measures["preset_on"] == pytest.approx(160e-9, abs=0.1e-9)
-    assert level(measures, "sweep", 590) == 1
-    assert level(measures, "gear", 590) == 1
+    assert level(measures, "sweep", 1590) == 1
+    assert level(measures, "gear", 1590) == 1

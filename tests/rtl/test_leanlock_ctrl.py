@@ -26,8 +26,7 @@ CASES = [
     "second_hit_on_the_top_code_ends_in_cal_fail",
     "loop_that_never_locks_ends_in_cal_fail",
     "half_harmonic_does_not_stop_the_sweep",
-    pytest.param("half_harmonic_after_warm_start_never_reports_lock", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: zero codes at 3.15 GHz declare lock before the read rejects it")),
+    "half_harmonic_after_warm_start_never_reports_lock",
 ]
 
 
