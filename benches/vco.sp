@@ -1,4 +1,4 @@
-vco bench: sixteen bands at three control voltages, buffer swing and supply power
+vco bench: sixteen bands at five control voltages, buffer swing, supply power and control ripple
 
 xvco vctrl band3 band2 band1 band0 coil_p coil_n vbuf_p vbuf_n vdiv_p vdiv_n ibias vdd 0 vco
 xcoil coil_p coil_n 0 coil
@@ -35,16 +35,19 @@ cdiv_n vdiv_n 0 20f
 
 .control
 set num_threads=1
-save coil_p coil_n vbuf_p vbuf_n vdd#branch
+save coil_p coil_n vbuf_p vbuf_n vctrl vdd#branch
 
 let supply = @vdd[dc]
-let vctrl_list = vector(3)
+let vctrl_list = vector(5)
 let vctrl_list[0] = 0.35
-let vctrl_list[1] = 0.90
-let vctrl_list[2] = 1.45
-let freq = vector(48)
-let amplitude = vector(48)
-let power = vector(48)
+let vctrl_list[1] = 0.625
+let vctrl_list[2] = 0.90
+let vctrl_list[3] = 1.175
+let vctrl_list[4] = 1.45
+let freq = vector(80)
+let amplitude = vector(80)
+let power = vector(80)
+let ripple = vector(80)
 
 * sweep
 let code = 0
@@ -58,7 +61,7 @@ while code < 16
   alter vband1 dc = supply*bit1
   alter vband0 dc = supply*bit0
   let k = 0
-  while k < 3
+  while k < 5
     let vc = vctrl_list[k]
     alter vctrl dc = vc
 
@@ -71,6 +74,7 @@ while code < 16
     let vbuf_high = -1
     let vbuf_low = 1
     let supply_current = 1
+    let vctrl_swing = -1
     let tank_high = -1
     meas tran t_first when vtank=0 rise=1 td=12n
     meas tran t_last when vtank=0 rise=21 td=12n
@@ -84,15 +88,17 @@ while code < 16
     meas tran vbuf_high max vbuf from=t_first to=t_last
     meas tran vbuf_low min vbuf from=t_first to=t_last
     meas tran supply_current avg vdd#branch from=t_first to=t_last
-    if vbuf_high < 0 or vbuf_low > 0 or supply_current > 0
+    meas tran vctrl_swing pp v(vctrl) from=t_first to=t_last
+    if vbuf_high < 0 or vbuf_low > 0 or supply_current > 0 or vctrl_swing < 0
       echo "error: buffer or supply measure failed at code $&code vctrl $&vc"
       quit 1
     end
 
-    let run = 3*code + k
+    let run = 5*code + k
     let freq[run] = 20/(t_last - t_first)
     let amplitude[run] = (vbuf_high - vbuf_low)/2
     let power[run] = -supply*supply_current
+    let ripple[run] = vctrl_swing
     let f_run = freq[run]
     let a_run = amplitude[run]
     if run = 0
@@ -111,5 +117,8 @@ end
 * highest supply power of all runs
 let vco_power_mw = vecmax(power)*1e3
 echo "vco_power_mw = $&vco_power_mw"
+* Peak to peak over the measuring window, an upper bound for the 6.4 GHz the varactors put on vctrl.
+let vctrl_ripple_mv = vecmax(ripple)*1e3
+echo "vctrl_ripple_mv = $&vctrl_ripple_mv"
 .endc
 .end

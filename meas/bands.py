@@ -5,7 +5,9 @@ import sys
 import numpy as np
 
 CODES = range(16)
-CONTROL_VOLTAGES = (0.35, 0.90, 1.45)
+CONTROL_VOLTAGES = (0.35, 0.625, 0.90, 1.175, 1.45)
+MIDDLE = 0.90
+LOCK_MHZ = 3200.0
 
 
 class BandsError(ValueError):
@@ -56,9 +58,9 @@ def read_table(path):
 def figures(table):
     """Figures as (name, value) pairs, in MHz, MHz/V, mV and GHz."""
     vctrl = np.array(CONTROL_VOLTAGES)
-    lowest, middle, highest = CONTROL_VOLTAGES
+    lowest, highest = CONTROL_VOLTAGES[0], CONTROL_VOLTAGES[-1]
     result = []
-    fine, gain, amp = {}, {}, {}
+    fine, gain, amp, lock_gain = {}, {}, {}, {}
 
     for code in CODES:
         f = np.array([table[code][v][0] for v in CONTROL_VOLTAGES]) / 1e6
@@ -78,9 +80,20 @@ def figures(table):
             (f"band{code}_amp_mv", amp[code]),
         ]
 
+        # local gain where the band holds 3.2 GHz
+        held = np.flatnonzero((f[:-1] <= LOCK_MHZ) & (f[1:] >= LOCK_MHZ))
+        if len(held):
+            k = held[0]
+            lock_gain[code] = (f[k + 1] - f[k]) / (vctrl[k + 1] - vctrl[k])
+            result.append((f"band{code}_gain_3g2_mhz_per_v", lock_gain[code]))
+
+    # No band at 3.2 GHz leaves nothing to judge, which must not read as a small spread.
+    if not lock_gain:
+        raise BandsError(f"no band holds {LOCK_MHZ / 1e3:g} GHz between {lowest} and {highest} V")
+
     bottom = np.array([table[code][lowest][0] for code in CODES]) / 1e6
     top = np.array([table[code][highest][0] for code in CODES]) / 1e6
-    step = np.diff([table[code][middle][0] for code in CODES]) / 1e6
+    step = np.diff([table[code][MIDDLE][0] for code in CODES]) / 1e6
     overlap = np.minimum(top[:-1], top[1:]) - np.maximum(bottom[:-1], bottom[1:])
 
     # The highest amplitude is taken over every run, not over the band minima,
@@ -98,6 +111,9 @@ def figures(table):
         ("band_bottom_ghz", bottom.min() / 1e3),
         ("band_top_ghz", top.max() / 1e3),
         ("overlap_mhz", overlap.min()),
+        ("gain_3g2_min_mhz_per_v", min(lock_gain.values())),
+        ("gain_3g2_max_mhz_per_v", max(lock_gain.values())),
+        ("gain_spread", max(lock_gain.values()) / min(lock_gain.values())),
     ]
     return result
 

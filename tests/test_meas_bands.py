@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-VOLTAGES = (0.35, 0.90, 1.45)
+VOLTAGES = (0.35, 0.625, 0.90, 1.175, 1.45)
 
 
 def table(rising=True):
@@ -24,7 +24,7 @@ def table(rising=True):
     for code in range(16):
         rank = order[code]
         gain = 120.0 + 2.0 * rank
-        amplitudes = (0.300 + 0.001 * rank, 0.290 + 0.001 * rank, 0.310 + 0.001 * rank)
+        amplitudes = tuple(a + 0.001 * rank for a in (0.300, 0.295, 0.290, 0.305, 0.310))
         for vctrl, amplitude in zip(VOLTAGES, amplitudes):
             mhz = base + gain * (vctrl - 0.35) + (4.0 if vctrl == 0.90 else 0.0)
             rows.append((code, vctrl, mhz * 1e6, amplitude))
@@ -34,7 +34,7 @@ def table(rising=True):
 
 
 def write(path, rows):
-    path.write_text("".join(f"{code} {vctrl:.2f} {hz:.6e} {amp:.4f}\n" for code, vctrl, hz, amp in rows))
+    path.write_text("".join(f"{code} {vctrl:.3f} {hz:.6e} {amp:.4f}\n" for code, vctrl, hz, amp in rows))
     return path
 
 
@@ -48,7 +48,8 @@ def figures(path):
     assert result.returncode == 0, result.stderr
     pairs = [line.split(" = ") for line in result.stdout.splitlines()]
     names = [name for name, _ in pairs]
-    assert len(names) == len(set(names)) == 16 * 3 + 10
+    assert len(names) == len(set(names))
+    assert len(names) == 16 * 3 + 13 + sum(name.endswith("_gain_3g2_mhz_per_v") for name in names)
     return {name: float(value) for name, value in pairs}
 
 
@@ -100,6 +101,40 @@ def test_bank_falling_with_code(tmp_path):
     assert values["overlap_mhz"] == pytest.approx(132.0 - 25.0, abs=1e-3)
     assert values["step_min_mhz"] == pytest.approx(-31.1, abs=1e-3)
     assert values["step_max_mhz"] == pytest.approx(-21.1, abs=1e-3)
+
+
+def segmented(gains):
+    """Bands 2905 + 25 code MHz at 0.35 V, rising by the given gain in each 0.275 V step.
+
+    Bands 7 to 11 hold 3.2 GHz, at 120, 95, 70, 45 and 20 MHz above their bottoms.
+    """
+    rows = []
+    for code in range(16):
+        mhz = 2905.0 + 25.0 * code
+        for k, vctrl in enumerate(VOLTAGES):
+            if k:
+                mhz += gains[k - 1] * 0.275
+            rows.append((code, vctrl, mhz * 1e6, 0.300))
+    return rows
+
+
+@pytest.mark.parametrize("gains, expected", [
+    ((100.0, 140.0, 160.0, 120.0), {7: 120.0, 8: 160.0, 9: 160.0, 10: 140.0, 11: 100.0}),
+    ((120.0, 160.0, 140.0, 100.0), {7: 100.0, 8: 140.0, 9: 160.0, 10: 160.0, 11: 120.0}),
+])
+def test_gain_at_3g2(tmp_path, gains, expected):
+    values = figures(write(tmp_path / "bands.dat", segmented(gains)))
+    held = {int(name[4:].split("_")[0]): value for name, value in values.items()
+            if name.endswith("_gain_3g2_mhz_per_v") and name.startswith("band")}
+    assert held == pytest.approx(expected, abs=1e-3)
+    assert values["gain_3g2_min_mhz_per_v"] == pytest.approx(100.0, abs=1e-3)
+    assert values["gain_3g2_max_mhz_per_v"] == pytest.approx(160.0, abs=1e-3)
+    assert values["gain_spread"] == pytest.approx(1.6, abs=1e-6)
+
+
+def test_no_band_at_3g2(tmp_path):
+    rows = [(code, v, hz - 600e6, amp) for code, v, hz, amp in segmented((100.0, 140.0, 160.0, 120.0))]
+    rejected(write(tmp_path / "bands.dat", rows), "no band holds 3.2 GHz")
 
 
 def rejected(path, message):
