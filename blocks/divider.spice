@@ -2,32 +2,34 @@
 
 * CML latch, transparent while ck_track is high
 .subckt divider_latch d_p d_n q_p q_n ck_track ck_hold nbias vdd vss
-XMtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 30x the bias diode, 600 uA
-XMck_track track ck_track tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ steers within 0.2 V of clock
-XMck_hold hold ck_hold tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as ck_track
-XMd_p q_n d_p track vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ full switch on 0.65 V swing
-XMd_n q_p d_n track vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as d_p
+XMtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 30x the bias diode, 600 uA, long for matching
+XMck_track track ck_track tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ its offset moves the latch edge, area against the clock load
+XMck_hold hold ck_hold tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as ck_track
+XMd_p q_n d_p track vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ full switch on 0.57 V swing
+XMd_n q_p d_n track vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as d_p
 XMx_p q_n q_p hold vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ strong hold, offsets stay out of the timing
 XMx_n q_p q_n hold vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as x_p
-XRload_p vdd q_p vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.1 kohm, 0.65 V swing
-XRload_n vdd q_n vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ as load_p
+XRload_p vdd q_p vss sky130_fd_pr__res_high_po w=2.82 l=7 $ 950 ohm, 0.57 V swing, wide for matching
+XRload_n vdd q_n vss sky130_fd_pr__res_high_po w=2.82 l=7 $ as load_p
 Cwire_p q_p vss 5f $ estimated wire load
 Cwire_n q_n vss 5f $ estimated wire load
 .ends divider_latch
 
 * CML to CMOS, AC-coupled self-biased inverter, inverting
+* The pfet is low-threshold. With nfet_01v8 and pfet_01v8 the two thresholds add up to the
+* supply at ss, 1.71 V and -40 C, and the inverter sat in subthreshold at its bias point.
 .subckt divider_converter in out vdd vss
-XCin in gate sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF coupling
+XCin in gate sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF coupling
 XRfeedback out gate vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kohm, bias settles within 8 ns
-XMn out gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pulls the rising phase edge, sized for matching
-XMp out gate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ twice n, mid-rail trip
+XMn out gate vss vss sky130_fd_pr__nfet_01v8 w=26 l=0.3 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ pulls the rising phase edge, long for matching
+XMp out gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.35 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ trip near half supply at every corner
 Cwire_out out vss 2f $ estimated wire load
 .ends divider_converter
 
 * output inverter for 150 fF
 .subckt divider_driver in out vdd vss
 XMn out in vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 150 fF edges near 100 ps
-XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ twice n
+XMp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ low threshold, strong when cold
 Cwire_out out vss 10f $ estimated wire load
 .ends divider_driver
 
@@ -51,16 +53,16 @@ Cwire_middle middle vss 2f $ estimated wire load
 .subckt divider vdiv_p vdiv_n ck_t ck_c dqs_0 dqs_90 dqs_180 dqs_270 ibias vdd vss
 
 * bias
-XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA diode, tail unit
+XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA diode, tail unit
 XRclock_top vdd clock_bias vss sky130_fd_pr__res_high_po w=0.35 l=35 $ 35 kohm, bias 0.65 vdd with bottom
 XRclock_bottom clock_bias vss vss sky130_fd_pr__res_high_po w=0.35 l=65 $ 65 kohm
 XCclock_bias clock_bias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF against the 6.4 GHz common mode
 
-* The clock is AC-coupled and re-biased near 1.17 V, so the tail keeps 0.4 V whatever the buffer's common mode.
-XCclock_p vdiv_p clock_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, about five times the gate load
-XCclock_n vdiv_n clock_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ as clock_p
-XRclock_p clock_p clock_bias vss sky130_fd_pr__res_high_po w=0.35 l=5 $ 6 kohm, corner near 90 MHz
-XRclock_n clock_n clock_bias vss sky130_fd_pr__res_high_po w=0.35 l=5 $ as clock_p
+* The clock is AC-coupled and re-biased near 1.17 V, so the tail keeps its headroom whatever the buffer's common mode.
+XCclock_p vdiv_p clock_p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, input near 55 fF a side
+XCclock_n vdiv_n clock_n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ as clock_p
+XRclock_p clock_p clock_bias vss sky130_fd_pr__res_high_po w=0.35 l=3 $ 3.9 kohm, corner near 80 MHz, settled by 8 ns
+XRclock_n clock_n clock_bias vss sky130_fd_pr__res_high_po w=0.35 l=3 $ as clock_p
 Cwire_clock_p clock_p vss 5f $ estimated wire load
 Cwire_clock_n clock_n vss 5f $ estimated wire load
 
