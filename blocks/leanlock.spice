@@ -10,7 +10,7 @@
 + ck_t ck_c dqs_0 dqs_90 dqs_180 dqs_270 locked cal_done cal_fail coil_p coil_n
 
 * reference path
-xrefbuf ref tap2 tap4 tap12 trk_p trk_n pump_en clk dll_ref vdd vss refbuf
+xrefbuf ref tap0 tap2 tap4 tap12 trk_p trk_n pump_en clk dll_ref vdd vss refbuf
 
 * detector and filter
 xsspd vbuf_p vbuf_n trk_p trk_n pump_en pol_a gear_a sweep_a preset_a vpreset

@@ -1,6 +1,6 @@
 * refbuf: reference buffer, track window, pump pulse and logic clock
 
-.subckt refbuf ref tap2 tap4 tap12 trk_p trk_n pump_en clk dll_ref vdd vss
+.subckt refbuf ref tap0 tap2 tap4 tap12 trk_p trk_n pump_en clk dll_ref vdd vss
 
 * input inverter
 xin_n ref_b ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharp edge for low jitter, 10 fF on the 50 ohm line
@@ -15,25 +15,36 @@ xi4_p tap4_b tap4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 xi12_n tap12_b tap12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, about 1.5 fF on the tap
 xi12_p tap12_b tap12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet
 
-* track window: trk_p = tap12 and not ref
-xrd_n ref_d ref_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the reference polarity
-xrd_p ref_d ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
-xtn1 trk_x ref_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends the track at the reference edge
-xtn2 trk_x tap12_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ track end by tap12 is not timed
-xtp1 trk_s ref_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked pair, twice the single width
-xtp2 trk_x tap12_b trk_s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked pair
-cw_trk_x trk_x vss 2f $ estimated wire load
+* track window: trk_p = tap12 and not tap0
+* The window ends on tap0 through a copy of the aux tap path (tri-state inverter onto a bus,
+* then the sampler clock nand2_4), so the main and aux holds share one edge and matched gates.
+* The bus carries 5 idle tri-state outputs where the aux bus carries 15. The lighter bus moves
+* the edge about 145 ps earlier, which makes up for the heavier switch load on trk_n, the
+* bootstrap turn-off delay and the slower track pole of the main sampler (schematic skew bench
+* at typical).
+xrep_sel tap0 vdd vss vss vdd vdd rep_bus sky130_fd_sc_hd__einvp_2
+xrep_idle1 vss vss vss vss vdd vdd rep_bus sky130_fd_sc_hd__einvp_2
+xrep_idle2 vss vss vss vss vdd vdd rep_bus sky130_fd_sc_hd__einvp_2
+xrep_idle3 vss vss vss vss vdd vdd rep_bus sky130_fd_sc_hd__einvp_2
+xrep_idle4 vss vss vss vss vdd vdd rep_bus sky130_fd_sc_hd__einvp_2
+xrep_idle5 vss vss vss vss vdd vdd rep_bus sky130_fd_sc_hd__einvp_2
+xrep_mux rep_bus vss vss vdd vdd rep_mux sky130_fd_sc_hd__inv_2
+xrep_ring rep_mux vss vss vdd vdd rep_ring sky130_fd_sc_hd__clkinv_1
+xrep_late rep_mux vss vss vdd vdd rep_late sky130_fd_sc_hd__dlygate4sd1_1
+cw_rep_bus rep_bus vss 10f $ estimated wire load, as the aux bus
+cw_rep_mux rep_mux vss 3f $ estimated wire load
+cw_rep_ring rep_ring vss 8f $ estimated wire load, the aux ring clock
+cw_rep_late rep_late vss 3f $ estimated wire load
 
-* complementary drivers
-* The always-on pass gate stands in for the extra inverter on the trk_p side.
-xgn trk_x vdd trk_d vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ sized for one inverter delay
-xgp trk_x vss trk_d vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the nfet
-xdn_n trk_n trk_d vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 40 fF of switch gates with a 50 ps edge
-xdn_p trk_n trk_d vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the nfet
-xmp_n trk_m trk_x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of three into the driver
-xmp_p trk_m trk_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
-xdp_n trk_p trk_m vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same driver as trk_n
-xdp_p trk_p trk_m vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the nfet
+* tap12 opens the window
+xi12d_n tap12_d tap12_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one nand2_4 input
+xi12d_p tap12_d tap12_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
+
+* switch drivers
+* The nand2_4 is the aux sampler clock gate with tap12 on its second input. It drives the main
+* and dummy track switches as the aux one drives its sampler pfets; the inv_8 copies the aux one.
+xrep_off rep_bus tap12_d vss vss vdd vdd trk_n sky130_fd_sc_hd__nand2_4
+xrep_on trk_n vss vss vdd vdd trk_p sky130_fd_sc_hd__inv_8
 cw_trk_p trk_p vss 5f $ estimated wire load
 cw_trk_n trk_n vss 5f $ estimated wire load
 

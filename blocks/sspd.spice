@@ -47,6 +47,48 @@ xboot_off_n boot_off_n trk_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 
 cwire_boot_top_n boot_top_n vss 2f $ estimated wire load
 cwire_boot_gate_n boot_gate_n vss 2f $ estimated wire load
 
+* antiphase dummy track and hold
+* A copy of the track and hold above with trk_p and trk_n swapped. It tracks while the main one
+* holds, so the sampler buffer carries one 150 fF load a side all the time and every aux tap
+* sees the same buffer.
+xanti_track_p vbuf_p anti_gate_p anti_hold_p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as xtrack_p
+xanti_track_n vbuf_n anti_gate_n anti_hold_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as xtrack_n
+xanti_dummy_p anti_hold_p trk_p anti_hold_p vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xdummy_p
+xanti_dummy_n anti_hold_n trk_p anti_hold_n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xdummy_n
+xanti_cap_p anti_hold_p vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ as xhold_cap_p
+xanti_cap_n anti_hold_n vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ as xhold_cap_n
+cwire_anti_hold_p anti_hold_p vss 4f $ estimated wire load
+cwire_anti_hold_n anti_hold_n vss 4f $ estimated wire load
+
+* dummy bootstrap, p side
+* Its hold is only the 2.5 ns main track window, so the charging pfet is twice the main one.
+* The dummy turns on about 0.1 ns after the main switch turns off; with the main's sizes the
+* unloaded gap was 0.24 ns and moved the buffer's crossing before tap 1 by 11 ps.
+xanti_in_p vbuf_p anti_gate_p anti_bottom_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboot_in_p
+xanti_boot_p anti_top_p anti_bottom_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ as xboot_cap_p
+xanti_charge_p anti_top_p anti_gate_p vdd anti_top_p sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges in the 2.5 ns dummy hold
+xanti_pass_p anti_gate_p anti_control_p anti_top_p anti_top_p sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times xboot_pass_p for a quick turn-on
+xanti_control_down_p anti_control_p trk_n anti_bottom_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the wider pass gate
+xanti_control_up_p anti_control_p trk_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the wider pass gate
+xanti_reset_p anti_bottom_p trk_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xboot_reset_p
+xanti_cascode_p anti_gate_p vdd anti_off_p vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xboot_cascode_p
+xanti_off_p anti_off_p trk_p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xboot_off_p
+cwire_anti_top_p anti_top_p vss 2f $ estimated wire load
+cwire_anti_gate_p anti_gate_p vss 2f $ estimated wire load
+
+* dummy bootstrap, n side
+xanti_in_n vbuf_n anti_gate_n anti_bottom_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the p side
+xanti_boot_n anti_top_n anti_bottom_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ as the p side
+xanti_charge_n anti_top_n anti_gate_n vdd anti_top_n sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the p side
+xanti_pass_n anti_gate_n anti_control_n anti_top_n anti_top_n sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the p side
+xanti_control_down_n anti_control_n trk_n anti_bottom_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the p side
+xanti_control_up_n anti_control_n trk_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the p side
+xanti_reset_n anti_bottom_n trk_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the p side
+xanti_cascode_n anti_gate_n vdd anti_off_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the p side
+xanti_off_n anti_off_n trk_p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the p side
+cwire_anti_top_n anti_top_n vss 2f $ estimated wire load
+cwire_anti_gate_n anti_gate_n vss 2f $ estimated wire load
+
 * Gm input isolation
 * The Gm inputs see the held voltage only while holding. The Gm then takes one small
 * step a cycle instead of the tracked 3.2 GHz swing, and is settled when the pump opens.
