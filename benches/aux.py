@@ -1,17 +1,20 @@
 #!/usr/bin/env python3
-"""Aux block bench: tap stepping, window codes, thresholds, latencies and power on transistors."""
+"""Aux block bench: sixteen tap reads at 3.1, 3.2 and 3.3 GHz on transistors, with the select timing swept."""
 
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from meas import raw  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches.loop import kit_cells  # noqa: E402
+from meas import raw, window  # noqa: E402
 from meas.crossings import crossings  # noqa: E402
 
 PERIOD = 10e-9
@@ -21,35 +24,41 @@ EDGE = 60e-12
 START = 20e-9
 AMPLITUDE = 0.3
 COMMON_MODE = 0.9
+SOURCE_RESISTANCE = 100
 BIAS_CURRENT = 20e-6
-STEPS_PER_PERIOD = 200
-GUARD = 0.025
-STRAY = 0.25
+CLOCK_TO_OUTPUT = 0.3e-9
+MAX_STEP = 200e-12
+# Near every hold that is read, a breakpoint every FINE_STEP, about 150 points an oscillator
+# period; elsewhere the 3 GHz tracking is left coarse, since it is overwritten before the hold.
+FINE_STEP = 2e-12
+FINE_BEFORE = 250e-12
+FINE_AFTER = 60e-12
+BENCH_CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfxtp_1"]
+
+# Characterisation run: ring reset, held amplitude and lag at five frequencies, then the threshold
+# staircase. Each amplitude segment sits 25 MHz above its harmonic, so tap 15 samples four phases
+# 90 degrees apart.
+RESET_CYCLES = 2
+AMPLITUDE_FREQUENCIES = (2.825e9, 3.125e9, 3.225e9, 3.325e9, 3.625e9)
+AMPLITUDE_CYCLES = 4
+LOGIC_PHASE = 5e-9
+STAIRCASE = np.array([-36e-3, -24e-3, -12e-3, 0.0, 12e-3, 24e-3, 36e-3])
+# the ladder sets 150 mV at 1.8 V and follows the supply
+THRESHOLD_AT_1V8 = 0.15
+
+# Read run: four logic cycles a tap (step, arm for two cycles, capture), the logic clock moving one
+# tap spacing a read and a third of one between frequencies, so 48 reads see 48 phases.
+CYCLES_PER_TAP = 4
+READS = (("32", 3.2e9, 0.0, 0.0),
+         ("31", 3.1e9, math.radians(11.25), TAP_SPACING / 3),
+         ("33", 3.3e9, math.radians(11.25), 2 * TAP_SPACING / 3))
+FIRST_READ_PHASE = 0.3e-9
+
+# Codes within this of a threshold may read either way; sampling instants that stray this far
+# from the common tap-to-sample delay belong to another tap.
+GUARD = 10e-3
+TAP_TOLERANCE = 20e-12
 HELD_BEFORE = 150e-12
-
-# logic protocol of one tap, in reference cycles
-RESET_CYCLES = 3
-FIRST_STEP = 5
-CYCLES_PER_TAP = 7
-ARM_AFTER_STEP = 3
-READ_AFTER_ARM = 4
-
-# Delay from a tap's rising edge to the instant that the aux sampler holds, at typical. At 3.1
-# and 3.3 GHz the buffer crosses zero that long after the reference edge, so tap 0 samples near a
-# zero crossing, as in lock, and the direction of the pattern is plain.
-SAMPLE_DELAY = 300e-12
-
-# frequency, sign of the phase step from tap to tap, rising zero crossing after the reference
-# edge, and logic clock delay of the first tap
-SWEEPS = {"32": (3.2e9, 0, 0.0, 0.30e-9),
-          "31": (3.1e9, -1, SAMPLE_DELAY, 0.51e-9),
-          "33": (3.3e9, +1, SAMPLE_DELAY, 0.72e-9)}
-
-# bisection of a threshold: window around the nominal value and number of halvings
-BISECTION_SPAN = 0.064
-BISECTIONS = 6
-THRESHOLD = 0.15
-MAIN_CHECK = (0.2, 0.0, -0.2)
 
 
 class BenchError(RuntimeError):
@@ -59,382 +68,406 @@ class BenchError(RuntimeError):
 # Stimulus
 
 def pwl(points):
-    return " ".join(f"{t:.7g} {v:.6g}" for t, v in points)
+    return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
 
 
-def tap_sources(vdd, quiet=()):
-    """Taps k x 625 ps after the reference edge, as PWL sources through kit inverters.
-    A quiet tap stays low while the parameter taps_on is 0."""
+def taps(vdd, active, cycles):
+    """Taps k x 625 ps after each reference edge, PWL sources through kit inverters.
+
+    active(n) gives the taps that run in reference cycle n; the others stay low then."""
     text = ""
-    lead = 1e-9
     for k in range(TAPS):
-        # the source is the inverse of the tap; its pattern starts 1 ns before the rising edge
-        low = "{%g*(1-taps_on)}" % vdd if k in quiet else "0"
-        shape = f"0 {vdd} {lead - EDGE / 2:.7g} {vdd} {lead + EDGE / 2:.7g} {low} " \
-                f"{lead + PERIOD / 2 - EDGE / 2:.7g} {low} {lead + PERIOD / 2 + EDGE / 2:.7g} {vdd} {PERIOD:.7g} {vdd}"
-        delay = START + k * TAP_SPACING - lead
-        text += f"vtap{k} tap{k}_source 0 pwl({shape}) r=0 td={delay:.7g}\n"
+        # the source is the inverse of the tap
+        shape = [(0.0, vdd)]
+        for n in range(cycles):
+            if k in active(n):
+                rise = START + n * PERIOD + k * TAP_SPACING
+                shape += [(rise - EDGE / 2, vdd), (rise + EDGE / 2, 0.0),
+                          (rise + PERIOD / 2 - EDGE / 2, 0.0), (rise + PERIOD / 2 + EDGE / 2, vdd)]
+        lines = ["+ " + pwl(shape[i:i + 8]) for i in range(0, len(shape), 8)]
+        text += f"vtap{k} tap{k}_source 0 pwl(\n" + "\n".join(lines) + ")\n"
         text += f"xtap{k} tap{k}_source 0 0 vdd vdd tap{k} sky130_fd_sc_hd__inv_2\n"
     return text
 
 
-def block(vdd, quiet=()):
-    """The block, its supply and bias, the buffer and main-hold source impedances and the taps."""
-    taps = " ".join(f"tap{k}" for k in range(TAPS))
-    return (f"vdd vdd 0 {vdd}\n"
-            f"vaux vdd vdd_aux 0\n"
-            f"xdut vbuf_p vbuf_n hold_p hold_n {taps} step arm mode ring_rst hi lo ibias vdd_aux 0 aux\n"
-            f"ibias vdd ibias {BIAS_CURRENT}\n"
-            "rbuf_p buf_p vbuf_p 100\nrbuf_n buf_n vbuf_n 100\n"
-            # main held voltage on 150 fF; 10 kohm lets one evaluation's kickback decay before the next
-            "rhold_p main_p hold_p 10k\nrhold_n main_n hold_n 10k\n"
-            "chold_p hold_p 0 150f\nchold_n hold_n 0 150f\n"
-            + tap_sources(vdd, quiet))
+def oscillator(segments):
+    """Buffer sides as a sine in segments of (start, frequency, phase at start, amplitude).
+
+    The expressions depend on time alone; a source that reads a node costs half as many
+    Newton iterations again."""
+    pieces = [f"{amplitude / 2:.6g}*sin({2 * math.pi * frequency:.10g}*(time-{start:.10g})+{phase:.10g})"
+              for start, frequency, phase, amplitude in segments]
+    expression = pieces[-1]
+    for k in range(len(segments) - 2, -1, -1):
+        expression = f"(time < {segments[k + 1][0]:.10g}) ? ({pieces[k]}) : ({expression})"
+    return (f"bbuf_p wave_p 0 v={{{COMMON_MODE}+({expression})}}\n"
+            f"bbuf_n wave_n 0 v={{{COMMON_MODE}-({expression})}}\n")
 
 
-def clock_edges(phases, cycles):
-    """Rising edges of the logic clock; phases[n] is the delay of edge n after its reference edge."""
-    times = [START + phases[0]]
-    for n in range(1, cycles):
-        shift = (phases[n] - phases[n - 1]) % PERIOD
-        times.append(times[-1] + PERIOD + shift)
-    return times
+def fine(windows):
+    """A dummy PWL source whose corners force time points inside the windows."""
+    merged = []
+    for begin, end in sorted(windows):
+        if merged and begin <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], end)
+        else:
+            merged.append([begin, end])
+    times = np.concatenate([np.arange(begin, end, FINE_STEP) for begin, end in merged]) if merged else np.array([0.0])
+    points = [(0.0, 0.0)] + [(t, 1e-6 * (k % 2)) for k, t in enumerate(times) if t > 0]
+    lines = []
+    for k in range(0, len(points), 8):
+        lines.append("+ " + pwl(points[k:k + 8]))
+    return "vfine fine 0 pwl(\n" + "\n".join(lines) + ")\nrfine fine 0 1meg\n"
 
 
-def logic(program, edges, vdd):
-    """The logic clock and kit flip-flops that drive the control pins and capture hi and lo."""
+def logic(edges, pins, vdd):
+    """Logic clock, control pins that change CLOCK_TO_OUTPUT after its edges, and the capture flops.
+
+    pins maps a pin to one level for each edge; each pin is a PWL source through a kit inverter.
+    """
     shape = [(0, vdd)]
     for t in edges:
         shape += [(t - EDGE / 2, vdd), (t + EDGE / 2, 0), (t + PERIOD / 2 - EDGE / 2, 0), (t + PERIOD / 2 + EDGE / 2, vdd)]
     text = f"vclock clock_source 0 pwl({pwl(shape)})\n"
     text += "xclock clock_source 0 0 vdd vdd clock sky130_fd_sc_hd__inv_2\n"
-    for pin, levels in program.items():
-        if isinstance(levels, str):
-            text += f"v{pin} {pin}_data 0 {levels}\n"
-        else:
-            shape = [(0.0, levels[0] * vdd)]
-            for n in range(1, len(levels)):
-                if levels[n] != levels[n - 1]:
-                    # data changes half way between edges, clear of setup and hold
-                    t = (edges[n - 1] + edges[n]) / 2
-                    shape += [(t - 50e-12, levels[n - 1] * vdd), (t + 50e-12, levels[n] * vdd)]
-            text += f"v{pin} {pin}_data 0 pwl({pwl(shape)})\n"
-        text += f"xlogic_{pin} clock {pin}_data 0 0 vdd vdd {pin} sky130_fd_sc_hd__dfxtp_1\n"
+    for pin, levels in pins.items():
+        shape = [(0.0, (1 - levels[0]) * vdd)]
+        for n in range(1, len(levels)):
+            if levels[n] != levels[n - 1]:
+                t = edges[n] + CLOCK_TO_OUTPUT
+                shape += [(t - EDGE / 2, (1 - levels[n - 1]) * vdd), (t + EDGE / 2, (1 - levels[n]) * vdd)]
+        text += f"v{pin} {pin}_source 0 pwl({pwl(shape)})\n"
+        text += f"x{pin} {pin}_source 0 0 vdd vdd {pin} sky130_fd_sc_hd__inv_2\n"
     text += "xread_hi clock hi 0 0 vdd vdd hi_read sky130_fd_sc_hd__dfxtp_1\n"
     text += "xread_lo clock lo 0 0 vdd vdd lo_read sky130_fd_sc_hd__dfxtp_1\n"
     return text
 
 
-def run(deck, name, folder):
-    """Run one deck in the run folder; any ngspice error stops the bench."""
+def deck(title, vdd, files, segments, edges, pins, vectors, stop, windows, active, staircase=None):
+    tap_names = " ".join(f"tap{k}" for k in range(TAPS))
+    stair_p = pwl([(t, v / 2) for t, v in staircase]) if staircase else "0 0"
+    stair_n = pwl([(t, -v / 2) for t, v in staircase]) if staircase else "0 0"
+    lines = [title,
+             *[f".include {path}" for path in files],
+             f"vdd vdd 0 {vdd}",
+             "vaux vdd vdd_aux 0",
+             f"xdut vbuf_p vbuf_n hold_p hold_n {tap_names} step arm mode ring_rst hi lo ibias vdd_aux 0 aux",
+             f"ibias vdd ibias {BIAS_CURRENT}",
+             oscillator(segments) + f"vstair_p buf_p wave_p pwl({stair_p})\nvstair_n buf_n wave_n pwl({stair_n})",
+             fine(windows),
+             f"rbuf_p buf_p vbuf_p {SOURCE_RESISTANCE}",
+             f"rbuf_n buf_n vbuf_n {SOURCE_RESISTANCE}",
+             # main held voltage at zero through the detector's 150 fF
+             f"vmain main 0 {COMMON_MODE}",
+             "rhold_p main hold_p 10k", "rhold_n main hold_n 10k",
+             "chold_p hold_p 0 150f", "chold_n hold_n 0 150f",
+             taps(vdd, active, math.ceil((stop - START) / PERIOD) + 1) + logic(edges, pins, vdd),
+             ".options method=trap klu bypass=1",
+             f".save {' '.join(vectors)}",
+             ".control",
+             f"tran 10p {stop:.9g} 0 {MAX_STEP:.4g}",
+             "write aux.raw",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run(text, name, folder):
+    """Run one deck in the run folder and return its vectors; any ngspice error stops the bench."""
     path = Path(folder) / f"aux_{name}.sp"
     log = path.with_suffix(".log")
-    path.write_text(deck)
+    result = Path(folder) / "aux.raw"
+    if result.exists():
+        result.unlink()
+    path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|interrupted due to error", line)]
-    if done.returncode != 0 or bad:
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    bad = [line for line in output.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                        r"interrupted due to error|singular matrix", line)]
+    if done.returncode != 0 or bad or not result.exists():
         raise BenchError(f"ngspice failed on {path.name}: {bad[:2] or done.returncode}; see {log}")
-    return text
+    vectors = raw.read(result)
+    result.rename(path.with_suffix(".raw"))
+    return vectors
 
 
-# Tap sweep
-
-def sweep_program(taps=TAPS):
-    """Reset, then for each tap: toggle step, wait, arm, wait, read and disarm."""
-    cycles = FIRST_STEP + taps * CYCLES_PER_TAP + 1
-    levels = {"ring_rst": [1 if n < RESET_CYCLES else 0 for n in range(cycles)],
-              "step": [0] * cycles, "arm": [0] * cycles, "mode": [1] * cycles}
-    for i in range(taps):
-        toggle = FIRST_STEP + i * CYCLES_PER_TAP
-        for n in range(toggle, cycles):
-            levels["step"][n] ^= 1
-        for n in range(toggle + ARM_AFTER_STEP, toggle + ARM_AFTER_STEP + READ_AFTER_ARM):
-            levels["arm"][n] = 1
-    return levels, cycles
+def bench_files(folder, netlist):
+    """The signoff header and netlist, and the kit cells that the bench adds and the netlist lacks."""
+    text = netlist.read_text().lower()
+    missing = [name for name in BENCH_CELLS if f".subckt {name} " not in text]
+    files = [netlist]
+    if missing:
+        files.append(kit_cells(folder, missing))
+    return files
 
 
-def sweep_phases(first, cycles):
-    """Each tap's slot moves the logic clock on by one tap spacing, so the step toggles
-    sweep the whole reference period across the sixteen taps."""
+# Waveform helpers
+
+class Waves:
+    def __init__(self, vectors, vdd):
+        self.time = vectors["time"]
+        self.vectors = vectors
+        self.half = vdd / 2
+
+    def wave(self, name):
+        key = f"v({name})"
+        if key not in self.vectors:
+            raise BenchError(f"vector {key} missing from the run")
+        return self.vectors[key]
+
+    def edges(self, name, edge, start, stop, level=None):
+        times = crossings(self.time, self.wave(name), self.half if level is None else level, edge)
+        return times[(times > start) & (times < stop)]
+
+    def last_edge(self, name, edge, before, span=PERIOD):
+        times = self.edges(name, edge, before - span, before)
+        if not len(times):
+            raise BenchError(f"no {edge} edge of {name} in the {span * 1e9:.3g} ns before {before * 1e9:.4g} ns")
+        return float(times[-1])
+
+    def at(self, name, t):
+        return float(np.interp(t, self.time, self.wave(name)))
+
+    def held(self, t):
+        return self.at("xdut.comp_p", t) - self.at("xdut.comp_n", t)
+
+
+def segment_phase(segments, t):
+    """Source phase at t, in radians, with its frequency."""
+    for start, frequency, phase, _ in reversed(segments):
+        if t >= start:
+            return 2 * math.pi * frequency * (t - start) + phase, frequency
+    raise BenchError(f"no source segment at {t}")
+
+
+# Characterisation run
+
+def characterise(vdd, files, folder):
+    amplitude_start = RESET_CYCLES
+    stair_start = amplitude_start + AMPLITUDE_CYCLES * len(AMPLITUDE_FREQUENCIES)
+    evaluations = 2 * len(STAIRCASE)
+    cycles = stair_start + 2 * evaluations + 3
+    edges = [START + n * PERIOD + LOGIC_PHASE for n in range(cycles)]
+
+    segments = [(0.0, AMPLITUDE_FREQUENCIES[0], 0.0, AMPLITUDE)]
+    for s, frequency in enumerate(AMPLITUDE_FREQUENCIES):
+        segments.append((START + (amplitude_start + s * AMPLITUDE_CYCLES) * PERIOD, frequency, 0.0, AMPLITUDE))
+    stair_time = START + stair_start * PERIOD + 1e-9
+    segments.append((stair_time, 0.0, 0.0, 0.0))
+
+    # staircase levels: hi latch first, then lo, one level for two cycles
+    nominal = THRESHOLD_AT_1V8 * vdd / 1.8
+    levels = list(nominal + STAIRCASE) + list(-nominal + STAIRCASE)
+    staircase = [(0.0, 0.0), (stair_time - EDGE, 0.0)]
+    for m, level in enumerate(levels):
+        t = stair_time + 2 * m * PERIOD
+        staircase += [(t, level), (t + 2 * PERIOD - EDGE, level)]
+
+    arm = [0] * cycles
+    for m in range(evaluations):
+        arm[stair_start + 2 * m] = 1
+    pins = {"ring_rst": [1 if n < RESET_CYCLES else 0 for n in range(cycles)],
+            "step": [0] * cycles, "arm": arm, "mode": [1] * cycles}
+    vectors = ["v(tap15)", "v(xdut.sampler_on)", "v(xdut.eval_clock)", "v(xdut.latch_clock)",
+               "v(xdut.comp_p)", "v(xdut.comp_n)", "v(xdut.comp_hi)", "v(xdut.comp_lo)", "v(hi_read)", "v(lo_read)"]
+    stop = edges[-1] + 2e-9
+    # the hold lies 0.2 to 0.7 ns after the tap pin over the corners
+    windows = [(START + n * PERIOD + (TAPS - 1) * TAP_SPACING + 0.1e-9, START + n * PERIOD + (TAPS - 1) * TAP_SPACING + 0.8e-9)
+               for n in range(amplitude_start, stair_start)]
+    # tap 15, which the ring selects after reset, runs with its two neighbours
+    text = deck("aux bench: sampler gain and thresholds", vdd, files, segments, edges, pins, vectors, stop,
+                windows, lambda n: (0, TAPS - 2, TAPS - 1), staircase=staircase)
+    waves = Waves(run(text, "characterise", folder), vdd)
+
+    # held amplitude and lag at tap 15, four holds a frequency
+    fits = {}
+    delays = []
+    for s, frequency in enumerate(AMPLITUDE_FREQUENCIES):
+        phases, held, holds = [], [], []
+        for n in range(amplitude_start + s * AMPLITUDE_CYCLES, amplitude_start + (s + 1) * AMPLITUDE_CYCLES):
+            tap = START + n * PERIOD + (TAPS - 1) * TAP_SPACING
+            pin = waves.edges("tap15", "rising", tap - 0.2e-9, tap + 0.3e-9)
+            opened = waves.edges("xdut.sampler_on", "falling", tap, tap + 1e-9)
+            fired = waves.edges("xdut.eval_clock", "rising", tap, tap + 2e-9)
+            if len(pin) != 1 or len(opened) != 1 or len(fired) != 1:
+                raise BenchError(f"tap 15 hold of cycle {n}: {len(pin)} tap edges, {len(opened)} holds, "
+                                 f"{len(fired)} evaluation clocks")
+            phases.append(segment_phase(segments, opened[0])[0])
+            held.append(waves.held(fired[0]))
+            holds.append((pin[0], opened[0]))
+        amplitude, lag, offset, residual = window.sampler_fit(phases, held)
+        lag_time = lag / (2 * math.pi * frequency)
+        if not 0.3 * AMPLITUDE < amplitude < 1.1 * AMPLITUDE or not -100e-12 < lag_time < 200e-12:
+            raise BenchError(f"sampler fit at {frequency / 1e9} GHz out of range: {amplitude * 1e3:.1f} mV, "
+                             f"lag {lag_time * 1e12:.1f} ps")
+        fits[frequency] = {"amplitude": amplitude, "lag": lag_time, "offset": offset, "residual": residual}
+        delays += [opened - pin - lag_time for pin, opened in holds]
+
+    # thresholds from the held sample just before each latch decision
+    samples, references, hi, lo = [], [], [], []
+    for m in range(evaluations):
+        early = START + (stair_start + 2 * m + 1) * PERIOD
+        fired = waves.edges("xdut.latch_clock", "rising", early, early + 2 * PERIOD)
+        if len(fired) != 1:
+            raise BenchError(f"staircase step {m}: {len(fired)} latch decisions")
+        samples.append(waves.held(fired[0] - HELD_BEFORE))
+        references.append(waves.at("xdut.comp_hi", fired[0] - HELD_BEFORE) - waves.at("xdut.comp_lo", fired[0] - HELD_BEFORE))
+        read = next(t for t in edges if t > fired[0] + 1e-9) + 1.5e-9
+        hi.append(int(waves.at("hi_read", read) > waves.half))
+        lo.append(int(waves.at("lo_read", read) > waves.half))
+    half = len(STAIRCASE)
+    print("staircase (held_mv reference_mv hi lo): " + ", ".join(
+        f"{1e3 * x:.1f} {1e3 * r:.1f} {h} {l}" for x, r, h, l in zip(samples, references, hi, lo)), file=sys.stderr)
+    thresholds = {"hi": window.threshold(samples[:half], hi[:half], above=True),
+                  "lo": window.threshold(samples[half:], lo[half:], above=False)}
+    if any(hi[half:]) or any(lo[:half]):
+        raise BenchError("a latch decided on the wrong side of the window in the staircase")
+    reference = float(np.mean(references))
+    pin_delay = float(np.median([pin for pin, _ in holds])) - (START + (TAPS - 1) * TAP_SPACING)
+    hold_delay = float(np.median([opened - pin for pin, opened in holds]))
+    return {"fits": fits, "thresholds": thresholds, "reference": reference, "hold_delay": hold_delay,
+            "sample_delay": float(np.median(delays)), "pin_delay": pin_delay % PERIOD}
+
+
+def interpolated(fits, frequency, key):
+    points = sorted(fits)
+    return float(np.interp(frequency, points, [fits[f][key] for f in points]))
+
+
+# Read run
+
+def read_taps(vdd, files, folder, measured):
+    slots = TAPS * len(READS)
+    first = RESET_CYCLES
+    cycles = first + slots * CYCLES_PER_TAP + 1
     phases = []
     for n in range(cycles):
-        slot = max(0, (n - FIRST_STEP) // CYCLES_PER_TAP)
-        phases.append((first + slot * TAP_SPACING) % PERIOD)
-    return phases
+        slot = min(max(0, (n - first) // CYCLES_PER_TAP), slots - 1)
+        shift = READS[slot // TAPS][3]
+        phases.append((FIRST_READ_PHASE + shift + slot * TAP_SPACING) % PERIOD)
+    edges = [START + phases[0]]
+    for n in range(1, cycles):
+        edges.append(edges[-1] + PERIOD + (phases[n] - phases[n - 1]) % PERIOD)
 
+    # each frequency starts 1 ns after the first edge of its reads, with tap 0 sampled at its set phase
+    segments = []
+    tap0 = measured["pin_delay"] + measured["sample_delay"]
+    for index, (_, frequency, phase, _) in enumerate(READS):
+        begin = 0.0 if index == 0 else edges[first + index * TAPS * CYCLES_PER_TAP] + 1e-9
+        instant = START + tap0
+        segments.append((begin, frequency, (phase - 2 * math.pi * frequency * (instant - begin)) % (2 * math.pi), AMPLITUDE))
 
-SWEEP_VECTORS = ["step", "arm", "hi", "lo", "hi_read", "lo_read", "tap0", "xdut.latch_clock",
-                 "xdut.comp_p", "xdut.comp_n", "xdut.comp_hi", "xdut.comp_lo"] + [f"xdut.sel{k}" for k in range(TAPS)]
+    step, arm = [0] * cycles, [0] * cycles
+    for slot in range(slots):
+        base = first + slot * CYCLES_PER_TAP
+        if slot:
+            for n in range(base, cycles):
+                step[n] ^= 1
+        arm[base + 1] = arm[base + 2] = 1
+    pins = {"ring_rst": [1 if n < RESET_CYCLES else 0 for n in range(cycles)],
+            "step": step, "arm": arm, "mode": [1] * cycles}
+    vectors = [f"v(tap{k})" for k in range(TAPS)] + [
+        "v(xdut.sampler_on)", "v(xdut.latch_clock)", "v(xdut.ring_shift)", "v(xdut.comp_p)", "v(xdut.comp_n)",
+        "v(hi)", "v(lo)", "v(hi_read)", "v(lo_read)", "v(step)", "v(arm)", "i(vaux)"]
+    stop = edges[-1] + 2.5e-9
+    # fine steps before the holds that can be evaluated: the tap's rising edges one to two
+    # cycles after arm, allowing 0.3 to 1.5 ns from the tap pin to the evaluation clock
+    windows = []
+    for slot in range(slots):
+        tap = TAPS - 1 - slot % TAPS
+        armed = edges[first + slot * CYCLES_PER_TAP + 1] + CLOCK_TO_OUTPUT
+        pin = START + tap * TAP_SPACING + measured["pin_delay"]
+        count = math.floor((armed + 8.5e-9 - pin) / PERIOD)
+        for n in range(count, count + 3):
+            rise = pin + n * PERIOD
+            if armed + 8.5e-9 < rise < armed + 19.7e-9:
+                hold = rise + measured["hold_delay"]
+                windows.append((hold - FINE_BEFORE, hold + FINE_AFTER))
+    # The tap being read runs with both neighbours and the tap read before it, which stays selected
+    # until the ring shifts. Edges of the other twelve taps would double the run time and only
+    # couple onto the bus through disabled drivers.
+    def active(n):
+        slot = min(max(0, (n - first) // CYCLES_PER_TAP), slots - 1)
+        tap = TAPS - 1 - slot % TAPS
+        return {(tap + shift) % TAPS for shift in (-1, 0, 1, 2)}
 
-
-def sweep_deck(name, frequency, zero, first_phase, vdd, header, netlist, taps=TAPS):
-    levels, cycles = sweep_program(taps)
-    edges = clock_edges(sweep_phases(first_phase, cycles), cycles)
-    stop = edges[-1] + 2e-9
-    phase = (-360.0 * frequency * (START + zero)) % 360.0
-    vectors = " ".join(f"v({name})" for name in SWEEP_VECTORS)
-    deck = (f"aux tap sweep at {frequency / 1e9:.2f} GHz\n"
-            f".include {header}\n.include {netlist}\n"
-            + block(vdd)
-            + f"vbuf_p buf_p 0 sin({COMMON_MODE} {AMPLITUDE / 2} {frequency} 0 0 {phase:.6f})\n"
-            + f"vbuf_n buf_n 0 sin({COMMON_MODE} {-AMPLITUDE / 2} {frequency} 0 0 {phase:.6f})\n"
-            + f"vmain_p main_p 0 {COMMON_MODE}\nvmain_n main_n 0 {COMMON_MODE}\n"
-            + logic(levels, edges, vdd)
-            + ".options method=trap klu bypass=1\n"
-            + ".control\n"
-            + f"save {vectors}\n"
-            + f"tran 10p {stop:.7g} 0 {PERIOD / STEPS_PER_PERIOD:.4g}\n"
-            + "linearize\n"
-            + f"write aux_{name}.raw {vectors}\n"
-            + ".endc\n.end\n")
-    return deck, edges
-
-
-def first_crossing(time, signal, level, edge, start, stop):
-    times = crossings(time, signal, level, edge)
-    times = times[(times >= start) & (times <= stop)]
-    return times
-
-
-def analyse_sweep(vectors, edges, vdd, taps=TAPS):
-    """Per tap: the read code, the held sample, and the step and arm timing."""
-    time = vectors["time"]
-    half = vdd / 2
-
-    def wave(name):
-        return vectors[f"v({name})"]
+    text = deck("aux bench: tap reads", vdd, files, segments, edges, pins, vectors, stop, windows, active)
+    vectors = run(text, "reads", folder)
+    waves = Waves(vectors, vdd)
 
     reads = []
-    for i in range(taps):
-        tap = (TAPS - 2 - i) % TAPS
-        slot = FIRST_STEP + i * CYCLES_PER_TAP
-        toggle, armed, read = edges[slot], edges[slot + ARM_AFTER_STEP], edges[slot + CYCLES_PER_TAP]
-
-        step = first_crossing(time, wave("step"), half, "both", toggle, toggle + 2e-9)
-        chosen = first_crossing(time, wave(f"xdut.sel{tap}"), half, "rising", toggle, read)
-        arm = first_crossing(time, wave("arm"), half, "rising", armed, armed + 2e-9)
-        evaluations = first_crossing(time, wave("xdut.latch_clock"), half, "rising", armed, read)
-        if len(step) != 1 or len(arm) != 1:
-            raise BenchError(f"tap {tap}: the logic did not toggle step or raise arm once")
-
-        after = read + 1.5e-9
-        selected = [k for k in range(TAPS) if np.interp(after, time, wave(f"xdut.sel{k}")) > half]
-        entry = {"tap": tap, "step": step[0], "arm": arm[0], "selected": selected,
-                 "evaluations": evaluations, "chosen": chosen,
-                 "hi": int(np.interp(after, time, wave("hi_read")) > half),
-                 "lo": int(np.interp(after, time, wave("lo_read")) > half)}
-        if len(evaluations):
-            # held sample and reference, clear of the hold edge and of the latch's kickback
-            instant = evaluations[0] - HELD_BEFORE
-            entry["sample"] = float(np.interp(instant, time, wave("xdut.comp_p"))
-                                    - np.interp(instant, time, wave("xdut.comp_n")))
-            entry["reference"] = float(np.interp(instant, time, wave("xdut.comp_hi"))
-                                       - np.interp(instant, time, wave("xdut.comp_lo")))
-            # when hi or lo changes, the delay from the latch clock to the pin
-            changes = np.concatenate([first_crossing(time, wave(pin), half, "both", evaluations[0], evaluations[0] + 3e-9)
-                                      for pin in ("hi", "lo")])
-            entry["output_delay"] = float(changes.max() - evaluations[0]) if len(changes) else None
+    for slot in range(slots):
+        base = first + slot * CYCLES_PER_TAP
+        tap = TAPS - 1 - slot % TAPS
+        entry = {"slot": slot, "name": READS[slot // TAPS][0], "tap": tap, "problem": None}
         reads.append(entry)
-    return reads
+        fired = waves.edges("xdut.latch_clock", "rising", edges[base + 1], edges[base + CYCLES_PER_TAP])
+        if len(fired) != 1:
+            entry["problem"] = f"{len(fired)} latch decisions"
+            continue
+        fire = float(fired[0])
+        hold = waves.last_edge("xdut.sampler_on", "falling", fire, span=2e-9)
+        entry["hold"] = hold
+        entry["tap_delay"] = hold - waves.last_edge(f"tap{tap}", "rising", hold)
+        entry["held"] = waves.held(fire - HELD_BEFORE)
+        capture = edges[base + CYCLES_PER_TAP] + 1.5e-9
+        entry["hi"] = int(waves.at("hi_read", capture) > waves.half)
+        entry["lo"] = int(waves.at("lo_read", capture) > waves.half)
+        armed = waves.edges("arm", "rising", edges[base + 1], edges[base + 2])
+        entry["arm_latency"] = (fire - armed[0]) / PERIOD if len(armed) == 1 else math.inf
+        changes = np.concatenate([waves.edges(pin, "both", fire, fire + 3e-9) for pin in ("hi", "lo")])
+        entry["output_delay"] = float(changes.max() - fire) if len(changes) else None
+        if slot:
+            toggled = waves.edges("step", "both", edges[base], edges[base + 1])
+            shifted = waves.edges("xdut.ring_shift", "rising", edges[base], edges[base + CYCLES_PER_TAP])
+            entry["step_latency"] = (shifted[0] - toggled[0]) / PERIOD if len(toggled) == 1 and len(shifted) == 1 else math.inf
+
+    supply = np.asarray(vectors["i(vaux)"])
+    time = waves.time
+    span = (time >= edges[first]) & (time <= edges[-1])
+    if span.sum() < 2:
+        raise BenchError("no supply current over the reads")
+    current = float(np.trapezoid(supply[span], time[span]) / (time[span][-1] - time[span][0]))
+    if current <= 0:
+        raise BenchError("supply current of the wrong sign")
+    return reads, segments, current
 
 
-# Thresholds, main path and power, with DC inputs
-
-STATIC_PHASE = 0.3e-9
-STATIC_CYCLES = 15
-STATIC_ARM = 3
-CHECK_CYCLES = 4
-QUIET = [k for k in range(TAPS) if k not in (8, TAPS - 1)]
-
-
-def static_edges():
-    return clock_edges([STATIC_PHASE] * STATIC_CYCLES, STATIC_CYCLES)
-
-
-def static_deck(vdd, header, netlist):
-    """One ngspice run: the four thresholds by bisection, then the main-path check with its power.
-
-    The bisections drive only tap 8 and tap 15, the taps that clock the comparator in main mode
-    and after a ring reset, which keeps each run short."""
-    edges = static_edges()
-    program = {"ring_rst": [1, 1] + [0] * (STATIC_CYCLES - 2),
-               "step": [0] * STATIC_CYCLES,
-               "arm": [0] * STATIC_ARM + [1] * (STATIC_CYCLES - STATIC_ARM),
-               "mode": "{%g*mode_on}" % vdd}
-
-    # main held voltage: three levels, each changing 8 ns after a reference edge, after tap 8 has
-    # compared the last cycle at the old level
-    main = [(0.0, MAIN_CHECK[0])]
-    for j in range(1, len(MAIN_CHECK)):
-        t = START + (CHECK_CYCLES * j) * PERIOD + 8e-9
-        main += [(t - 50e-12, MAIN_CHECK[j - 1]), (t + 50e-12, MAIN_CHECK[j])]
-
-    def main_source(sign):
-        points = " ".join(f"{t:.7g} {{{COMMON_MODE}{sign}(main_diff+check*{level})/2}}" for t, level in main)
-        return f"pwl({points})"
-
-    lines = [f"aux thresholds and main path\n.include {header}\n.include {netlist}\n",
-             ".param aux_diff=0 main_diff=0 mode_on=1 taps_on=0 check=0\n",
-             block(vdd, QUIET),
-             f"vbuf_p buf_p 0 {{{COMMON_MODE}+aux_diff/2}}\nvbuf_n buf_n 0 {{{COMMON_MODE}-aux_diff/2}}\n",
-             f"vmain_p main_p 0 {main_source('+')}\nvmain_n main_n 0 {main_source('-')}\n",
-             logic(program, edges, vdd),
-             ".options method=trap klu bypass=1\n.control\n"]
-
-    # aux-path thresholds read four cycles after arm, main-path thresholds after three tap 8 edges
-    aux_read = edges[STATIC_ARM + READ_AFTER_ARM] + 1.5e-9
-    main_read = edges[3] + 1.5e-9
-    cases = [("aux_hi", 1, "aux_diff", "hi", THRESHOLD, aux_read),
-             ("aux_lo", 1, "aux_diff", "lo", -THRESHOLD, aux_read),
-             ("main_hi", 0, "main_diff", "hi", THRESHOLD, main_read),
-             ("main_lo", 0, "main_diff", "lo", -THRESHOLD, main_read)]
-    tmax = PERIOD / STEPS_PER_PERIOD
-    half = vdd / 2
-    for name, mode, parameter, pin, nominal, read in cases:
-        # in aux mode, the held sample and reference just before the latch fires
-        held = (f"  let fired = -1\n  meas tran fired when v(xdut.latch_clock)={half} rise=1\n"
-                f"  let instant = fired - {HELD_BEFORE}\n"
-                + "".join(f"  let {node} = -1\n  meas tran {node} find v(xdut.{node}) at=$&instant\n"
-                          for node in ("comp_p", "comp_n", "comp_hi", "comp_lo"))
-                + f"  echo \"held {name} $&fired $&comp_p $&comp_n $&comp_hi $&comp_lo\"\n")
-        lines.append(f"alterparam mode_on={mode}\nalterparam aux_diff=0\nalterparam main_diff=0\n"
-                     f"let lower = {nominal - BISECTION_SPAN / 2}\nlet upper = {nominal + BISECTION_SPAN / 2}\n"
-                     f"let k = 0\nwhile k < {BISECTIONS}\n"
-                     f"  let mid = (lower + upper) / 2\n"
-                     f"  alterparam {parameter} = $&mid\n  reset\n"
-                     f"  tran 10p {read + 0.5e-9:.7g} 0 {tmax:.4g}\n"
-                     f"  let code = -1\n"
-                     f"  meas tran code find v({pin}_read) at={read:.7g}\n"
-                     f"  echo \"bisect {name} $&mid $&code\"\n"
-                     + (held if mode else "")
-                     # hi is set above its threshold, lo below its own
-                     + f"  if code {'>' if pin == 'hi' else '<'} {vdd / 2}\n    let upper = mid\n  else\n    let lower = mid\n  end\n"
-                     f"  let k = k + 1\nend\n")
-
-    stop = edges[-1] + 1.5e-9
-    lines.append("alterparam mode_on=0\nalterparam taps_on=1\nalterparam check=1\n"
-                 "alterparam aux_diff=0\nalterparam main_diff=0\nreset\n"
-                 f"tran 10p {stop:.7g} 0 {tmax:.4g}\n")
-    for j in range(len(MAIN_CHECK)):
-        for n in range(CHECK_CYCLES * j + 3, CHECK_CYCLES * j + 6):
-            at = edges[n] + 1.5e-9
-            lines.append(f"let h = -1\nlet l = -1\n"
-                         f"meas tran h find v(hi_read) at={at:.7g}\nmeas tran l find v(lo_read) at={at:.7g}\n"
-                         f"echo \"main {j} $&h $&l\"\n")
-    lines.append(f"let supply = 0\nmeas tran supply avg i(vaux) from={edges[3]:.7g} to={edges[-1]:.7g}\n"
-                 "echo \"supply $&supply\"\n.endc\n.end\n")
-    return "".join(lines)
-
-
-def read_static(text, vdd):
-    """Thresholds in volts, the latch offsets on held values, main-path errors and the block's
-    mean supply current."""
-    thresholds = {}
-    offsets = []
-    for name in ("aux_hi", "aux_lo"):
-        held = [[float(x) for x in fields] for fields in re.findall(rf"^held {name} (\S+) (\S+) (\S+) (\S+) (\S+)", text, re.M)]
-        if len(held) != BISECTIONS or any(min(fields) < 0 for fields in held):
-            raise BenchError(f"bisection {name}: held values missing or failed")
-        fired, p, n, high, low = held[-1]
-        # the last step lies within a bisection resolution of the threshold
-        offsets.append((p - n) - (high - low) if name.endswith("hi") else (p - n) + (high - low))
-    for name in ("aux_hi", "aux_lo", "main_hi", "main_lo"):
-        steps = [(float(mid), float(code)) for mid, code in re.findall(rf"^bisect {name} (\S+) (\S+)", text, re.M)]
-        if len(steps) != BISECTIONS or any(code < -0.5 for _, code in steps):
-            raise BenchError(f"bisection {name}: {len(steps)} of {BISECTIONS} steps, or a failed read")
-        nominal = THRESHOLD if name.endswith("hi") else -THRESHOLD
-        lower, upper = nominal - BISECTION_SPAN / 2, nominal + BISECTION_SPAN / 2
-        for mid, code in steps:
-            if abs(mid - (lower + upper) / 2) > 1e-6:
-                raise BenchError(f"bisection {name} lost its place at {mid}")
-            above = code > vdd / 2 if name.endswith("hi") else code < vdd / 2
-            lower, upper = (lower, mid) if above else (mid, upper)
-        if min(upper - (nominal - BISECTION_SPAN / 2), (nominal + BISECTION_SPAN / 2) - lower) < 2 * (upper - lower):
-            raise BenchError(f"threshold {name} lies at the edge of its bisection window")
-        thresholds[name] = (lower + upper) / 2
-
-    expected = {0: (1, 0), 1: (0, 0), 2: (0, 1)}
-    reads = [(int(j), float(h), float(l)) for j, h, l in re.findall(r"^main (\d) (\S+) (\S+)", text, re.M)]
-    if len(reads) != 3 * len(MAIN_CHECK) or any(h < -0.5 or l < -0.5 for _, h, l in reads):
-        raise BenchError("main-path check: missing or failed reads")
-    errors = sum((int(h > vdd / 2), int(l > vdd / 2)) != expected[j] for j, h, l in reads)
-
-    found = re.findall(r"^supply (\S+)", text, re.M)
-    # the current through vaux runs from vdd into the block
-    if len(found) != 1 or float(found[0]) <= 0:
-        raise BenchError("supply current missing or of the wrong sign")
-    return thresholds, tuple(offsets), errors, float(found[0])
-
-
-# Figures
-
-def window_code(value, thresholds):
-    return int(value > thresholds[0]) - int(value < thresholds[1])
-
-
-def fit_taps(samples, sign):
-    """Amplitude and phase at tap 0 of a sine that moves by sign x 2 pi / 16 a tap, and the rms residual."""
-    x = sign * 2 * np.pi * np.arange(TAPS) / TAPS
-    basis = np.column_stack([np.cos(x), np.sin(x)])
-    (c, s), *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    residual = float(np.sqrt(np.mean((samples - basis @ (c, s)) ** 2)))
-    return float(np.hypot(c, s)), float(np.arctan2(c, s)), residual
-
-
-def sweep_figures(reads, offsets, frequency, sign):
-    """Errors and timing of one sweep.
-
-    A tap is in error when it was selected or evaluated wrongly, or when its code differs from
-    the window code of its held sample. The window is the held reference plus the latch offsets
-    found by the bisections, and a sample within GUARD of it is left out. At 3.1 and 3.3 GHz the
-    held samples must also follow one sine in the expected direction, with tap 0 near its zero
-    crossing."""
-    result = {"errors": 0, "sequence": 0, "skipped": 0}
-    codes, samples = {}, {}
+def judge(reads, segments, measured):
+    """Wrong codes of every read against the sine at its own sampling instant."""
+    fits, thresholds = measured["fits"], measured["thresholds"]
+    delays = [entry["tap_delay"] for entry in reads if "tap_delay" in entry]
+    common = float(np.median(delays)) if delays else math.nan
     for entry in reads:
-        if entry["selected"] != [entry["tap"]] or len(entry["evaluations"]) != 1 or len(entry["chosen"]) != 1:
-            result["sequence"] += 1
+        if entry["problem"]:
+            entry["wrong"] = True
             continue
-        if entry["hi"] and entry["lo"]:
-            result["errors"] += 1
-            continue
-        code = entry["hi"] - entry["lo"]
-        codes[entry["tap"]], samples[entry["tap"]] = code, entry["sample"]
-        window = (entry["reference"] + offsets[0], -entry["reference"] + offsets[1])
-        if min(abs(entry["sample"] - level) for level in window) < GUARD:
-            result["skipped"] += 1
-        elif code != window_code(entry["sample"], window):
-            result["errors"] += 1
-    result["errors"] += result["sequence"]
+        if abs(entry["tap_delay"] - common) > TAP_TOLERANCE:
+            entry["problem"] = f"sampled {entry['tap_delay'] * 1e12:.0f} ps after its tap pin, not {common * 1e12:.0f}"
+        elif entry["hi"] and entry["lo"]:
+            entry["problem"] = "hi and lo together"
+        phase, frequency = segment_phase(segments, entry["hold"])
+        lag = interpolated(fits, frequency, "lag")
+        amplitude = interpolated(fits, frequency, "amplitude")
+        entry["expected"] = amplitude * math.sin(phase - 2 * math.pi * frequency * lag)
+        entry["accepted"] = window.accepted_codes(entry["expected"], thresholds["hi"], thresholds["lo"], GUARD)
+        entry["code"] = entry["hi"] - entry["lo"]
+        entry["wrong"] = bool(entry["problem"]) or entry["code"] not in entry["accepted"]
 
-    good = [entry for entry in reads if entry["tap"] in codes]
-    result["step"] = max((entry["chosen"][0] - entry["step"] for entry in good), default=math.inf) / PERIOD
-    result["arm"] = max((entry["evaluations"][0] - entry["arm"] for entry in good), default=math.inf) / PERIOD
-    result["output"] = [entry["output_delay"] for entry in good if entry["output_delay"] is not None]
-
-    if sign == 0:
-        values = list(codes.values())
-        result["mixed"] = min(values.count(1), values.count(-1)) + (TAPS - len(values))
-        result["spread"] = max(samples.values()) - min(samples.values()) if samples else math.inf
-        return result
-
-    if len(samples) < TAPS:
-        result["errors"] = TAPS
-        return result
-    held = np.array([samples[k] for k in range(TAPS)])
-    amplitude, phase, residual = fit_taps(held, sign)
-    result.update(amplitude=amplitude, phase=phase, residual=residual)
-    if abs(phase) > np.pi / 2:
-        # the pattern runs the wrong way, or tap 0 is far from its zero crossing
-        result["errors"] = TAPS
-        return result
-    fitted = amplitude * np.sin(phase + sign * 2 * np.pi * np.arange(TAPS) / TAPS)
-    stray = [k for k in range(TAPS) if abs(held[k] - fitted[k]) > STRAY * amplitude]
-    result["errors"] += len(stray)
-    return result
+    wrong = {}
+    for name, frequency, _, _ in READS:
+        group = [entry for entry in reads if entry["name"] == name]
+        count = sum(entry["wrong"] for entry in group)
+        if name != "32":
+            # one full sine, or the pattern cannot tell the harmonic
+            central = [next(iter(entry["accepted"])) for entry in group
+                       if "accepted" in entry and len(entry["accepted"]) == 1]
+            codes = [entry.get("code", 0) for entry in group]
+            if not window.single_sine(central) or not window.single_sine(codes):
+                count = TAPS
+        wrong[name] = count
+    return wrong, common
 
 
 def main():
@@ -445,56 +478,53 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise BenchError(f"signoff environment incomplete: {error}") from None
+    files = [header] + bench_files(folder, netlist)
 
-    text = run(static_deck(vdd, header, netlist), "static", folder)
-    thresholds, offsets, main_errors, supply = read_static(text, vdd)
+    measured = characterise(vdd, files, folder)
+    reads, segments, current = read_taps(vdd, files, folder, measured)
+    wrong, common = judge(reads, segments, measured)
 
-    results = {}
-    for name, (frequency, sign, zero, phase) in SWEEPS.items():
-        deck, edges = sweep_deck(name, frequency, zero, phase, vdd, header, netlist)
-        run(deck, name, folder)
-        path = folder / f"aux_{name}.raw"
-        vectors = raw.read(path)
-        path.unlink()
-        tap0 = first_crossing(vectors["time"], vectors["v(tap0)"], vdd / 2, "rising", START, START + PERIOD)
-        if len(tap0) != 1:
-            raise BenchError(f"sweep {name}: no tap 0 edge after the first reference edge")
-        results[name] = sweep_figures(analyse_sweep(vectors, edges, vdd), offsets, frequency, sign)
-        if sign:
-            # delay from the tap 0 pin to the instant that the held sine has the phase of tap 0
-            results[name]["delay"] = START + zero + results[name].get("phase", math.nan) / (2 * np.pi * frequency) - tap0[0]
+    for entry in reads:
+        if entry["wrong"]:
+            detail = entry["problem"] or (f"code {entry['code']}, expected {sorted(entry['accepted'])} "
+                                          f"for {entry['expected'] * 1e3:.1f} mV (held {entry['held'] * 1e3:.1f} mV)")
+            print(f"wrong: {entry['name']} tap {entry['tap']}: {detail}", file=sys.stderr)
+    print("reads (frequency tap code expected_mv held_mv):", file=sys.stderr)
+    for entry in reads:
+        if "code" in entry:
+            print(f"  {entry['name']} {entry['tap']:2d} {entry['code']:+d} {entry['expected'] * 1e3:7.1f} "
+                  f"{entry['held'] * 1e3:7.1f}", file=sys.stderr)
 
-    outputs = [delay for result in results.values() for delay in result["output"]]
-    if not outputs:
-        raise BenchError("hi and lo never changed after an evaluation")
-    sweeps = list(results.values())
-    figures = [
-        ("aux_mixed_32", results["32"]["mixed"]),
-        ("aux_errors_32", results["32"]["errors"]),
-        ("aux_errors_31", results["31"]["errors"]),
-        ("aux_errors_33", results["33"]["errors"]),
-        ("aux_sequence_errors", sum(result["sequence"] for result in sweeps)),
-        ("aux_main_errors", main_errors),
-        ("comparator_offset_hi_mv", 1e3 * thresholds["aux_hi"]),
-        ("comparator_offset_lo_mv", 1e3 * thresholds["aux_lo"]),
-        ("comparator_main_hi_mv", 1e3 * thresholds["main_hi"]),
-        ("comparator_main_lo_mv", 1e3 * thresholds["main_lo"]),
-        ("aux_power_mw", 1e3 * vdd * (supply + BIAS_CURRENT)),
-        ("aux_step_latency_cycles", max(result["step"] for result in sweeps)),
-        ("aux_arm_latency_cycles", max(result["arm"] for result in sweeps) + max(outputs) / PERIOD),
-        ("aux_output_delay_ns", 1e9 * max(outputs)),
-        ("aux_spread_32_mv", 1e3 * results["32"]["spread"]),
-        ("aux_held_amplitude_mv", 1e3 * np.mean([results[n].get("amplitude", math.nan) for n in ("31", "33")])),
-        ("aux_fit_residual_mv", 1e3 * max(results[n].get("residual", math.nan) for n in ("31", "33"))),
-        ("aux_sample_delay_ps", 1e12 * np.mean([results[n]["delay"] for n in ("31", "33")])),
-    ]
-    for figure, value in figures:
-        print(f"{figure} = {value:.6g}")
+    good = [entry for entry in reads if not entry["problem"]]
+    steps = [entry["step_latency"] for entry in good if "step_latency" in entry]
+    outputs = [entry["output_delay"] for entry in good if entry.get("output_delay") is not None]
+    if not steps or not outputs:
+        raise BenchError("no read gave a step latency or an output change")
+    fits = measured["fits"]
+    held = {f"held_mv_{str(round(f / 1e8) / 10).replace('.', 'p')}": 1e3 * fits[f]["amplitude"] for f in sorted(fits)}
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = [("wrong_codes", sum(wrong.values())),
+               *[(f"wrong_codes_{name}", wrong[name]) for name, *_ in READS],
+               ("guarded_reads", sum(len(entry.get("accepted", ())) == 2 for entry in reads)),
+               ("threshold_hi_mv", 1e3 * measured["thresholds"]["hi"]),
+               ("threshold_lo_mv", 1e3 * measured["thresholds"]["lo"]),
+               ("reference_mv", 1e3 * measured["reference"]),
+               *held.items(),
+               ("held_min_mv", min(held.values())),
+               ("sample_delay_ps", 1e12 * measured["sample_delay"]),
+               ("tap_delay_spread_ps", 1e12 * (max(e["tap_delay"] for e in good) - min(e["tap_delay"] for e in good))),
+               ("step_latency_cycles", max(steps)),
+               ("arm_latency_cycles", max(entry["arm_latency"] for entry in good)),
+               ("output_delay_ns", 1e9 * max(outputs)),
+               ("power_mw", 1e3 * vdd * (current + BIAS_CURRENT)),
+               ("cpu_minutes", (cpu.ru_utime + cpu.ru_stime) / 60)]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, raw.RawFileError, OSError) as error:
+    except (BenchError, window.WindowError, raw.RawFileError, OSError) as error:
         print(f"aux bench failed: {error}", file=sys.stderr)
         sys.exit(1)

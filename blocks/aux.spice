@@ -39,33 +39,38 @@ xmodeinv mode vss vss vdd vdd mode_n sky130_fd_sc_hd__inv_2
 * Tap multiplexer
 * Every tap drives its own tri-state inverter onto one bus, so all sixteen paths have the
 * same delay; a gate tree gives each input pin its own delay.
-xsel0 tap0 sel0 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_1
-xsel1 tap1 sel1 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_1
-xsel2 tap2 sel2 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_1
-xsel3 tap3 sel3 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_1
-xsel4 tap4 sel4 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_1
-xsel5 tap5 sel5 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_1
-xsel6 tap6 sel6 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_1
-xsel7 tap7 sel7 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_1
-xsel8 tap8 sel8 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_1
-xsel9 tap9 sel9 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_1
-xsel10 tap10 sel10 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_1
-xsel11 tap11 sel11 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_1
-xsel12 tap12 sel12 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_1
-xsel13 tap13 sel13 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_1
-xsel14 tap14 sel14 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_1
-xsel15 tap15 sel15 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_1
+xsel0 tap0 sel0 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_2
+xsel1 tap1 sel1 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_2
+xsel2 tap2 sel2 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_2
+xsel3 tap3 sel3 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_2
+xsel4 tap4 sel4 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_2
+xsel5 tap5 sel5 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_2
+xsel6 tap6 sel6 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_2
+xsel7 tap7 sel7 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_2
+xsel8 tap8 sel8 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_2
+xsel9 tap9 sel9 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_2
+xsel10 tap10 sel10 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_2
+xsel11 tap11 sel11 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_2
+xsel12 tap12 sel12 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_2
+xsel13 tap13 sel13 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_2
+xsel14 tap14 sel14 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_2
+xsel15 tap15 sel15 vss vss vdd vdd mux_n sky130_fd_sc_hd__einvp_2
 xmuxinv mux_n vss vss vdd vdd mux sky130_fd_sc_hd__inv_2
 cwbus mux_n vss 10f $ estimated wire load
 cwmux mux vss 3f $ estimated wire load
 
 * Sampler clock, tracking only in aux mode
-xtrk mux mode_n vss vss vdd vdd sampler_on sky130_fd_sc_hd__nor2_4
-xhld sampler_on vss vss vdd vdd sampler_off sky130_fd_sc_hd__inv_4
+* The pfets open first; the nfets open last on the sharper inv_8 edge, which sets the sampling
+* instant.
+xhld mux_n mode vss vss vdd vdd sampler_off sky130_fd_sc_hd__nand2_4
+xtrk sampler_off vss vss vdd vdd sampler_on sky130_fd_sc_hd__inv_8
 cwon sampler_on vss 4f $ estimated wire load
 cwoff sampler_off vss 4f $ estimated wire load
 
 * Select ring, advanced on the falling edge of the selected tap
+* The ring moves backwards, so the next tap fell 625 ps before the clocking edge and stays low
+* for 4.4 ns after it. step_sync has a whole tap period to settle before the clock gate takes
+* advance, and step_seen closes advance on the same edge that shifts the ring.
 xrclk mux vss vss vdd vdd ring_clock sky130_fd_sc_hd__clkinv_1
 xstep1 ring_clock step rst_n vss vss vdd vdd step_sync sky130_fd_sc_hd__dfrtp_1
 xstep2 ring_clock step_sync rst_n vss vss vdd vdd step_seen sky130_fd_sc_hd__dfrtp_1
@@ -149,6 +154,8 @@ cwch comp_hi vss 2f $ estimated wire load
 cwcl comp_lo vss 2f $ estimated wire load
 
 * Evaluation clock and arm synchroniser
+* Main mode fires the latches on every rising edge of tap8, aux mode once per rising edge of arm.
+* tap8 carries this mux2 beside its tri-state inverter, about 2 fF more than the other taps.
 xevdly mux vss vss vdd vdd mux_late sky130_fd_sc_hd__dlygate4sd1_1
 xevsel tap8 mux_late mode vss vss vdd vdd eval_clock sky130_fd_sc_hd__mux2_1
 xarm1 eval_clock arm rst_n vss vss vdd vdd arm_sync sky130_fd_sc_hd__dfrtp_1
