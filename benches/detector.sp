@@ -1,8 +1,8 @@
-detector: sspd and lpf, open loop
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+detector: sspd and lpf open loop, reference spur with the oscillator gain
 
 .param phase=0 gear=0 pol=0 vstart=0.9
 .param sweep_on=1 sweep_off=2 preset=0 preset_off=1
+.param vco_on=0 tune=0.9 b3=1 b2=0 b1=0 b0=0
 .options method=trap
 
 vsupply vdd 0 {vdd}
@@ -49,7 +49,29 @@ cvaractor vctrl 0 10f
 caux_p hold_p 0 10f
 caux_n hold_n 0 10f
 
+* oscillator for its gain near 3.2 GHz, unpowered outside its own runs
+vsupply_vco vdd_vco 0 {vdd*vco_on}
+ibias_vco vdd_vco ibias_vco {20u*vco_on}
+vtune tune_source 0 {tune}
+rtune tune_source tune 1k
+ctune tune 0 2.2p
+vband3 band3_source 0 {vdd*vco_on*b3}
+vband2 band2_source 0 {vdd*vco_on*b2}
+vband1 band1_source 0 {vdd*vco_on*b1}
+vband0 band0_source 0 {vdd*vco_on*b0}
+rband3 band3_source band3 1k
+rband2 band2_source band2 1k
+rband1 band1_source band1 1k
+rband0 band0_source band0 1k
+xvco tune band3 band2 band1 band0 coil_p coil_n vbuf_vco_p vbuf_vco_n vdiv_p vdiv_n ibias_vco vdd_vco 0 vco
+xcoil coil_p coil_n 0 coil
+cbuf_vco_p vbuf_vco_p 0 155f
+cbuf_vco_n vbuf_vco_n 0 155f
+cdiv_p vdiv_p 0 20f
+cdiv_n vdiv_n 0 20f
+
 .ic v(vctrl)={vstart} v(vc1)={vstart} v(hold_p)=0.83 v(hold_n)=0.83
+.ic v(xvco.tank_p)={0.9+0.3*vco_on} v(xvco.tank_n)={0.9-0.1*vco_on}
 
 .control
 set num_threads=1
@@ -72,6 +94,19 @@ let ramp_charge_vctrl = 0
 let preset_vctrl = 0
 let preset_vc1 = 0
 let pi = 3.14159265358979
+let target = 3.2e9
+let code = 8
+let code_before = -1
+let f_before = 0
+let f_middle = 0
+let tune_now = 0.9
+let tune_secant = 0.9
+let tune_lock = 0.9
+let f_low = 0
+let f_high = 0
+let searches = 0
+let stage = 0
+let kvco = 0
 
 * Gm runs, by column: gear, above the zero crossing, start of vctrl, pol
 compose run_gear values 0 0 1 1 1 1 1 1 0 0
@@ -219,6 +254,157 @@ end
 let preset_vctrl[0] = level_vctrl
 let preset_vc1[0] = level_vc1
 
+* oscillator gain near 3.2 GHz
+* Newton steps on the band code at 0.9 V (the measured code step once two codes are known),
+* a secant step on vctrl in that band, then one run either side of 3.2 GHz.
+alterparam vco_on = 1
+alterparam preset = 0
+alterparam preset_off = 1
+while stage < 4
+  let bit3 = floor(code/8)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit0 = code - 2*floor(code/2)
+  alterparam b3 = $&bit3
+  alterparam b2 = $&bit2
+  alterparam b1 = $&bit1
+  alterparam b0 = $&bit0
+  alterparam tune = $&tune_now
+  reset
+  tran 5p 22n 0 5p
+  let vtank = v(coil_p) - v(coil_n)
+  let t_first = -1
+  let t_last = -1
+  let tank_high = -1
+  meas tran t_first when vtank=0 rise=1 td=12n
+  meas tran t_last when vtank=0 rise=21 td=12n
+  meas tran tank_high max vtank from=12n to=22n
+  * A decaying ring from the kick still crosses zero, so the tank amplitude is checked too.
+  if t_first < 0 or t_last <= t_first or tank_high < 0.1
+    echo "Error: no oscillation at code $&code, vctrl $&tune_now"
+    let failures[0] = 1
+    let t_last = t_first + 1
+  end
+  let f_run = 20/(t_last - t_first)
+  echo "oscillator run: code $&code, vctrl $&tune_now V, $&f_run Hz"
+
+  if stage = 0
+    let code_step = 25e6
+    if code_before >= 0
+      let code_step = (f_run - f_before)/(code - code_before)
+    end
+    if code_step <= 0
+      echo "Error: oscillator frequency does not rise with the band code"
+      let failures[0] = 1
+      let code_step = 25e6
+    end
+    let next = code + floor((target - f_run)/code_step + 0.5)
+    if next < 0
+      let next = 0
+    end
+    if next > 15
+      let next = 15
+    end
+    let searches[0] = searches + 1
+    if next = code or searches = 5
+      let f_middle[0] = f_run
+      let stage[0] = 1
+      let tune_secant[0] = 1.0
+      if f_run > target
+        let tune_secant[0] = 0.8
+      end
+      let tune_now[0] = tune_secant
+    else
+      let code_before[0] = code
+      let f_before[0] = f_run
+      let code[0] = next
+    end
+  else
+    if stage = 1
+      let slope = (f_run - f_middle)/(tune_secant - 0.9)
+      if slope <= 0
+        echo "Error: oscillator frequency does not rise with vctrl"
+        let failures[0] = 1
+        let slope = 1e8
+      end
+      let tune_lock[0] = 0.9 + (target - f_middle)/slope
+      if tune_lock < 0.4
+        let tune_lock[0] = 0.4
+      end
+      if tune_lock > 1.4
+        let tune_lock[0] = 1.4
+      end
+      let tune_now[0] = tune_lock - 0.05
+      let stage[0] = 2
+    else
+      if stage = 2
+        let f_low[0] = f_run
+        let tune_now[0] = tune_lock + 0.05
+        let stage[0] = 3
+      else
+        let f_high[0] = f_run
+        let stage[0] = 4
+      end
+    end
+  end
+end
+let kvco[0] = (f_high - f_low)/0.1
+if kvco <= 0
+  echo "Error: oscillator gain is not positive"
+  let failures[0] = 1
+end
+
+* reference spur
+* In lock the pump's net charge is zero, so the held voltage sits at the drift offset. The
+* sample is placed there, vctrl starts at the oscillator's 3.2 GHz point, and the 100 MHz
+* part of vctrl is taken over eight reference periods after removing the straight-line drift.
+let lock_gm = (charge_run[1] - charge_run[0])/(held_run[1] - held_run[0])/1.25n
+let lock_held = -(charge_run[0] - held_run[0]*lock_gm*1.25n)/(lock_gm*1.25n)
+let lock_gain = (held_run[1] - held_run[0])/(2*delta_rad)
+let setting = (zero_rad + lock_held/lock_gain)*180/pi
+alterparam phase = $&setting
+alterparam vstart = $&tune_lock
+alterparam vco_on = 0
+alterparam gear = 0
+alterparam pol = 0
+alterparam sweep_on = 1
+alterparam sweep_off = 2
+reset
+tran 1.5625p 130n
+let ripple_begin = -1e30
+let ripple_end = -1e30
+meas tran ripple_begin find v(vctrl) at=50n
+meas tran ripple_end find v(vctrl) at=130n
+if ripple_begin < -1e29
+  let failures[0] = 1
+end
+if ripple_end < -1e29
+  let failures[0] = 1
+end
+let ripple = v(vctrl) - ripple_begin - (ripple_end - ripple_begin)*(time - 50n)/80n
+let ripple_cos = ripple*cos(2*pi*100e6*time)
+let ripple_sin = ripple*sin(2*pi*100e6*time)
+let part_cos = -1e30
+let part_sin = -1e30
+meas tran part_cos integ ripple_cos from=50n to=130n
+meas tran part_sin integ ripple_sin from=50n to=130n
+if part_cos < -1e29
+  let failures[0] = 1
+end
+if part_sin < -1e29
+  let failures[0] = 1
+end
+let ripple_100m = 2/80n*sqrt(part_cos^2 + part_sin^2)
+let ripple_span = -1
+meas tran ripple_span pp ripple from=50n to=130n
+let drift_lock = (ripple_end - ripple_begin)/80n
+if ripple_100m <= 0
+  echo "Error: no 100 MHz ripple measured on vctrl"
+  let failures[0] = 1
+  let ripple_100m = 1e-12
+end
+let spur = 20*log10(kvco*ripple_100m/(2*100e6))
+
 * figures
 let pump_time = 1.25n
 let gm = (charge_run[1] - charge_run[0])/(held_run[1] - held_run[0])/pump_time
@@ -279,6 +465,19 @@ if failures = 0
   echo "filter_capacitance_pf = $&filter_capacitance_pf"
   echo "preset_error_mv = $&preset_error_mv"
   echo "power_uw = $&power_uw"
+  let kvco_mhz_per_v = kvco*1e-6
+  let vco_code = code
+  let vco_tune_v = tune_lock
+  let ripple_100m_uv = ripple_100m*1e6
+  let lock_drift_mv_per_us = drift_lock*1e-3
+  echo "vco_code = $&vco_code"
+  echo "vco_tune_v = $&vco_tune_v"
+  echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
+  echo "ripple_100m_uv = $&ripple_100m_uv"
+  let ripple_span_uv = ripple_span*1e6
+  echo "ripple_pp_uv = $&ripple_span_uv"
+  echo "lock_drift_mv_per_us = $&lock_drift_mv_per_us"
+  echo "spur_dbc = $&spur"
 else
   echo "Error: detector bench failed, no figures"
 end

@@ -93,7 +93,28 @@ xt13 d13 tap13 vdd vss dll_tap
 xt14 d14 tap14 vdd vss dll_tap
 xt15 d15 tap15 vdd vss dll_tap
 xt16 d16 tap16 vdd vss dll_tap
-xcl tap16 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, the outside load that tap0 carries
+xcl tap16 vss sky130_fd_pr__cap_mim_m3_1 w=1.64 l=1.64 $ 6.4 fF, the outside load that tap0 carries
+
+* tap load balance
+* Outside the block tap0 carries the refbuf replica inverter and the idle aux inverter, and
+* the PFD clock buffer here, about 4 fF more than a tap whose own aux inverter is selected.
+* Each tap gets that difference as a dummy, less the refbuf inverters on taps 2, 4 and 12
+* (1.5 fF) and the aux mux2 on tap8 (1.1 fF).
+xdm1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
+xdm2 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.6 fF
+xdm3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
+xdm4 tap4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.6 fF
+xdm5 tap5 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
+xdm6 tap6 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
+xdm7 tap7 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
+xdm8 tap8 vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05 $ 2.9 fF
+xdm9 tap9 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
+xdm10 tap10 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
+xdm11 tap11 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
+xdm12 tap12 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.6 fF
+xdm13 tap13 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
+xdm14 tap14 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
+xdm15 tap15 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
 
 * start
 * Arming on the falling reference edge makes tap16 the first edge the detector sees, since
@@ -104,8 +125,14 @@ xpre vctl armed_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 
 * phase detector
 * tap0 first means the line is too long, so fast sinks current from vctl.
-xffast tap0 vdd rst_b vss vss vdd vdd fast sky130_fd_sc_hd__dfrtp_1
-xfslow tap16 vdd rst_b vss vss vdd vdd slow sky130_fd_sc_hd__dfrtp_1
+* Each flip-flop is clocked through a buf_2, so the taps' outside loads leave the balance
+* alone. With equal clocks the line settled 10 to 20 ps long at typical, so the slow clock
+* carries one dummy inverter. That leaves it 14 to 18 ps short at ss and ff (open).
+xck0 tap0 vss vss vdd vdd ck0 sky130_fd_sc_hd__buf_2
+xck16 tap16 vss vss vdd vdd ck16 sky130_fd_sc_hd__buf_2
+xckl ck16 vss vss vdd vdd ckl sky130_fd_sc_hd__inv_1
+xffast ck0 vdd rst_b vss vss vdd vdd fast sky130_fd_sc_hd__dfrtp_1
+xfslow ck16 vdd rst_b vss vss vdd vdd slow sky130_fd_sc_hd__dfrtp_1
 xnand fast slow vss vss vdd vdd both_b sky130_fd_sc_hd__nand2_1
 xdly both_b vss vss vdd vdd both_bd sky130_fd_sc_hd__buf_1
 xrst both_bd armed vss vss vdd vdd rst_b sky130_fd_sc_hd__and2_1
