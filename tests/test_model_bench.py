@@ -1,0 +1,113 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+NETLIST = """* test netlist
+.subckt lpf vctrl vc1 gear
++ vdd vss
+r1 vctrl vc1 1k
+.ends lpf
+.subckt coil p n vss
+l1 p mid 2n
+r1 mid n 4
+.ends coil
+"""
+
+
+def test_ports_and_instance_by_name():
+    assert bench.subckt_ports(NETLIST, "lpf") == ["vctrl", "vc1", "gear", "vdd", "vss"]
+    line = bench.instance(NETLIST, "lpf", "lpf", {"vss": "0", "vdd": "vdd", "gear": "g", "vc1": "a",
+                                                  "vctrl": "b"})
+    assert line == "xlpf b a g vdd 0 lpf"
+    with pytest.raises(bench.BenchError):
+        bench.instance(NETLIST, "lpf", "lpf", {"vctrl": "b"})
+    with pytest.raises(bench.BenchError):
+        bench.subckt_ports(NETLIST, "vco")
+
+
+def test_numbers_and_coil():
+    assert bench.spice_number("2n") == pytest.approx(2e-9)
+    assert bench.spice_number("4") == 4.0
+    assert bench.spice_number("1.5meg") == pytest.approx(1.5e6)
+    with pytest.raises(bench.BenchError):
+        bench.spice_number("2nH")
+    assert bench.coil_values(NETLIST) == (pytest.approx(2e-9), pytest.approx(4.0))
+
+
+def test_static_figures_and_garbled(tmp_path):
+    (tmp_path / "static.dat").write_text("window 0.16\npreset 0.35\nidle 1e-12\nswept 1.5e-05\n")
+    held = np.linspace(-0.02, 0.02, 9)
+    np.savetxt(tmp_path / "gm_normal.dat", np.column_stack([held, -25e-6 * held]))
+    np.savetxt(tmp_path / "gm_gear.dat", np.column_stack([held, -100e-6 * held]))
+    figures = bench.static_figures(tmp_path)
+    assert figures["gm_s"] == pytest.approx(-25e-6)
+    assert figures["gear_ratio"] == pytest.approx(4.0)
+    assert figures["sweep_a"] == pytest.approx(15e-6, rel=1e-3)
+    (tmp_path / "static.dat").write_text("window 0.16\npreset 0.35\nidle 1e-12\n")
+    with pytest.raises(bench.BenchError):
+        bench.static_figures(tmp_path)
+    (tmp_path / "static.dat").write_text("window 0.16 V\n")
+    with pytest.raises(bench.BenchError):
+        bench.static_figures(tmp_path)
+
+
+def test_fine_points_only_where_target_is_reached():
+    rows = np.array([[code, v, 3.0e9 + 25e6 * code + 100e6 * v, 0.3, 1.0]
+                     for code in range(16) for v in bench.COARSE_VCTRL])
+    points = bench.fine_points(rows)
+    codes = sorted({code for code, _ in points})
+    assert codes == [k for k in range(16) if 3.0e9 + 25e6 * k + 35e6 <= 3.2e9 <= 3.0e9 + 25e6 * k + 145e6]
+    centre = (3.2e9 - 3.0e9 - 25e6 * 6) / 100e6
+    assert sorted(v for code, v in points if code == 6) == pytest.approx(
+        [centre - bench.FINE_SPAN, centre, centre + bench.FINE_SPAN], abs=1e-4)
+
+
+def synthetic_sampler(held_peak=0.23, amplitude=0.31, gm=-25e-6, cycles=32, step=5e-12):
+    time = np.arange(0, cycles * 10e-9, step)
+    freq = 3.2125e9
+    samples = 2.3e-9 + 10e-9 * np.arange(cycles)
+    ramp = lambda t0, width: np.clip((time - t0) / width, 0, 1)  # noqa: E731
+    trk_n = np.zeros_like(time)
+    pump = np.zeros_like(time)
+    ref = np.zeros_like(time)
+    held = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for k, t in enumerate(samples):
+        trk_n += 1.8 * (ramp(t - 25e-12, 50e-12) - ramp(t + 7e-9, 50e-12))
+        pump += 1.8 * (ramp(t + 1.8e-9 - 15e-12, 30e-12) - ramp(t + 3.05e-9 - 15e-12, 30e-12))
+        ref += 1.8 * (ramp(t - 0.45e-9, 0.3e-9) - ramp(t + 4.5e-9, 0.3e-9))
+        value = held_peak * math.sin(2 * math.pi * freq * t + 0.3)
+        inside = (time >= t) & (time < t + 10e-9)
+        held[inside] = value
+        current[inside & (time >= t + 1.8e-9) & (time < t + 3.05e-9)] = gm * value
+    buffer = amplitude * np.sin(2 * math.pi * freq * time + 0.3)
+    return {"time": time, "v(trk_n)": trk_n, "v(pump_en)": pump, "v(ref)": ref, "v(dll_ref)": ref,
+            "v(hold_p)": 0.9 + held / 2, "v(hold_n)": 0.9 - held / 2, "v(vbuf_p)": 0.9 + buffer / 2,
+            "v(vbuf_n)": 0.9 - buffer / 2, "i(vpump)": current}
+
+
+def test_sampler_figures_known_waveforms():
+    figures = bench.sampler_figures(synthetic_sampler(), 1.8)
+    assert figures["held_amplitude_v"] == pytest.approx(0.23, rel=1e-3)
+    assert figures["track_gain"] == pytest.approx(0.23 / 0.31, rel=2e-3)
+    assert figures["pulse_s"] == pytest.approx(1.25e-9, abs=5e-12)
+    assert figures["loop_delay_s"] == pytest.approx(2.425e-9, abs=5e-12)
+    assert figures["frequency_hz"] == pytest.approx(3.2125e9, rel=1e-5)
+    assert 0.15 < abs(figures["largest_held_v"]) <= 0.23
+    assert figures["largest_pump_a"] == pytest.approx(-25e-6 * figures["largest_held_v"], rel=0.01)
+    assert figures["ref_slew_v_per_s"] == pytest.approx(1.8 / 0.3e-9, rel=0.01)
+
+
+def test_sampler_figures_missing_pump_fails():
+    data = synthetic_sampler()
+    data["v(pump_en)"] = np.zeros_like(data["time"])
+    with pytest.raises(bench.BenchError):
+        bench.sampler_figures(data, 1.8)
