@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Loop bench in its two-run form: settling with a fitted behavioural oscillator, then cycles on transistors."""
+"""Loop bench: the whole transistor deck at one corner, started in lock from a probe run's waveforms."""
 
-import math
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -22,28 +22,27 @@ RATIO = 32
 TARGET_HZ = RATIO / REF_PERIOD
 OSC_PERIOD = 1 / TARGET_HZ
 OSC_STEP = OSC_PERIOD / 50
-SETTLE_STEP = OSC_PERIOD / 25
 CODES = range(16)
 BISECTIONS = 7
+TAP0_STEP = 0.02
+FIRST_EDGE = 0.5e-9
 
-# settling run, in reference cycles
-RESET_CYCLES = 3
-SETTLE_CYCLES = int(os.environ.get("LEANLOCK_SETTLE_CYCLES", 260))
-START_ERROR_DEG = 60.0
-
-# transistor run
+# transistor run, in reference cycles
+PROBE_CYCLES = 4
+SECOND_PROBE_CYCLES = 1.6
 TRANSISTOR_CYCLES = 12
 WANDER_CYCLES = 10
-TRANSISTOR_ERROR_DEG = 5.0
-PROBE_CYCLES = 4
-# held swing over buffer swing at 3.2 GHz, from the detector bench (0.23 V/rad of 0.3 V)
-TRACK_GAIN = 0.78
+WINDOW_V = 0.15
+# The main sampler holds about 60 ps after trk_n crosses mid-rail (sspd's bootstrap).
+SAMPLE_LAG = 60e-12
 
+ADDR_LOCK_THRESHOLD = 1
 ADDR_WARM_START = 6
 ADDR_HARMONIC = 7
 TOP_KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
-FATAL = ("Error", "error:", "Timestep too small", "simulation(s) aborted", "singular matrix",
-         "measure failed", "no such vector")
+# A singular matrix that gmin stepping resolves in the operating point is no failure; a run that
+# stops short is caught by the length of its raw file.
+FATAL = ("Error", "error:", "Timestep too small", "simulation(s) aborted", "measure failed", "no such vector")
 
 
 class BenchError(Exception):
@@ -96,6 +95,8 @@ def kit_cells(work, names):
 def deck_head(title, header, netlist, includes=()):
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in includes]
+    # bypass=1 would save a quarter of the time, but it leaks several uA out of vctrl through
+    # the varactors' skipped charge updates, which no pump in lock can follow.
     lines += [".options method=trap klu", ""]
     return "\n".join(lines)
 
@@ -195,52 +196,10 @@ def find_band(work, header, netlist, vdd):
     return code, vctrl, freq, gain, crossing
 
 
-# sampling instant
-
-def sample_delay(work, header, netlist, vdd):
-    """Reference edge to the end of track, from refbuf alone with taps from the ideal DLL timing."""
-    lines = [deck_head("leanlock loop bench: sampling instant", header, netlist)]
-    lines += [
-        "vsupply vdd 0 {vdd}",
-        f"vref ref_src 0 pulse(0 {{vdd}} 2n {REF_EDGE} {REF_EDGE} 4.7n 10n)",
-        "rref ref_src ref 50",
-    ]
-    for tap in (2, 4, 12):
-        delay = 2e-9 + REF_EDGE / 2 + tap * REF_PERIOD / 16 - 30e-12
-        lines += [f"vtap{tap} tap{tap}_src 0 pulse(0 {{vdd}} {delay:.4g} 60p 60p 4.94n 10n)",
-                  f"rtap{tap} tap{tap}_src tap{tap} 200"]
-    lines += [
-        "xrefbuf ref tap2 tap4 tap12 trk_p trk_n pump_en clk dll_ref vdd 0 refbuf",
-        "* track switch, pump and flip-flop clock loads, estimated",
-        "ctrk_p trk_p 0 40f",
-        "ctrk_n trk_n 0 40f",
-        "cpump pump_en 0 20f",
-        "cclk clk 0 30f",
-        "cdll dll_ref 0 20f",
-        ".control",
-        "set num_threads=1",
-        "tran 5p 35n",
-        f"meas tran t_ref when v(ref)={vdd / 2} rise=1 td=21n",
-        f"meas tran t_hold when v(trk_p)={vdd / 2} fall=1 td=21n",
-        "let delay = t_hold - t_ref",
-        "echo $&delay > sample_delay.dat",
-        ".endc",
-        ".end",
-        "",
-    ]
-    deck = work / "sample_delay.sp"
-    deck.write_text("\n".join(lines))
-    run_ngspice(deck, work / "sample_delay.log", 600)
-    value = float((work / "sample_delay.dat").read_text().split()[0])
-    if not 0 < value < 2e-9:
-        raise BenchError(f"reference to hold delay {value} s is outside 0 to 2 ns")
-    return value
-
-
 # DLL control voltage
 
 def line_delay(work, header, netlist, vdd, control):
-    """Sixteen-stage line delay with the detector idle (dll_start low holds vctl where it is put)."""
+    """Sixteen-stage line delay with vctl forced by the bench and the detector idle."""
     lines = [deck_head("leanlock loop bench: DLL line at a fixed control", header, netlist)]
     lines += [
         "vsupply vdd 0 {vdd}",
@@ -248,11 +207,12 @@ def line_delay(work, header, netlist, vdd, control):
         f"vref ref_src 0 pulse(0 {{vdd}} 2n 0.1n 0.1n 4.9n 10n)",
         "rref ref_src dll_ref 50",
         "xdll dll_ref 0 " + " ".join(f"tap{k}" for k in range(16)) + " ib vdd 0 dll",
+        "* vctl forced, so the line is measured at one control voltage",
+        f"vforce xdll.vctl 0 {control:.5f}",
         "* multiplexer, comparator and refbuf loads on the taps, estimated",
     ]
     lines += [f"ctap{k} tap{k} 0 10f" for k in range(16)]
     lines += [
-        f".ic v(xdll.vctl)={control:.5f}",
         ".control",
         "set num_threads=1",
         "tran 5p 20n 0 5p",
@@ -261,7 +221,7 @@ def line_delay(work, header, netlist, vdd, control):
         "let t_last = 1",
         f"meas tran t_last when v(xdll.tap16)={vdd / 2} rise=1",
         "let line = t_last - t_first",
-        "echo $&line > line_delay.dat",
+        "echo $&line $&t_first > line_delay.dat",
         ".endc",
         ".end",
         "",
@@ -269,23 +229,58 @@ def line_delay(work, header, netlist, vdd, control):
     deck = work / "line_delay.sp"
     deck.write_text("\n".join(lines))
     run_ngspice(deck, work / "line_delay.log", 600, may_fail=("t_last",))
-    return float((work / "line_delay.dat").read_text().split()[0])
+    line, first = (float(value) for value in (work / "line_delay.dat").read_text().split()[:2])
+    return line, first
 
 
 def find_dll_control(work, header, netlist, vdd):
-    """vctl for a line of one reference period, by bisection limited by count."""
+    """vctl for a line of one reference period, by bisection limited by count, and how tap0 moves with it."""
     low, high = 0.0, vdd
     for _ in range(BISECTIONS + 1):
         middle = 0.5 * (low + high)
-        if line_delay(work, header, netlist, vdd, middle) < REF_PERIOD:
+        if line_delay(work, header, netlist, vdd, middle)[0] < REF_PERIOD:
             low = middle
         else:
             high = middle
     control = 0.5 * (low + high)
-    delay = line_delay(work, header, netlist, vdd, control)
+    delay, tap0 = line_delay(work, header, netlist, vdd, control)
     if abs(delay - REF_PERIOD) > 0.01 * REF_PERIOD:
         raise BenchError(f"the DLL line spans no reference period: {delay * 1e9:.3f} ns at vctl {control:.3f} V")
-    return control
+    line, moved = line_delay(work, header, netlist, vdd, control + TAP0_STEP)
+    return {"control": control, "tap0_slope": (moved - tap0) / TAP0_STEP,
+            "line_slope": (line - delay) / TAP0_STEP}
+
+
+def latch_state(flop, high, vdd):
+    """Initial conditions of a kit sky130_fd_sc_hd__dfrtp_1 holding high or low, master as if D were high."""
+    low = 0.0
+    return {
+        f"{flop}.a_543_47#": low,
+        f"{flop}.a_761_289#": vdd,
+        f"{flop}.a_1108_47#": vdd if high else low,
+        f"{flop}.a_1283_21#": low if high else vdd,
+    }
+
+
+def dll_start_state(control, vdd):
+    """Initial conditions that start the DLL armed at its bisected control.
+
+    Left to itself the arming flip-flop pulls vctl to its fast end until the first falling
+    reference edge. Armed from the start, the detector's first tap0 edge would have no tap16
+    edge to pair with, so the slow flip-flop starts set, as if tap16 had just arrived. The flops
+    are set through the kit cell's own node names.
+    """
+    netlist = (ROOT / "blocks/dll.spice").read_text()
+    for flop, output in (("xarm", "armed"), ("xffast", "fast"), ("xfslow", "slow")):
+        if not re.search(rf"^{flop} .* {output} sky130_fd_sc_hd__dfrtp_1\s*$", netlist, re.MULTILINE):
+            raise BenchError(f"the DLL has no {flop} flip-flop driving {output}, which its start state sets")
+    dll = "xtop.xdll"
+    state = {f"{dll}.vctl": control, f"{dll}.vg": vdd / 2,
+             f"{dll}.armed": vdd, f"{dll}.fast": 0.0, f"{dll}.slow": vdd}
+    state.update(latch_state(f"{dll}.xarm", True, vdd))
+    state.update(latch_state(f"{dll}.xffast", False, vdd))
+    state.update(latch_state(f"{dll}.xfslow", True, vdd))
+    return state
 
 
 # loop decks
@@ -307,8 +302,8 @@ def logic_wave(level_of_cycle, cycles, vdd):
     return pwl(points)
 
 
-def register_sources(writes, read_address, cycles, vdd):
-    """Register writes as (cycle, address, data); the address rests on read_address otherwise."""
+def register_sources(writes, read_address, reset_cycles, cycles, vdd):
+    """Reset, then register writes as (cycle, address, data); the address rests on read_address otherwise."""
     by_cycle = {cycle: (address, data) for cycle, address, data in writes}
 
     def address_at(cycle):
@@ -317,7 +312,7 @@ def register_sources(writes, read_address, cycles, vdd):
     def data_at(cycle):
         return by_cycle.get(cycle, (read_address, 0))[1]
 
-    lines = [f"vrst rst_src 0 {logic_wave(lambda c: c >= RESET_CYCLES, cycles, vdd)}",
+    lines = [f"vrst rst_src 0 {logic_wave(lambda c: c >= reset_cycles, cycles, vdd)}",
              "rrst rst_src rst_n 1k",
              f"vwe we_src 0 {logic_wave(lambda c: c in by_cycle, cycles, vdd)}",
              "rwe we_src reg_we 1k"]
@@ -330,19 +325,19 @@ def register_sources(writes, read_address, cycles, vdd):
     return lines
 
 
-def loop_deck(title, header, netlist, includes, top, vdd, ref_delay, writes, initial, cycles, step, save):
-    """A deck around the top level `top` (leanlock, or the settling run's leanlock_settle)."""
+def loop_deck(title, header, netlist, includes, top, vdd, ref_delay, registers, initial, cycles, step, save,
+              logic=None):
+    """A deck around the top level `top`; logic is the compiled RTL for d_cosim, if the top holds it."""
     lines = [deck_head(title, header, netlist, includes)]
-    if (ROOT / f"build/rtl/{top}.vvp").exists():
-        lines.append(f".model {top}_logic d_cosim simulation=\"ivlng\" sim_args=[\"{ROOT}/build/rtl/{top}.vvp\"] "
-                     "delay=300p")
+    if logic is not None:
+        lines.append(f".model leanlock_logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"] delay=300p")
     lines += [
         "vsupply vdd 0 {vdd}",
         "vsupply_aux vdd_aux 0 {vdd}",
         f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6g} {REF_EDGE} {REF_EDGE} 4.7n 10n)",
         "rref ref_src ref 50",
     ]
-    lines += register_sources(writes, ADDR_HARMONIC, cycles, vdd)
+    lines += registers
     lines += [
         "xtop vdd vdd_aux 0 ref rst_n reg_addr2 reg_addr1 reg_addr0",
         "+ reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0 reg_we",
@@ -368,34 +363,47 @@ def loop_deck(title, header, netlist, includes, top, vdd, ref_delay, writes, ini
     return "\n".join(lines)
 
 
+def idle_registers(vdd):
+    """Register port held idle (reset released, no writes) for a top level without the logic."""
+    return register_sources([], ADDR_HARMONIC, 0, 1, vdd)
+
+
 COMMON_SAVE = [
-    "v(ref)", "v(xtop.vbuf_p)", "v(xtop.vbuf_n)", "v(xtop.vdiv_p)", "v(xtop.vdiv_n)", "v(xtop.vctrl)",
-    "v(xtop.vc1)", "v(coil_p)", "v(coil_n)",
-    "v(xtop.hold_p)", "v(xtop.hold_n)", "v(xtop.pump_en)", "v(locked)", "v(cal_done)", "v(cal_fail)",
-    "v(xtop.mode_a)", "v(xtop.step_a)", "v(xtop.arm_a)", "v(xtop.hi)", "v(xtop.lo)", "v(xtop.gear_a)",
-    "v(xtop.ring_rst_a)", "v(reg_rdata7)", "v(reg_rdata3)", "v(reg_rdata2)", "v(reg_rdata1)", "v(reg_rdata0)",
+    "v(ref)", "v(xtop.vbuf_p)", "v(xtop.vbuf_n)", "v(xtop.vctrl)", "v(xtop.vc1)",
+    "v(xtop.hold_p)", "v(xtop.hold_n)", "v(xtop.trk_n)", "v(xtop.pump_en)", "v(locked)",
+    "v(xtop.xdll.vctl)", "v(xtop.tap0)", "v(xtop.xdll.tap16)", "v(xtop.hi)", "v(xtop.lo)", "v(xtop.gear_a)", "v(xtop.mode_a)",
 ]
-OUTPUT_SAVE = ["v(xtop.xdll.vctl)", "v(ck_t)", "v(ck_c)", "v(dqs_0)", "v(dqs_90)", "v(dqs_180)", "v(dqs_270)",
-               "i(vsupply)", "i(vsupply_aux)", "v(vdd)"]
+OUTPUT_SAVE = ["v(coil_p)", "v(coil_n)", "v(ck_t)", "v(ck_c)", "v(dqs_0)", "v(dqs_90)", "v(dqs_180)",
+               "v(dqs_270)", "i(vsupply)", "i(vsupply_aux)", "v(vdd)"]
+
+
+def without_instance(lines, name):
+    """Lines of a netlist without the instance `name` and its continuation lines, and that instance's nodes."""
+    kept, nodes, inside = [], None, False
+    for line in lines:
+        if line.split()[:1] == [name]:
+            inside, nodes = True, line.split()[1:]
+            continue
+        if inside and line.startswith("+"):
+            nodes += line[1:].split()
+            continue
+        inside = False
+        kept.append(line)
+    if nodes is None:
+        raise BenchError(f"the top level holds no instance {name}")
+    return kept, nodes[:-1]
 
 
 def transistor_top(work, code, vdd):
     """The top level with the logic's lock-state outputs held by the bench in place of the logic.
 
-    The logic's registers reset to their own start code and wait 32 cycles for the DLL, so a run
-    of a dozen cycles cannot start in lock through it. The held levels still reach the blocks
+    The logic's registers reset to their own start code and wait for the DLL, so a run of a
+    dozen cycles cannot start in lock through it. The held levels still reach the blocks
     through the top level's own kit buffers.
     """
-    text = (ROOT / "blocks/leanlock.spice").read_text().splitlines()
-    kept, skipping = [], False
-    for line in text:
-        if line.startswith(("aadc ", "alogic ", "adac ")):
-            skipping = True
-            continue
-        if skipping and line.startswith("+"):
-            continue
-        skipping = False
-        kept.append(line)
+    kept = (ROOT / "blocks/leanlock.spice").read_text().splitlines()
+    for name in ("aadc", "alogic", "adac"):
+        kept, _ = without_instance(kept, name)
     levels = {f"band{bit}_l": (code >> bit) & 1 for bit in range(4)}
     levels.update({"step_l": 0, "arm_l": 0, "mode_l": 0, "ring_rst_l": 0, "sweep_l": 0, "preset_l": 0,
                    "gear_l": 0, "pol_l": 0, "dll_start_l": 1, "locked_l": 1, "cal_done_l": 1,
@@ -414,41 +422,9 @@ def transistor_top(work, code, vdd):
 
 # measurements
 
-def digital(wave, vdd):
-    return wave > 0.5 * vdd
-
-
 def value_at(data, name, t):
     index = min(int(np.searchsorted(data["time"], t)), len(data["time"]) - 1)
     return float(data[name][index])
-
-
-def first_high(data, name, vdd):
-    high = np.flatnonzero(data[name] > 0.5 * vdd)
-    return data["time"][high[0]] if len(high) else None
-
-
-def tap_reads(data, vdd):
-    """Each aux read: when arm falls in aux mode, and the window code the logic captured before it."""
-    time = data["time"]
-    mode = digital(data["v(xtop.mode_a)"], vdd)
-    arm = digital(data["v(xtop.arm_a)"], vdd)
-    hi = digital(data["v(xtop.hi)"], vdd)
-    lo = digital(data["v(xtop.lo)"], vdd)
-    reads = []
-    for index in np.flatnonzero(arm[:-1] & ~arm[1:]):
-        if mode[index]:
-            before = int(np.searchsorted(time, time[index] - 0.5 * REF_PERIOD))
-            reads.append((time[index], bool(hi[before]), bool(lo[before])))
-    return reads
-
-
-def harmonic_register(data, vdd, t):
-    value = 0
-    for bit in (3, 2, 1, 0):
-        value = (value << 1) | int(value_at(data, f"v(reg_rdata{bit})", t) > 0.5 * vdd)
-    done = value_at(data, "v(reg_rdata7)", t) > 0.5 * vdd
-    return done, value - 16 if value >= 8 else value
 
 
 def reference_edges(data, vdd):
@@ -456,11 +432,6 @@ def reference_edges(data, vdd):
 
 
 def oscillator_edges(data, positive, negative):
-    """Rising crossings of the oscillator, taken where the samplers' switching does not load it.
-
-    The sampler buffer's crossings move by about 15 ps while the 150 fF track capacitors hang on
-    it, which is the buffer's loading, not the oscillator's phase.
-    """
     return crossings.crossings(data["time"], data[positive] - data[negative], edge="rising")
 
 
@@ -474,63 +445,148 @@ def checked_window(name, edges, ref_edges, per_cycle):
     return window
 
 
-def held(data, t):
-    return value_at(data, "v(xtop.hold_p)", t) - value_at(data, "v(xtop.hold_n)", t)
+def samples(data, vdd, end):
+    """Every main sample after the first cycle: hold time, held voltage, tracked phase and a first estimate.
 
-
-def measure_settling(path, vdd, cycles, delay):
-    data = raw.read(path)
+    The hold is read 3 ns after trk_n rises, inside the hold and before the next track. The
+    estimate reads the phase from the held voltage as if it held the whole tracked swing; the
+    held swing is smaller (about 0.78 of it at tt), so the estimate is low away from zero.
+    """
     time = data["time"]
-    end = cycles * REF_PERIOD
-    if time[-1] < end * 0.999:
-        raise BenchError(f"settling run stopped at {time[-1] * 1e9:.1f} ns of {end * 1e9:.0f} ns")
-
-    ref_edges = reference_edges(data, vdd)
-    osc_edges = oscillator_edges(data, "v(xtop.vdiv_p)", "v(xtop.vdiv_n)")
-    window = checked_window("oscillator", osc_edges, ref_edges, RATIO)
-    figures = {"settle_wander_deg": window["wander_deg"]}
-    lock_phase = window["phase_deg"]
-
-    settled = wander.settling_time(osc_edges, ref_edges, 10.0, ratio=RATIO, cycles=WANDER_CYCLES)
-    figures["settle_us"] = settled * 1e6 if settled is not None else -1
-    times, phases = wander.grid_phases(osc_edges, ref_edges, ratio=RATIO)
-    start = phases[(times >= ref_edges[0]) & (times < ref_edges[1])]
-    if len(start):
-        error = (wander.about_mean(start)[1] - lock_phase + 180.0) % 360.0 - 180.0
-        figures["initial_phase_error_deg"] = abs(error)
-
-    locked_at = first_high(data, "v(locked)", vdd)
-    figures["lock_declared_us"] = locked_at * 1e6 if locked_at is not None else -1
-    done, harmonic = harmonic_register(data, vdd, end - 0.5 * REF_PERIOD)
-    figures["decoded"] = int(done)
-    figures["harmonic"] = harmonic
-    figures["cal_done"] = int(value_at(data, "v(cal_done)", end) > 0.5 * vdd)
-    reads = tap_reads(data, vdd)
-    figures["aux_reads"] = len(reads)
-
-    # which crossing the loop holds at the sampling instant, and the held voltage there
-    last = ref_edges[-WANDER_CYCLES - 1:-1] + delay
-    slopes = [value_at(data, "v(xtop.vbuf_p)", t + 2e-12) - value_at(data, "v(xtop.vbuf_n)", t + 2e-12)
-              - value_at(data, "v(xtop.vbuf_p)", t - 2e-12) + value_at(data, "v(xtop.vbuf_n)", t - 2e-12)
-              for t in last]
-    rising = bool(np.mean(slopes) > 0)
-    offset = float(np.mean([held(data, edge + 4e-9) for edge in ref_edges[-WANDER_CYCLES - 1:-1]]))
-    figures["held_offset_mv"] = offset * 1e3
-
-    # the loop's own sign: vctrl against the held voltage over the first pull-in cycles
-    early = [(held(data, edge + 4e-9) - offset,
-              value_at(data, "v(xtop.vctrl)", edge + REF_PERIOD) - value_at(data, "v(xtop.vctrl)", edge))
-             for edge in ref_edges[1:20]]
-    sign = float(np.sign(np.sum([h * v for h, v in early])))
-
-    final = {
-        "xtop.vctrl": value_at(data, "v(xtop.vctrl)", end),
-        "xtop.vc1": value_at(data, "v(xtop.vc1)", end),
-    }
-    return figures, reads, {"rising": rising, "offset": offset, "sign": sign}, final
+    tracked = data["v(xtop.hold_p)"] - data["v(xtop.hold_n)"]
+    holds = crossings.crossings(time, data["v(xtop.trk_n)"], level=0.5 * vdd, edge="rising")
+    found = []
+    for hold in holds[(holds > FIRST_EDGE + 0.5 * REF_PERIOD) & (holds + 3e-9 < end)]:
+        value = float(np.interp(hold + 3e-9, time, tracked))
+        phase, amplitude = wander.tracked_phase(time, tracked, hold, TARGET_HZ)
+        estimate = wander.sample_phase(time, tracked, hold, value, TARGET_HZ, lag=SAMPLE_LAG)[0]
+        found.append({"time": float(hold), "held": value, "tracked": phase, "amplitude": amplitude,
+                      "estimate": estimate})
+    if not found:
+        raise BenchError("no main sample found in the run")
+    return found
 
 
-def measure_transistors(path, vdd, cycles, lock):
+def circular_mean(degrees):
+    return float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(degrees))))))
+
+
+def wrap(degrees):
+    return (degrees + 180.0) % 360.0 - 180.0
+
+
+def with_lag(found, lag):
+    """Each sample's phase from the held zero, given the tracked phase at which the sampler holds zero."""
+    for sample in found:
+        sample["phase"] = wrap(sample["tracked"] - lag)
+    return found
+
+
+def sampler_lag(found):
+    """The tracked phase that holds zero, fitted over samples at different phases."""
+    gain, lag = wander.hold_response([s["tracked"] for s in found], [s["held"] for s in found])
+    return gain, lag
+
+
+def drift_correction(data, vctrl, gain, t):
+    """Phase in degrees that the oscillator gained by t against one running at vctrl all along."""
+    time = data["time"]
+    inside = time <= t
+    excess = data["v(xtop.vctrl)"][inside] - vctrl
+    return 360.0 * gain * float(np.trapezoid(excess, time[inside]))
+
+
+def time_mean(data, name, start, stop):
+    time = data["time"]
+    inside = (time >= start) & (time <= stop)
+    return float(np.trapezoid(data[name][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def vctrl_kick(data):
+    """How far the tank's start lifts vctrl over vc1: the largest 1 ns mean in the first 8 ns.
+
+    The kick takes under 1 ns at tt and about 4 ns at ff, where the tank starts slower.
+    """
+    time = data["time"]
+    difference = data["v(xtop.vctrl)"] - data["v(xtop.vc1)"]
+    means = []
+    for start in np.arange(0.0, 7e-9, 0.25e-9):
+        inside = (time >= start) & (time <= start + 1e-9)
+        means.append(np.trapezoid(difference[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return float(max(means) - difference[0])
+
+
+def start_kicks(data, vdd, dll):
+    """What the first nanoseconds of a run add to vctrl and to the DLL's vctl, and where the DLL would lock.
+
+    The tank's start moves charge from its varactors onto vctrl, and the detector's first
+    pairing moves the DLL's vctl until tap0 first rises. Both then stay for many cycles. The
+    bisected control was found with estimated tap loads, so the line's own error in the run,
+    tap16 against the next tap0, gives the control at which the DLL holds still.
+    """
+    time = data["time"]
+    tap0 = crossings.crossings(time, data["v(xtop.tap0)"], level=0.5 * vdd, edge="rising")
+    tap16 = crossings.crossings(time, data["v(xtop.xdll.tap16)"], level=0.5 * vdd, edge="rising")
+    if len(tap0) < 3 or len(tap16) < 2:
+        raise BenchError("the probe run holds too few tap0 and tap16 edges")
+    vctrl = vctrl_kick(data)
+    kicked = value_at(data, "v(xtop.xdll.vctl)", tap0[1] - 0.5e-9)
+    errors = [t16 - tap0[k + 1] for k, t16 in enumerate(tap16) if k >= 1 and k + 1 < len(tap0)]
+    if not errors:
+        raise BenchError("the probe run holds no tap16 edge with a tap0 edge after it")
+    line_error = float(np.mean(errors))
+    held = time_mean(data, "v(xtop.xdll.vctl)", tap0[1], tap0[-1])
+    return {"vctrl": vctrl, "dll": kicked - dll["control"], "tap0": float(tap0[0]), "line_error": line_error,
+            "dll_lock": held - line_error / dll["line_slope"], "dll_held": held}
+
+
+def place_start(data, vdd, gain, end, dll):
+    """A first start that puts the samples near the held zero at 3.2 GHz: vctrl, DLL control and reference shift.
+
+    The probe's phases are moved to what they would have been with vctrl trimmed to 3.2 GHz all
+    along, and with the DLL at its lock rather than where the start left it.
+    """
+    found = samples(data, vdd, end)
+    kicks = start_kicks(data, vdd, dll)
+    # The tank's frequency rises by several MHz over the first 20 ns as its amplitude settles,
+    # which is the same in every run, so 3.2 GHz is set from the probe's last cycle alone.
+    osc = oscillator_edges(data, "v(coil_p)", "v(coil_n)")
+    osc = osc[(osc >= end - REF_PERIOD) & (osc <= end)]
+    if len(osc) < RATIO - 2:
+        raise BenchError(f"the probe run's last cycle holds {len(osc)} oscillator crossings")
+    frequency = (len(osc) - 1) / (osc[-1] - osc[0])
+    mean_vctrl = time_mean(data, "v(xtop.vctrl)", osc[0], osc[-1])
+    vctrl = mean_vctrl + (TARGET_HZ - frequency) / gain
+    hold_shift = dll["tap0_slope"] * (kicks["dll_lock"] - kicks["dll_held"])
+    for sample in found:
+        sample["moved"] = -drift_correction(data, vctrl, gain, sample["time"]) + 360.0 * hold_shift / OSC_PERIOD
+    error = circular_mean([s["estimate"] + s["moved"] for s in found])
+    shift = -error / 360.0 * OSC_PERIOD
+    shift -= round(shift / OSC_PERIOD) * OSC_PERIOD
+    pulse = kicks["tap0"] + shift
+    return {"frequency": frequency, "mean_vctrl": mean_vctrl, "samples": found, "error_deg": error,
+            "shift": shift, "kicks": kicks, "hold_shift": hold_shift,
+            "initial": {"xtop.vctrl": vctrl - kicks["vctrl"], "xtop.vc1": vctrl,
+                        "xtop.xdll.vctl": kicks["dll_lock"] - kicks["dll"] * pulse / kicks["tap0"]}}
+
+
+def refine_start(first, second):
+    """The sampler's lag from both probes' samples, and the further shift that puts the second probe's on the held zero."""
+    found = first + second
+    gain, lag = sampler_lag(found)
+    error = circular_mean([wrap(s["tracked"] - lag) for s in second])
+    shift = -error / 360.0 * OSC_PERIOD
+    return {"gain": gain, "lag": lag, "error_deg": error, "shift": shift}
+
+
+def print_samples(found, run):
+    for index, sample in enumerate(found, 1):
+        phase = (f"{sample['phase']:6.1f} degrees from the held zero" if "phase" in sample
+                 else f"tracked phase {sample['tracked']:6.1f} degrees")
+        print(f"{run}: sample {index:2d} at {sample['time'] * 1e9:7.2f} ns, held {sample['held'] * 1e3:7.1f} mV, {phase}")
+
+
+def measure_transistors(path, vdd, cycles, lag):
     data = raw.read(path)
     time = data["time"]
     end = cycles * REF_PERIOD
@@ -555,13 +611,17 @@ def measure_transistors(path, vdd, cycles, lock):
     figures["cycle_count_min"] = min(counts)
     figures["cycle_count_max"] = max(counts)
 
-    # started off lock on purpose: vctrl must move as it did while the settling run pulled in
+    # every main sample, the first one being the start
+    found = with_lag(samples(data, vdd, end), lag)
+    print_samples(found, "transistor run")
+    figures["start_error_deg"] = abs(found[0]["phase"])
+    figures["held_peak_mv"] = max(abs(s["held"]) for s in found) * 1e3
+    figures["held_outside_window"] = sum(abs(s["held"]) > WINDOW_V for s in found)
+
     start, stop = ref_edges[-WANDER_CYCLES - 1], ref_edges[-1]
-    error = np.mean([held(data, edge + 4e-9) for edge in ref_edges[-WANDER_CYCLES - 1:-1]]) - lock["offset"]
-    change = value_at(data, "v(xtop.vctrl)", stop) - value_at(data, "v(xtop.vctrl)", start)
-    figures["held_error_mv"] = error * 1e3
-    figures["vctrl_change_mv"] = change * 1e3
-    figures["correction_sign_ok"] = int(np.sign(error) * np.sign(change) == lock["sign"] != 0)
+    figures["vctrl_change_mv"] = (value_at(data, "v(xtop.vctrl)", stop) - value_at(data, "v(xtop.vctrl)", start)) * 1e3
+    figures["dll_vctl_change_mv"] = (value_at(data, "v(xtop.xdll.vctl)", stop)
+                                     - value_at(data, "v(xtop.xdll.vctl)", ref_edges[0])) * 1e3
 
     supply = power.average_power(time, data["v(vdd)"], data["i(vsupply)"], start, stop)
     supply_aux = power.average_power(time, data["v(vdd)"], data["i(vsupply_aux)"], start, stop)
@@ -570,26 +630,31 @@ def measure_transistors(path, vdd, cycles, lock):
     return figures
 
 
-def probe_error(path, vdd, lock):
-    """How far past the held crossing the first samples of a short transistor run fall, in seconds.
-
-    The held voltage against the settled offset gives it through the sampler's sine, with the
-    amplitude taken as the held swing that the track bandwidth leaves of the buffer's.
-    """
-    data = raw.read(path)
-    ref_edges = reference_edges(data, vdd)
-    error = np.mean([held(data, edge + 4e-9) for edge in ref_edges[1:PROBE_CYCLES - 1]]) - lock["offset"]
-    swing = np.max(np.abs(data["v(xtop.vbuf_p)"] - data["v(xtop.vbuf_n)"])) * TRACK_GAIN
-    angle = math.asin(max(-1.0, min(1.0, error / swing)))
-    if not lock["rising"]:
-        angle = -angle
-    return angle / (2 * math.pi) * OSC_PERIOD, error
-
-
 def print_figures(figures, run):
     print(f"figures of the {run}:")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def oscillator_run(work, header, netlist, vdd, corner):
+    code, vctrl, freq, gain, _ = find_band(work, header, netlist, vdd)
+    print(f"corner {corner}: code {code}, vctrl {vctrl:.4f} V gives {freq / 1e9:.5f} GHz, local gain "
+          f"{gain / 1e6:.1f} MHz/V (oscillator run, transistors)")
+    return code, vctrl, freq, gain
+
+
+def dll_run(work, header, netlist, vdd):
+    dll = find_dll_control(work, header, netlist, vdd)
+    print(f"DLL control for one reference period: {dll['control']:.4f} V, where tap0 moves "
+          f"{dll['tap0_slope'] * 1e9:.2f} ps/mV and the line {dll['line_slope'] * 1e9:.1f} ps/mV "
+          "(DLL line run, transistors)")
+    return dll
 
 
 def main():
@@ -598,72 +663,64 @@ def main():
     work = pathlib.Path(setting("SIGNOFF_DIR"))
     vdd = float(setting("SIGNOFF_VDD"))
     corner = setting("SIGNOFF_CORNER")
-    for name in ("leanlock", "leanlock_settle"):
-        if not (ROOT / f"build/rtl/{name}.vvp").exists():
-            raise BenchError(f"build/rtl/{name}.vvp is missing; run 'make rtl' first")
     top_cells = kit_cells(work, TOP_KIT_CELLS)
 
-    code, vctrl, freq, gain, crossing = find_band(work, header, netlist, vdd)
-    print(f"corner {corner}: code {code}, vctrl {vctrl:.4f} V gives {freq / 1e9:.5f} GHz, local gain "
-          f"{gain / 1e6:.1f} MHz/V (transistors, oscillator run)")
-    delay = sample_delay(work, header, netlist, vdd)
-    print(f"reference edge to hold: {delay * 1e12:.0f} ps (transistors, refbuf run)")
+    code, vctrl, _, gain = oscillator_run(work, header, netlist, vdd, corner)
+    dll = dll_run(work, header, netlist, vdd)
 
-    # settling run: the oscillator starts START_ERROR_DEG late at the first sampling instant
-    first_sample = 2e-9 + REF_EDGE / 2 + delay
-    phase0 = math.radians(-START_ERROR_DEG) - 2 * math.pi * TARGET_HZ * first_sample
-    writes = [(RESET_CYCLES + 1, ADDR_WARM_START, 0x10 | code)]
-    initial = {"xtop.vctrl": vctrl, "xtop.vc1": vctrl, "xtop.xvco.phase": phase0 % (2 * math.pi)}
-    fit = work / "settle_fit.spice"
-    fit.write_text(f".param f_fit={freq:.7g} gain_fit={gain:.5g} v_fit={vctrl:.5f}\n")
-    deck = work / "settle.sp"
-    deck.write_text(loop_deck("leanlock loop bench: settling run, behavioural oscillator", header, netlist,
-                              [fit, BEHAVIOURAL / "vco_behav.spice", BEHAVIOURAL / "leanlock_settle.spice",
-                               top_cells], "leanlock_settle", vdd, 2e-9, writes, initial, SETTLE_CYCLES,
-                              SETTLE_STEP, COMMON_SAVE))
-    run_ngspice(deck, work / "settle.log", 3 * 3600)
-    (work / "loop.raw").rename(work / "settle.raw")
-    settling, reads, lock, final = measure_settling(work / "settle.raw", vdd, SETTLE_CYCLES, delay)
-    for index, (t, hi, lo) in enumerate(reads):
-        text = "both" if hi and lo else "high" if hi else "low" if lo else "zero"
-        print(f"aux read {index:2d} at {t * 1e9:8.1f} ns: {text}")
-    print_figures(settling, "settling run, behavioural oscillator and divider")
-
-    # transistor run: the sampling instant TRANSISTOR_ERROR_DEG past the crossing that the loop holds
-    target = crossing + (0 if lock["rising"] else OSC_PERIOD / 2) + TRANSISTOR_ERROR_DEG / 360.0 * OSC_PERIOD
-    ref_delay = target - delay - REF_EDGE / 2
-    ref_delay -= math.floor((ref_delay - 2e-9) / OSC_PERIOD) * OSC_PERIOD
-    control = find_dll_control(work, header, netlist, vdd)
-    print(f"DLL control for one period: {control:.4f} V (transistors, DLL line run)")
-    initial = dict(final)
-    initial.update({"xtop.xdll.vctl": control, "xtop.xvco.tank_p": 1.0, "xtop.xvco.tank_n": 0.8,
-                    "xtop.xdivider.latch1_p": 1.6, "xtop.xdivider.latch1_n": 1.5})
     top = transistor_top(work, code, vdd)
+    initial = {"xtop.vctrl": vctrl, "xtop.vc1": vctrl, "xtop.xvco.tank_p": 1.0, "xtop.xvco.tank_n": 0.8,
+               "xtop.xdivider.latch1_p": 1.6, "xtop.xdivider.latch1_n": 1.5}
+    initial.update(dll_start_state(dll["control"], vdd))
     save = COMMON_SAVE + OUTPUT_SAVE
 
-    # a short probe corrects the start phase for what the fitted run cannot see
-    deck = work / "probe.sp"
-    deck.write_text(loop_deck("leanlock loop bench: transistor probe of the start phase", header, netlist,
-                              [top, top_cells], "leanlock_held", vdd, ref_delay, [], initial, PROBE_CYCLES,
-                              OSC_STEP, save))
-    run_ngspice(deck, work / "probe.log", 3600)
-    (work / "loop.raw").rename(work / "probe.raw")
-    late, error = probe_error(work / "probe.raw", vdd, lock)
-    shift = late - TRANSISTOR_ERROR_DEG / 360.0 * OSC_PERIOD
-    ref_delay -= shift
-    print(f"probe: held voltage {error * 1e3:.1f} mV from the settled offset, samples "
-          f"{late * 1e12:.1f} ps past the crossing, reference moved {-shift * 1e12:.1f} ps (transistors, probe run)")
+    # first probe: the deck's own frequency, its start kicks and roughly where its samples fall
+    def probe(name, title, ref_delay, cycles):
+        deck = work / f"{name}.sp"
+        deck.write_text(loop_deck(title, header, netlist, [top, top_cells], "leanlock_held", vdd, ref_delay,
+                                  idle_registers(vdd), initial, cycles, OSC_STEP, save))
+        run_ngspice(deck, work / f"{name}.log", 3600)
+        (work / "loop.raw").rename(work / f"{name}.raw")
+        data = raw.read(work / f"{name}.raw")
+        if data["time"][-1] < cycles * REF_PERIOD * 0.999:
+            raise BenchError(f"{name} run stopped at {data['time'][-1] * 1e9:.1f} ns")
+        return data
+
+    data = probe("probe", "leanlock loop bench: first transistor probe of the start", FIRST_EDGE, PROBE_CYCLES)
+    first = place_start(data, vdd, gain, PROBE_CYCLES * REF_PERIOD, dll)
+    print_samples(first["samples"], "first probe run")
+    kicks = first["kicks"]
+    print(f"first probe run: {first['frequency'] / 1e9:.5f} GHz at a mean vctrl of {first['mean_vctrl']:.4f} V in "
+          f"its last cycle; the start kicks vctrl by {kicks['vctrl'] * 1e3:.1f} mV and the DLL's vctl by "
+          f"{kicks['dll'] * 1e3:.1f} mV; the line is {kicks['line_error'] * 1e12:.1f} ps long at "
+          f"{kicks['dll_held']:.4f} V, so the DLL holds still at {kicks['dll_lock']:.4f} V, which moves the hold by "
+          f"{first['hold_shift'] * 1e12:.1f} ps (transistors)")
+    print(f"first probe run: samples about {first['error_deg']:.1f} degrees from the held zero, so the reference "
+          f"moves {first['shift'] * 1e12:.1f} ps and the start is "
+          + ", ".join(f"{node} {value:.4f} V" for node, value in first["initial"].items()))
+
+    # second probe from that start: with the first, it gives the sampler's lag
+    initial.update(first["initial"])
+    ref_delay = FIRST_EDGE + first["shift"]
+    data = probe("probe2", "leanlock loop bench: second transistor probe of the start", ref_delay,
+                 SECOND_PROBE_CYCLES)
+    second = samples(data, vdd, SECOND_PROBE_CYCLES * REF_PERIOD)
+    print_samples(second, "second probe run")
+    refined = refine_start(first["samples"], second)
+    ref_delay += refined["shift"]
+    print(f"probe runs: the sampler holds zero at a tracked phase of {refined['lag']:.1f} degrees with a held "
+          f"gain of {refined['gain'] * 1e3:.0f} mV; the second probe sampled {refined['error_deg']:.1f} degrees "
+          f"from it, so the reference moves {refined['shift'] * 1e12:.1f} ps more (transistors)")
 
     deck = work / "transistors.sp"
     deck.write_text(loop_deck("leanlock loop bench: transistor run started in lock", header, netlist,
-                              [top, top_cells], "leanlock_held", vdd, ref_delay, [], initial,
+                              [top, top_cells], "leanlock_held", vdd, ref_delay, idle_registers(vdd), initial,
                               TRANSISTOR_CYCLES, OSC_STEP, save))
     run_ngspice(deck, work / "transistors.log", 3 * 3600)
     (work / "loop.raw").rename(work / "transistors.raw")
-    figures = measure_transistors(work / "transistors.raw", vdd, TRANSISTOR_CYCLES, lock)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["loop_cpu_s"] = children.ru_utime + children.ru_stime
-    print_figures(figures, "transistor run, ten reference cycles started in lock")
+    figures = measure_transistors(work / "transistors.raw", vdd, TRANSISTOR_CYCLES, refined["lag"])
+    figures["loop_cpu_s"] = cpu_seconds()
+    print_figures(figures, "transistor run, the whole deck on transistors for twelve reference cycles")
 
 
 if __name__ == "__main__":

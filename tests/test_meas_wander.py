@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from meas.crossings import crossings
-from meas.wander import grid_phases, lock_window, lock_wander, settling_time
+from meas.wander import (grid_phases, hold_response, lock_window, lock_wander, sample_phase, settling_time,
+                         tracked_phase)
 
 REFERENCE_PERIOD = 10e-9
 GRID_PERIOD = REFERENCE_PERIOD / 32
@@ -128,3 +129,125 @@ def test_no_crossings_in_window():
 def test_garbled_crossings(times):
     with pytest.raises(ValueError):
         lock_wander(np.array(times), EDGES)
+
+
+# track-and-hold sample phase
+
+FREQUENCY = 3.2e9
+HOLD = 5e-9
+
+
+def tracked_wave(amplitude=0.23, offset=0.0, crossing=HOLD):
+    time = np.arange(0, 6e-9, 2e-12)
+    return time, offset + amplitude * np.sin(2 * np.pi * FREQUENCY * (time - crossing))
+
+
+@pytest.mark.parametrize("degrees", [-30.0, -5.0, 0.0, 12.0, 40.0])
+def test_sample_phase_reads_the_angle(degrees):
+    # The sample is taken 60 ps after the hold command, at the given angle past the rising crossing.
+    instant = HOLD + 60e-12
+    crossing = instant - degrees / 360 / FREQUENCY
+    time, tracked = tracked_wave(crossing=crossing)
+    held = 0.23 * np.sin(np.radians(degrees))
+    phase, amplitude, delay = sample_phase(time, tracked, HOLD, held, FREQUENCY)
+    assert phase == pytest.approx(degrees, abs=0.05)
+    assert amplitude == pytest.approx(0.23, rel=1e-3)
+    assert delay == pytest.approx(60e-12, abs=0.1e-12)
+
+
+def test_sample_phase_on_the_falling_side():
+    instant = HOLD + 60e-12
+    crossing = instant - 150 / 360 / FREQUENCY
+    time, tracked = tracked_wave(crossing=crossing)
+    held = 0.23 * np.sin(np.radians(150))
+    phase, _, _ = sample_phase(time, tracked, HOLD, held, FREQUENCY)
+    assert phase == pytest.approx(150.0, abs=0.05)
+
+    # the same held voltage read on the rising side is 30 degrees, so the side is not guessed
+    crossing = instant - 30 / 360 / FREQUENCY
+    time, tracked = tracked_wave(crossing=crossing)
+    assert sample_phase(time, tracked, HOLD, held, FREQUENCY)[0] == pytest.approx(30.0, abs=0.05)
+
+
+def test_sample_phase_sign_follows_the_held_voltage():
+    time, tracked = tracked_wave(crossing=HOLD + 60e-12)
+    assert sample_phase(time, tracked, HOLD, 0.05, FREQUENCY)[0] > 0
+    assert sample_phase(time, tracked, HOLD, -0.05, FREQUENCY)[0] < 0
+    # half the amplitude doubles the angle a held voltage stands for, near zero
+    small = sample_phase(time, tracked * 0.5, HOLD, 0.02, FREQUENCY)[0]
+    large = sample_phase(time, tracked, HOLD, 0.02, FREQUENCY)[0]
+    assert small / large == pytest.approx(2.0, rel=0.01)
+
+
+def test_sample_phase_counts_from_the_held_zero():
+    # A 20 mV offset on the tracked voltage moves the zero-holding instant, not the reading.
+    time, tracked = tracked_wave(offset=0.02, crossing=HOLD + 60e-12)
+    zero = HOLD + 60e-12 + np.arcsin(-0.02 / 0.23) / (2 * np.pi * FREQUENCY)
+    held = 0.02 + 0.23 * np.sin(2 * np.pi * FREQUENCY * (zero + 10 / 360 / FREQUENCY - (HOLD + 60e-12)))
+    assert sample_phase(time, tracked, HOLD, held, FREQUENCY)[0] == pytest.approx(10.0, abs=0.1)
+
+
+def test_sample_phase_rejects_bad_input():
+    time, tracked = tracked_wave()
+    with pytest.raises(ValueError, match="too few"):
+        sample_phase(time, tracked, 0.03e-9, 0.0, FREQUENCY)
+    with pytest.raises(ValueError, match="does not swing"):
+        sample_phase(time, np.zeros_like(time), HOLD, 0.0, FREQUENCY)
+    with pytest.raises(ValueError):
+        sample_phase(time, tracked, HOLD, np.nan, FREQUENCY)
+    bad = tracked.copy()
+    bad[2400] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        sample_phase(time, bad, HOLD, 0.0, FREQUENCY)
+    with pytest.raises(ValueError, match="one length"):
+        sample_phase(time, tracked[:-1], HOLD, 0.0, FREQUENCY)
+
+
+@pytest.mark.parametrize("degrees", [-120.0, -30.0, 0.0, 45.0, 170.0])
+def test_tracked_phase_at_the_hold(degrees):
+    crossing = HOLD - degrees / 360 / FREQUENCY
+    time, tracked = tracked_wave(crossing=crossing)
+    phase, amplitude = tracked_phase(time, tracked, HOLD, FREQUENCY)
+    assert phase == pytest.approx(degrees, abs=0.05)
+    assert amplitude == pytest.approx(0.23, rel=1e-3)
+
+
+def test_tracked_phase_counts_from_the_offset_zero():
+    time, tracked = tracked_wave(offset=0.05, crossing=HOLD)
+    expected = -np.degrees(np.arcsin(-0.05 / 0.23))
+    assert tracked_phase(time, tracked, HOLD, FREQUENCY)[0] == pytest.approx(expected, abs=0.05)
+
+
+def test_tracked_phase_rejects_bad_input():
+    time, tracked = tracked_wave()
+    with pytest.raises(ValueError, match="too few"):
+        tracked_phase(time, tracked, 0.03e-9, FREQUENCY)
+    with pytest.raises(ValueError, match="does not swing"):
+        tracked_phase(time, np.full_like(time, 0.9), HOLD, FREQUENCY)
+    with pytest.raises(ValueError):
+        tracked_phase(time, tracked, HOLD, 0.0)
+
+
+@pytest.mark.parametrize("phases", [[-100.0, -60.0, -20.0], [-20.0, -100.0], [170.0, -170.0, -150.0]])
+def test_hold_response_finds_gain_and_lag(phases):
+    lag = {3: -54.0, 2: 10.0}[len(phases)] if phases[0] != 170.0 else 175.0
+    held = [0.19 * np.sin(np.radians(p - lag)) for p in phases]
+    gain, found = hold_response(phases, held)
+    assert gain == pytest.approx(0.19, rel=1e-6)
+    assert (found - lag + 180) % 360 - 180 == pytest.approx(0.0, abs=1e-6)
+
+
+def test_hold_response_sign_of_the_lag():
+    # held rising through zero at +20 degrees, not at -20 or 200
+    held = [0.2 * np.sin(np.radians(p - 20.0)) for p in (0.0, 40.0)]
+    assert hold_response([0.0, 40.0], held)[1] == pytest.approx(20.0, abs=1e-6)
+    assert hold_response([0.0, 40.0], [-h for h in held])[1] == pytest.approx(-160.0, abs=1e-6)
+
+
+def test_hold_response_rejects_bad_input():
+    with pytest.raises(ValueError, match="span less"):
+        hold_response([10.0, 12.0], [0.01, 0.02])
+    with pytest.raises(ValueError, match="at least two"):
+        hold_response([10.0], [0.01])
+    with pytest.raises(ValueError, match="not finite"):
+        hold_response([10.0, np.nan], [0.01, 0.02])

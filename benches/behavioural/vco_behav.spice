@@ -1,4 +1,4 @@
-* Behavioural oscillator and divider load for the settling run of the two-run loop form
+* Behavioural oscillator and divider load for the settling bench
 * The phase is integrated as a node voltage, which trap integrates exactly whatever the step,
 * so the fitted frequency holds at any time step. Never part of the IP.
 

@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+"""Settling bench: the loop with every block on transistors but the oscillator and divider, and the logic in Icarus."""
+
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+BENCHES = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES))
+
+import loop  # noqa: E402
+from loop import (ADDR_HARMONIC, ADDR_LOCK_THRESHOLD, ADDR_WARM_START, FIRST_EDGE, OSC_PERIOD,  # noqa: E402
+                  REF_PERIOD, ROOT, TARGET_HZ, TOP_KIT_CELLS, BenchError, raw, setting)
+
+SETTLE_STEP = OSC_PERIOD / 25
+PROBE_CYCLES = 3
+SECOND_PROBE_CYCLES = 1.6
+RESET_CYCLES = 1
+SETTLE_CYCLES = 38
+LOCK_THRESHOLD = 16
+START_ERROR_DEG = 30.0
+SETTLED_SAMPLES = 10
+SETTLED_DEG = 2.0
+
+# The DLL starts where it holds still here, so the logic's own wait for it is cut short.
+SETTLE_DLL_WAIT = 3
+RTL = ["rtl/afc_table_pkg.sv", "rtl/leanlock_ctrl.sv", "rtl/leanlock_cosim.sv"]
+
+SAVE = ["v(ref)", "v(xtop.vctrl)", "v(xtop.vc1)", "v(xtop.hold_p)", "v(xtop.hold_n)", "v(xtop.trk_n)",
+        "v(xtop.xvco.phase)", "v(xtop.xdll.vctl)", "v(xtop.tap0)", "v(xtop.xdll.tap16)", "v(xtop.hi)", "v(xtop.lo)",
+        "v(xtop.gear_a)", "v(xtop.mode_a)"]
+
+
+def compile_logic(work):
+    """The bench's own copy of the logic, with the shortened DLL wait."""
+    target = work / "leanlock_settle.vvp"
+    command = ["iverilog", "-g2012", f"-Pleanlock_cosim.DLL_WAIT={SETTLE_DLL_WAIT}", "-s", "leanlock_cosim",
+               "-o", str(target)] + [str(ROOT / path) for path in RTL]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    if result.returncode != 0 or not target.exists():
+        raise BenchError(f"iverilog failed on the logic: {result.stdout}{result.stderr}")
+    return target
+
+
+def settle_top(work):
+    """The top level with the behavioural oscillator and divider load and dll_start held high.
+
+    A logic reset drops dll_start, and the DLL then restarts from its fast end and needs longer
+    than this run to lock again. Holding dll_start high stands for a logic that started the DLL
+    before the run.
+    """
+    lines = (ROOT / "blocks/leanlock.spice").read_text().splitlines()
+    lines, vco_nodes = loop.without_instance(lines, "xvco")
+    lines, divider_nodes = loop.without_instance(lines, "xdivider")
+    end = lines.index(".ends leanlock")
+    lines[end:end] = [
+        "* behavioural oscillator and divider load",
+        "xvco " + " ".join(vco_nodes) + " vco_behav f_lock={f_fit} gain={gain_fit} v_lock={v_fit}",
+        "xdivider " + " ".join(divider_nodes) + " divider_behav",
+    ]
+    held = [i for i, line in enumerate(lines) if line.split()[:1] == ["xbuf_dll"]]
+    if len(held) != 1:
+        raise BenchError("the top level holds no single xbuf_dll")
+    parts = lines[held[0]].split()
+    parts[1] = parts[5]
+    lines[held[0]] = " ".join(parts) + " $ input tied to its own supply by the bench"
+    text = "\n".join(lines).replace(".subckt leanlock ", ".subckt leanlock_settle ")
+    text = text.replace(".ends leanlock", ".ends leanlock_settle")
+    path = work / "leanlock_settle.spice"
+    path.write_text(text + "\n")
+    return path
+
+
+def settle_deck(title, work, header, netlist, includes, vdd, registers, initial, cycles, logic):
+    return loop.loop_deck(title, header, netlist, includes, "leanlock_settle", vdd, FIRST_EDGE, registers,
+                          initial, cycles, SETTLE_STEP, SAVE, logic=logic)
+
+
+def run_deck(work, name, text, cycles):
+    deck = work / f"{name}.sp"
+    deck.write_text(text)
+    loop.run_ngspice(deck, work / f"{name}.log", 3 * 3600)
+    path = work / f"{name}.raw"
+    (work / "loop.raw").rename(path)
+    data = raw.read(path)
+    if data["time"][-1] < cycles * REF_PERIOD * 0.999:
+        raise BenchError(f"{name} run stopped at {data['time'][-1] * 1e9:.1f} ns")
+    return data
+
+
+def lock_detected(data, vdd):
+    """When the logic leaves the pull-in for the tap read: mode rising after the acquisition gear was on."""
+    time = data["time"]
+    gear = np.flatnonzero(data["v(xtop.gear_a)"] > 0.5 * vdd)
+    if len(gear) == 0:
+        return None
+    mode = np.flatnonzero((data["v(xtop.mode_a)"] > 0.5 * vdd) & (time > time[gear[0]]))
+    return float(time[mode[0]]) if len(mode) else None
+
+
+def settled_from(phases, bound):
+    """First index from which every phase stays within bound of the mean of the last few."""
+    final = float(np.mean(phases[-3:]))
+    outside = np.flatnonzero(np.abs(np.asarray(phases) - final) > bound)
+    return 0 if len(outside) == 0 else int(outside[-1]) + 1
+
+
+def main():
+    header = setting("SIGNOFF_HEADER")
+    netlist = setting("SIGNOFF_NETLIST")
+    work = pathlib.Path(setting("SIGNOFF_DIR"))
+    vdd = float(setting("SIGNOFF_VDD"))
+    corner = setting("SIGNOFF_CORNER")
+    top_cells = loop.kit_cells(work, TOP_KIT_CELLS)
+    logic = compile_logic(work)
+
+    code, vctrl, freq, gain = loop.oscillator_run(work, header, netlist, vdd, corner)
+    dll = loop.dll_run(work, header, netlist, vdd)
+
+    fit = work / "settle_fit.spice"
+    fit.write_text(f".param f_fit={freq:.7g} gain_fit={gain:.5g} v_fit={vctrl:.5f}\n")
+    includes = [fit, BENCHES / "behavioural/vco_behav.spice", settle_top(work), top_cells]
+    start_vctrl = vctrl + (TARGET_HZ - freq) / gain
+    initial = {"xtop.vctrl": start_vctrl, "xtop.vc1": start_vctrl, "xtop.xvco.phase": 0.0}
+    initial.update(loop.dll_start_state(dll["control"], vdd))
+
+    # probes, logic in reset: where the samples fall, then the sampler's lag from a second start
+    registers = loop.register_sources([], ADDR_HARMONIC, PROBE_CYCLES, PROBE_CYCLES, vdd)
+    data = run_deck(work, "settle_probe", settle_deck("leanlock settling bench: first probe of the start phase",
+                                                       work, header, netlist, includes, vdd, registers, initial,
+                                                       PROBE_CYCLES, logic), PROBE_CYCLES)
+    first = loop.samples(data, vdd, PROBE_CYCLES * REF_PERIOD)
+    loop.print_samples(first, "settling first probe run")
+    kicks = loop.start_kicks(data, vdd, dll)
+    hold_shift = dll["tap0_slope"] * (kicks["dll_lock"] - kicks["dll_held"])
+    for sample in first:
+        sample["moved"] = (-loop.drift_correction(data, start_vctrl, gain, sample["time"])
+                           + 360.0 * hold_shift / OSC_PERIOD)
+    estimate = loop.circular_mean([s["estimate"] + s["moved"] for s in first])
+    phase0 = math.radians(START_ERROR_DEG - estimate)
+    initial["xtop.xvco.phase"] = phase0 % (2 * math.pi)
+    initial["xtop.xdll.vctl"] = kicks["dll_lock"] - kicks["dll"]
+    print(f"settling first probe run: the start kicks the DLL's vctl by {kicks['dll'] * 1e3:.1f} mV and the DLL "
+          f"holds still at {kicks['dll_lock']:.4f} V, where the runs that follow start it; samples about "
+          f"{estimate:.1f} degrees from the held zero there")
+
+    data = run_deck(work, "settle_probe2", settle_deck("leanlock settling bench: second probe of the start phase",
+                                                        work, header, netlist, includes, vdd, registers, initial,
+                                                        SECOND_PROBE_CYCLES, logic), SECOND_PROBE_CYCLES)
+    second = loop.samples(data, vdd, SECOND_PROBE_CYCLES * REF_PERIOD)
+    loop.print_samples(second, "settling second probe run")
+    refined = loop.refine_start(first, second)
+    phase0 -= math.radians(refined["error_deg"] - START_ERROR_DEG)
+    initial["xtop.xvco.phase"] = phase0 % (2 * math.pi)
+    print(f"settling probe runs: the sampler holds zero at a tracked phase of {refined['lag']:.1f} degrees; the "
+          f"second probe sampled {refined['error_deg']:.1f} degrees from it, so the oscillator starts "
+          f"{math.degrees(phase0 % (2 * math.pi)):.1f} degrees on")
+
+    # settling run: reset, lock threshold and warm start written, pull-in, lock
+    writes = [(RESET_CYCLES, ADDR_WARM_START, 0x10 | code), (RESET_CYCLES + 1, ADDR_LOCK_THRESHOLD, LOCK_THRESHOLD)]
+    registers = loop.register_sources(writes, ADDR_HARMONIC, RESET_CYCLES, SETTLE_CYCLES, vdd)
+    data = run_deck(work, "settle", settle_deck("leanlock settling bench: settling run", work, header, netlist,
+                                                 includes, vdd, registers, initial, SETTLE_CYCLES, logic),
+                    SETTLE_CYCLES)
+
+    end = SETTLE_CYCLES * REF_PERIOD
+    found = loop.with_lag(loop.samples(data, vdd, end), refined["lag"])
+    loop.print_samples(found, "settling run")
+    phases = [s["phase"] for s in found]
+    ref_edges = loop.reference_edges(data, vdd)
+    figures = {"start_error_deg": abs(phases[0])}
+    figures["start_held_mv"] = abs(found[0]["held"]) * 1e3
+
+    # The logic raises locked only after reading the sixteen taps, about 150 cycles on, so the
+    # lock detector's own decision is taken where the pull-in ends and the tap read begins.
+    detected = lock_detected(data, vdd)
+    figures["lock_detected_cycle"] = -1 if detected is None else int(np.searchsorted(ref_edges, detected))
+    last = phases[-SETTLED_SAMPLES:]
+    figures["settled_error_deg"] = float(np.max(last) - np.min(last))
+    figures["final_error_deg"] = float(np.mean(last))
+    settled = settled_from(phases, SETTLED_DEG)
+    figures["settled_cycle"] = int(np.searchsorted(ref_edges, found[settled]["time"]))
+    figures["settle_cpu_s"] = loop.cpu_seconds()
+    loop.print_figures(figures, "settling run, behavioural oscillator and divider, every other block on "
+                                "transistors, logic in Icarus")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, raw.RawFileError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"settle bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
