@@ -186,7 +186,7 @@ def read_run(path, vdd):
     tap16 = crossings.crossings(time, data["v(xdll.tap16)"], half, "rising")
     if len(tap16) == 0:
         raise BenchError("tap16 never rises")
-    main_edge = edge_near(time, data["v(trk_n)"], half, "rising", tap0 - 0.1e-9, tap0 + 1.0e-9)
+    main_edge = edge_near(time, data["v(trk_n)"], half, "rising", first_ref, tap0 + 1.0e-9)
     aux_edge = edge_near(time, data["v(xaux.sampler_on)"], half, "falling", tap0 - 0.1e-9, tap0 + 1.0e-9)
     run = {
         "ref": first_ref,

@@ -24,49 +24,14 @@ xmn_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 ad=1.45 as=
 xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* varactor feed
-* The varactor sources sit on their own decoupled node behind about 2 kohm, so their
-* 6.4 GHz charge stays off vctrl. The pole is near 80 MHz, far above the loop bandwidth.
-xrtune vctrl vtune vss sky130_fd_pr__res_high_po w=1 l=6
-xcdec vtune vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* estimated wire load
-cwire_tune vtune vss 10f
-
-* varactor gate bias
-* Low slice at 3/5 of vdd from five equal units, 19 uA. The high slice is held at vdd, the
-* most its gate can get, because its C-V step already sits below the top of vctrl at slow-cold.
-xrbias1 vdd bias_tap1 vss sky130_fd_pr__res_high_po w=1 l=60
-xrbias2 bias_tap1 bias_low vss sky130_fd_pr__res_high_po w=1 l=60
-xrbias3 bias_low bias_tap3 vss sky130_fd_pr__res_high_po w=1 l=60
-xrbias4 bias_tap3 bias_tap4 vss sky130_fd_pr__res_high_po w=1 l=60
-xrbias5 bias_tap4 vss vss sky130_fd_pr__res_high_po w=1 l=60
-xrbias_high vdd bias_high vss sky130_fd_pr__res_high_po w=1 l=60
-* filter supply noise off the gates
-xcbias_low bias_low vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcbias_high bias_high vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* varactor slices
-* Two slices with their C-V steps about 0.65 V apart in vctrl, so the sum is straighter
-* than either. Each gate is AC-coupled through about 1 pF, near four times its varactor.
-* low slice, step near vctrl 0.45 V
-xccouple_p1 tank_p gate_p1 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-xccouple_n1 tank_n gate_n1 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-xmvar_p1 vtune gate_p1 vtune vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=11 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmvar_n1 vtune gate_n1 vtune vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=11 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 42 kohm, loads the tank less than 1 %
-xrgate_p1 gate_p1 bias_low vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrgate_n1 gate_n1 bias_low vss sky130_fd_pr__res_high_po w=0.35 l=40
-* high slice, larger because only its lower flank reaches the top of vctrl
-xccouple_p2 tank_p gate_p2 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-xccouple_n2 tank_n gate_n2 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-xmvar_p2 vtune gate_p2 vtune vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmvar_n2 vtune gate_n2 vtune vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrgate_p2 gate_p2 bias_high vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrgate_n2 gate_n2 bias_high vss sky130_fd_pr__res_high_po w=0.35 l=40
+* varactors
+* fine range over vctrl 0.35 to 1.45 V
+xmvar_p vctrl tank_p vctrl vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=23 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmvar_n vctrl tank_n vctrl vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=23 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * fixed tank capacitance
-xcfix_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=25.1 l=25.1
-xcfix_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=25.1 l=25.1
+xcfix_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xcfix_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 
 * switched bank
 * Each bit is made of equal unit cells so that the MIM edge effect keeps the binary ratio
