@@ -17,7 +17,7 @@ ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice),)
 $(error the sky130A kit is missing under PDK_ROOT=$(PDK_ROOT))
 endif
 
-.PHONY: all venv rtl afc-table loop sim check test pending clean corner-check
+.PHONY: all venv rtl afc-table loop model crossings sim check test pending clean corner-check
 
 all: venv rtl
 
@@ -28,16 +28,11 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install -q -r requirements.txt
 	touch $@
 
-rtl: build/rtl/leanlock.vvp build/rtl/leanlock_settle.vvp
+rtl: build/rtl/leanlock.vvp
 
 build/rtl/leanlock.vvp: rtl/afc_table_pkg.sv rtl/leanlock_ctrl.sv rtl/leanlock_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s leanlock_cosim $^
-
-# control logic with the DLL and aux stand-in of the loop bench's settling run
-build/rtl/leanlock_settle.vvp: rtl/afc_table_pkg.sv rtl/leanlock_ctrl.sv benches/behavioural/settle_cosim.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s leanlock_settle_cosim $^
 
 # The skew budget is held to +-26 ps: at +-30 ps with +-12 ps of tap error the i = +4
 # patterns can lose every high code and read as true lock.
@@ -50,9 +45,32 @@ afc-table: venv
 corner-check:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-# two-run form: settling with the fitted oscillator, then the whole transistor deck in lock
-loop: corner-check venv rtl
+# the whole transistor deck in lock, then the settling run with the fitted oscillator
+loop: corner-check venv
 	signoff sim signoff/leanlock.toml loop --corner $(CORNER)
+	signoff sim signoff/leanlock.toml settle --corner $(CORNER)
+
+# the phase-domain model fitted to one corner's block runs, with its phase-noise plot
+MODEL_RUN = build/signoff/model/$(CORNER)/spec/model/$(CORNER)
+model: corner-check venv rtl
+	@status=0; signoff sim signoff/leanlock.toml model --corner $(CORNER) -j 1 --out build/signoff/model/$(CORNER) || status=$$?; \
+	if [ -f $(MODEL_RUN)/phase_noise.png ]; then mkdir -p doc/img; cp $(MODEL_RUN)/phase_noise.png doc/img/phase_noise_$(CORNER).png; fi; \
+	echo "== model figures at $(CORNER)"; \
+	grep -E '^(bandwidth_mhz|phase_margin_deg|jitter_ps|acquisition_us|uncorrected_starts) = ' $(MODEL_RUN)/command.log || status=1; \
+	exit $$status
+
+# each block's shortest bench at the corner crossings that CI does not run
+CROSSINGS := slow_cold fast_hot_low slow_low_passives fast_high_passives
+CROSSING_BENCHES ?= vco divider
+crossings: venv rtl
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$$bench/$$corner || status=1; \
+	done; done; exit $$status
+
+# the logic around the per-cycle plant, and the reset test
+.PHONY: logic
+logic: venv
+	signoff sim signoff/leanlock.toml logic -j 1 --out build/signoff/logic
 
 # one bench at one corner
 sim: corner-check venv rtl

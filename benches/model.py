@@ -48,6 +48,10 @@ KICK_CHARGE = 5e-15
 KICK_WIDTH = 4e-12
 KICK_SETTLE = 10e-9
 
+# pump current against held voltage, over more than the held range
+PUMP_HELD_V = 0.5
+PUMP_HELD_STEP = 0.01
+
 # tank noise at bias points over the cycle
 CYCLE_POINTS = 16
 
@@ -292,9 +296,13 @@ class Decks:
                   "destroy all",
                   "dc vheld -0.02 0.02 0.005",
                   "wrdata gm_normal.dat i(vpump)",
+                  f"dc vheld {-PUMP_HELD_V} {PUMP_HELD_V} {PUMP_HELD_STEP}",
+                  "wrdata pump_normal.dat i(vpump)",
                   f"alter vgear dc = {self.vdd}",
                   "dc vheld -0.02 0.02 0.005",
                   "wrdata gm_gear.dat i(vpump)",
+                  f"dc vheld {-PUMP_HELD_V} {PUMP_HELD_V} {PUMP_HELD_STEP}",
+                  "wrdata pump_gear.dat i(vpump)",
                   "alter vgear dc = 0",
                   "op",
                   "let idle = i(vvc1)",
@@ -621,8 +629,15 @@ def static_figures(work):
     gear = measure.read_rows(work / "gm_gear.dat", 2)
     gm = measure.slope(normal[:, 0], normal[:, 1])
     gm_gear = measure.slope(gear[:, 0], gear[:, 1])
+    curve = {}
+    for code, name in ((0, "normal"), (1, "gear")):
+        rows = measure.read_rows(work / f"pump_{name}.dat", 2)
+        if len(rows) < round(2 * PUMP_HELD_V / PUMP_HELD_STEP):
+            raise BenchError(f"pump_{name}.dat holds {len(rows)} points, "
+                             f"{round(2 * PUMP_HELD_V / PUMP_HELD_STEP) + 1} expected")
+        curve[code] = rows.T.copy()
     return {"window_v": values["window"], "vpreset_v": values["preset"], "sweep_a": values["sweep"],
-            "gm_s": gm, "gear_ratio": gm_gear / gm}
+            "gm_s": gm, "gear_ratio": gm_gear / gm, "pump_curve": curve}
 
 
 def filter_figures(work):
@@ -740,6 +755,12 @@ def main():
     print(f"pump current at the largest held voltage ({sampler['largest_held_v'] * 1e3:.0f} mV): "
           f"{sampler['largest_pump_a'] * 1e6:.2f} uA, against {static['gm_s'] * sampler['largest_held_v'] * 1e6:.2f} uA "
           "from the small-signal Gm (sampler run)")
+    for code, name in ((0, "normal"), (1, "acquisition")):
+        volts, amps = static["pump_curve"][code]
+        print(f"pump curve, {name} gear: {amps[0] * 1e6:+.2f} uA at {volts[0] * 1e3:+.0f} mV, "
+              f"{np.interp(-0.2, volts, amps) * 1e6:+.2f} uA at -200 mV, "
+              f"{np.interp(0.2, volts, amps) * 1e6:+.2f} uA at +200 mV, {amps[-1] * 1e6:+.2f} uA at "
+              f"{volts[-1] * 1e3:+.0f} mV; the plant takes this curve (transistors, DC sweep)")
 
     # The skew bench offers no function to call from here, so the plant takes the budget's worst.
     skew_s = BUDGET_SKEW_S
@@ -756,7 +777,7 @@ def main():
         gm_s=static["gm_s"], gear_ratio=static["gear_ratio"], pulse_s=sampler["pulse_s"],
         r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f, sweep_a=static["sweep_a"], vpreset_v=static["vpreset_v"],
         skew_s=skew_s, tap_error_s=tap_error, loop_delay_s=sampler["loop_delay_s"],
-        band_amplitude_v=band_amplitude)
+        band_amplitude_v=band_amplitude, pump_curve=static["pump_curve"])
 
     # loop figures of every band that can end a calibration
     rows_loop = loopmodel.band_figures(params)

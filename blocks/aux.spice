@@ -21,8 +21,11 @@ cwr right vss 1f $ estimated wire load
 
 * Transmission gate; the low-threshold pfet keeps it conducting at mid-supply, where
 * the standard pfet is nearly off
+* The nfet is low-threshold too. The pfet opens first, and a standard nfet left alone cuts off
+* near 1 V, so the upper side of a slewing input was held early and low. The held common mode
+* then fell up to 130 mV below the reference sampler's and the latches read zero.
 .subckt aux_gate a b on off vdd vss wn=6 wp=6
-xn a on b vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ carries the lower half of the range
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ carries the whole range after the pfet opens
 xp a off b vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ upper half; shortest lvt model
 .ends aux_gate
 

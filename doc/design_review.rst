@@ -124,8 +124,9 @@ Second review
      - With lock_threshold at 200 or more, the 2 us pull-in limit restarts the sweep before the
        count completes, so calibration never succeeds.
      - medium
-     - Not built yet: the pull-in limit becomes 2 us plus lock_threshold cycles.
-     - Pending, with a logic bench case at a threshold of 255.
+     - The pull-in limit is 2 us plus lock_threshold cycles.
+     - The cocotb case ``highest_lock_threshold_still_calibrates`` runs calibration at a
+       threshold of 255; it fails on the old 2 us limit.
 
 Found during design
 -------------------
@@ -154,3 +155,107 @@ Found during design
      - medium
      - The loop bench uses the specification's two-run form at every corner.
      - Loop bench; each figure names its run.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as a designer reads it: block netlists, the loop bench, the
+pending list and the waveforms of one sign-off run at three corners. The dll and aux benches were
+run once at tt outside the configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The main sample was taken at the reference edge (217 to 347 ps after the pin) and the aux
+       tap-0 sample after the DLL lead-in and the multiplexer, about one tap apart against the
+       +-26 ps that the decoder table allows. Only the true-lock pattern was read in a loop, and
+       it decodes as i = 0 at any skew.
+     - high
+     - @V1_FIX@
+     - @V1_TEST@
+   * - V2
+     - The calibration path was signed off nowhere on transistors. The aux bench failed under
+       signoff (kit cells missing from the netlist) and, run outside it at tt, read 16 of 16 taps
+       wrong at 3.1 and 3.3 GHz; the dll bench was not in the configuration.
+     - high
+     - @V2_FIX@
+     - @V2_TEST@
+   * - V3
+     - The transistor run was not in lock: at tt the held voltage sat at +53 to +85 mV and was
+       still pulling in, and at ss and ff the run started on the falling crossing.
+     - high
+     - @V3_FIX@
+     - @V3_TEST@
+   * - V4
+     - The logic waited 32 cycles for the DLL, which took 46 at tt; with V1's fix the main
+       sampling instant rides on the DLL.
+     - medium
+     - @V4_FIX@
+     - @V4_TEST@
+   * - V5
+     - The oscillator's local gain at 3.2 GHz ran from 95 to 270 MHz/V with code and corner, one
+       band's fine range fell to 54 MHz at slow-cold, and the varactor node put 8 mV at 6.4 GHz
+       onto vctrl.
+     - medium
+     - @V5_FIX@
+     - @V5_TEST@
+   * - V6
+     - The settling run's DLL and aux were an unfitted Verilog stand-in whose sixteen reads at
+       3.2 GHz were all low.
+     - high
+     - @V6_FIX@
+     - @V6_TEST@
+   * - V7
+     - This table said S5 was not built while the logic already had the longer pull-in limit.
+     - low
+     - S5 brought up to date.
+     - Reading the table.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - With the DLL and aux as a stand-in the settling run stays pending; on transistors a full
+       settling run with a 64-cycle lock count takes about 62 minutes a corner.
+     - high
+     - @W1_FIX@
+     - @W1_TEST@
+   * - W2
+     - The main track-and-hold loaded the shared buffer only from tap 12 to the reference edge,
+       moving its crossings by about 15 ps for taps 12 to 15.
+     - high
+     - @W2_FIX@
+     - @W2_TEST@
+   * - W3
+     - The tables took the comparator's amplitude as the buffer's 255 to 345 mV, while the aux
+       bench measured 213 mV held from a 300 mV source.
+     - medium
+     - @W3_FIX@
+     - @W3_TEST@
+   * - W4
+     - A read started from a ring left mid-count (already handled by ring_rst).
+     - low
+     - None needed: aux has ring_rst, asserted before every read.
+     - @W4_TEST@
+   * - W5
+     - Extra loads on taps 0, 2, 4 and 12 could slow their line stages (already handled in part:
+       every tap has its own buffer).
+     - low
+     - Every tap carries its real load in the dll bench, now with the tap-0 replica path.
+     - @W5_TEST@

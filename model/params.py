@@ -70,6 +70,9 @@ class LoopParams:
     # buffer amplitude at 3.2 GHz by band code, where it differs from amplitude_v
     band_amplitude_v: dict = field(default_factory=dict)
 
+    # pump current against held voltage by gear, rows of held V and signed A (empty: Gm times held)
+    pump_curve: dict = field(default_factory=dict)
+
     def __post_init__(self):
         self.check()
 
@@ -105,6 +108,7 @@ class LoopParams:
         for code, value in self.band_amplitude_v.items():
             if value is None or not np.isfinite(value) or not 0.05 <= value <= 0.9:
                 raise ParameterError(f"{self.corner}: band {code} amplitude {value!r} is outside 0.05 to 0.9 V")
+        self.check_pump_curve()
         if len(self.bands) != CODES:
             raise ParameterError(f"{self.corner}: {len(self.bands)} tuning curves, {CODES} expected")
         for band in self.bands:
@@ -114,3 +118,32 @@ class LoopParams:
                 raise ParameterError(f"{self.corner}: band {band.code} is not monotonic in vctrl")
             if not (2.0e9 < band.freq.min() and band.freq.max() < 4.5e9):
                 raise ParameterError(f"{self.corner}: band {band.code} lies outside 2 to 4.5 GHz")
+
+    def check_pump_curve(self):
+        """A measured pump curve covers both gears and the whole held range, and agrees with Gm at zero."""
+        if not self.pump_curve:
+            return
+        if sorted(self.pump_curve) != [0, 1]:
+            raise ParameterError(f"{self.corner}: pump curve for gears {sorted(self.pump_curve)}, 0 and 1 expected")
+        peak = self.track_gain * max([self.amplitude_v, *self.band_amplitude_v.values()])
+        sign = np.sign(self.gm_s)
+        for gear, curve in self.pump_curve.items():
+            name = f"{self.corner}: pump curve of gear {gear}"
+            try:
+                volts, amps = np.asarray(curve, dtype=float)
+            except (TypeError, ValueError):
+                raise ParameterError(f"{name} is not two rows of held voltage and current") from None
+            if len(volts) < 5 or not np.all(np.isfinite(volts)) or not np.all(np.isfinite(amps)):
+                raise ParameterError(f"{name} has fewer than five points or one that is not a number")
+            if not np.all(np.diff(volts) > 0):
+                raise ParameterError(f"{name} does not rise in held voltage")
+            if volts[0] > -peak or volts[-1] < peak:
+                raise ParameterError(f"{name} spans {volts[0]:g} to {volts[-1]:g} V, short of the held "
+                                     f"peak of {peak:g} V")
+            if np.max(np.abs(amps)) > 1e-3 or np.any(np.diff(sign * amps) < -1e-9):
+                raise ParameterError(f"{name} is over 1 mA or does not follow the sign of gm_s")
+            gm = self.gm_s * (self.gear_ratio if gear else 1.0)
+            near = np.interp([-0.005, 0.005], volts, amps)
+            if not 0.75 < (near[1] - near[0]) / 0.01 / gm < 1.25:
+                raise ParameterError(f"{name} has a slope at zero {(near[1] - near[0]) / 0.01:g} S, "
+                                     f"against {gm:g} S from Gm")

@@ -137,6 +137,17 @@ class Plant:
             volts += self.random.gauss(0.0, self.noise_v)
         return int(volts > self.params.window_hi_v), int(volts < self.params.window_lo_v)
 
+    # Pump
+
+    def pump_current(self, held_v, gear):
+        """Pump current during the pulse: the measured curve of the gear, or Gm times held where none is."""
+        curve = self.params.pump_curve.get(gear)
+        if curve is None:
+            gm = self.params.gm_s * (self.params.gear_ratio if gear else 1.0)
+            return gm * held_v
+        volts, amps = curve
+        return float(np.interp(held_v, volts, amps))
+
     # One reference cycle
 
     def step(self, controls):
@@ -170,8 +181,7 @@ class Plant:
         # pump, sweep and preset
         # Outside its compliance the pump stops pushing further, and the sweep stops at the top.
         low, high = params.vctrl_min_v, params.vctrl_max_v
-        gm = params.gm_s * (params.gear_ratio if controls.gear else 1.0)
-        pump_a = gm * self.held_v
+        pump_a = self.pump_current(self.held_v, controls.gear)
         if (self.vctrl <= low and pump_a < 0) or (self.vctrl >= high and pump_a > 0):
             pump_a = 0.0
         sweep_a = params.sweep_a if controls.sweep and self.vc1 < high else 0.0

@@ -68,6 +68,49 @@ def test_pump_charge_of_one_sample():
         assert charge == pytest.approx(-25e-6 * ratio * 0.78 * 0.3 * 1.25e-9, rel=1e-6, abs=0)
 
 
+def clipped_curve(gm, limit):
+    """Gm times held voltage, clipped at the limit: the pump curve of one gear."""
+    knee = limit / abs(gm)
+    volts = np.array([-0.5, -knee, 0.0, knee, 0.5])
+    return np.vstack([volts, np.clip(gm * volts, -limit, limit)])
+
+
+def test_pump_charge_saturates_at_the_measured_limit():
+    loop = params(pump_curve={0: clipped_curve(-25e-6, 3e-6), 1: clipped_curve(-100e-6, 12e-6)})
+    held_small = 0.78 * 0.3 * math.sin(2 * math.pi * 0.01)
+    for gear, gm, limit in ((0, -25e-6, 3e-6), (1, -100e-6, 12e-6)):
+        for phase, expected_a in ((0.01, gm * held_small), (0.25, -limit), (0.75, limit)):
+            plant = Plant(loop, phase=phase, vctrl=0.8)
+            plant.step(Controls(band=8, gear=gear))
+            charge = loop.c2_f * (plant.vctrl - 0.8) + loop.c1_f * (plant.vc1 - 0.8)
+            assert charge == pytest.approx(expected_a * 1.25e-9, rel=1e-6, abs=0)
+
+
+def test_pump_charge_without_a_curve_is_gm_times_held():
+    plant = Plant(params(), phase=0.25, vctrl=0.8)
+    assert plant.pump_current(0.4, 1) == pytest.approx(-25e-6 * 4.0 * 0.4)
+
+
+def test_garbled_or_missing_pump_curve_fails():
+    good = clipped_curve(-25e-6, 3e-6)
+    gear = clipped_curve(-100e-6, 12e-6)
+    assert params(pump_curve={0: good, 1: gear}).pump_curve[1] is gear
+    garbled = [
+        {0: good},
+        {0: good, 1: gear[:, :3]},
+        {0: good, 1: gear[::-1]},
+        {0: good, 1: np.vstack([gear[0], -gear[1]])},
+        {0: gear, 1: good},
+        {0: good, 1: np.vstack([gear[0], gear[1] * 2])},
+        {0: good, 1: np.vstack([gear[0] * 0.3, gear[1]])},
+        {0: good, 1: np.vstack([gear[0], np.where(gear[0] > 0, np.nan, gear[1])])},
+        {0: good, 1: "none"},
+    ]
+    for curve in garbled:
+        with pytest.raises(ParameterError):
+            params(pump_curve=curve)
+
+
 def test_positive_held_voltage_lowers_vctrl():
     plant = Plant(params(), phase=0.1, vctrl=0.8)
     plant.step(Controls(band=8))

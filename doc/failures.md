@@ -20,6 +20,17 @@ stated otherwise.
   device inverts only near the tank peaks, so most of the tuning happens between 0.35 and about
   1.0 V. The local gain at 3.2 GHz is 95 to 270 MHz/V depending on the code, against the plan's
   130 MHz/V. Not fixed yet; an AC-coupled varactor gate with its own bias is the likely fix.
+  On the five-point vco bench the present oscillator's gain at 3.2 GHz runs from 66 to
+  280 MHz/V at tt (spread 4.24) and 119 to 271 MHz/V at fast_hot_low, and vctrl carries 52 mV
+  peak to peak (schematic, `signoff sim` vco bench). We built the fix in a scratch copy: gates
+  AC-coupled through MIM, two slices biased at 3/5 vdd and at vdd, and the varactor sources fed
+  through 2 kohm to a node decoupled with 1 pF. The larger of the two candidates keeps the gain at
+  3.2 GHz within a 1.54 spread at tt, ss and ff (110 to 170 MHz/V), meets 110 MHz of fine range
+  at every corner and crossing, and keeps vctrl within 3.9 mV. It was not taken in, because its
+  fine range at fast_hot_low (149 MHz) and slow_low_passives (147 MHz) is below the present 173
+  and 152 MHz, which come from gains above the plan's window. At slow_cold the top vctrl step
+  stays near 40 MHz/V, since the high slice cannot be biased above vdd. Runs and figures are in
+  the record vco_tuning_curve, attempt 1.
 
 ## Divider
 
@@ -35,6 +46,29 @@ stated otherwise.
   drives the output stage directly now.
 - **CK sharing a stage.** CK shared a stage whose loads differed between the I and Q sides,
   giving 0.76 degrees. CK is tapped off the DQS outputs, with dummy inputs on the Q side.
+- **Converters in subthreshold at slow-cold.** The crossings run at ss, 1.71 V and -40 C with
+  high passives gave 1.38 to 5.13 degrees, 5 of 10 samples over 3 (schematic,
+  `signoff sim crossings/crossings.toml divider --corner slow_cold --samples 10`). The bench was
+  not at fault. It took the same rising edges in every sample, and the 0.7 ns spread of t0 in the
+  log only spans the four measured periods of each run, while the start moved by 7 ps between
+  samples. At that corner the nfet_01v8 and pfet_01v8 thresholds at L = 0.15 are 0.79 and 0.93 V,
+  which together reach the supply, so the self-biased converters sat in subthreshold at their
+  bias point. Their outputs rose only to 1.49 V, and their timing followed the latch swing and
+  their own thresholds. A 5 mV step on one latch tail, without mismatch, moved a spacing by
+  4.3 degrees against 0.8 at tt, nearly all of it after the latch. The converter pfet is now
+  pfet_01v8_lvt at L = 0.35, whose trip point stays near half supply at every corner. That change
+  alone gave 0.76 to 3.65 degrees at slow-cold. The remaining error came mostly from the clock
+  pairs, the converter nfets and the driver pfets, so those were given area (clock pairs
+  W = 40 and L = 0.2 behind 0.5 pF coupling, converter nfet L = 0.3, driver pfet pfet_01v8_lvt),
+  along with the tails, loads and data pairs. The clock re-bias is 3.9 kohm so that the larger
+  coupling settles by 8 ns. Larger clock pairs (W = 64, L = 0.25 behind 1 pF) gave 2.68 degrees
+  at slow-cold but loaded each divider input with about 100 fF, so they were not kept. The
+  input is now about 56 fF a side at tt (small signal), against 22 fF before and the 55 fF
+  that the loop benches assume. Divider power at tt went from 12.2 to 14.0 mW, on its budget.
+  After the change the schematic runs (10 samples each, `--samples 10 -j 1`) gave tt 2.11,
+  ss 1.92 and ff 1.77 degrees, and at the crossings slow_cold 2.92, fast_hot_low 2.10,
+  slow_low_passives 2.25 and fast_high_passives 1.79 degrees. The row quadrature_crossings keeps
+  ss and ff at 1.71 V, -40 and 125 C in CI. Slow-cold is the closest to the limit.
 
 ## Logic and tables
 
@@ -46,6 +80,31 @@ stated otherwise.
 - **Double clocking through the bridge.** An adc_bridge with a gap between its two thresholds
   outputs X on every clock edge, and Icarus counted 0 to X to 1 as two rising edges, so the logic
   ran at twice the rate. Both thresholds are vdd/2.
+- **Lock reported at the half harmonic.** At 3.15 GHz the loop parks with its samples on
+  alternate zero crossings, so lock_threshold zero codes arrive and `locked` rose before the read.
+  The read itself could also pass: with the taps eight cycles apart, every tap sat on the same
+  side of the sine, and that one-sided pattern decodes as true lock. `locked` now rises only
+  when a read decodes i = 0 (or at once under bank override), and the taps are read nine cycles
+  apart (ARM_WAIT 5), so neighbouring taps at a half harmonic show opposite codes. The logic
+  bench parks the plant at 3.15 and 3.175 GHz from a cold and a warm start.
+- **Pull-in cut short at lock_threshold 255.** Around the plant (logic bench, typical figures)
+  calibration from codes 4 and 12 ended in cal_fail: the pull-in limit counted from the sweep
+  stop, so a loop that locked late never finished its 255 zero codes. The limit now lets a run of
+  zero codes under way finish.
+- **Loop held at the floor of the control range.** Where a band's floor sits on the harmonic,
+  the loop pulls vctrl against the bottom and the phase stands still, so every resumed sweep
+  stopped again at once (54 to 77 us in a model run with a band floor on 3.2 GHz). A sweep that
+  resumes after a failed pull-in now ignores stops for 32 cycles.
+- **DLL wait shorter than the DLL.** The wait was 32 cycles while the DLL took 46 at tt. It is 128
+  cycles, against the dll row's limit of 96 at every corner.
+- **Sweep stopping past the harmonic.** Around the plant with the typical figures typed into the
+  logic bench, 9 of 512 calibrations (every code, 32 phases) took over 20 us, worst 37.0 us. At
+  full rate (about 0.6 MHz a cycle) the six-code stop came 4 to 9 MHz past the harmonic, and from
+  there the gear often failed to pull in within 2 us, so each miss cost a sweep to the band top.
+  Once three equal codes show the beat has slowed, the sweep current now flows one cycle in four.
+  With that, all 512 runs end in true lock within 9.5 us. Runs with the README's ss and ff block
+  figures in place of tt end within 15.6 and 11.2 us. These are model runs of the RTL around the
+  plant with the plan's filter and straight tuning curves, not the fitted model.
 
 ## Loop bench
 
@@ -67,11 +126,176 @@ stated otherwise.
 - **Slope read from one time point.** The transistor run's start phase depends on which crossing
   the settling loop holds, taken from the buffer's slope 2 ps either side of the sampling
   instant. Both reads could fall on the same stored point, so at ss the falling crossing was
-  chosen and the run started off lock (lock_corners missed at ss and ff, tt met). Not fixed in
-  this landing; the fix is an interpolated slope over a wider span.
+  chosen and the run started off lock (lock_corners missed at ss and ff, tt met). The start is
+  now placed from a probe run of the whole deck: each sample's phase is read from the held
+  node's own tracked sinusoid and the held voltage, so no slope is read at a point.
 - **Logic outputs at reset in a short transistor run.** Through the logic, the band stayed at the
   reset start code for the whole twelve-cycle run, because warm_start applies only after the
   32-cycle DLL wait, and the oscillator ran 55 MHz off. The transistor run holds the logic's
   lock-state levels instead.
 - **Bias cell against an ideal 20 uA.** The oscillator search first used an ideal 20 uA bias and
   found a control voltage 4.5 MHz off what the whole deck needed. The search uses the bias cell.
+- **Charge leak with bypass.** With `.options bypass=1` the varactors drew 2.5 to 8 uA of DC out of
+  vctrl depending on the time step (0.13 to 0.36 uA without it, the tail of the tank's start),
+  because skipped device evaluations break charge conservation on a high-impedance node. In the
+  whole deck vctrl fell 170 mV in 40 ns, which no pump in lock can follow, and the oscillator run
+  read its 3.2 GHz point 10 mV off through its 1 kohm source. The loop and settle benches run
+  without bypass.
+- **DLL started armed with nothing to pair.** Set armed at the start, the DLL's detector saw the
+  first tap0 edge with no tap16 before it and pumped for a whole period, so vctl swung between
+  0.8 and 1.6 V every cycle and the sampling instant, which now rides on tap0, moved with it.
+  The runs start with the slow flip-flop set, as if tap16 had just arrived. The short pulse up to
+  the first tap0 still moves vctl (18 to 78 mV at tt over the DLL's revisions), which the probe
+  measures and the transistor run subtracts from the start.
+- **Start kick on vctrl.** The tank's start moves charge from the varactors onto vctrl, about
+  19 mV at tt, which then relaxes into vc1 over about 26 ns and moved the phase by about 15
+  degrees inside the run. The probe measures the kick and the transistor run starts vctrl that
+  much below vc1. At ff the tank starts slower and the kick built to 30 mV over 4 ns, which a
+  reading in the first nanosecond missed, so the probe takes the largest 1 ns mean over 8 ns.
+
+## DLL
+
+- **Integrator pump rang.** A variant that pumped into a virtual ground held at mid-supply by
+  an integrator amplifier overshot the line by 765 ps after the start-up slew and stayed within
+  10 ps only after about 90 reference cycles at tt (dll bench), against 46 cycles for the plain
+  pump into the loop capacitor. The amplifier's 10 uA tail is below the 20 uA pump current,
+  which is the likely cause. The plain pump is kept.
+- **tap0 heavier than the other taps.** With the refbuf replica inverter on tap0 and the aux
+  inputs on every tap, taps 1 to 15 came 13 to 20 ps early against tap0 at tt (tap error 19.8 ps,
+  limit 12). Every tap now carries a dummy capacitor for the difference, and tap16's dummy
+  matches tap0's outside load; the worst tap error at tt is then 7.5 ps.
+- **PFD balance moved by tap loads.** The flip-flops were clocked by tap0 and tap16 directly, so
+  the clock edge shape set their balance, and equalising the tap loads moved the locked line
+  error from -0.9 to +10 ps. Both clocks now go through equal buffers.
+- **PFD offset over the corners (open).** With equal PFD clocks the line settles 7 to 23 ps long
+  at tt, in a slow swing, but locks at ss and ff. A dummy inverter on the slow clock locks tt
+  (-2.6 ps) but leaves the line 14 to 18 ps short at ss and ff. The inverter is in, since tt
+  feeds the loop bench; both rows stay pending with their attempt records.
+- **Tap error read from a counting vector.** `vector(16)` holds 0 to 15, not zeros, so the
+  worst-tap search kept the index wherever the error was smaller and printed 15 ps. The
+  vectors start at zero now.
+- **Whole aux block in the bench.** Instantiating aux on the taps took the dll bench past
+  15 minutes at tt. The bench loads the taps with the input capacitance of the aux and refbuf
+  tap cells, measured on the kit cells at the start of the same run.
+- **ngspice control traps.** `e` is a constant in the control language, so a vector named `e`
+  printed nothing; and a vector made after one `tran` is gone after the next, so results that
+  must outlive a run are made before the first one and written by index.
+
+## Model
+
+- **Buffer peaks carry the track kicks.** In the sampler run the buffer's peak read 336 to 378 mV
+  against 309 mV in the tuning run, because the track switches kick it, which would have put the
+  track gain 8 to 20 % low. The held swing is taken against the tuning run's amplitude of the same
+  band.
+- **Pump current limit.** At a held voltage of 200 mV the pump gives about 3.0 uA against 5.1 uA
+  from the small-signal Gm, since the Gm cell runs out of tail current, and the per-cycle plant
+  multiplied the held voltage by Gm at any amplitude. The model bench now sweeps the held voltage
+  from -500 to +500 mV in both gears (DC, transistors), and the plant takes the pump current from
+  that curve. At ss it saturates at about 3 uA in the normal gear and 11 to 12 uA in the
+  acquisition gear. The slower pull-in costs acquisition time: 31.86 us at ss and 44.85 us at tt
+  with 0 uncorrected starts (model, model bench, runs build/work/plant2/ss and build/work/plant2/tt),
+  against 17.42 and 9.94 us before. On the ss run's own parameters with the curve left out the
+  acquisition run gives 17.1 us, so the curve, not the new window, makes the difference (open, see
+  the acquisition attempts record).
+- **Oscillator input in the filter fit.** With the first oscillator on vctrl the filter fit gave
+  C2 = 2.85 pF against 2.2 pF of MIM. The oscillator now feeds its varactors through a series
+  resistor to a decoupled node, which adds a pole that R with C1 across C2 cannot fit, and the
+  fit stopped the bench. The filter is fitted on lpf alone, so the model leaves the oscillator's
+  input network out.
+- **Held voltage is not a sine.** The sampler run first fitted a sine at a fixed phase step. At
+  ss and ff the oscillator drifted 8 MHz during the run and the fit failed; at ff the held curve
+  is bent as well (12 % misfit). The held samples are now fitted against the buffer's own phase
+  at each sample, with three harmonics, and the detector gain is the slope at the held curve's
+  rising zero crossing. At tt that slope is about 25 % above the fundamental's amplitude, since
+  the held curve flattens at its peaks.
+- **Whole-DLL sweep for its switching point.** Sweeping dll_ref through the whole DLL dragged the
+  arming flip-flop's clock through mid-rail, and every DC point needed gmin stepping (no result in
+  over two minutes). Taken through the tap buffer as well, the gain was so high that no 1 mV step
+  fell inside the linear range, and the input-referred noise read 390 ps of jitter. The noise run
+  now drives a copy of the lead-in's starved inverter, biased from the DLL's own vp and vn.
+- **Kick outliers and a slow tail in the impulse sensitivity.** Kicks near 2.4 to 2.8 rad after
+  the rising crossing gave steps several times the rest, and the step grows with the settling
+  time left after the kick, because the bench's 1 kohm control feed lets vctrl recover slowly
+  through the varactors. The sensitivity is a Fourier fit that drops the outliers, taken four
+  periods after each kick. Its mean sets the oscillator's flicker share, which is the least
+  certain term of the jitter estimate.
+
+## Reference buffer and sampling skew
+
+- **Samplers a tap apart.** The main track window ended at the reference edge while the aux
+  sample at tap 0 came after the DLL lead-in and the aux sampler clock, about one tap later.
+  The window now ends on tap0 through a copy of the aux tap path (einvp_2 onto a bus, nand2_4),
+  and reopens on tap12 alone, so a 45 % duty reference no longer shortens the hold.
+- **Replica with the whole aux bus load.** With all 15 idle tri-state outputs on the replica bus
+  the skew bench measured +111 ps at tt: the main switch turns off through its bootstrap about
+  60 ps after trk_n, while the aux pfets turn off early in the sampler clock's edge and the aux
+  sample lies 60 to 80 ps before its inv_8 output crosses mid-rail. The replica bus carries 5 idle
+  outputs, which gives -13.1 ps at tt and +15.7 ps at ff but -79.7 ps at ss, because the lighter
+  bus saves a gate delay that scales with the corner while the offset it cancels does not (open,
+  see the sampling_skew attempts record).
+- **Bootstrap uncharged at the start.** The first skew runs began inside the main track window
+  from the operating point, where the bootstrap capacitor had never been charged; the held swing
+  was 0.43 of the buffer's. The bench now starts in the main hold.
+- **Unloaded gap after the hold.** The antiphase dummy first copied the main bootstrap exactly
+  and turned on 0.24 ns after the main switch turned off, and the buffer's crossing before tap 1
+  moved 11.5 ps. Its pass and control gates are four times wider, and the gap is 0.11 ns. Its
+  turn-on still kicks the buffer about 0.1 ns after the main hold, while the aux switch is
+  turning off, so the tap-0 aux sample carries part of the kick (open, see the skew attempts).
+- **DLL pumping at the start.** Started from rest with the detector armed, the first tap0 found
+  no tap16 edge and the pump ran until one came, moving the control 60 mV. The skew bench starts
+  with the previous pulse in flight and places its first reference edge so the two meet.
+- **Line search against the skew run.** At the control found by the bench's line search (DLL
+  alone, control held), the skew run's line measured 10.012 to 10.027 ns over the corners, which
+  puts 1 to 1.7 ps a tap of slope on the tap instants (tap_instant missed, see its attempts
+  record). Loading the search's taps with their real inputs closed only part of the gap.
+- **Held swing read as the tracked swing.** The held voltage is about 0.78 of the hold node's
+  tracked swing at tt (held gain 177 to 216 mV against 246 mV tracked), so reading the phase as
+  the arcsine of held over tracked put a sample at -43 degrees that was at -81. The start is now
+  placed in two probes: the first sets vctrl and a rough phase, and the second, started there,
+  gives with the first a fit of held = gain sin(tracked phase - lag) over samples 40 degrees or
+  more apart. Each sample's phase is its tracked phase less that lag.
+- **DLL ringing in the whole deck (open).** Started at the control where the probe's line error
+  says it holds still, the DLL's vctl still went from 0.930 to 0.962 V and back to 0.914 V in
+  ten cycles at tt, and tap0 moved 49 ps later. The main track window ends on tap0, so the loop
+  carried the oscillator about 45 degrees against the reference grid (lock_wander 32.3 degrees)
+  while every sample stayed inside the zero window. The settling run shows the same ringing,
+  settled by about cycle 30.
+- **Slow integral path in the settling run (open).** After the acquisition gear drops, vc1
+  charges through the 12 kohm zero resistor into 33 pF (about 400 ns), and the phase still moved
+  0.6 degrees a cycle 150 ns later, so the settling run's last ten samples span 4.9 degrees.
+- **locked after the tap read.** The logic now raises locked only after the sixteen-tap read
+  decodes true lock, about 150 cycles after the pull-in. The settling bench takes the lock
+  detector's decision from the pins instead: the acquisition gear dropping and mode rising.
+
+## Aux sampler and comparator
+
+- **Expected patterns from an assumed delay.** The first aux bench put the 3.1 and 3.3 GHz zero
+  crossings 300 ps after the reference edge, taken as the sample delay, and counted all sixteen
+  taps wrong once the fitted phase at tap 0 lay more than 90 degrees off. It read 16 of 16 wrong
+  at both harmonics whatever the block did. The bench now takes each read's expected code from
+  the sine at that read's own measured hold instant, with the held gain and lag measured at
+  tap 15 and the thresholds from a staircase, all in the same corner run. With the nand2_4 and
+  inv_8 sampler clock the hold is 456 ps after the tap pin at tt (schematic).
+- **Held amplitude read with coarse steps.** With a 50 to 100 ps step limit the sampler node got
+  three or four time points a 3 GHz period before the hold, so the held values (213 mV in the
+  first bench) were numerical. The bench forces a 2 ps step from 250 ps before every hold that it
+  reads; the step limit elsewhere does not matter, because tracking overwrites it.
+- **Segmented source built in reverse.** The nested time conditions of the bench's segmented sine
+  were built from the last segment, so every run kept its first frequency. The reads then all
+  held the same 3.2 GHz phase. The conditions now run from the first segment.
+- **Charge injection gain and a wide window (open).** At the hold, the 6 um switches inject
+  charge that depends on the input level into 5 fF and the latch gates, so a DC differential of
+  150 mV is held as 212 mV, and the ladder's 161 mV as 224 mV (tt, schematic, aux bench
+  staircase). The replica reference sampler cancels that gain, but the latches add 28 mV of held
+  offset, so the input-referred window is about +-181 mV against the specified +-150 mV. A
+  161 mV ladder that was meant to take up the latch offset widened it by 11 mV, because the
+  offset has the same sign as the ladder; the ladder is back at 150 mV (not rerun). In the reads
+  the comparator also stayed at zero where the held sample reached +-300 mV, which the staircase
+  does not explain. Not fixed in this landing; the row is pending with its attempts record.
+- **Kit cells under signoff.** The bench's own capture flops were not in the netlist that signoff
+  writes (unknown subckt sky130_fd_sc_hd__dfxtp_1). The bench copies the cells it adds from the
+  kit's library.
+- **Bench run time.** The block flattens to about 5,800 equations and costs 20 to 30 ms a time
+  point, and every tap edge adds points, so the bench runs only the tap being read, its
+  neighbours and the tap read before it, and four logic cycles a read. It still took 28.6 CPU
+  minutes at tt against the 15 aimed at.
