@@ -30,7 +30,9 @@ FIRST_EDGE = 0.5e-9
 # transistor run, in reference cycles
 PROBE_CYCLES = 4
 SECOND_PROBE_CYCLES = 1.6
-TRANSISTOR_CYCLES = 12
+# The run starts on the held zero, and the pump's offset then moves the loop some 15 degrees to its
+# own equilibrium within about eight cycles, so ten cycles of lock are measured after eight more.
+TRANSISTOR_CYCLES = 18
 WANDER_CYCLES = 10
 WINDOW_V = 0.15
 # The main sampler holds about 60 ps after trk_n crosses mid-rail (sspd's bootstrap).
@@ -720,7 +722,7 @@ def main():
     (work / "loop.raw").rename(work / "transistors.raw")
     figures = measure_transistors(work / "transistors.raw", vdd, TRANSISTOR_CYCLES, refined["lag"])
     figures["loop_cpu_s"] = cpu_seconds()
-    print_figures(figures, "transistor run, the whole deck on transistors for twelve reference cycles")
+    print_figures(figures, f"transistor run, the whole deck on transistors for {TRANSISTOR_CYCLES} reference cycles")
 
 
 if __name__ == "__main__":

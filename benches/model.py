@@ -50,7 +50,7 @@ KICK_SETTLE = 10e-9
 
 # pump current against held voltage, over more than the held range
 PUMP_HELD_V = 0.5
-PUMP_HELD_STEP = 0.01
+PUMP_HELD_STEP = 0.025
 
 # tank noise at bias points over the cycle
 CYCLE_POINTS = 16
@@ -280,7 +280,9 @@ class Decks:
                   "vgear gear 0 0", "vsweep sweep 0 0",
                   "hpump pump_sense 0 vpump 1"]
         aux_nets = {port: "0" for port in subckt_ports(self.netlist, "aux")}
-        aux_nets.update({"vbuf_p": "buf_cm", "vbuf_n": "buf_cm", "hold_p": "hold_p", "hold_n": "hold_n",
+        # The aux block is here only for its ladder. Its hold inputs sit at the common mode,
+        # because latches fed the swept held voltage go bistable in the DC sweeps at ff.
+        aux_nets.update({"vbuf_p": "buf_cm", "vbuf_n": "buf_cm", "hold_p": "buf_cm", "hold_n": "buf_cm",
                          "hi": "aux_hi", "lo": "aux_lo", "ibias": "ib_aux", "vdd": "vdd", "vss": "0"})
         lines.append(instance(self.netlist, "aux", "aux", aux_nets))
         lines.remove("rib_aux ib_aux 0 40k")
@@ -632,7 +634,7 @@ def static_figures(work):
     curve = {}
     for code, name in ((0, "normal"), (1, "gear")):
         rows = measure.read_rows(work / f"pump_{name}.dat", 2)
-        if len(rows) < round(2 * PUMP_HELD_V / PUMP_HELD_STEP):
+        if len(rows) < round(2 * PUMP_HELD_V / PUMP_HELD_STEP) + 1:
             raise BenchError(f"pump_{name}.dat holds {len(rows)} points, "
                              f"{round(2 * PUMP_HELD_V / PUMP_HELD_STEP) + 1} expected")
         curve[code] = rows.T.copy()

@@ -25,23 +25,26 @@ First review
      - high
      - The sweep stops only on six equal non-zero codes, a stop with no lock within 2 us resumes
        the sweep, and every sequencer state has a cycle limit ending in cal_done or cal_fail.
-     - Not built yet: model acquisition from all codes and start phases, and logic bench cases
-       parked at 3.15 and 3.175 GHz and with a plant that never locks.
+     - Model bench: acquisition and false locks from all sixteen codes at 32 start phases each
+       (rows ``acquisition`` and ``false_locks``). Logic bench cases parked at 3.15 and 3.175 GHz
+       and with a plant that never locks.
    * - R2
      - Pull-in took 1 to 14 us from the sweep stop, so three attempts took 20 to 40 us.
      - high
      - Acquisition gear (four Gm cells, half the filter resistor) until lock; corrections aim
        below 3.2 GHz and sweep up.
-     - The gear is in sspd and lpf, and the detector bench prints the Gm ratio. The model run at
-       the lowest-gain fit and the loop settling run from a 7 MHz offset are not built yet.
+     - The gear is in sspd and lpf, and the detector bench prints the Gm ratio. The model bench
+       runs acquisition at every corner with the pump's measured large-signal current (row
+       ``acquisition``, pending: the clipped pump slows pull-in). The settling run from a 7 MHz
+       offset is not built; the settle bench starts inside the zero window.
    * - R3
      - The loop assumed 0.5 V/rad while the comparator assumed 200 to 350 mV; at 0.2 V/rad the
        bandwidth and phase margin rows fail.
      - high
      - One regulated amplitude of 300 mV at both samplers, Gm 25 uS, product of amplitude, Gm
        and gain within 1.8 times either way.
-     - VCO bench prints the buffer amplitude of every band at every corner. The model rows are
-       not built yet.
+     - VCO bench prints the buffer amplitude of every band at every corner; the model's
+       ``bandwidth`` and ``phase_margin`` rows use the measured amplitude and each band's gain.
    * - R4
      - With the sweep entering vctrl, vctrl fell 158 mV at the stop, 16 to 24 MHz away from
        the harmonic just found.
@@ -60,23 +63,23 @@ First review
      - medium to high
      - Lock judged on the main held voltage; i = 0 for any pattern without both high and low
        codes; skew budget +-30 ps; tables over the whole spread, ambiguity fails the generator.
-     - pytest on the table generator's ambiguity check. Logic bench cases at the skew and tap
-       error limits and the skew bench are not built yet.
+     - pytest on the table generator's ambiguity check; logic bench case at +-26 ps of skew and
+       +-12 ps of tap error with the tap-0 sample on the window edge; skew bench rows
+       ``sampling_skew`` and ``tap_instant`` (pending).
    * - R7
      - A select change 0.5 ns after the reference edge samples tap 0 216 degrees off; for taps 8
        and above the next evaluation overwrites the result before it is captured.
      - high
      - The select advances on the falling edge of the selected tap; the logic arms one
        evaluation at a time and the result is held until captured.
-     - The aux bench on transistors (stepping all sixteen taps at 3.1, 3.2 and 3.3 GHz with the
-       select timing swept) is written but not yet in the sign-off configuration; the loop
-       bench's settling run reads all sixteen taps through the Verilog stand-in of the aux block.
+     - aux bench on transistors, row ``aux_wrong_codes`` (pending); logic bench case with a
+       different code on every tap.
    * - R8
      - Loss of lock restarted acquisition with a preset while the PHY runs.
      - medium
      - Loss of lock relocks from the present code and vctrl with no preset; only a failed
        recheck restarts acquisition.
-     - In the logic; the logic bench case with a frequency step after lock is not built yet.
+     - Logic bench case with a frequency step after lock, which relocks with no preset.
 
 Second review
 -------------
@@ -96,16 +99,16 @@ Second review
      - high
      - aux has ring_rst, which sets the ring to tap 15 alone; the logic asserts it before every
        pattern read.
-     - Logic tests check step and arm low during ring_rst; the loop bench's settling run reads
-       sixteen taps after it through the aux stand-in. The aux bench is not yet in sign-off.
+     - Logic tests check step and arm low during ring_rst; the aux bench resets the ring before
+       its reads; logic bench case with a read started from a ring left mid-count.
    * - S2
      - A one-cycle step level spans two falling edges of the selected taps, so one tap is
        skipped in every pass round the ring.
      - high
      - step is a toggle, synchronised in aux by two flip-flops on the selected tap's falling
        edge, one advance per change; the logic arms only after that latency.
-     - The aux block synchronises step with two flip-flops on the selected tap's falling edge; the
-       aux bench that sweeps the step timing is not yet in sign-off.
+     - The aux bench reads all sixteen taps with the logic clock phase swept (row
+       ``aux_wrong_codes``, pending).
    * - S3
      - Calibration accepts a lock with vctrl at the edge of the control range, and a small
        drift loses it.
@@ -118,8 +121,7 @@ Second review
      - high
      - refbuf tracks only while tap 12 is high and the reference is low, so the hold lasts
        to 7.5 ns whatever the duty cycle.
-     - refbuf tracks on tap12 and the low reference; the bench case with a 45 % duty reference is
-       not built yet (pending).
+     - refbuf bench with a 45 % duty reference, row ``duty_hold`` (2.49 ns of margin at tt).
    * - S5
      - With lock_threshold at 200 or more, the 2 us pull-in limit restarts the sweep before the
        count completes, so calibration never succeeds.
@@ -147,14 +149,47 @@ Found during design
      - high
      - The main-to-tap0 skew budget is held to +-26 ps, where the table generator finds no
        pattern that maps to two harmonics.
-     - pytest on the generator and the shipped package; ``make afc-table`` fails on ambiguity.
-       The skew bench that holds the budget is not built yet.
+     - pytest on the generator and the shipped package; ``make afc-table`` fails on ambiguity;
+       skew bench row ``sampling_skew`` (pending).
    * - D2
      - The whole transistor loop flattens to about 9,200 equations and runs at 38 ms a time point
        at tt, so settling and a pattern read on it would take about five hours a corner.
      - medium
      - The loop bench uses the specification's two-run form at every corner.
      - Loop bench; each figure names its run.
+   * - D3
+     - With taps read eight reference cycles apart, a loop parked at 3.15 GHz reads every tap on
+       one side of the sine, a one-sided pattern that decodes as true lock.
+     - high
+     - Taps are read nine cycles apart (an odd spacing), and locked rises only after a read
+       decodes i = 0.
+     - Logic bench cases at 3.15 GHz, fixed and after a warm start; the planted logic fault
+       (eight-cycle spacing) is caught by them.
+   * - D4
+     - At full rate the sweep stopped 4 to 9 MHz past the harmonic, where the gear often could
+       not pull in; the worst acquisition was 37 us.
+     - high
+     - Once three equal codes arrive the sweep current flows one cycle in four; a sweep resumed
+       after a failed pull-in ignores stops for 32 cycles.
+     - Model bench acquisition rows; logic bench cases from every start code.
+   * - D5
+     - The Gm pump delivers 2.7 to 2.9 uA at 200 mV held against 4.4 uA from its small-signal
+       Gm, so pull-in from the sweep stop is slower than the linear plant showed.
+     - high
+     - The plant takes the pump current from a swept large-signal curve in each gear. The
+       circuit is not changed yet.
+     - Model bench row ``acquisition`` (pending, see its attempt).
+   * - D6
+     - ``.options bypass=1`` makes the varactors draw 2.5 to 8 uA out of vctrl in the whole deck.
+     - medium
+     - The loop and settle benches run without bypass.
+     - Loop bench log (vctrl change over the run).
+   * - D7
+     - The two-slice oscillator's gate bias settles through 42 kohm, and its frequency rises
+       16 MHz over the first 150 ns from the operating point.
+     - high
+     - Not taken in (V5).
+     - Oscillator run alone, attempt 2 of ``vco_tuning_curve``.
 
 Review of the first loop
 ------------------------
@@ -178,40 +213,40 @@ run once at tt outside the configuration.
        +-26 ps that the decoder table allows. Only the true-lock pattern was read in a loop, and
        it decodes as i = 0 at any skew.
      - high
-     - @V1_FIX@
-     - @V1_TEST@
+     - refbuf ends the main track window through a copy of the aux tap path (tri-state inverter onto a bus, the sampler clock nand2_4 and inv_8). Ending it on tap0 met the skew at tt and ff, but the main hold then follows the DLL, and the short whole-deck run cannot start the DLL settled, so the chain is driven from the reference edge for now.
+     - Skew bench, row ``sampling_skew`` at every corner (pending: about one tap with the hold on the reference edge; -13.1 and +15.7 ps at tt and ff with the hold on tap0). The model's calibration run uses the budget's worst skew, not the measured one.
    * - V2
      - The calibration path was signed off nowhere on transistors. The aux bench failed under
        signoff (kit cells missing from the netlist) and, run outside it at tt, read 16 of 16 taps
        wrong at 3.1 and 3.3 GHz; the dll bench was not in the configuration.
      - high
-     - @V2_FIX@
-     - @V2_TEST@
+     - The aux bench carries the kit cells it uses and reads its expected codes from the same run's measured hold instants, gain and thresholds; the aux sampler's nfets are low-threshold, so a moving input is held at the right common mode. The dll bench loads every tap with the measured input capacitance of its aux cells and the real refbuf.
+     - Rows ``aux_wrong_codes``, ``dll_tap_error`` and ``dll_lock`` at every corner (pending with their attempts: the aux window is about +-167 mV input-referred and some taps' held samples sit on plateaus; the DLL's PFD offset moves about 20 ps over the corners).
    * - V3
      - The transistor run was not in lock: at tt the held voltage sat at +53 to +85 mV and was
        still pulling in, and at ss and ff the run started on the falling crossing.
      - high
-     - @V3_FIX@
-     - @V3_TEST@
+     - The loop bench places the start from two probe runs (held voltage against the sampler's tracked phase), takes off the vctrl kick of the tank's start, prints every cycle's held voltage, and runs eighteen cycles so that the last ten follow the loop's move from the held zero to its own equilibrium.
+     - Rows ``loop_start`` (start within 5 degrees) and ``loop_held`` (held voltage inside +-150 mV), met at every corner; ``lock_typical`` met at tt (1.79 degrees over the last ten of eighteen cycles); ``lock_corners`` pending at ss and ff (see its attempts).
    * - V4
      - The logic waited 32 cycles for the DLL, which took 46 at tt; with V1's fix the main
        sampling instant rides on the DLL.
      - medium
-     - @V4_FIX@
-     - @V4_TEST@
+     - The logic waits 128 cycles for the DLL (DLL_WAIT).
+     - dll bench row ``dll_lock`` at most 96 cycles at every corner (45 at tt; pending at ss and ff); logic bench case with a DLL slower than the wait.
    * - V5
      - The oscillator's local gain at 3.2 GHz ran from 95 to 270 MHz/V with code and corner, one
        band's fine range fell to 54 MHz at slow-cold, and the varactor node put 8 mV at 6.4 GHz
        onto vctrl.
      - medium
-     - @V5_FIX@
-     - @V5_TEST@
+     - Built and run: AC-coupled varactor gates in two biased slices behind a decoupled tuning node (gain spread at most 1.54 at tt, ss and ff, 6.4 GHz on vctrl under 4 mV). Not taken in, because its gate bias settles so slowly that the whole-deck run drifts 16 MHz in its first 150 ns.
+     - vco bench prints each band's gain at its 3.2 GHz point and ``gain_spread``; the model's ``bandwidth`` and ``phase_margin`` rows at every band that holds 3.2 GHz; pending row ``vco_tuning_curve``.
    * - V6
      - The settling run's DLL and aux were an unfitted Verilog stand-in whose sixteen reads at
        3.2 GHz were all low.
      - high
-     - @V6_FIX@
-     - @V6_TEST@
+     - The settle bench carries the DLL and aux on transistors; the stand-in is removed.
+     - settle bench at every corner, rows ``settle_start``, ``settle_phase`` and ``settle_lock``; its log prints the CPU time and each block's netlist.
    * - V7
      - This table said S5 was not built while the logic already had the longer pull-in limit.
      - low
@@ -234,28 +269,28 @@ Review of the changed plan
      - With the DLL and aux as a stand-in the settling run stays pending; on transistors a full
        settling run with a 64-cycle lock count takes about 62 minutes a corner.
      - high
-     - @W1_FIX@
-     - @W1_TEST@
+     - The settle bench starts inside the zero window with lock_threshold 16 and the DLL at its settled control, and runs 38 cycles as a bench of its own.
+     - settle bench CPU time at every corner (README, sign-off run).
    * - W2
      - The main track-and-hold loaded the shared buffer only from tap 12 to the reference edge,
        moving its crossings by about 15 ps for taps 12 to 15.
      - high
-     - @W2_FIX@
-     - @W2_TEST@
+     - An antiphase dummy track-and-hold in sspd, four times wider, holds the buffer's load while the main one holds.
+     - Skew bench: every tap's instant with sspd and aux on one buffer, row ``tap_instant`` (pending: the DLL line in the skew run is longer than its line search found; the buffer's own share is within 3 ps at tt and ff).
    * - W3
      - The tables took the comparator's amplitude as the buffer's 255 to 345 mV, while the aux
        bench measured 213 mV held from a 300 mV source.
      - medium
-     - @W3_FIX@
-     - @W3_TEST@
+     - The aux bench prints the held amplitude at 2.8, 3.1, 3.2, 3.3 and 3.6 GHz (265 to 307 mV at tt). The tables are not yet generated over it.
+     - aux bench; pending row ``aux_tables_amplitude``.
    * - W4
      - A read started from a ring left mid-count (already handled by ring_rst).
      - low
      - None needed: aux has ring_rst, asserted before every read.
-     - @W4_TEST@
+     - Logic bench case with a read started from a ring left mid-count.
    * - W5
      - Extra loads on taps 0, 2, 4 and 12 could slow their line stages (already handled in part:
        every tap has its own buffer).
      - low
      - Every tap carries its real load in the dll bench, now with the tap-0 replica path.
-     - @W5_TEST@
+     - dll bench: every tap's error with its measured load (7.5 ps worst at tt).

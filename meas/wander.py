@@ -92,20 +92,8 @@ def _vector(values, name):
     return values
 
 
-
-def tracked_phase(time, tracked, hold_time, frequency, periods=2, guard=20e-12):
-    """Phase in degrees at hold_time of the sinusoid a track-and-hold tracked, from its rising zero crossing.
-
-    The tracked voltage is fitted with a sinusoid of the given frequency and an offset over
-    `periods` periods ending `guard` before hold_time. Returns the phase and the amplitude.
-    """
-    time = np.asarray(time, dtype=float)
-    tracked = np.asarray(tracked, dtype=float)
-    if time.ndim != 1 or tracked.shape != time.shape:
-        raise ValueError("time and tracked voltage must be vectors of one length")
-    if not (frequency > 0 and np.isfinite(hold_time)):
-        raise ValueError("the hold time must be finite and the frequency positive")
-
+def _fit_tracked(time, tracked, hold_time, frequency, periods, guard):
+    """Sinusoid and offset fitted to the tracked voltage before hold_time: a, b, offset, amplitude."""
     stop = hold_time - guard
     inside = (time >= stop - periods / frequency) & (time <= stop)
     if np.count_nonzero(inside) < 8 * periods:
@@ -121,6 +109,23 @@ def tracked_phase(time, tracked, hold_time, frequency, periods=2, guard=20e-12):
     amplitude = float(np.hypot(a, b))
     if amplitude <= 1e-6:
         raise ValueError("the tracked voltage does not swing")
+    return a, b, offset, amplitude
+
+
+def tracked_phase(time, tracked, hold_time, frequency, periods=2, guard=20e-12):
+    """Phase in degrees at hold_time of the sinusoid a track-and-hold tracked, from its rising zero crossing.
+
+    The tracked voltage is fitted with a sinusoid of the given frequency and an offset over
+    `periods` periods ending `guard` before hold_time. Returns the phase and the amplitude.
+    """
+    time = np.asarray(time, dtype=float)
+    tracked = np.asarray(tracked, dtype=float)
+    if time.ndim != 1 or tracked.shape != time.shape:
+        raise ValueError("time and tracked voltage must be vectors of one length")
+    if not (frequency > 0 and np.isfinite(hold_time)):
+        raise ValueError("the hold time must be finite and the frequency positive")
+
+    a, b, offset, amplitude = _fit_tracked(time, tracked, hold_time, frequency, periods, guard)
     zero = np.arcsin(np.clip(-offset / amplitude, -1.0, 1.0))
     phase = (np.degrees(np.arctan2(b, a) - zero) + 180.0) % 360.0 - 180.0
     return float(phase), amplitude
@@ -162,21 +167,8 @@ def sample_phase(time, tracked, hold_time, held, frequency, lag=60e-12, periods=
     if not (frequency > 0 and np.isfinite(held) and np.isfinite(hold_time)):
         raise ValueError("frequency, hold time and held voltage must be finite, the frequency positive")
 
-    stop = hold_time - guard
-    inside = (time >= stop - periods / frequency) & (time <= stop)
-    if np.count_nonzero(inside) < 8 * periods:
-        raise ValueError(f"too few points to fit the tracked voltage before {hold_time:g} s")
-    t = time[inside] - hold_time
-    v = tracked[inside]
-    if not np.all(np.isfinite(v)):
-        raise ValueError("tracked voltage holds a value that is not finite")
-
+    a, b, offset, amplitude = _fit_tracked(time, tracked, hold_time, frequency, periods, guard)
     omega = 2 * np.pi * frequency
-    basis = np.column_stack((np.sin(omega * t), np.cos(omega * t), np.ones_like(t)))
-    (a, b, offset), *_ = np.linalg.lstsq(basis, v, rcond=None)
-    amplitude = float(np.hypot(a, b))
-    if amplitude <= 1e-6:
-        raise ValueError("the tracked voltage does not swing")
     start = np.arctan2(b, a)
 
     # Fit phase where the fit equals the held voltage: one rising and one falling candidate.

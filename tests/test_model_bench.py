@@ -47,7 +47,8 @@ def test_static_figures_and_garbled(tmp_path):
     held = np.linspace(-0.02, 0.02, 9)
     np.savetxt(tmp_path / "gm_normal.dat", np.column_stack([held, -25e-6 * held]))
     np.savetxt(tmp_path / "gm_gear.dat", np.column_stack([held, -100e-6 * held]))
-    wide = np.linspace(-bench.PUMP_HELD_V, bench.PUMP_HELD_V, 101)
+    points = round(2 * bench.PUMP_HELD_V / bench.PUMP_HELD_STEP) + 1
+    wide = np.linspace(-bench.PUMP_HELD_V, bench.PUMP_HELD_V, points)
     np.savetxt(tmp_path / "pump_normal.dat", np.column_stack([wide, -3e-6 * np.tanh(wide / 0.12)]))
     np.savetxt(tmp_path / "pump_gear.dat", np.column_stack([wide, -12e-6 * np.tanh(wide / 0.12)]))
     figures = bench.static_figures(tmp_path)
@@ -57,7 +58,7 @@ def test_static_figures_and_garbled(tmp_path):
     volts, amps = figures["pump_curve"][1]
     assert volts[0] == -bench.PUMP_HELD_V and amps[-1] == pytest.approx(-12e-6, rel=1e-3)
     assert figures["pump_curve"][0][1][0] == pytest.approx(3e-6, rel=1e-3)
-    np.savetxt(tmp_path / "pump_gear.dat", np.column_stack([wide, -12e-6 * np.tanh(wide / 0.12)])[:40])
+    np.savetxt(tmp_path / "pump_gear.dat", np.column_stack([wide, -12e-6 * np.tanh(wide / 0.12)])[:points - 1])
     with pytest.raises(bench.BenchError):
         bench.static_figures(tmp_path)
     (tmp_path / "pump_gear.dat").unlink()

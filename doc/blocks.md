@@ -7,7 +7,7 @@ sinks it in a diode-connected nfet_01v8 to vss and mirrors it where it needs cur
 
 | Block | Ports, in order |
 |---|---|
-| refbuf | ref tap2 tap4 tap12 trk_p trk_n pump_en clk dll_ref vdd vss |
+| refbuf | ref tap0 tap2 tap4 tap12 trk_p trk_n pump_en clk dll_ref vdd vss |
 | sspd | vbuf_p vbuf_n trk_p trk_n pump_en pol gear sweep preset vpreset hold_p hold_n vctrl vc1 ibias vdd vss |
 | lpf | vctrl vc1 gear vdd vss |
 | vco | vctrl band3 band2 band1 band0 coil_p coil_n vbuf_p vbuf_n vdiv_p vdiv_n ibias vdd vss |
@@ -24,8 +24,8 @@ sinks it in a diode-connected nfet_01v8 to vss and mirrors it where it needs cur
 | ref | pad | refbuf | 100 MHz CMOS clock through 50 ohm, 0.3 ns edges |
 | clk | refbuf | logic | buffered reference, rising edge is the sampling instant plus the buffer delay |
 | dll_ref | refbuf | dll | buffered reference for the DLL |
-| tap0 ... tap15 | dll | aux, refbuf | reference delayed by k x 625 ps, full swing, tap0 close to the main sampling instant |
-| trk_p, trk_n | refbuf | sspd | track while tap12 is high and the reference is low (7.5 to 10 ns), hold from the reference edge to 7.5 ns |
+| tap0 ... tap15 | dll | aux, refbuf | reference delayed by k x 625 ps after tap0, full swing; tap0 reaches refbuf as a port for the aligned hold, not yet used |
+| trk_p, trk_n | refbuf | sspd | track while tap12 is high and the reference is low, hold from the reference edge (through a copy of the aux tap path, about 0.4 ns later) until tap12; the dummy track-and-hold in sspd tracks in antiphase |
 | pump_en | refbuf | sspd | high from tap2 to tap4 (1.25 ns), Gm output on vctrl only then |
 | vbuf_p, vbuf_n | vco | sspd, aux | regulated buffer, 300 mV differential peak (255 to 345 mV), common mode 0.8 to 1.0 V |
 | vdiv_p, vdiv_n | vco | divider | CML, at least 400 mV differential peak, common mode 1.2 to 1.5 V |
@@ -39,4 +39,4 @@ sinks it in a diode-connected nfet_01v8 to vss and mirrors it where it needs cur
 | mode | logic | aux | 1 compares the aux sample, 0 compares the main held voltage at each rising edge of tap8, updated every cycle |
 | ring_rst | logic | aux | asynchronous, active high, sets the tap select ring to tap15 alone and clears its synchronisers; step is held low meanwhile |
 | hi, lo | aux | logic | hi when the compared voltage is above +150 mV, lo when below -150 mV |
-| dll_start | logic | dll | low holds the DLL at minimum delay, high lets it lock |
+| dll_start | logic | dll | low holds the DLL at minimum delay, high lets it lock; the logic waits 128 cycles after it before the preset |

@@ -31,6 +31,13 @@ stated otherwise.
   and 152 MHz, which come from gains above the plan's window. At slow_cold the top vctrl step
   stays near 40 MHz/V, since the high slice cannot be biased above vdd. Runs and figures are in
   the record vco_tuning_curve, attempt 1.
+- **Two-slice oscillator drifting after its start.** The AC-coupled two-slice oscillator went
+  into the tree, and the whole-deck lock run then lost lock at every corner (tt 112.8, ss 133.7,
+  ff 135.3 degrees). Run alone from its operating point at code 6 and a fixed vctrl, it rose from
+  3.127 to 3.143 GHz over the first 150 ns, because the gate bias of each slice settles through
+  42 kohm into its coupling capacitor, while the single-slice oscillator settled within about
+  60 ns. The single-slice oscillator is back in until the bias settles faster (record
+  vco_tuning_curve, attempt 2).
 
 ## Divider
 
@@ -266,6 +273,11 @@ stated otherwise.
 - **locked after the tap read.** The logic now raises locked only after the sixteen-tap read
   decodes true lock, about 150 cycles after the pull-in. The settling bench takes the lock
   detector's decision from the pins instead: the acquisition gear dropping and mode rising.
+- **Hold on tap0 follows an unsettled DLL.** With the main track window ending on tap0, the
+  whole-deck lock run at tt showed 32.3 degrees of wander: the DLL's control moved 29 mV in the
+  twelve cycles and tap0 moved with it, and the main hold with tap0. The replica chain is now
+  driven from the restored reference, so the hold ends on the reference edge through the same
+  gates, and the skew is back to about one tap (tt -563 ps, record sampling_skew, attempt 2).
 
 ## Aux sampler and comparator
 
@@ -289,9 +301,19 @@ stated otherwise.
   staircase). The replica reference sampler cancels that gain, but the latches add 28 mV of held
   offset, so the input-referred window is about +-181 mV against the specified +-150 mV. A
   161 mV ladder that was meant to take up the latch offset widened it by 11 mV, because the
-  offset has the same sign as the ladder; the ladder is back at 150 mV (not rerun). In the reads
-  the comparator also stayed at zero where the held sample reached +-300 mV, which the staircase
-  does not explain. Not fixed in this landing; the row is pending with its attempts record.
+  offset has the same sign as the ladder; the ladder is back at 150 mV. With the sampler change
+  below, the staircase gives +-223 mV held and about +-167 mV input-referred (tt, schematic, aux
+  bench). Not fixed in this landing; the row is pending with its attempts records.
+- **Held common mode falling with the input's slew (open).** In the reads the comparator stayed
+  at zero where the held sample reached +-300 mV. Short decks of the block alone showed that the
+  arm synchroniser and result latches worked and the StrongARMs decided zero. A sample taken on
+  the sine's slope held a common mode 134 mV below the reference sampler's, so the input pair had
+  too little overdrive against the reference pair. The sampler's pfets open first, and the
+  standard nfet cut off near 1 V, so the rising side was held early and low. The nfets are now
+  low-threshold and the latches follow the held sample (29 wrong codes at tt against 34, aux
+  bench, schematic). The held sample still does not follow the sine fitted at tap 15 (at 3.2 GHz
+  -164 mV held where -27 mV is expected), and the sampling instant moved 24 ps later, which the
+  skew bench has not seen yet.
 - **Kit cells under signoff.** The bench's own capture flops were not in the netlist that signoff
   writes (unknown subckt sky130_fd_sc_hd__dfxtp_1). The bench copies the cells it adds from the
   kit's library.

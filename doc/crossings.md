@@ -1,0 +1,50 @@
+# Corner crossings
+
+CI signs off at tt (1.8 V, 27 C), ss (1.71 V, 125 C, high passives) and ff (1.89 V, -40 C, low
+passives). The specification's ranges also allow the crossings below, which `make crossings`
+runs once outside CI through `crossings/crossings.toml`. Every figure here is from the schematic.
+
+| Crossing | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| slow_cold | ss | 1.71 V | -40 C | high |
+| fast_hot_low | ff | 1.71 V | 125 C | low |
+| slow_low_passives | ss | 1.71 V | 125 C | low |
+| fast_high_passives | ff | 1.89 V | -40 C | high |
+
+## Oscillator
+
+vco bench (`signoff sim crossings/crossings.toml vco --corner C`), single-slice oscillator, run
+with the bench's earlier three-point form (vctrl 0.35, 0.9 and 1.45 V), gain fitted over that span.
+
+| Crossing | Band union, GHz | Least overlap, MHz | Least fine range, MHz | Gain, MHz/V | Buffer amplitude, mV |
+|---|---|---|---|---|---|
+| slow_cold | 2.875 to 3.361 | 31.9 | 54 | 49 to 97 | 278 to 312 |
+| fast_hot_low | 3.019 to 3.559 | 154.1 | 173 | 157 to 198 | 266 to 267 |
+| slow_low_passives | 3.054 to 3.562 | 133.3 | 152 | 138 to 171 | 292 to 293 |
+| fast_high_passives | 2.808 to 3.365 | 104.1 | 126 | 114 to 158 | 304 to 307 |
+
+The band rows hold at every crossing. At slow-cold the fine range of band 0 falls to 54 MHz and
+the gain to about 50 MHz/V, below the plan's 110 MHz and 100 MHz/V; this is the bent tuning curve
+that stays listed as `vco_tuning_curve`.
+
+## Divider
+
+divider bench, 10 mismatch samples each (`signoff sim crossings/crossings.toml divider --corner C`).
+
+| Crossing | Worst quadrature error, degrees (limit 3) |
+|---|---|
+| slow_cold | 2.92 |
+| fast_hot_low | 2.10 |
+| slow_low_passives | 2.25 |
+| fast_high_passives | 1.79 |
+
+The first divider missed at slow-cold (5.13 degrees, 5 of 10 samples over 3), because its
+self-biased CML-to-CMOS converters sat in subthreshold when both thresholds are high and the
+supply is low. The converter pfets are low-threshold now, and the clock pairs and converters are
+larger. The slow-cold case is kept in CI as the row `quadrature_crossings` (ss at -40 and 125 C,
+ff at -40 and 125 C, all at 1.71 V).
+
+## Not run yet
+
+The dll, aux, skew, refbuf and detector benches have not been run at the crossings; the pending
+row `crossings` says so.
