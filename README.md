@@ -12,8 +12,8 @@ Phase-Locked Loops" (IEEE MWSCAS 2021), Sections II and III. A CML divide-by-two
 CK pair and four quadrature phases.
 
 ```
- ref ─► refbuf ──trk──► sspd (T&H + Gm pump) ──► lpf ──vctrl──► vco ◄── coil (pi, Q 10)
-          │  └─pump_en◄── taps 2,4,12   │ hold_p/n     ▲     │ band[3:0]
+ ref ─► refbuf ──trk──► sspd (T&H, dummy T&H, Gm pump) ──► lpf ──vctrl──► vco ◄── coil (pi, Q 10)
+          │  └─pump_en◄── taps 2,4,12    │ hold_p/n          ▲      │ band[3:0]
           └──► dll (16 taps) ──► aux (mux, sampler, window comparator) ◄── vbuf (300 mV)
                                         │ hi, lo                      └──► divider ──► ck_t ck_c dqs_0..270
                                         ▼
@@ -22,79 +22,107 @@ CK pair and four quadrature phases.
  bias ──► every block
 ```
 
+The main track window ends on the reference edge through a copy of the aux tap path (the aux
+multiplexer's tri-state inverter, its bus and the sampler clock gate), and an antiphase dummy
+track-and-hold keeps the oscillator buffer's load the same at every tap. Ending the window on
+tap 0 instead, as the aux tap-0 sample does, aligned the two samplers within 16 ps at tt and ff,
+but the short whole-deck lock run cannot start the DLL settled, so that change waits for a DLL
+pre-run in the loop bench (`doc/attempts/sampling_skew-2.md`).
+
 ## Results
 
-Every figure below comes from one `signoff run signoff/leanlock.toml` in a clean clone with an
-empty HOME (the run `.ci/run` makes), on schematics (transistors with estimated wire loads;
-nothing is drawn yet). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high passives) and ff
-(1.89 V, -40 C, low passives).
+Every figure is from the schematic (transistors with estimated wire loads; nothing is drawn yet)
+or from the model fitted to schematic block runs, as the last column says. Most come from one
+clean-clone run of `.ci/run` with an empty HOME on 20 December (the "CI run"). The loop bench's
+transistor run was lengthened from twelve to eighteen cycles after that run, and the model
+bench's pump sweep made coarser so that it finishes at ff; their figures come from
+`signoff sim signoff/leanlock.toml loop` and `... model` at each corner on the same blocks, runs
+that the landing CI repeats. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high passives)
+and ff (1.89 V, -40 C, low passives).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band_bottom | at most 3.12 GHz | 2.937 | 2.792 | 3.071 | vco bench, schematic |
-| band_top | at least 3.28 GHz | 3.467 | 3.323 | 3.612 | vco bench, schematic |
-| band_overlap | at least 0 MHz | 115.8 | 100.7 | 139.5 | vco bench, schematic |
-| quadrature | at most 3 degrees | 2.12 | 2.60 | 1.70 | divider bench, worst of 10 mismatch samples, schematic |
-| lock_typical (tt), lock_corners | at most 10 degrees | 7.91 | 21.6 (missed) | 81.8 (missed) | loop bench, transistor run (whole deck, ten cycles started in lock), schematic |
-| power | at most 36 mW | 15.5 | | | loop bench, transistor run, schematic; the logic's own power is not included |
-| aux_power_stretch | at most 1.5 mW (stretch) | 0.449 | | | loop bench, transistor run: DLL and aux supply, schematic |
-| logic_reset | 0 | 0 | | | logic bench, RTL in Icarus |
-| acquisition, false_locks, phase_margin, bandwidth, jitter, model_agreement | | not built | | | the phase-domain model is not built yet |
-| reference_spur | at most -40 dBc | not built | | | the detector bench does not print it yet |
-| logic_bench, flow_setup, flow_hold, flow_violations | | not built | | | |
+| band_bottom | at most 3.12 GHz | 2.937 | 2.792 | 3.071 | vco bench, CI run |
+| band_top | at least 3.28 GHz | 3.467 | 3.323 | 3.612 | vco bench, CI run |
+| band_overlap | at least 0 MHz | 115.8 | 100.7 | 139.5 | vco bench, CI run |
+| quadrature | at most 3 degrees | 2.11 | 1.92 | 1.77 | divider bench, worst of 10 mismatch samples, CI run |
+| quadrature_crossings (own row) | at most 3 degrees | | 2.92 at -40 C, 1.92 at 125 C | 2.23 at -40 C, 2.10 at 125 C | divider bench at 1.71 V, 10 samples, CI run |
+| reference_spur | at most -40 dBc | -105.4 | -97.8 | -105.4 | detector bench, oscillator gain from the same run, CI run |
+| power | at most 36 mW at tt | 17.60 | | | loop bench, transistor run |
+| aux_power_stretch | at most 1.5 mW (stretch) | 0.475 | | | loop bench, transistor run |
+| lock_typical | at most 10 degrees | 1.79 | | | loop bench, eighteen-cycle transistor run |
+| lock_corners | at most 10 degrees | 1.79 | 11.7 (missed) | 19.3 (missed) | loop bench, eighteen-cycle transistor run |
+| loop_start (own row) | at most 5 degrees | 1.86 | 1.65 | 1.28 | loop bench, transistor run |
+| loop_held (own row) | at most 150 mV | 69.0 | 38.6 | 141.2 | loop bench, eighteen-cycle transistor run |
+| settle_start (own row) | at most 150 mV | 54.6 | 49.8 | 95.6 | settle bench, CI run |
+| settle_phase (own row) | at most 2 degrees | 3.06 (missed) | 2.11 (missed) | 4.24 (missed) | settle bench, CI run |
+| settle_lock (own row) | cycle 1 to 30 | 22 | 22 | 22 | settle bench, CI run |
+| bandwidth | 1 to 4 MHz, every band | 4.67 (missed) | 0.84 (missed) | 5.37 (missed) | model bench, worst band |
+| phase_margin | at least 50 degrees | 56.1 | 54.8 | 57.5 | model bench, worst band |
+| jitter | at most 1.5 ps (stretch 1.2) | 0.66 | 0.66 | 0.48 | model bench, an estimate from .noise and the impulse sensitivity |
+| acquisition | at most 20 us | 27.5 (missed) | 14.3 | 16.6 | model bench, RTL around the plant |
+| false_locks | 0 | 0 | 0 | 0 | model bench, RTL around the plant, 16 codes x 32 phases |
+| model_agreement | at most 20 % | not built | | | |
+| logic_bench | 0 | 0 | | | logic bench, RTL around the plant, CI run |
+| logic_reset | 0 | 0 | | | logic bench, reset test in Icarus, CI run |
+| dll_tap_error (own row) | at most 12 ps | no lock (missed) | no lock (missed) | 8.1 | dll bench, CI run |
+| dll_lock (own row) | at most 96 cycles | no lock (missed) | no lock (missed) | 73 | dll bench, CI run |
+| aux_wrong_codes (own row) | 0 | 29 (missed) | 32 (missed) | no figure (missed) | aux bench, CI run |
+| sampling_skew (own row) | -26 to 26 ps | -563 (missed) | -635 (missed) | no figure (missed) | skew bench, CI run |
+| tap_instant (own row) | at most 12 ps | 20.9 (missed) | 22.2 (missed) | no figure (missed) | skew bench, CI run |
+| duty_hold (own row) | at least 0 ns | 2.49 | 2.68 | 2.36 | refbuf bench with a 45 % duty reference, CI run |
+| flow_setup, flow_hold, flow_violations | | not built | | | |
 
-The whole run took 3,258 s for the sign-off benches, about 54 minutes in all with set-up and
-pytest on 8 cores, over the 40 minutes the plan aims at; the loop bench alone takes about 50
-minutes of one core at each corner. lock_corners misses at ss and ff because the transistor run
-starts off lock there (see doc/attempts/lock_corners-1.md); it stands in the pending list.
+Every missed row stands in `signoff/pending` with its reason, and its attempts are in
+`doc/attempts/`. The planted faults (bank top bit short, filter units on vctrl, arm wait in the
+logic) are each caught by the sign-off run.
 
-Further figures of the same run:
+Further figures:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| least fine range of a band, MHz | 136 | 122 | 159 | vco bench, schematic |
-| band gain, fitted over 0.35 to 1.45 V, MHz/V | 124 to 161 | 111 to 147 | 145 to 185 | vco bench, schematic |
-| sampler buffer amplitude, mV differential peak | 300 to 307 | 271 to 280 | 317 to 323 | vco bench, schematic |
-| oscillator power, mW | 7.24 | 6.12 | 8.65 | vco bench, highest of 48 runs, schematic |
-| divider power, mW | 12.2 | 11.0 | 14.9 | divider bench, sample 1, schematic |
-| Gm, uS (negative: a positive held voltage lowers vctrl) | -25.6 | -22.2 | -29.5 | detector bench, schematic |
-| sampler gain, V/rad | 0.233 | 0.213 | 0.246 | detector bench, schematic |
-| acquisition gear Gm ratio | 3.78 | 3.77 | 3.83 | detector bench, schematic |
-| vctrl step at sweep stop, mV (design review R4, under 15) | 6.5 | 6.6 | 6.3 | detector bench, schematic |
-| code and vctrl for 3.2 GHz | 6, 0.915 V | 12, 0.818 V | 0, 0.860 V | loop bench, oscillator run, schematic |
-| start error, degrees | 47 | 41 | 59 | loop bench, settling run |
-| lock declared, us | 0.99 | 0.99 | 0.99 | loop bench, settling run |
-| aux reads, decoded harmonic | 16, 0 | 16, 0 | 16, 0 | loop bench, settling run (DLL and aux as the Verilog stand-in) |
-| loop bench CPU time, s | 3044 | 2945 | 3123 | loop bench, all runs of the corner on one core |
-
+| oscillator gain spread at 3.2 GHz over the bands that reach it | 4.23 | 3.48 | 1.24 | vco bench, CI run |
+| held amplitude at the aux comparator, 2.8 to 3.6 GHz, mV | 265 to 307 | | | aux bench, tt run outside CI |
+| aux comparator thresholds, held mV | +-223 | | | aux bench, tt run outside CI |
+| main held voltage at the loop's equilibrium, mV | -66 | | | loop bench, eighteen-cycle run |
 
 ## How the loop is simulated
 
-The whole transistor loop flattens to about 9,200 equations and runs at about 38 ms a time point
-at the typical corner, so settling, declaring lock and reading sixteen taps on it (about 260
-reference cycles at 50 points an oscillator period) would take about five hours a corner. The
-loop bench therefore uses the specification's two-run form at every corner, and every figure it
-prints names its run:
+The whole transistor loop flattens to about 9,200 equations and costs 38 to 43 ms a time point
+at tt, so settling, declaring lock and reading sixteen taps on it would take hours a corner. The
+specification's two-run form is used at every corner, as two benches that share the cores:
 
-1. An oscillator run on transistors finds the bank code whose middle control voltage is nearest
-   3.2 GHz and bisects vctrl for 3.2 GHz (the bias cell feeds the oscillator, since an ideal
-   20 uA moves it by about 4 MHz). A reference buffer run measures the reference-to-hold delay.
-2. The settling run keeps refbuf, sspd, lpf and bias on transistors and the control logic in
-   Icarus through d_cosim. The oscillator is a phase integrator fitted to the oscillator run at
-   that corner (frequency, local gain and control voltage), the divider is its input load, and
-   the DLL and aux block are a Verilog stand-in that follows their protocol (sixteen taps 625 ps
-   apart, the tap select ring with its step and arm synchronisers, the +-150 mV window). The
-   logic writes warm_start with the found code and the run starts 60 degrees or more off lock.
-   It runs 260 reference cycles: DLL wait, pull-in in the acquisition gear, lock after 64 zero
-   codes, the read of taps 15 down to 0, the decode and cal_done.
-3. The transistor run is the whole transistor deck, every block on transistors, started at the
-   settled vctrl, a DLL control bisected for one reference period, and the logic's lock-state
-   levels held by the bench (the logic itself would restart its DLL wait). A four-cycle probe
-   first measures how far the samples fall from the held crossing and moves the reference edge
-   to leave 5 degrees of error, then twelve cycles run. The bench checks that each of the last
-   ten cycles holds 32 oscillator periods and that vctrl moves the way the settling run's loop
-   corrected, and reports the peak-to-peak phase of every output crossing against the 3.2 GHz
-   grid of the reference over those ten cycles.
+1. The `loop` bench runs the whole deck on transistors. An oscillator run finds the bank code
+   and vctrl for 3.2 GHz, a DLL line run finds the DLL control for one reference period, and two
+   probe runs place the start from the waveforms themselves (the held voltage against the
+   tracked phase of the sampler), with the vctrl kick of the tank's start taken off. Then
+   eighteen reference cycles run with the logic's lock-state levels held by the bench; the loop
+   moves from the held zero to its own equilibrium (where the pump nets zero charge, about
+   15 degrees away at tt) within about eight cycles, and the last ten are measured. The bench prints
+   the start error, every cycle's held voltage, the cycle count, the sign of the vctrl change,
+   `lock_wander_deg` (peak-to-peak phase of every output crossing against the 3.2 GHz grid of
+   the reference over the last ten cycles) and the power.
+2. The `settle` bench keeps refbuf, sspd, lpf, bias, the DLL and aux on transistors and the logic
+   in Icarus through d_cosim; only the oscillator (a phase integrator fitted to that corner's
+   oscillator run) and the divider (its input load) are behavioural. It starts about 30 degrees
+   off lock inside the comparator's zero window, with the DLL at its settled control and
+   lock_threshold written to 16 through the register port, and runs 38 cycles. The logic's
+   DLL wait is cut to 3 cycles in the bench's own compile of the RTL (`iverilog -P`), because
+   the DLL starts settled; the product keeps its 128 cycles.
+
+`.options bypass=1` is not used: it made the varactors draw a false 2.5 to 8 uA out of vctrl.
+
+## How calibration is proven
+
+The calibration path is proven in parts that together cover it:
+
+| Part | Bench | What it shows |
+|---|---|---|
+| aux block on transistors | `aux` | reads of all sixteen taps at 3.1, 3.2 and 3.3 GHz with the logic clock phase swept, each read's expected code worked from the same run's measured hold instant, gain and thresholds; held amplitude at 2.8 to 3.6 GHz |
+| DLL with its real tap loads | `dll` | lock time from dll_start, every tap's error, tap-0 delay, power |
+| sampling skew | `skew` | main-to-tap-0 skew with each track path's phase at 3.2 GHz, and every tap's sampling instant, both samplers on one buffer |
+| calibration around the model | `model` | the RTL in cocotb around the per-cycle plant fitted to that corner's block runs, from all sixteen start codes and 32 start phases each |
+| logic around the plant | `logic` | twelve self-checking cases around the plant with typical figures, and the reset test |
 
 ## Using it
 
@@ -102,13 +130,17 @@ Two commands do all the set-up on a fresh machine with the kit under `PDK_ROOT`:
 
 | Command | What it does |
 |---|---|
-| `make loop [CORNER=tt]` | the loop at one corner (tt, ss or ff) |
+| `make loop [CORNER=tt]` | the `loop` and `settle` benches at one corner (tt, ss or ff) |
 | `make check` | the tests: pytest, then `signoff run` on every configuration in `signoff/`, then the pending list |
 
-Other targets: `make sim BENCH=vco CORNER=ss` runs one bench at one corner, `make afc-table
-N=32 RANGE=0.05` applies the sampler-count criterion and writes decoder tables for both edge
-polarities under `build/afc/` (the shipped package's first line holds its own command), and `make rtl`
-compiles the logic for ngspice's d_cosim.
+| Other target | What it does |
+|---|---|
+| `make model CORNER=ff` | fits the model to that corner's block runs and prints bandwidth, phase margin, jitter and acquisition time; writes `doc/img/phase_noise_CORNER.png` |
+| `make sim BENCH=vco CORNER=ss` | one bench at one corner |
+| `make logic` | the logic bench |
+| `make crossings` | the vco and divider benches at slow-cold, fast-hot at 1.71 V and passives against transistors (`crossings/crossings.toml`), outside CI |
+| `make afc-table N=32 RANGE=0.05` | applies the sampler-count criterion and writes decoder tables for both edge polarities under `build/afc/` |
+| `make rtl` | compiles the logic for ngspice's d_cosim |
 
 ## Sign-off
 
@@ -119,18 +151,25 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` 
 everything that failed stands in `signoff/pending`, the list of rows, cells and faults not yet
 met or built, each with its reason; `make check` prints it.
 
+The longest bench is the loop bench at ff, 1,722 s of CPU on one core (eighteen-cycle run);
+the settle bench takes 1,324 to 1,524 s, the aux bench 26 minutes, and the model bench 507 to
+1,194 s. The clean-clone CI run took about 67 minutes on 8 cores (the spec check 3,735 s), with up
+to three simulations of other runs sharing the cores; that is over the 45 minutes the project
+aims at, and the landing run adds the filter fault's three model runs and six more loop cycles.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `blocks/` | one hand-written SPICE subcircuit a block, and the top level `leanlock` |
-| `benches/` | ngspice decks and the loop bench script |
+| `benches/` | ngspice decks and bench scripts (loop, settle, model, aux, skew, logic) |
 | `rtl/` | `leanlock_ctrl`, the generated decoder table package and the d_cosim wrapper |
-| `model/` | the decoder table generator |
+| `model/` | the phase-domain model, the per-cycle acquisition plant, the decoder table generator |
 | `meas/` | measurement scripts used by the benches |
-| `tests/` | pytest tests, `tests/cases/` for inputs written here |
+| `tests/` | pytest tests, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | block interfaces, design review table, design failures, attempts at missed limits |
+| `crossings/` | the configuration of the corner crossings that CI does not run |
+| `doc/` | block interfaces, design review table, design failures, crossings, attempts at missed limits |
 
 Tools used: ngspice 45 with d_cosim and Icarus Verilog 13, Python 3 with NumPy, SciPy,
 matplotlib, pytest and cocotb (installed by `.ci/run` into `build/venv`), and `signoff`.
