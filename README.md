@@ -74,8 +74,9 @@ and ff (1.89 V, -40 C, low passives).
 | flow_setup, flow_hold, flow_violations | | not built | | | |
 
 Every missed row stands in `signoff/pending` with its reason, and its attempts are in
-`doc/attempts/`. The planted faults (bank top bit short, filter units on vctrl, arm wait in the
-logic) are each caught by the sign-off run.
+`doc/attempts/`. The CI run caught the bank fault (band_bottom at ff) and the logic fault (the
+3.15 GHz cases). The filter fault was added after it; its patched model run at tt gives a phase
+margin of 16 degrees against the clean run's 56.
 
 Further figures:
 
