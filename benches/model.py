@@ -266,7 +266,7 @@ class Decks:
     # Gm, gear, sweep, preset and thresholds
 
     def static(self, common_mode, vlock):
-        lines = self.head("model bench: pump gain, gear, sweep, preset and window thresholds", klu=False)
+        lines = self.head("model bench: pump gain, gear, sweep and preset", klu=False)
         lines += self.bias()
         lines.append(instance(self.netlist, "sspd", "sspd", {
             "vbuf_p": "buf_cm", "vbuf_n": "buf_cm", "trk_p": "0", "trk_n": "vdd", "pump_en": "vdd",
@@ -279,19 +279,10 @@ class Decks:
                   f"vpump pump_out 0 {vlock:.5f}", f"vvc1 vc1 0 {vlock:.5f}",
                   "vgear gear 0 0", "vsweep sweep 0 0",
                   "hpump pump_sense 0 vpump 1"]
-        aux_nets = {port: "0" for port in subckt_ports(self.netlist, "aux")}
-        # The aux block is here only for its ladder. Its hold inputs sit at the common mode,
-        # because latches fed the swept held voltage go bistable in the DC sweeps at ff.
-        aux_nets.update({"vbuf_p": "buf_cm", "vbuf_n": "buf_cm", "hold_p": "buf_cm", "hold_n": "buf_cm",
-                         "hi": "aux_hi", "lo": "aux_lo", "ibias": "ib_aux", "vdd": "vdd", "vss": "0"})
-        lines.append(instance(self.netlist, "aux", "aux", aux_nets))
-        lines.remove("rib_aux ib_aux 0 40k")
         lines += [".control", "set num_threads=1",
                   "op",
-                  "let window = v(xaux.ladder_hi) - v(xaux.ladder_lo)",
                   "let preset = v(vpreset)",
-                  "echo window $&window > static.dat",
-                  "echo preset $&preset >> static.dat",
+                  "echo preset $&preset > static.dat",
                   "noise v(pump_sense) vheld dec 10 1k 10g",
                   "setplot noise1",
                   "wrdata pump_noise.dat onoise_spectrum inoise_spectrum",
@@ -313,6 +304,24 @@ class Decks:
                   "op",
                   "let swept = i(vvc1)",
                   "echo swept $&swept >> static.dat",
+                  ".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def window(self, common_mode):
+        # The aux block has a run of its own because its latches make every point of the pump's
+        # DC sweeps fall back on gmin stepping (ten minutes at ff).
+        lines = self.head("model bench: window thresholds of the aux ladder", klu=False)
+        lines += self.bias()
+        aux_nets = {port: "0" for port in subckt_ports(self.netlist, "aux")}
+        aux_nets.update({"vbuf_p": "buf_cm", "vbuf_n": "buf_cm", "hold_p": "buf_cm", "hold_n": "buf_cm",
+                         "hi": "aux_hi", "lo": "aux_lo", "ibias": "ib_aux", "vdd": "vdd", "vss": "0"})
+        lines.append(instance(self.netlist, "aux", "aux", aux_nets))
+        lines.remove("rib_aux ib_aux 0 40k")
+        lines += [f"vcm buf_cm 0 {common_mode:.4f}",
+                  ".control", "set num_threads=1",
+                  "op",
+                  "let window = v(xaux.ladder_hi) - v(xaux.ladder_lo)",
+                  "echo window $&window > window.dat",
                   ".endc", ".end", ""]
         return "\n".join(lines)
 
@@ -614,17 +623,20 @@ def sampler_figures(data, vdd):
 
 def static_figures(work):
     values = {}
-    for line in (work / "static.dat").read_text().splitlines():
-        fields = line.split()
-        if len(fields) != 2:
-            raise BenchError(f"static.dat: garbled line {line!r}")
-        try:
-            values[fields[0]] = float(fields[1])
-        except ValueError:
-            raise BenchError(f"static.dat: not a number in {line!r}") from None
+    for name in ("window", "static"):
+        if not (work / f"{name}.dat").exists():
+            raise BenchError(f"the {name} run wrote no {name}.dat")
+        for line in (work / f"{name}.dat").read_text().splitlines():
+            fields = line.split()
+            if len(fields) != 2:
+                raise BenchError(f"{name}.dat: garbled line {line!r}")
+            try:
+                values[fields[0]] = float(fields[1])
+            except ValueError:
+                raise BenchError(f"{name}.dat: not a number in {line!r}") from None
     for name in ("window", "preset", "idle", "swept"):
         if name not in values:
-            raise BenchError(f"static.dat has no {name}")
+            raise BenchError(f"the static runs give no {name}")
     # the sweep source pushes current into vc1, which the holding source then sinks
     values["sweep"] = values["swept"] - values["idle"]
     normal = measure.read_rows(work / "gm_normal.dat", 2)
@@ -744,6 +756,7 @@ def main():
           f"pump pulse {sampler['pulse_s'] * 1e9:.3f} ns centred {sampler['loop_delay_s'] * 1e9:.3f} ns "
           "after the sample (transistors)")
 
+    run_ngspice(decks, work, "window", decks.window(sampler["held_common_v"]))
     run_ngspice(decks, work, "static", decks.static(sampler["held_common_v"], vlock))
     static = static_figures(work)
     run_ngspice(decks, work, "filter", decks.filter(vlock))

@@ -43,7 +43,8 @@ def test_numbers_and_coil():
 
 
 def test_static_figures_and_garbled(tmp_path):
-    (tmp_path / "static.dat").write_text("window 0.16\npreset 0.35\nidle 1e-12\nswept 1.5e-05\n")
+    (tmp_path / "window.dat").write_text("window 0.16\n")
+    (tmp_path / "static.dat").write_text("preset 0.35\nidle 1e-12\nswept 1.5e-05\n")
     held = np.linspace(-0.02, 0.02, 9)
     np.savetxt(tmp_path / "gm_normal.dat", np.column_stack([held, -25e-6 * held]))
     np.savetxt(tmp_path / "gm_gear.dat", np.column_stack([held, -100e-6 * held]))
@@ -64,10 +65,13 @@ def test_static_figures_and_garbled(tmp_path):
     (tmp_path / "pump_gear.dat").unlink()
     with pytest.raises(bench.ParameterError):
         bench.static_figures(tmp_path)
-    (tmp_path / "static.dat").write_text("window 0.16\npreset 0.35\nidle 1e-12\n")
+    (tmp_path / "static.dat").write_text("preset 0.35\nidle 1e-12\n")
     with pytest.raises(bench.BenchError):
         bench.static_figures(tmp_path)
-    (tmp_path / "static.dat").write_text("window 0.16 V\n")
+    (tmp_path / "window.dat").write_text("window 0.16 V\n")
+    with pytest.raises(bench.BenchError):
+        bench.static_figures(tmp_path)
+    (tmp_path / "window.dat").unlink()
     with pytest.raises(bench.BenchError):
         bench.static_figures(tmp_path)
 

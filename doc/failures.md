@@ -226,6 +226,14 @@ stated otherwise.
   through the varactors. The sensitivity is a Fourier fit that drops the outliers, taken four
   periods after each kick. Its mean sets the oscillator's flicker share, which is the least
   certain term of the jitter estimate.
+- **Filter fault stopped the model at ss.** With the filter fault applied, the fitted C2 at ss was
+  21.0 pF, and the model's range check (0.1 to 20 pF) stopped the bench, so the fault gave no
+  figure there and was not counted as caught. The range was set around the designed 2.2 pF rather
+  than around what a filter node can physically hold, and it is now 0.1 to 200 pF like C1's.
+- **Aux latches slowed the pump sweeps.** The model bench kept the aux block in the deck of the
+  pump's DC sweeps, for its ladder alone. Its latches sent every sweep point into gmin stepping,
+  which took 9.5 of the bench's 20 minutes at ff. The ladder now has an operating-point run of
+  its own, and the sweeps run in seconds.
 
 ## Reference buffer and sampling skew
 
