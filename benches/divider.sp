@@ -4,11 +4,16 @@ divider bench: quadrature, CK duty and skew, power
 vsupply vdd 0 {vdd}
 ibias vdd ibias 20u
 
-* 3.2 GHz clock from the oscillator buffer, 100 ohm a side
-vclock_p source_p 0 sin(1.35 0.225 3.2g 0 0 0)
-vclock_n source_n 0 sin(1.35 -0.225 3.2g 0 0 0)
-rsource_p source_p vdiv_p 100
-rsource_n source_n vdiv_n 100
+* 3.2 GHz clock from the oscillator's divider buffer: its own load and common-mode resistors,
+* with the 0.56 mA tail steered between the sides as a sine in place of the pair
+xrd_cm1 vdd dcm 0 sky130_fd_pr__res_high_po w=2 l=4 m=3
+xrd_cm2 dcm dtop 0 sky130_fd_pr__res_high_po w=2 l=4 m=8
+xrd_p dtop vdiv_p 0 sky130_fd_pr__res_high_po w=2 l=4
+xrd_n dtop vdiv_n 0 sky130_fd_pr__res_high_po w=2 l=4
+iclock_p vdiv_p 0 sin(0.28m 0.28m 3.2g 0 0 0)
+iclock_n vdiv_n 0 sin(0.28m -0.28m 3.2g 0 0 0)
+cwire_dp vdiv_p 0 5f $ estimated wire load
+cwire_dn vdiv_n 0 5f $ estimated wire load
 
 xdiv vdiv_p vdiv_n ck_t ck_c dqs_0 dqs_90 dqs_180 dqs_270 ibias vdd 0 divider
 

@@ -29,14 +29,16 @@ that stays listed as `vco_tuning_curve`.
 
 ## Divider
 
-divider bench, 10 mismatch samples each (`signoff sim crossings/crossings.toml divider --corner C`).
+divider bench, 10 mismatch samples each (`signoff sim crossings/crossings.toml divider --corner C`),
+with the clock coming from a copy of the oscillator's divider buffer loads (kit resistors, about
+850 ohm a side at tt) and its 0.56 mA tail steered as a sine.
 
 | Crossing | Worst quadrature error, degrees (limit 3) |
 |---|---|
-| slow_cold | 2.92 |
-| fast_hot_low | 2.10 |
-| slow_low_passives | 2.25 |
-| fast_high_passives | 1.79 |
+| slow_cold | 2.60 |
+| fast_hot_low | 2.13 |
+| slow_low_passives | 2.19 |
+| fast_high_passives | 2.42 |
 
 The first divider missed at slow-cold (5.13 degrees, 5 of 10 samples over 3), because its
 self-biased CML-to-CMOS converters sat in subthreshold when both thresholds are high and the
