@@ -27,27 +27,36 @@ COMMON_MODE = 0.9
 SOURCE_RESISTANCE = 100
 BIAS_CURRENT = 20e-6
 CLOCK_TO_OUTPUT = 0.3e-9
-MAX_STEP = 200e-12
-# Near every hold that is read, a breakpoint every FINE_STEP, about 150 points an oscillator
-# period; elsewhere the 3 GHz tracking is left coarse, since it is overwritten before the hold.
-FINE_STEP = 2e-12
-FINE_BEFORE = 250e-12
+MAX_STEP = 500e-12
+# Near every hold that is read, a breakpoint every FINE_STEP; elsewhere the 3 GHz tracking is
+# left coarse, since it is overwritten before the hold. ngspice cuts the first step after a
+# breakpoint to a tenth and then doubles it, so 3 ps breakpoints give steps of at most 1.2 ps,
+# 230 points a period at 3.6 GHz. The track time constant is under 40 ps, so 200 ps before the
+# hold forgets the coarse part.
+FINE_STEP = 3e-12
+FINE_BEFORE = 200e-12
 FINE_AFTER = 60e-12
 BENCH_CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfxtp_1"]
 
-# Characterisation run: ring reset, held amplitude and lag at five frequencies, then the threshold
-# staircase. Each amplitude segment sits 25 MHz above its harmonic, so tap 15 samples four phases
-# 90 degrees apart.
+# Probe run: ring reset and two holds at tap 15 with wide fine windows, for the tap, hold and
+# evaluation delays that place the fine windows of the later runs.
+PROBE_CYCLES = 2
+
+# Characterisation run: ring reset, then held amplitude and lag at five frequencies. Each segment
+# sits 25 MHz above its harmonic, so tap 15 samples four phases 90 degrees apart.
 RESET_CYCLES = 2
 AMPLITUDE_FREQUENCIES = (2.825e9, 3.125e9, 3.225e9, 3.325e9, 3.625e9)
 AMPLITUDE_CYCLES = 4
 LOGIC_PHASE = 5e-9
-STAIRCASE = np.array([-36e-3, -24e-3, -12e-3, 0.0, 12e-3, 24e-3, 36e-3])
+STAIRCASE = np.arange(-60e-3, 61e-3, 12e-3)
 # the ladder sets 150 mV at 1.8 V and follows the supply
 THRESHOLD_AT_1V8 = 0.15
 
 # Read run: four logic cycles a tap (step, arm for two cycles, capture), the logic clock moving one
-# tap spacing a read and a third of one between frequencies, so 48 reads see 48 phases.
+# tap spacing a read and a third of one between frequencies, so 48 reads see 48 phases. The
+# threshold staircase follows on tap 0, where the hold times are known from the characterisation
+# and its holds get fine steps like the reads; with coarse steps there the held levels came out
+# about 15 % high.
 CYCLES_PER_TAP = 4
 READS = (("32", 3.2e9, 0.0, 0.0),
          ("31", 3.1e9, math.radians(11.25), TAP_SPACING / 3),
@@ -59,6 +68,8 @@ FIRST_READ_PHASE = 0.3e-9
 GUARD = 10e-3
 TAP_TOLERANCE = 20e-12
 HELD_BEFORE = 150e-12
+# An arm edge this close to an evaluation clock edge may be caught on either side of it.
+ARM_MARGIN = 1e-9
 
 
 class BenchError(RuntimeError):
@@ -241,61 +252,79 @@ def segment_phase(segments, t):
     raise BenchError(f"no source segment at {t}")
 
 
-# Characterisation run
+# Probe and characterisation runs
 
-def characterise(vdd, files, folder):
+def tap15_events(waves, n):
+    """Tap pin, hold and evaluation clock of tap 15 in reference cycle n."""
+    tap = START + n * PERIOD + (TAPS - 1) * TAP_SPACING
+    pin = waves.edges("tap15", "rising", tap - 0.2e-9, tap + 0.3e-9)
+    opened = waves.edges("xdut.sampler_on", "falling", tap, tap + 1e-9)
+    fired = waves.edges("xdut.eval_clock", "rising", tap, tap + 2e-9)
+    if len(pin) != 1 or len(opened) != 1 or len(fired) != 1:
+        raise BenchError(f"tap 15 hold of cycle {n}: {len(pin)} tap edges, {len(opened)} holds, "
+                         f"{len(fired)} evaluation clocks")
+    if not opened[0] < fired[0]:
+        raise BenchError(f"tap 15 of cycle {n} is evaluated before its hold")
+    return tap, float(pin[0]), float(opened[0]), float(fired[0])
+
+
+def probe(vdd, files, folder):
+    cycles = RESET_CYCLES + PROBE_CYCLES + 1
+    edges = [START + n * PERIOD + LOGIC_PHASE for n in range(cycles)]
+    pins = {"ring_rst": [1 if n < RESET_CYCLES else 0 for n in range(cycles)],
+            "step": [0] * cycles, "arm": [0] * cycles, "mode": [1] * cycles}
+    vectors = ["v(tap15)", "v(xdut.sampler_on)", "v(xdut.eval_clock)"]
+    # the hold lies 0.2 to 0.7 ns after the tap pin over the corners
+    windows = [(START + n * PERIOD + (TAPS - 1) * TAP_SPACING, START + n * PERIOD + (TAPS - 1) * TAP_SPACING + 0.9e-9)
+               for n in range(RESET_CYCLES, RESET_CYCLES + PROBE_CYCLES)]
+    text = deck("aux bench: tap 15 delays", vdd, files, [(0.0, 0.0, 0.0, 0.0)], edges, pins, vectors, edges[-1],
+                windows, lambda n: (TAPS - 1,))
+    waves = Waves(run(text, "probe", folder), vdd)
+    events = [tap15_events(waves, n) for n in range(RESET_CYCLES, RESET_CYCLES + PROBE_CYCLES)]
+    return {"pin_delay": float(np.median([pin - tap for tap, pin, _, _ in events])),
+            "hold_delay": float(np.median([opened - pin for _, pin, opened, _ in events])),
+            "evaluation_delay": float(np.median([fired - pin for _, pin, _, fired in events]))}
+
+
+def characterise(vdd, files, folder, delays):
     amplitude_start = RESET_CYCLES
-    stair_start = amplitude_start + AMPLITUDE_CYCLES * len(AMPLITUDE_FREQUENCIES)
-    evaluations = 2 * len(STAIRCASE)
-    cycles = stair_start + 2 * evaluations + 3
+    amplitude_end = amplitude_start + AMPLITUDE_CYCLES * len(AMPLITUDE_FREQUENCIES)
+    cycles = amplitude_end + 1
     edges = [START + n * PERIOD + LOGIC_PHASE for n in range(cycles)]
 
     segments = [(0.0, AMPLITUDE_FREQUENCIES[0], 0.0, AMPLITUDE)]
     for s, frequency in enumerate(AMPLITUDE_FREQUENCIES):
         segments.append((START + (amplitude_start + s * AMPLITUDE_CYCLES) * PERIOD, frequency, 0.0, AMPLITUDE))
-    stair_time = START + stair_start * PERIOD + 1e-9
-    segments.append((stair_time, 0.0, 0.0, 0.0))
 
-    # staircase levels: hi latch first, then lo, one level for two cycles
-    nominal = THRESHOLD_AT_1V8 * vdd / 1.8
-    levels = list(nominal + STAIRCASE) + list(-nominal + STAIRCASE)
-    staircase = [(0.0, 0.0), (stair_time - EDGE, 0.0)]
-    for m, level in enumerate(levels):
-        t = stair_time + 2 * m * PERIOD
-        staircase += [(t, level), (t + 2 * PERIOD - EDGE, level)]
-
-    arm = [0] * cycles
-    for m in range(evaluations):
-        arm[stair_start + 2 * m] = 1
     pins = {"ring_rst": [1 if n < RESET_CYCLES else 0 for n in range(cycles)],
-            "step": [0] * cycles, "arm": arm, "mode": [1] * cycles}
-    vectors = ["v(tap15)", "v(xdut.sampler_on)", "v(xdut.eval_clock)", "v(xdut.latch_clock)",
-               "v(xdut.comp_p)", "v(xdut.comp_n)", "v(xdut.comp_hi)", "v(xdut.comp_lo)", "v(hi_read)", "v(lo_read)"]
-    stop = edges[-1] + 2e-9
-    # the hold lies 0.2 to 0.7 ns after the tap pin over the corners
-    windows = [(START + n * PERIOD + (TAPS - 1) * TAP_SPACING + 0.1e-9, START + n * PERIOD + (TAPS - 1) * TAP_SPACING + 0.8e-9)
-               for n in range(amplitude_start, stair_start)]
-    # tap 15, which the ring selects after reset, runs with its two neighbours
-    text = deck("aux bench: sampler gain and thresholds", vdd, files, segments, edges, pins, vectors, stop,
-                windows, lambda n: (0, TAPS - 2, TAPS - 1), staircase=staircase)
+            "step": [0] * cycles, "arm": [0] * cycles, "mode": [1] * cycles}
+    vectors = ["v(tap15)", "v(xdut.sampler_on)", "v(xdut.eval_clock)", "v(xdut.comp_p)", "v(xdut.comp_n)"]
+    stop = edges[-1]
+    holds = [START + n * PERIOD + (TAPS - 1) * TAP_SPACING + delays["pin_delay"] + delays["hold_delay"]
+             for n in range(amplitude_start, amplitude_end)]
+    windows = [(hold - FINE_BEFORE, hold + FINE_AFTER) for hold in holds]
+    # tap 15, which the ring selects after reset, runs alone
+    text = deck("aux bench: sampler gain", vdd, files, segments, edges, pins, vectors, stop,
+                windows, lambda n: (TAPS - 1,))
     waves = Waves(run(text, "characterise", folder), vdd)
 
     # held amplitude and lag at tap 15, four holds a frequency
     fits = {}
     delays = []
+    evaluations_after, pin_delays, hold_delays = [], [], []
     for s, frequency in enumerate(AMPLITUDE_FREQUENCIES):
         phases, held, holds = [], [], []
         for n in range(amplitude_start + s * AMPLITUDE_CYCLES, amplitude_start + (s + 1) * AMPLITUDE_CYCLES):
-            tap = START + n * PERIOD + (TAPS - 1) * TAP_SPACING
-            pin = waves.edges("tap15", "rising", tap - 0.2e-9, tap + 0.3e-9)
-            opened = waves.edges("xdut.sampler_on", "falling", tap, tap + 1e-9)
-            fired = waves.edges("xdut.eval_clock", "rising", tap, tap + 2e-9)
-            if len(pin) != 1 or len(opened) != 1 or len(fired) != 1:
-                raise BenchError(f"tap 15 hold of cycle {n}: {len(pin)} tap edges, {len(opened)} holds, "
-                                 f"{len(fired)} evaluation clocks")
-            phases.append(segment_phase(segments, opened[0])[0])
-            held.append(waves.held(fired[0]))
-            holds.append((pin[0], opened[0]))
+            tap, pin, opened, fired = tap15_events(waves, n)
+            begin, end = windows[n - amplitude_start]
+            if not begin + FINE_BEFORE / 2 < opened < end:
+                raise BenchError(f"tap 15 hold of cycle {n} lies outside the fine steps")
+            phases.append(segment_phase(segments, opened)[0])
+            held.append(waves.held(fired))
+            holds.append((pin, opened))
+            pin_delays.append(pin - tap)
+            hold_delays.append(opened - pin)
+            evaluations_after.append(fired - pin)
         amplitude, lag, offset, residual = window.sampler_fit(phases, held)
         lag_time = lag / (2 * math.pi * frequency)
         if not 0.3 * AMPLITUDE < amplitude < 1.1 * AMPLITUDE or not -100e-12 < lag_time < 200e-12:
@@ -304,30 +333,27 @@ def characterise(vdd, files, folder):
         fits[frequency] = {"amplitude": amplitude, "lag": lag_time, "offset": offset, "residual": residual}
         delays += [opened - pin - lag_time for pin, opened in holds]
 
-    # thresholds from the held sample just before each latch decision
-    samples, references, hi, lo = [], [], [], []
-    for m in range(evaluations):
-        early = START + (stair_start + 2 * m + 1) * PERIOD
-        fired = waves.edges("xdut.latch_clock", "rising", early, early + 2 * PERIOD)
-        if len(fired) != 1:
-            raise BenchError(f"staircase step {m}: {len(fired)} latch decisions")
-        samples.append(waves.held(fired[0] - HELD_BEFORE))
-        references.append(waves.at("xdut.comp_hi", fired[0] - HELD_BEFORE) - waves.at("xdut.comp_lo", fired[0] - HELD_BEFORE))
-        read = next(t for t in edges if t > fired[0] + 1e-9) + 1.5e-9
-        hi.append(int(waves.at("hi_read", read) > waves.half))
-        lo.append(int(waves.at("lo_read", read) > waves.half))
-    half = len(STAIRCASE)
-    print("staircase (held_mv reference_mv hi lo): " + ", ".join(
-        f"{1e3 * x:.1f} {1e3 * r:.1f} {h} {l}" for x, r, h, l in zip(samples, references, hi, lo)), file=sys.stderr)
-    thresholds = {"hi": window.threshold(samples[:half], hi[:half], above=True),
-                  "lo": window.threshold(samples[half:], lo[half:], above=False)}
-    if any(hi[half:]) or any(lo[:half]):
-        raise BenchError("a latch decided on the wrong side of the window in the staircase")
-    reference = float(np.mean(references))
-    pin_delay = float(np.median([pin for pin, _ in holds])) - (START + (TAPS - 1) * TAP_SPACING)
-    hold_delay = float(np.median([opened - pin for pin, opened in holds]))
-    return {"fits": fits, "thresholds": thresholds, "reference": reference, "hold_delay": hold_delay,
-            "sample_delay": float(np.median(delays)), "pin_delay": pin_delay % PERIOD}
+    # delays per cycle: a median of pin times taken in different cycles lands between two of them
+    return {"fits": fits, "hold_delay": float(np.median(hold_delays)), "sample_delay": float(np.median(delays)),
+            "pin_delay": float(np.median(pin_delays)),
+            "evaluation_delay": float(np.median(evaluations_after))}
+
+
+def evaluated_rises(armed, pin, evaluation_delay):
+    """Rising edges of the selected tap whose holds the latches may evaluate after an arm edge.
+
+    The synchroniser takes arm on the first evaluation clock after it and fires on the second,
+    which belongs to the tap edge one period later. Where arm lands within ARM_MARGIN of an
+    evaluation clock, the edges on both sides are returned."""
+    first = pin + math.ceil((armed - pin - evaluation_delay) / PERIOD) * PERIOD
+    while first + evaluation_delay <= armed:
+        first += PERIOD
+    rises = [first + PERIOD]
+    if first + evaluation_delay - armed < ARM_MARGIN:
+        rises.append(first + 2 * PERIOD)
+    if armed - (first - PERIOD + evaluation_delay) < ARM_MARGIN:
+        rises.insert(0, first)
+    return rises
 
 
 def interpolated(fits, frequency, key):
@@ -340,12 +366,17 @@ def interpolated(fits, frequency, key):
 def read_taps(vdd, files, folder, measured):
     slots = TAPS * len(READS)
     first = RESET_CYCLES
-    cycles = first + slots * CYCLES_PER_TAP + 1
+    read_end = first + slots * CYCLES_PER_TAP
+    stair_start = read_end + 1
+    evaluations = 2 * len(STAIRCASE)
+    cycles = stair_start + 2 * evaluations + 2
+    # in the staircase arm lands half a period from the tap-0 evaluation clock
+    stair_phase = (measured["pin_delay"] + measured["evaluation_delay"] + PERIOD / 2 - CLOCK_TO_OUTPUT) % PERIOD
     phases = []
     for n in range(cycles):
         slot = min(max(0, (n - first) // CYCLES_PER_TAP), slots - 1)
         shift = READS[slot // TAPS][3]
-        phases.append((FIRST_READ_PHASE + shift + slot * TAP_SPACING) % PERIOD)
+        phases.append(stair_phase if n >= stair_start else (FIRST_READ_PHASE + shift + slot * TAP_SPACING) % PERIOD)
     edges = [START + phases[0]]
     for n in range(1, cycles):
         edges.append(edges[-1] + PERIOD + (phases[n] - phases[n - 1]) % PERIOD)
@@ -357,6 +388,16 @@ def read_taps(vdd, files, folder, measured):
         begin = 0.0 if index == 0 else edges[first + index * TAPS * CYCLES_PER_TAP] + 1e-9
         instant = START + tap0
         segments.append((begin, frequency, (phase - 2 * math.pi * frequency * (instant - begin)) % (2 * math.pi), AMPLITUDE))
+    stair_time = edges[stair_start] - 1e-9
+    segments.append((stair_time, 0.0, 0.0, 0.0))
+
+    # staircase levels: hi latch first, then lo, one level for two cycles
+    nominal = THRESHOLD_AT_1V8 * vdd / 1.8
+    levels = list(nominal + STAIRCASE) + list(-nominal + STAIRCASE)
+    staircase = [(0.0, 0.0), (stair_time - EDGE, 0.0)]
+    for m, level in enumerate(levels):
+        t = stair_time + 2 * m * PERIOD
+        staircase += [(t, level), (t + 2 * PERIOD - EDGE, level)]
 
     step, arm = [0] * cycles, [0] * cycles
     for slot in range(slots):
@@ -365,34 +406,43 @@ def read_taps(vdd, files, folder, measured):
             for n in range(base, cycles):
                 step[n] ^= 1
         arm[base + 1] = arm[base + 2] = 1
+    for m in range(evaluations):
+        arm[stair_start + 2 * m] = 1
     pins = {"ring_rst": [1 if n < RESET_CYCLES else 0 for n in range(cycles)],
             "step": step, "arm": arm, "mode": [1] * cycles}
     vectors = [f"v(tap{k})" for k in range(TAPS)] + [
         "v(xdut.sampler_on)", "v(xdut.latch_clock)", "v(xdut.ring_shift)", "v(xdut.comp_p)", "v(xdut.comp_n)",
-        "v(hi)", "v(lo)", "v(hi_read)", "v(lo_read)", "v(step)", "v(arm)", "i(vaux)"]
+        "v(xdut.comp_hi)", "v(xdut.comp_lo)", "v(hi)", "v(lo)", "v(hi_read)", "v(lo_read)", "v(step)", "v(arm)",
+        "i(vaux)"]
     stop = edges[-1] + 2.5e-9
-    # fine steps before the holds that can be evaluated: the tap's rising edges one to two
-    # cycles after arm, allowing 0.3 to 1.5 ns from the tap pin to the evaluation clock
+    # fine steps before the holds that can be evaluated
     windows = []
     for slot in range(slots):
         tap = TAPS - 1 - slot % TAPS
         armed = edges[first + slot * CYCLES_PER_TAP + 1] + CLOCK_TO_OUTPUT
         pin = START + tap * TAP_SPACING + measured["pin_delay"]
-        count = math.floor((armed + 8.5e-9 - pin) / PERIOD)
-        for n in range(count, count + 3):
-            rise = pin + n * PERIOD
-            if armed + 8.5e-9 < rise < armed + 19.7e-9:
-                hold = rise + measured["hold_delay"]
-                windows.append((hold - FINE_BEFORE, hold + FINE_AFTER))
-    # The tap being read runs with both neighbours and the tap read before it, which stays selected
-    # until the ring shifts. Edges of the other twelve taps would double the run time and only
-    # couple onto the bus through disabled drivers.
+        for rise in evaluated_rises(armed, pin, measured["evaluation_delay"]):
+            hold = rise + measured["hold_delay"]
+            windows.append((hold - FINE_BEFORE, hold + FINE_AFTER))
+    for m in range(evaluations):
+        armed = edges[stair_start + 2 * m] + CLOCK_TO_OUTPUT
+        for rise in evaluated_rises(armed, START + measured["pin_delay"], measured["evaluation_delay"]):
+            hold = rise + measured["hold_delay"]
+            windows.append((hold - FINE_BEFORE, hold + FINE_AFTER))
+    # Only the tap being read and the tap read before it, which stays selected until the ring
+    # shifts, run. The other taps reach the bus only through disabled drivers, and their nearest
+    # edges fall 175 ps after the hold or 1 ns before it. Logic cycle n ends up to a period after
+    # reference cycle n, so both cycles' taps run.
     def active(n):
-        slot = min(max(0, (n - first) // CYCLES_PER_TAP), slots - 1)
-        tap = TAPS - 1 - slot % TAPS
-        return {(tap + shift) % TAPS for shift in (-1, 0, 1, 2)}
+        running = set()
+        for cycle in (n - 1, n):
+            slot = min(max(0, (cycle - first) // CYCLES_PER_TAP), slots - 1)
+            tap = TAPS - 1 - slot % TAPS
+            running |= {tap, (tap + 1) % TAPS}
+        return running
 
-    text = deck("aux bench: tap reads", vdd, files, segments, edges, pins, vectors, stop, windows, active)
+    text = deck("aux bench: tap reads and thresholds", vdd, files, segments, edges, pins, vectors, stop, windows,
+                active, staircase=staircase)
     vectors = run(text, "reads", folder)
     waves = Waves(vectors, vdd)
 
@@ -408,6 +458,8 @@ def read_taps(vdd, files, folder, measured):
             continue
         fire = float(fired[0])
         hold = waves.last_edge("xdut.sampler_on", "falling", fire, span=2e-9)
+        if not any(begin + FINE_BEFORE / 2 < hold < end for begin, end in windows):
+            raise BenchError(f"read {slot}: the evaluated hold at {hold * 1e9:.4g} ns lies outside the fine steps")
         entry["hold"] = hold
         entry["tap_delay"] = hold - waves.last_edge(f"tap{tap}", "rising", hold)
         entry["held"] = waves.held(fire - HELD_BEFORE)
@@ -423,9 +475,35 @@ def read_taps(vdd, files, folder, measured):
             shifted = waves.edges("xdut.ring_shift", "rising", edges[base], edges[base + CYCLES_PER_TAP])
             entry["step_latency"] = (shifted[0] - toggled[0]) / PERIOD if len(toggled) == 1 and len(shifted) == 1 else math.inf
 
+    # thresholds from the held sample just before each latch decision
+    samples, references, hi, lo = [], [], [], []
+    for m in range(evaluations):
+        base = stair_start + 2 * m
+        fired = waves.edges("xdut.latch_clock", "rising", edges[base], edges[base + 2])
+        if len(fired) != 1:
+            raise BenchError(f"staircase step {m}: {len(fired)} latch decisions")
+        hold = waves.last_edge("xdut.sampler_on", "falling", fired[0], span=2e-9)
+        if not any(begin + FINE_BEFORE / 2 < hold < end for begin, end in windows):
+            raise BenchError(f"staircase step {m}: the evaluated hold lies outside the fine steps")
+        samples.append(waves.held(fired[0] - HELD_BEFORE))
+        references.append(waves.at("xdut.comp_hi", fired[0] - HELD_BEFORE) - waves.at("xdut.comp_lo", fired[0] - HELD_BEFORE))
+        capture = next(t for t in edges if t > fired[0] + 1e-9) + 1.5e-9
+        hi.append(int(waves.at("hi_read", capture) > waves.half))
+        lo.append(int(waves.at("lo_read", capture) > waves.half))
+    half = len(STAIRCASE)
+    print("staircase (held_mv reference_mv hi lo): " + ", ".join(
+        f"{1e3 * x:.1f} {1e3 * r:.1f} {h} {l}" for x, r, h, l in zip(samples, references, hi, lo)), file=sys.stderr)
+    measured["thresholds"] = {"hi": window.threshold(samples[:half], hi[:half], above=True),
+                              "lo": window.threshold(samples[half:], lo[half:], above=False)}
+    if any(hi[half:]) or any(lo[:half]):
+        raise BenchError("a latch decided on the wrong side of the window in the staircase")
+    measured["reference"] = float(np.mean(references))
+    levels = np.array(levels)
+    measured["gain"] = float(np.polyfit(levels, samples, 1)[0])
+
     supply = np.asarray(vectors["i(vaux)"])
     time = waves.time
-    span = (time >= edges[first]) & (time <= edges[-1])
+    span = (time >= edges[first]) & (time <= edges[read_end])
     if span.sum() < 2:
         raise BenchError("no supply current over the reads")
     current = float(np.trapezoid(supply[span], time[span]) / (time[span][-1] - time[span][0]))
@@ -480,7 +558,7 @@ def main():
         raise BenchError(f"signoff environment incomplete: {error}") from None
     files = [header] + bench_files(folder, netlist)
 
-    measured = characterise(vdd, files, folder)
+    measured = characterise(vdd, files, folder, probe(vdd, files, folder))
     reads, segments, current = read_taps(vdd, files, folder, measured)
     wrong, common = judge(reads, segments, measured)
 
@@ -509,6 +587,8 @@ def main():
                ("threshold_hi_mv", 1e3 * measured["thresholds"]["hi"]),
                ("threshold_lo_mv", 1e3 * measured["thresholds"]["lo"]),
                ("reference_mv", 1e3 * measured["reference"]),
+               ("held_gain", measured["gain"]),
+               ("window_input_mv", 1e3 * (measured["thresholds"]["hi"] - measured["thresholds"]["lo"]) / 2 / measured["gain"]),
                *held.items(),
                ("held_min_mv", min(held.values())),
                ("sample_delay_ps", 1e12 * measured["sample_delay"]),

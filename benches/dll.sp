@@ -105,7 +105,15 @@ alterparam c_on = $&cap_on
 alterparam c_mux = $&cap_mux
 reset
 
-tran 5p 1u 0 50p
+* The pin sources stand still in the main run, since every edge of theirs costs time steps.
+alter @vpin_off[pulse] = [ 0 0 2e-6 5e-11 5e-11 1e-9 4e-9 ]
+alter @vpin_on[pulse] = [ 0 0 2e-6 5e-11 5e-11 1e-9 4e-9 ]
+alter @vpin_mux[pulse] = [ 0 0 2e-6 5e-11 5e-11 1e-9 4e-9 ]
+
+* A 10 ps step limit, because ngspice's charge tolerance is far above the few fC on the
+* detector and pump nodes, so the step limit alone sets their accuracy. At 50 ps the line
+* error read 15 ps off and alternated from cycle to cycle.
+tran 5p 1u 0 10p
 
 let vh = v(vdd)[0]/2
 let period = 10n

@@ -667,7 +667,7 @@ def main():
     corner = setting("SIGNOFF_CORNER")
     top_cells = kit_cells(work, TOP_KIT_CELLS)
 
-    code, vctrl, _, gain = oscillator_run(work, header, netlist, vdd, corner)
+    code, vctrl, freq, gain = oscillator_run(work, header, netlist, vdd, corner)
     dll = dll_run(work, header, netlist, vdd)
 
     top = transistor_top(work, code, vdd)
@@ -721,11 +721,19 @@ def main():
     run_ngspice(deck, work / "transistors.log", 3 * 3600)
     (work / "loop.raw").rename(work / "transistors.raw")
     figures = measure_transistors(work / "transistors.raw", vdd, TRANSISTOR_CYCLES, refined["lag"])
+
+    # reference phase step against the model
+    import step
+    step_figures = step.step_comparison(work, header, netlist, vdd, freq, gain, vctrl)
     figures["loop_cpu_s"] = cpu_seconds()
     print_figures(figures, f"transistor run, the whole deck on transistors for {TRANSISTOR_CYCLES} reference cycles")
+    print_figures(step_figures, "reference step run, behavioural oscillator and divider, refbuf, sspd, lpf and bias "
+                                "on transistors, DLL taps from bench sources")
 
 
 if __name__ == "__main__":
+    # benches/step.py imports this module by name, and must see the same BenchError
+    sys.modules["loop"] = sys.modules[__name__]
     try:
         main()
     except (BenchError, raw.RawFileError, ValueError, subprocess.TimeoutExpired) as error:

@@ -93,7 +93,11 @@ xt13 d13 tap13 vdd vss dll_tap
 xt14 d14 tap14 vdd vss dll_tap
 xt15 d15 tap15 vdd vss dll_tap
 xt16 d16 tap16 vdd vss dll_tap
-xcl tap16 vss sky130_fd_pr__cap_mim_m3_1 w=1.64 l=1.64 $ 6.4 fF, the outside load that tap0 carries
+* tap16 carries copies of tap0's outside gates (the refbuf dummy inverter, selected, and an idle
+* aux inverter), so the two PFD clocks see the same load at every corner.
+xcl_sel tap16 vdd vss vss vdd vdd tap16_bus sky130_fd_sc_hd__einvp_2
+xcl_idle tap16 vss vss vss vdd vdd tap16_bus sky130_fd_sc_hd__einvp_2
+cw_tap16_bus tap16_bus vss 10f $ estimated wire load, as refbuf's tap0 dummy
 
 * tap load balance
 * Outside the block tap0 carries the refbuf replica inverter and the idle aux inverter, and
@@ -126,11 +130,9 @@ xpre vctl armed_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * phase detector
 * tap0 first means the line is too long, so fast sinks current from vctl.
 * Each flip-flop is clocked through a buf_2, so the taps' outside loads leave the balance
-* alone. With equal clocks the line settled 10 to 20 ps long at typical, so the slow clock
-* carries one dummy inverter. That leaves it 14 to 18 ps short at ss and ff (open).
+* alone.
 xck0 tap0 vss vss vdd vdd ck0 sky130_fd_sc_hd__buf_2
 xck16 tap16 vss vss vdd vdd ck16 sky130_fd_sc_hd__buf_2
-xckl ck16 vss vss vdd vdd ckl sky130_fd_sc_hd__inv_1
 xffast ck0 vdd rst_b vss vss vdd vdd fast sky130_fd_sc_hd__dfrtp_1
 xfslow ck16 vdd rst_b vss vss vdd vdd slow sky130_fd_sc_hd__dfrtp_1
 xnand fast slow vss vss vdd vdd both_b sky130_fd_sc_hd__nand2_1

@@ -362,6 +362,16 @@ def picoseconds(text):
     return value
 
 
+def millivolts(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}")
+    if not 0 < value < 1000:
+        raise argparse.ArgumentTypeError(f"must lie between 0 and 1000 mV: {text!r}")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.afc_table",
                                      description="Sampler-count criterion and decoder tables.")
@@ -374,10 +384,16 @@ def main(argv=None):
                         help="main to tap-0 skew, either way")
     parser.add_argument("--tap-error-ps", type=picoseconds, default=Spread.tap_error * 1e12,
                         help="error of every DLL tap, either way")
+    parser.add_argument("--amplitude-mv", type=millivolts, nargs=2, metavar=("LOW", "HIGH"),
+                        default=[Spread.amplitude_min * 1e3, Spread.amplitude_max * 1e3],
+                        help="sample amplitude at the comparator, on the scale of its window")
     parser.add_argument("--out", type=Path)
     args = parser.parse_args(argv)
     if args.harmonics >= 2 ** (HARMONIC_BITS - 1):
         parser.error(f"--harmonics must stay below {2 ** (HARMONIC_BITS - 1)} to fit the signed row field")
+    low, high = args.amplitude_mv
+    if low > high:
+        parser.error("--amplitude-mv takes the lower amplitude first")
 
     try:
         print(f"phases_needed = {phases_needed(args.ratio, args.relative_range)}")
@@ -386,7 +402,7 @@ def main(argv=None):
         return 1
 
     spread = Spread(skew=args.skew_ps * 1e-12, tap_error=args.tap_error_ps * 1e-12,
-                    harmonics=args.harmonics)
+                    harmonics=args.harmonics, amplitude_min=low * 1e-3, amplitude_max=high * 1e-3)
     tables, messages = build_tables(args.ratio, spread)
     if messages:
         for message in messages:

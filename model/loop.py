@@ -3,7 +3,7 @@
 import math
 
 import numpy as np
-from scipy import optimize
+from scipy import optimize, signal
 
 from model.params import REF_HZ, ParameterError
 
@@ -88,6 +88,18 @@ class Loop:
                      + step * np.convolve(np.convolve([0.0, 1.0], [1.0, -1.0]), [1.0, -r])
                      - decay * np.convolve([0.0, 1.0], one_minus_x_sq))
         return base + self.gain * gain_part
+
+    def step_response(self, samples):
+        """Output phase at each sample after a unit step of reference phase that the first sample sees.
+
+        The closed loop N / (D + N) in x = 1/z, with D = (1 - x)^2 (1 - r x) and N = D L, runs
+        on a unit step. The first value is zero, since the first pump pulse acts after it.
+        """
+        if samples < 1 or int(samples) != samples:
+            raise ParameterError(f"a step response needs a whole number of samples, not {samples!r}")
+        total = self.characteristic()
+        base = np.convolve([1.0, -2.0, 1.0], [1.0, -self.ratio])
+        return signal.lfilter(total - base, total, np.ones(int(samples)))
 
     def stable(self):
         coefficients = self.characteristic()

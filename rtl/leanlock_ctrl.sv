@@ -1,10 +1,11 @@
 // Start-up sequencer, lock detector, tap reader and register block of leanlock.
 // After the DLL wait the loop is preset, swept (at a quarter rate once the codes agree) until
 // the main held voltage shows six equal window codes, and pulled in until lock_threshold zero
-// codes in a row declare lock. The aux sampler then reads taps 15 down to 0, and the generated
-// table turns the pattern into the harmonic offset i, which either ends calibration or moves the
-// bank code for another attempt. Lock is reported only once a read has decoded i = 0, because a
-// loop parked at a half harmonic also gives long runs of zero codes.
+// codes in a row declare lock. A pull-in from a sweep stop that does not lock moves the code up
+// one and presets again. The aux sampler then reads taps 15 down to 0, and the generated table
+// turns the pattern into the harmonic offset i, which either ends calibration or moves the bank
+// code for another attempt. Lock is reported only once a read has decoded i = 0, because a loop
+// parked at a half harmonic also gives long runs of zero codes.
 `timescale 1ns / 1ps
 
 module leanlock_ctrl
@@ -145,6 +146,9 @@ module leanlock_ctrl
   logic [5:0]  sweep_blank;
   logic [3:0]  sweep_tick;
   logic        sweep_sign;
+  logic        sweep_slow;
+  logic        last_hi, last_lo;
+  logic        swept;
   logic [7:0]  zero_run;
   logic [2:0]  loss_run;
   logic [3:0]  tap;
@@ -210,9 +214,15 @@ module leanlock_ctrl
           else if (sweep_expired)
             state_next = PRESET;
 
+        // A pull-in from a sweep stop that fails moves the code up one with a preset, so the
+        // harmonic is met lower on the next code's curve, where the oscillator gain is higher.
+        // Resuming the sweep left the loop parked a few MHz off the harmonic where the curve
+        // flattens. A relock after loss or a warm start resumes the sweep as before.
         PULL_IN:
           if (lock_seen)
             state_next = TRACK;
+          else if (pull_in_expired && swept && code != 4'd15 && !override_enable)
+            state_next = PRESET;
           else if (pull_in_expired)
             state_next = SWEEP;
 
@@ -273,6 +283,10 @@ module leanlock_ctrl
       sweep_blank   <= '0;
       sweep_tick    <= '0;
       sweep_sign    <= 1'b0;
+      sweep_slow    <= 1'b0;
+      last_hi       <= 1'b0;
+      last_lo       <= 1'b0;
+      swept         <= 1'b0;
       zero_run      <= '0;
       loss_run      <= '0;
       tap           <= 4'd15;
@@ -314,6 +328,21 @@ module leanlock_ctrl
       else if (state != SWEEP)
         sweep_blank <= '0;
 
+      // The slow rate holds through zero codes and ends when opposite codes follow each other,
+      // which needs a beat above about 17 MHz. Dropping back to full rate whenever a run broke
+      // carried the sweep through the harmonic, and the stop came up to 11 MHz past it.
+      last_hi <= hi_q;
+      last_lo <= lo_q;
+      if (state != SWEEP || state_next != SWEEP)
+        sweep_slow <= 1'b0;
+      else if ((hi_q && last_lo) || (lo_q && last_hi))
+        sweep_slow <= 1'b0;
+      else if (sweep_run >= 3'(SLOW_RUN))
+        sweep_slow <= 1'b1;
+
+      if (state_next == PULL_IN && state != PULL_IN)
+        swept <= state == SWEEP;
+
       sweep_tick <= (sweep_tick + 4'd1 >= 4'(SLOW_DIVIDE)) ? 4'd0 : sweep_tick + 4'd1;
 
       // Sweep time per code
@@ -327,6 +356,8 @@ module leanlock_ctrl
         code <= override_code;
       end else if (state == DLL_SETTLE && state_next == PULL_IN) begin
         code <= warm_code;
+      end else if (state == PULL_IN && state_next == PRESET) begin
+        code <= code + 4'd1;
       end else if (state == SWEEP && state_next == PRESET) begin
         if (code == 4'd15)
           high_end_hits <= high_end_hits + 2'd1;
@@ -413,7 +444,7 @@ module leanlock_ctrl
       // Once SLOW_RUN equal codes show the beat under about 15 MHz, the sweep current flows only
       // one cycle in SLOW_DIVIDE. At full rate the stop came 4 to 9 MHz past the harmonic, more
       // than the gear pulls in within PULL_IN_LIMIT.
-      sweep     <= state_next == SWEEP && (sweep_run < 3'(SLOW_RUN) || sweep_tick == '0);
+      sweep     <= state_next == SWEEP && ((sweep_run < 3'(SLOW_RUN) && !sweep_slow) || sweep_tick == '0);
       gear      <= state_next == PRESET || state_next == SWEEP || state_next == PULL_IN;
       mode      <= state_next == RING_RESET || state_next == TAP_SELECT
                    || state_next == TAP_ARM || state_next == TAP_CAPTURE;

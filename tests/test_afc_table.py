@@ -154,11 +154,29 @@ def test_cli_fails_on_ambiguity(tmp_path):
     (["--range", "0.05"], "--ratio"),
     (["--ratio", "32", "--range", "0.05", "--skew-ps", "-3"], "between 0 and 1000 ps"),
     (["--ratio", "32", "--range", "0.05", "--harmonics", "8"], "must stay below 8"),
+    (["--ratio", "32", "--range", "0.05", "--amplitude-mv", "abc", "300"], "not a number"),
+    (["--ratio", "32", "--range", "0.05", "--amplitude-mv", "300"], "expected 2 arguments"),
+    (["--ratio", "32", "--range", "0.05", "--amplitude-mv", "345", "255"], "lower amplitude first"),
+    (["--ratio", "32", "--range", "0.05", "--amplitude-mv", "0", "300"], "between 0 and 1000 mV"),
 ])
 def test_cli_rejects_garbled_arguments(args, message):
     result = run_cli(*args)
     assert result.returncode == 2
     assert message in result.stderr
+
+
+def test_amplitude_option_reaches_the_spread(tmp_path, monkeypatch):
+    seen = []
+    original = afc_table.build_tables
+
+    def spy(ratio, spread):
+        seen.append(spread)
+        return original(ratio, spread)
+
+    monkeypatch.setattr(afc_table, "build_tables", spy)
+    assert afc_table.main(["--ratio", "32", "--range", "0.05", "--skew-ps", "26",
+                           "--amplitude-mv", "260", "340"]) == 0
+    assert (seen[0].amplitude_min, seen[0].amplitude_max) == pytest.approx((0.260, 0.340))
 
 
 def test_row_word_layout():

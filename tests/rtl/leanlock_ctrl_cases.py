@@ -264,6 +264,62 @@ async def sweep_stops_after_six_equal_codes(dut):
 
 
 @cocotb.test()
+async def slow_sweep_holds_until_the_beat_is_fast(dut):
+    plant = Plant(dut, lambda band: 0)
+    slow = "HHHH" + "00LL00HH" * 6
+    fast = "HL" * 12
+    script = {"codes": slow + fast + "H" * 6, "index": 0, "sweep": []}
+
+    def main_code(band):
+        if int(dut.state.value) != SWEEP_STATE or script["index"] >= len(script["codes"]):
+            return "0"
+        script["sweep"].append(int(dut.sweep.value))
+        code = script["codes"][script["index"]]
+        script["index"] += 1
+        return code
+
+    plant.main_code = main_code
+    await reset(dut)
+    cocotb.start_soon(plant.run())
+    await wait_for(dut, "state", SWEEP_STATE + 1, 400)
+
+    # Runs of two broken by zeros keep the slow rate, and opposite codes in a row end it. The input
+    # flop, the run count and the output flop add three cycles.
+    pulses = script["sweep"]
+    during_slow = pulses[8:len(slow) + 3]
+    during_fast = pulses[len(slow) + 6:len(slow) + len(fast)]
+    assert sum(during_slow) <= len(during_slow) // 4 + 1, f"sweep {during_slow} while the beat is slow"
+    assert all(during_fast), f"sweep {during_fast} while the beat is fast"
+
+
+@cocotb.test()
+async def failed_pull_in_moves_the_code_up_with_a_preset(dut):
+    # Code 8 stops the sweep and then beats for ever; code 9 locks on the true harmonic.
+    plant = Plant(dut, lambda band: 0)
+    recorder = Recorder(dut)
+    beat = {"count": 0}
+
+    def main_code(band):
+        if band != 8:
+            return "H" if int(dut.sweep.value) or int(dut.preset.value) else "0"
+        if int(dut.state.value) == SWEEP_STATE:
+            return "H"
+        beat["count"] += 1
+        return "HHH000LLL000"[beat["count"] % 12]
+
+    plant.main_code = main_code
+    await reset(dut)
+    cocotb.start_soon(plant.run())
+    cocotb.start_soon(recorder.run())
+    await wait_for(dut, "cal_done", 1, 1500)
+    assert recorder.bands == [8, 9]
+    assert recorder.counts["preset"] == 2 * 16
+    assert int(dut.locked.value) == 1 and int(dut.band.value) == 9
+    assert await read_register(dut, ADDR_HARMONIC) == 0x80
+    assert recorder.faults == []
+
+
+@cocotb.test()
 async def lock_needs_exactly_threshold_zero_codes(dut):
     plant = Plant(dut, lambda band: 0)
     run = {"zeros": 9, "count": 0}

@@ -38,6 +38,30 @@ stated otherwise.
   42 kohm into its coupling capacitor, while the single-slice oscillator settled within about
   60 ns. The single-slice oscillator is back in until the bias settles faster (record
   vco_tuning_curve, attempt 2).
+- **Start common mode pushed onto the varactor gates.** The drift above came mostly from the
+  benches' start. The tank was started at 1.0 and 0.8 V (0.9 V common mode) while it runs near
+  0.64 vdd, so the coupling capacitors carried a 0.24 V step onto the gates, which then leaked
+  away through 42 kohm and the 95 kohm ladder in about 80 ns. Started at its running common mode,
+  the same oscillator stayed within 0.25 MHz from 20 ns on. A candidate with 1.35 and 4.9 kohm
+  ladder and gate resistors clears such charge within about 10 ns, and with the tank started at
+  0.64 vdd plus and minus 0.1 V it stays within 0.9 MHz from 20 ns on at tt, ss and ff (record
+  vco_tuning_curve, attempt 3).
+- **Kick-based flicker estimate read the start drift.** The model bench's charge kicks begin
+  10 ns after its start at 1.0 and 0.8 V. With the two-slice oscillator still drifting there, the
+  mean of the impulse sensitivity came out at -1.85e11 rad/C at tt and the jitter estimate at
+  1.85 ps. The same kick deck started at the running common mode gave a mean of 2.3e9 rad/C and a
+  clean sinusoid (scratch run, schematic).
+- **Straight curve slowed the band search.** With attempt 2's slice sizes (110 to 180 MHz/V at
+  3.2 GHz) the acquisition run at ss took 30.2 us against 14.3 us with the single-slice
+  oscillator, with sweeps that passed the 2.9 GHz harmonic and ran out. Swapping only the tuning
+  curves between the two parameter sets moved the time with the curves. With both slices 1.27
+  times larger the runs took 18.0 us at ss and 18.7 us at tt (model bench's start moved to the
+  running common mode, scratch copy).
+- **Whole-deck start off by about 1 MHz at ff (open).** The loop bench's oscillator search still
+  starts the tank at 1.0 and 0.8 V and reads the two-slice oscillator about 20 MHz low, so the
+  probe pulled the start down 120 mV with the search's gain. The residual left the run at ff
+  ramping 1.4 to 3.5 degrees a cycle and the held voltage at 181 mV, over the 150 mV row, so the
+  candidate was not taken in and the single-slice oscillator stays.
 
 ## Divider
 
@@ -77,6 +101,12 @@ stated otherwise.
   slow_low_passives 2.25 and fast_high_passives 1.79 degrees. The row quadrature_crossings keeps
   ss and ff at 1.71 V, -40 and 125 C in CI. Slow-cold is the closest to the limit.
 
+- **Bench clock stronger than the oscillator's.** The divider bench drove its clock from 100 ohm a
+  side, while the oscillator's divider buffer has kit resistor loads of about 850 ohm. The bench
+  now copies those loads and steers the buffer's 0.56 mA tail between them as a sine. The worst
+  quadrature error went from 2.11, 1.92 and 1.77 degrees to 2.44, 2.00 and 2.71 at tt, ss and ff
+  (divider bench, schematic, 10 mismatch samples), still inside 3.
+
 ## Logic and tables
 
 - **Ambiguous decoder table.** Over the plan's spread (skew +-30 ps, tap error +-12 ps,
@@ -112,6 +142,17 @@ stated otherwise.
   With that, all 512 runs end in true lock within 9.5 us. Runs with the README's ss and ff block
   figures in place of tt end within 15.6 and 11.2 us. These are model runs of the RTL around the
   plant with the plan's filter and straight tuning curves, not the fitted model.
+- **Slow sweep dropped at every break of a run.** Around the fitted plant at tt with the clipped
+  pump, the sweep went back to its full rate (about 1.2 MHz a cycle at 280 MHz/V) whenever a run
+  of equal codes broke, which near the harmonic is every two or three cycles. It crossed 3.3 GHz
+  and stopped 9 to 11 MHz past it, where the acquisition gear never pulled in. The slow rate now
+  holds until two opposite codes follow each other, a beat above about 17 MHz.
+- **Pull-in parked where the curve flattens.** The tuning curve falls from about 280 MHz/V at
+  0.35 V to under 20 MHz/V above 1.2 V. A decode that put 3.2 GHz at 0.92 V on code 6 (about
+  60 MHz/V) left the loop parked 0.5 to 6 MHz above the harmonic after each pull-in, and each
+  resumed sweep moved it further up. A failed pull-in from a sweep stop now moves the code up one
+  and presets. Worst acquisition at tt went from 27.49 to 14.07 us with both changes (model
+  bench, build/work/acq/main_model_tt).
 
 ## Loop bench
 
@@ -159,6 +200,17 @@ stated otherwise.
   degrees inside the run. The probe measures the kick and the transistor run starts vctrl that
   much below vc1. At ff the tank starts slower and the kick built to 30 mV over 4 ns, which a
   reading in the first nanosecond missed, so the probe takes the largest 1 ns mean over 8 ns.
+- **Detector slope read on a fast walk.** The reference step run first took the held slope from
+  samples walking 108 degrees a cycle, fitted with three harmonics: 177 mV/rad at tt, against
+  227 mV/rad from samples walking 4 degrees a cycle across the zero. Each hold keeps part of the
+  previous sample, so a fast walk reads the slope low, and the model built on it missed the
+  transistor step response by 13.7 % at tt. The slope and the pump's charge per held volt now come
+  from the slow walk, and the model then misses by 1.6 % (step comparison run on its own at tt,
+  schematic, build/work/agree/scratch). The model bench walks 45 degrees a cycle, where the same
+  carry-over reads its slope low by a smaller amount, which was not measured.
+- **Step times in PWL sources.** A phase step of 3.5 ps on edges 200 ns into the run needs more
+  than the six digits the loop decks write; at six digits the edges land on 0.1 ps, a few percent
+  of the step. The step run writes its sources with ten.
 
 ## DLL
 
@@ -174,10 +226,11 @@ stated otherwise.
 - **PFD balance moved by tap loads.** The flip-flops were clocked by tap0 and tap16 directly, so
   the clock edge shape set their balance, and equalising the tap loads moved the locked line
   error from -0.9 to +10 ps. Both clocks now go through equal buffers.
-- **PFD offset over the corners (open).** With equal PFD clocks the line settles 7 to 23 ps long
-  at tt, in a slow swing, but locks at ss and ff. A dummy inverter on the slow clock locks tt
-  (-2.6 ps) but leaves the line 14 to 18 ps short at ss and ff. The inverter is in, since tt
-  feeds the loop bench; both rows stay pending with their attempt records.
+- **PFD offset over the corners.** With equal PFD clocks the line settled 7 to 23 ps long at
+  tt, in a slow swing, but locked at ss and ff. A dummy inverter on the slow clock locked tt
+  (-2.6 ps) but left the line 14 to 18 ps short at ss and ff. Most of that movement came from
+  the bench's 50 ps step (below). The inverter is out, and tap16 carries copies of tap0's outside
+  gates instead of a capacitor, so the two PFD clocks match at every corner.
 - **Tap error read from a counting vector.** `vector(16)` holds 0 to 15, not zeros, so the
   worst-tap search kept the index wherever the error was smaller and printed 15 ps. The
   vectors start at zero now.
@@ -187,6 +240,20 @@ stated otherwise.
 - **ngspice control traps.** `e` is a constant in the control language, so a vector named `e`
   printed nothing; and a vector made after one `tran` is gone after the next, so results that
   must outlive a run are made before the first one and written by index.
+- **Line error set by the time step.** ngspice's charge tolerance (chgtol, 1e-14 C by default)
+  is far above the few fC on the detector and pump nodes, so the step limit alone sets their
+  accuracy. With the tap0 load back, the same DLL at tt read a line error alternating between
+  -2 and +14 ps at a 50 ps step, -1.5 ps at 20 ps, -7.7 ps at 10 ps and -8.7 ps at 5 ps (dll
+  bench, schematic). The cycle-to-cycle alternation at ss and ff in the earlier attempts and
+  the slow-clock trim sized from them came from the 50 ps step. The bench now steps at most
+  10 ps. A tighter chgtol (1e-16) at 50 ps read the same -8.8 ps but ran past 15 minutes at ff.
+- **nfet source switches.** Steering the source with nfets through the sink's own inverter
+  chain, so both pulses pass equal gates, set the line 25.8 ps short at tt: the channel charge
+  of both nfets now moves vctl the same way, where the nfet and pfet pair cancel. The
+  complementary pair is kept.
+- **MIM tap dummies against gate loads.** At ss taps 1 to 15 came about 3 ps late against tap0
+  on top of the line error (tap error 12.4 ps, limit 12): their dummies are MIM capacitors,
+  11.5 % heavier at the ss corner, while tap0's extra load is gates (open).
 
 ## Model
 
@@ -329,3 +396,43 @@ stated otherwise.
   point, and every tap edge adds points, so the bench runs only the tap being read, its
   neighbours and the tap read before it, and four logic cycles a read. It still took 28.6 CPU
   minutes at tt against the 15 aimed at.
+- **Fine steps half a period away from the holds.** The read run placed its fine time steps from
+  the median of the tap-15 pin times of four characterisation cycles, and with an even count the
+  median fell between two cycles, 5 ns off. None of the 48 evaluated holds had fine steps (the
+  attempt-2 run stepped 70 to 85 ps across them), so the held values in the reads were numerical.
+  Most of the wrong codes of attempts 1 and 2 came from this, and so did the finding that the
+  held values did not follow one sine. The delays are now taken per cycle, and the bench fails
+  when an evaluated hold lies outside its fine steps. With that, 3.2 GHz read 0 wrong codes of 16
+  at tt (aux bench, schematic).
+- **Threshold staircase on coarse steps.** The staircase holds had no fine steps either, which
+  put the held levels about 15 % high: a DC gain of 1.31 instead of 1.14 and a held reference of
+  199 mV instead of 172 mV (tt, short decks of the block alone, 16 phases a harmonic). The
+  charge-injection gain of 1.42 and the +-167 mV input-referred window reported earlier came from
+  this. The staircase now runs at the end of the read run on tap 0, where the hold times are
+  known, with the same fine steps as the reads.
+- **Window wider than the tables assume (open).** With fine steps the staircase gives held
+  thresholds of +208.2 and -181.1 mV against a held reference of 166.7 mV and a DC gain of 1.08,
+  a window of about +-180 mV input-referred (tt, schematic, aux bench, build/work/aux3/tt). The
+  StrongARM threshold sits 10 to 25 % above the held reference, probably because the reference
+  pair's held common mode is about 15 mV higher than the input pair's. At ff the difference is
+  about 27 mV and neither latch switches up to +-226 mV held, so the bench stops without a figure. A ladder of about 130 mV would bring the aux window
+  to +-150 mV, but the same ladder sets the main-mode window, where the comparator sees the bare
+  ladder and would then read +-130 mV. The ladder stays at 150 mV, and the held common modes of
+  the two samplers must be matched instead.
+- **Threshold that moves with the held common mode (open).** The held sample's common mode
+  moves between 759 and 800 mV with the input's phase at the hold, so the held sample departs
+  from one sine by up to 16 mV (mostly second harmonic) and the comparator's threshold moves with
+  it. Both exceed the bench's 10 mV guard near the thresholds: 8 wrong codes remain at tt (4 at
+  3.1 GHz, 4 at 3.3 GHz) and 32 at ss, where the held amplitude at 3.1 to 3.3 GHz is only 217 to
+  221 mV.
+- **Held amplitude too low for the decoder tables (open).** The sampler's track bandwidth keeps
+  about 0.85 of the DC gain at 3.2 GHz at tt and 0.59 at ss. On the scale of the window, the
+  held amplitude is about 231 mV at 2.8 GHz and 207 mV at 3.6 GHz at tt (166 mV at ss), while the table generator already reports
+  ambiguous 3.6 GHz rows with a lower bound of 250 mV. Even with a +-150 mV window the 3.6 GHz
+  figure would be about 250 mV at tt. The sampler needs a wider track bandwidth before the tables can
+  be generated over the held amplitude.
+- **Bench run time, second pass.** Most of the time went into the fine windows, since ngspice
+  cuts the step to a tenth after every breakpoint and a 2 ps grid cost five points each. A 3 ps
+  grid (steps of at most 1.2 ps), windows only at the holds that can be evaluated, a 500 ps step
+  limit elsewhere and two running taps in the read run took the bench from 28.4 to 19.2 CPU
+  minutes at tt and ss, with the staircase now inside the read run and the machine fully loaded.
