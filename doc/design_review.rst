@@ -35,8 +35,9 @@ First review
        below 3.2 GHz and sweep up.
      - The gear is in sspd and lpf, and the detector bench prints the Gm ratio. The model bench
        runs acquisition at every corner with the pump's measured large-signal current (row
-       ``acquisition``, pending: the clipped pump slows pull-in). The settling run from a 7 MHz
-       offset is not built; the settle bench starts inside the zero window.
+       ``acquisition``, 14.1, 11.0 and 10.9 us at tt, ss and ff with the band search of D4).
+       The settling run from a 7 MHz offset is not built; the settle bench starts inside the
+       zero window.
    * - R3
      - The loop assumed 0.5 V/rad while the comparator assumed 200 to 350 mV; at 0.2 V/rad the
        bandwidth and phase margin rows fail.
@@ -169,16 +170,19 @@ Found during design
      - At full rate the sweep stopped 4 to 9 MHz past the harmonic, where the gear often could
        not pull in; the worst acquisition was 37 us.
      - high
-     - Once three equal codes arrive the sweep current flows one cycle in four; a sweep resumed
-       after a failed pull-in ignores stops for 32 cycles.
-     - Model bench acquisition rows; logic bench cases from every start code.
+     - Once three equal codes arrive the sweep current flows one cycle in four, and stays so
+       through zero codes until two opposite codes follow each other; a pull-in from a sweep
+       stop that does not lock moves the code up one with a preset, where resuming the sweep
+       left the loop parked a few MHz off the harmonic on the flat part of the curve.
+     - Model bench acquisition rows; logic bench cases from every start code; one RTL test case
+       for each of the two changes, both failing on the earlier RTL.
    * - D5
      - The Gm pump delivers 2.7 to 2.9 uA at 200 mV held against 4.4 uA from its small-signal
        Gm, so pull-in from the sweep stop is slower than the linear plant showed.
      - high
      - The plant takes the pump current from a swept large-signal curve in each gear. The
-       circuit is not changed yet.
-     - Model bench row ``acquisition`` (pending, see its attempt).
+       circuit is not changed; the band search of D4 brings acquisition under 20 us with it.
+     - Model bench row ``acquisition`` (attempts 1 and 2).
    * - D6
      - ``.options bypass=1`` makes the varactors draw 2.5 to 8 uA out of vctrl in the whole deck.
      - medium
@@ -188,8 +192,34 @@ Found during design
      - The two-slice oscillator's gate bias settles through 42 kohm, and its frequency rises
        16 MHz over the first 150 ns from the operating point.
      - high
-     - Not taken in (V5).
-     - Oscillator run alone, attempt 2 of ``vco_tuning_curve``.
+     - Most of the drift came from the benches starting the tank at 1.0 and 0.8 V, where it runs
+       near 0.64 vdd. A third candidate with a faster gate bias and the benches' start at the
+       running level holds within 0.9 MHz from 20 ns on, but the loop bench's held voltage at ff
+       then reached 181 mV, so it is not taken in (V5).
+     - Oscillator run alone and loop bench at three corners, attempts 2 and 3 of
+       ``vco_tuning_curve``.
+   * - D8
+     - The DLL's line error alternated by up to 16 ps from cycle to cycle and moved about 20 ps
+       over the corners, which a fixed trim in the detector could not hold.
+     - medium
+     - The alternation came from the dll bench's 50 ps step limit, since ngspice's charge
+       tolerance is far above the few fC on the detector and pump nodes. The bench steps at
+       most 10 ps, and the trim inverter is out.
+     - dll bench at 50, 20, 10 and 5 ps steps at tt (attempt 3 of ``dll_tap_error``).
+   * - D9
+     - The aux bench placed its read windows from a median of tap-15 times taken in four cycles,
+       5 ns off, so no evaluated hold got fine steps and most wrong codes came from the bench.
+     - high
+     - Delays are taken per cycle from a probe run, and the bench stops if a hold lies outside
+       its fine steps.
+     - aux bench, pytest on its window placement (attempt 3 of ``aux_wrong_codes``).
+   * - D10
+     - With the filter fault applied, the fitted C2 at ss (21 pF) fell outside the model's
+       range check, so the fault gave no figure at ss and was not counted as caught.
+     - medium
+     - The C2 range is 0.1 to 200 pF like C1's, set by what a filter node can hold rather than
+       by the designed value.
+     - Fault ``filter_units_on_vctrl`` in the sign-off run (phase margin 14 degrees at ss).
 
 Review of the first loop
 ------------------------
@@ -221,7 +251,7 @@ run once at tt outside the configuration.
        wrong at 3.1 and 3.3 GHz; the dll bench was not in the configuration.
      - high
      - The aux bench carries the kit cells it uses and reads its expected codes from the same run's measured hold instants, gain and thresholds; the aux sampler's nfets are low-threshold, so a moving input is held at the right common mode. The dll bench loads every tap with the measured input capacitance of its aux cells and the real refbuf.
-     - Rows ``aux_wrong_codes``, ``dll_tap_error`` and ``dll_lock`` at every corner (pending with their attempts: the aux window is about +-167 mV input-referred and some taps' held samples sit on plateaus; the DLL's PFD offset moves about 20 ps over the corners).
+     - Rows ``aux_wrong_codes``, ``dll_tap_error`` and ``dll_lock`` at every corner. ``dll_lock`` is met (44, 61 and 38 cycles at tt, ss and ff). ``dll_tap_error`` is met at tt and ff and misses at ss by 0.4 ps, and ``aux_wrong_codes`` gives 8 at tt and 32 at ss with no figure at ff, because the held common mode moves with the input phase (both pending with three attempts).
    * - V3
      - The transistor run was not in lock: at tt the held voltage sat at +53 to +85 mV and was
        still pulling in, and at ss and ff the run started on the falling crossing.
@@ -233,7 +263,7 @@ run once at tt outside the configuration.
        sampling instant rides on the DLL.
      - medium
      - The logic waits 128 cycles for the DLL (DLL_WAIT).
-     - dll bench row ``dll_lock`` at most 96 cycles at every corner (45 at tt; pending at ss and ff); logic bench case with a DLL slower than the wait.
+     - dll bench row ``dll_lock`` at most 96 cycles at every corner (44, 61 and 38 at tt, ss and ff); logic bench case with a DLL slower than the wait.
    * - V5
      - The oscillator's local gain at 3.2 GHz ran from 95 to 270 MHz/V with code and corner, one
        band's fine range fell to 54 MHz at slow-cold, and the varactor node put 8 mV at 6.4 GHz
@@ -281,7 +311,7 @@ Review of the changed plan
      - The tables took the comparator's amplitude as the buffer's 255 to 345 mV, while the aux
        bench measured 213 mV held from a 300 mV source.
      - medium
-     - The aux bench prints the held amplitude at 2.8, 3.1, 3.2, 3.3 and 3.6 GHz (265 to 307 mV at tt). The tables are not yet generated over it.
+     - The aux bench prints the held amplitude at 2.8 to 3.6 GHz, and the table generator takes it (``--amplitude-mv``). On the window's scale it is 231 to 207 mV at tt and 166 mV at 3.6 GHz at ss, below what unambiguous 3.6 GHz rows need, so the tables are not regenerated until the sampler's track bandwidth is wider.
      - aux bench; pending row ``aux_tables_amplitude``.
    * - W4
      - A read started from a ring left mid-count (already handled by ring_rst).
@@ -292,5 +322,5 @@ Review of the changed plan
      - Extra loads on taps 0, 2, 4 and 12 could slow their line stages (already handled in part:
        every tap has its own buffer).
      - low
-     - Every tap carries its real load in the dll bench, now with the tap-0 replica path.
-     - dll bench: every tap's error with its measured load (7.5 ps worst at tt).
+     - Every tap carries its real load in the dll bench. Since the main hold runs from the reference, tap0 carries a dummy copy of the replica's tri-state inverter in refbuf, and tap16 copies of tap0's gates, so the two detector clocks see the same load.
+     - dll bench: every tap's error with its measured load (6.8, 12.4 and 3.6 ps worst at tt, ss and ff).

@@ -32,60 +32,56 @@ pre-run in the loop bench (`doc/attempts/sampling_skew-2.md`).
 ## Results
 
 Every figure is from the schematic (transistors with estimated wire loads; nothing is drawn yet)
-or from the model fitted to schematic block runs, as the last column says. Most come from one
-clean-clone run of `.ci/run` with an empty HOME on 20 December (the "CI run"). The loop bench's
-transistor run was lengthened from twelve to eighteen cycles after that run, and the model
-bench's pump sweep made coarser so that it finishes at ff; their figures come from
-`signoff sim signoff/leanlock.toml loop` and `... model` at each corner on the same blocks, runs
-that the landing CI repeats. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high passives)
-and ff (1.89 V, -40 C, low passives).
+or from the model fitted to schematic block runs, as the last column says. All come from one
+clean-clone run of `.ci/run` with an empty HOME, started at 22:54 on 20 December on commit
+c88b8a3 (the "CI run"), unless the row says otherwise. The corners are tt (1.8 V, 27 C), ss
+(1.71 V, 125 C, high passives) and ff (1.89 V, -40 C, low passives).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band_bottom | at most 3.12 GHz | 2.937 | 2.792 | 3.071 | vco bench, CI run |
-| band_top | at least 3.28 GHz | 3.467 | 3.323 | 3.612 | vco bench, CI run |
-| band_overlap | at least 0 MHz | 115.8 | 100.7 | 139.5 | vco bench, CI run |
-| quadrature | at most 3 degrees | 2.11 | 1.92 | 1.77 | divider bench, worst of 10 mismatch samples, CI run |
-| quadrature_crossings (own row) | at most 3 degrees | | 2.92 at -40 C, 1.92 at 125 C | 2.23 at -40 C, 2.10 at 125 C | divider bench at 1.71 V, 10 samples, CI run |
-| reference_spur | at most -40 dBc | -105.4 | -97.8 | -105.4 | detector bench, oscillator gain from the same run, CI run |
-| power | at most 36 mW at tt | 17.60 | | | loop bench, transistor run |
-| aux_power_stretch | at most 1.5 mW (stretch) | 0.475 | | | loop bench, transistor run |
+| band_bottom | at most 3.12 GHz | 2.937 | 2.792 | 3.071 | vco bench |
+| band_top | at least 3.28 GHz | 3.467 | 3.323 | 3.612 | vco bench |
+| band_overlap | at least 0 MHz | 115.8 | 100.7 | 139.5 | vco bench |
+| quadrature | at most 3 degrees | 2.44 | 2.00 | 2.71 | divider bench, worst of 10 mismatch samples, clock from a copy of the oscillator's divider buffer loads |
+| quadrature_crossings (own row) | at most 3 degrees | | 2.60 at -40 C, 2.00 at 125 C | 2.87 at -40 C, 2.13 at 125 C | divider bench at 1.71 V, 10 samples |
+| reference_spur | at most -40 dBc | -105.4 | -97.8 | -105.4 | detector bench, oscillator gain from the same run |
+| power | at most 36 mW at tt | 17.61 | | | loop bench, transistor run |
+| aux_power_stretch | at most 1.5 mW (stretch) | 0.481 | | | loop bench, transistor run |
 | lock_typical | at most 10 degrees | 1.79 | | | loop bench, eighteen-cycle transistor run |
-| lock_corners | at most 10 degrees | 1.79 | 11.7 (missed) | 19.3 (missed) | loop bench, eighteen-cycle transistor run |
-| loop_start (own row) | at most 5 degrees | 1.86 | 1.65 | 1.28 | loop bench, transistor run |
-| loop_held (own row) | at most 150 mV | 69.0 | 38.6 | 141.2 | loop bench, eighteen-cycle transistor run |
-| settle_start (own row) | at most 150 mV | 54.6 | 49.8 | 95.6 | settle bench, CI run |
-| settle_phase (own row) | at most 2 degrees | 3.06 (missed) | 2.11 (missed) | 4.24 (missed) | settle bench, CI run |
-| settle_lock (own row) | cycle 1 to 30 | 22 | 22 | 22 | settle bench, CI run |
+| lock_corners | at most 10 degrees | 1.79 | 11.68 (missed) | 19.20 (missed) | loop bench, eighteen-cycle transistor run |
+| loop_start (own row) | at most 5 degrees | 1.86 | 1.63 | 1.29 | loop bench, transistor run |
+| loop_held (own row) | at most 150 mV | 68.8 | 38.6 | 141.1 | loop bench, eighteen-cycle transistor run |
+| model_agreement | at most 20 % | 0.77 | 4.27 | 1.40 | loop bench, reference step run against the model |
+| settle_start (own row) | at most 150 mV | 54.6 | 48.6 | 95.4 | settle bench |
+| settle_phase (own row) | at most 2 degrees | 3.21 (missed) | 1.82 | 4.57 (missed) | settle bench |
+| settle_lock (own row) | cycle 1 to 30 | 22 | 22 | 22 | settle bench |
 | bandwidth | 1 to 4 MHz, every band | 4.67 (missed) | 0.84 (missed) | 5.37 (missed) | model bench, worst band |
 | phase_margin | at least 50 degrees | 56.1 | 54.8 | 57.5 | model bench, worst band |
 | jitter | at most 1.5 ps (stretch 1.2) | 0.66 | 0.66 | 0.48 | model bench, an estimate from .noise and the impulse sensitivity |
-| acquisition | at most 20 us | 27.5 (missed) | 14.3 | 16.6 | model bench, RTL around the plant |
+| acquisition | at most 20 us | 14.07 | 11.01 | 10.86 | model bench, RTL around the plant |
 | false_locks | 0 | 0 | 0 | 0 | model bench, RTL around the plant, 16 codes x 32 phases |
-| model_agreement | at most 20 % | not built | | | |
-| logic_bench | 0 | 0 | | | logic bench, RTL around the plant, CI run |
-| logic_reset | 0 | 0 | | | logic bench, reset test in Icarus, CI run |
-| dll_tap_error (own row) | at most 12 ps | no lock (missed) | no lock (missed) | 8.1 | dll bench, CI run |
-| dll_lock (own row) | at most 96 cycles | no lock (missed) | no lock (missed) | 73 | dll bench, CI run |
-| aux_wrong_codes (own row) | 0 | 29 (missed) | 32 (missed) | no figure (missed) | aux bench, CI run |
-| sampling_skew (own row) | -26 to 26 ps | -563 (missed) | -635 (missed) | no figure (missed) | skew bench, CI run |
-| tap_instant (own row) | at most 12 ps | 20.9 (missed) | 22.2 (missed) | no figure (missed) | skew bench, CI run |
-| duty_hold (own row) | at least 0 ns | 2.49 | 2.68 | 2.36 | refbuf bench with a 45 % duty reference, CI run |
+| logic_bench | 0 | 0 | | | logic bench, RTL around the plant |
+| logic_reset | 0 | 0 | | | logic bench, reset test in Icarus |
+| dll_tap_error (own row) | at most 12 ps | 6.8 | 12.4 (missed) | 3.6 | dll bench |
+| dll_lock (own row) | at most 96 cycles | 44.2 | 61.2 | 38.2 | dll bench |
+| aux_wrong_codes (own row) | 0 | 8 (missed) | 32 (missed) | no figure (missed) | aux bench |
+| sampling_skew (own row) | -26 to 26 ps | -567 (missed) | -645 (missed) | no figure (missed) | skew bench |
+| tap_instant (own row) | at most 12 ps | 16.0 (missed) | 18.6 (missed) | no figure (missed) | skew bench |
+| duty_hold (own row) | at least 0 ns | 2.46 | 2.65 | 2.34 | refbuf bench with a 45 % duty reference |
 | flow_setup, flow_hold, flow_violations | | not built | | | |
 
 Every missed row stands in `signoff/pending` with its reason, and its attempts are in
-`doc/attempts/`. The CI run caught the bank fault (band_bottom at ff) and the logic fault (the
-3.15 GHz cases). The filter fault was added after it; its patched model run at tt gives a phase
-margin of 16 degrees against the clean run's 56.
+`doc/attempts/`. The CI run caught all three planted faults: the bank fault
+(band_bottom 3.161 GHz at ff), the filter fault (phase margin 16.2, 14.2 and 16.4 degrees at tt,
+ss and ff) and the logic fault (two failures of the logic bench, the 3.15 GHz cases).
 
 Further figures:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| oscillator gain spread at 3.2 GHz over the bands that reach it | 4.23 | 3.48 | 1.24 | vco bench, CI run |
-| held amplitude at the aux comparator, 2.8 to 3.6 GHz, mV | 265 to 307 | | | aux bench, tt run outside CI |
-| aux comparator thresholds, held mV | +-223 | | | aux bench, tt run outside CI |
-| main held voltage at the loop's equilibrium, mV | -66 | | | loop bench, eighteen-cycle run |
+| oscillator gain spread at 3.2 GHz over the bands that reach it | 4.23 | 3.48 | 1.24 | vco bench |
+| held amplitude at the aux comparator, 2.8 to 3.6 GHz, mV | 299 to 269 | 229 to 211 | | aux bench |
+| aux comparator thresholds, held mV | +208, -181 | +197, -183 | | aux bench |
 
 ## How the loop is simulated
 
@@ -111,6 +107,14 @@ specification's two-run form is used at every corner, as two benches that share 
    DLL wait is cut to 3 cycles in the bench's own compile of the RTL (`iverilog -P`), because
    the DLL starts settled; the product keeps its 128 cycles.
 
+The loop bench ends with a reference phase step of 4 degrees of the output, applied both ways
+in a short run with the behavioural oscillator and divider load, refbuf, sspd, lpf and bias on
+transistors, and the taps that refbuf uses driven by bench sources through 200 ohm. Half the
+difference of the two runs, sampled once a reference cycle for 20 cycles, is compared with the
+model's closed-loop step response (`model/loop.py`), whose detector slope, pump charge and filter
+come from the bench's own block runs at that corner. `model_error_pct` is the largest difference
+of the two normalised responses, in percent of the step.
+
 `.options bypass=1` is not used: it made the varactors draw a false 2.5 to 8 uA out of vctrl.
 
 ## How calibration is proven
@@ -123,6 +127,7 @@ The calibration path is proven in parts that together cover it:
 | DLL with its real tap loads | `dll` | lock time from dll_start, every tap's error, tap-0 delay, power |
 | sampling skew | `skew` | main-to-tap-0 skew with each track path's phase at 3.2 GHz, and every tap's sampling instant, both samplers on one buffer |
 | calibration around the model | `model` | the RTL in cocotb around the per-cycle plant fitted to that corner's block runs, from all sixteen start codes and 32 start phases each |
+| model against transistors | `loop` | the response to a reference phase step on transistors against the model's, row `model_agreement` |
 | logic around the plant | `logic` | twelve self-checking cases around the plant with typical figures, and the reset test |
 
 ## Using it
@@ -152,11 +157,11 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` 
 everything that failed stands in `signoff/pending`, the list of rows, cells and faults not yet
 met or built, each with its reason; `make check` prints it.
 
-The longest bench is the loop bench at ff, 1,722 s of CPU on one core (eighteen-cycle run);
-the settle bench takes 1,324 to 1,524 s, the aux bench 26 minutes, and the model bench 507 to
-1,194 s. The clean-clone CI run took about 67 minutes on 8 cores (the spec check 3,735 s), with up
-to three simulations of other runs sharing the cores; that is over the 45 minutes the project
-aims at, and the landing run adds the filter fault's three model runs and six more loop cycles.
+The longest bench is the loop bench at ff, 1,776 s of CPU on one core in the CI run (the
+eighteen-cycle whole-deck run and the reference step run); the settle bench takes 1,138 to
+1,472 s, the aux bench about 15 minutes and the model bench 417 to 620 s. The clean-clone CI run
+took 4,140 s (69 minutes) on 8 cores: 3,041 s for the benches at three corners and 1,052 s for
+the three faults. That is over the 45 minutes the project aims at.
 
 ## Layout of the project
 
