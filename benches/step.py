@@ -158,10 +158,9 @@ def sampler_deck(header, netlist, includes, vdd, vlock, offset_vctrl, phase0, sa
     return "\n".join(lines)
 
 
-def static_deck(header, netlist, vdd, common_mode, vlock):
-    """Pump Gm at DC: held voltage swept about zero with pump_en held high."""
-    lines = [loop.deck_head("leanlock step run: pump Gm", header, netlist).replace(" klu", "")]
-    lines += [
+def bias_alone():
+    """Supply and bias for the detector runs, the other blocks' bias diodes as resistors."""
+    return [
         "vsupply vdd 0 {vdd}",
         "xbias vdd 0 vdd ib_sspd ib_vco ib_dll ib_aux ib_div vpreset bias",
         "* bias diodes of the other blocks, estimated",
@@ -169,6 +168,14 @@ def static_deck(header, netlist, vdd, common_mode, vlock):
         "rib_dll ib_dll 0 40k",
         "rib_aux ib_aux 0 40k",
         "rib_div ib_div 0 40k",
+    ]
+
+
+def static_deck(header, netlist, vdd, common_mode, vlock):
+    """Pump Gm at DC: held voltage swept about zero with pump_en held high."""
+    lines = [loop.deck_head("leanlock step run: pump Gm", header, netlist).replace(" klu", "")]
+    lines += bias_alone()
+    lines += [
         "xsspd buf_cm buf_cm 0 vdd vdd 0 0 0 0 vpreset hold_p hold_n pump_out vc1 ib_sspd vdd 0 sspd",
         f"vcm buf_cm 0 {common_mode:.4f}",
         f"vhold_n hold_n 0 {common_mode:.4f}",
@@ -186,14 +193,8 @@ def static_deck(header, netlist, vdd, common_mode, vlock):
 def filter_deck(header, netlist, vdd, common_mode, vlock):
     """Impedance at vctrl with the pump off and the oscillator's varactor load."""
     lines = [loop.deck_head("leanlock step run: filter impedance", header, netlist).replace(" klu", "")]
+    lines += bias_alone()
     lines += [
-        "vsupply vdd 0 {vdd}",
-        "xbias vdd 0 vdd ib_sspd ib_vco ib_dll ib_aux ib_div vpreset bias",
-        "* bias diodes of the other blocks, estimated",
-        "rib_vco ib_vco 0 40k",
-        "rib_dll ib_dll 0 40k",
-        "rib_aux ib_aux 0 40k",
-        "rib_div ib_div 0 40k",
         "xsspd buf_cm buf_cm 0 vdd 0 0 0 0 0 vpreset hold_p hold_n vctrl vc1 ib_sspd vdd 0 sspd",
         f"vcm buf_cm 0 {common_mode:.4f}",
         f"vhold_p hold_p 0 {common_mode:.4f}",
