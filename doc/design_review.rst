@@ -57,7 +57,7 @@ First review
        MIM capacitors move +17 %/-15 %.
      - high
      - Typical union 2.95 to 3.47 GHz, bank step about 25 MHz, tables for i from -4 to +4.
-     - VCO bench band rows at tt, ss and ff. The crossings run is not done yet.
+     - VCO bench band rows at tt, ss and ff, and at the four crossings of ``make crossings``.
    * - R6
      - Skew of +22 ps at 350 mV puts the locked tap-0 sample on the threshold, so 64 equal codes
        never come; tap error mixes zero and high codes in true lock.

@@ -144,7 +144,7 @@ Two commands do all the set-up on a fresh machine with the kit under `PDK_ROOT`:
 | `make model CORNER=ff` | fits the model to that corner's block runs and prints bandwidth, phase margin, jitter and acquisition time; writes `doc/img/phase_noise_CORNER.png` |
 | `make sim BENCH=vco CORNER=ss` | one bench at one corner |
 | `make logic` | the logic bench |
-| `make crossings` | the vco and divider benches at slow-cold, fast-hot at 1.71 V and passives against transistors (`crossings/crossings.toml`), outside CI |
+| `make crossings` | the vco, divider, dll, detector and refbuf benches at slow-cold, fast-hot at 1.71 V and passives against transistors (`crossings/crossings.toml`), outside CI |
 | `make afc-table N=32 RANGE=0.05` | applies the sampler-count criterion and writes decoder tables for both edge polarities under `build/afc/` |
 | `make rtl` | compiles the logic for ngspice's d_cosim |
 

@@ -46,7 +46,26 @@ supply is low. The converter pfets are low-threshold now, and the clock pairs an
 larger. The slow-cold case is kept in CI as the row `quadrature_crossings` (ss at -40 and 125 C,
 ff at -40 and 125 C, all at 1.71 V).
 
+## DLL, detector and reference buffer
+
+dll, detector and refbuf benches, one run each (`signoff sim crossings/crossings.toml BENCH --corner C`),
+run after the CI run of 20 December on commit c88b8a3's blocks.
+
+| Crossing | DLL lock, cycles (limit 96) | DLL settled line error, ps | Worst tap error, ps (limit 12) | Reference spur, dBc (limit -40) | duty_hold, ns (limit 0) |
+|---|---|---|---|---|---|
+| slow_cold | 74.2 | within 10 | 4 | -97.6 | 2.63 |
+| fast_hot_low | no lock | -16.8 | no figure | -102.2 | 2.43 |
+| slow_low_passives | no lock | -15.0 | no figure | -100.8 | 2.65 |
+| fast_high_passives | no lock | +10.5 | no figure | -104.9 | 2.34 |
+
+The detector and the reference buffer hold at every crossing. The DLL does not: at three
+crossings its line settles steadily 10.5 to 16.8 ps away from one reference period, outside the
+bench's 10 ps lock window, so the bench reports no lock. The offset changes sign between the
+fast-hot and the fast cold crossing with high passives, so it is not one trim. It is the same
+static detector and pump offset that leaves ss at 12.4 ps of tap error in the CI run, and it is
+listed under the pending row `crossings` until the DLL is mended.
+
 ## Not run yet
 
-The dll, aux, skew, refbuf and detector benches have not been run at the crossings; the pending
-row `crossings` says so.
+The aux, skew, loop and settle benches have not been run at the crossings; the pending row
+`crossings` says so.

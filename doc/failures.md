@@ -255,6 +255,13 @@ stated otherwise.
   on top of the line error (tap error 12.4 ps, limit 12): their dummies are MIM capacitors,
   11.5 % heavier at the ss corner, while tap0's extra load is gates (open).
 
+- **DLL offset at the crossings (open).** At fast_hot_low, slow_low_passives and fast_high_passives
+  the line settles steadily -16.8, -15.0 and +10.5 ps off one reference period, outside the
+  bench's 10 ps lock window, so the dll bench reports no lock there (schematic, crossings runs
+  after the CI run of 20 December). The offset changes sign between crossings, so it is the
+  detector and pump's static offset moving with corner and temperature, not a fixed error that a
+  trim could take out. Listed under the crossings row until the detector is mended.
+
 ## Model
 
 - **Buffer peaks carry the track kicks.** In the sampler run the buffer's peak read 336 to 378 mV
