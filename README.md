@@ -86,7 +86,7 @@ Further figures:
 ## How the loop is simulated
 
 The whole transistor loop flattens to about 9,200 equations and costs 38 to 43 ms a time point
-at tt, so settling, declaring lock and reading sixteen taps on it would take hours a corner. The
+at tt (schematic, the loop bench's transistor runs of the first loop), so settling, declaring lock and reading sixteen taps on it would take hours a corner. The
 specification's two-run form is used at every corner, as two benches that share the cores:
 
 1. The `loop` bench runs the whole deck on transistors. An oscillator run finds the bank code
@@ -94,8 +94,8 @@ specification's two-run form is used at every corner, as two benches that share 
    probe runs place the start from the waveforms themselves (the held voltage against the
    tracked phase of the sampler), with the vctrl kick of the tank's start taken off. Then
    eighteen reference cycles run with the logic's lock-state levels held by the bench; the loop
-   moves from the held zero to its own equilibrium (where the pump nets zero charge, about
-   15 degrees away at tt) within about eight cycles, and the last ten are measured. The bench prints
+   moves from the held zero to its own equilibrium (where the pump nets zero charge) within about
+   eight cycles at tt, and the last ten are measured. The bench prints
    the start error, every cycle's held voltage, the cycle count, the sign of the vctrl change,
    `lock_wander_deg` (peak-to-peak phase of every output crossing against the 3.2 GHz grid of
    the reference over the last ten cycles) and the power.
