@@ -73,6 +73,10 @@ cdiv_n vdiv_n 0 20f
 .ic v(vctrl)={vstart} v(vc1)={vstart} v(hold_p)=0.83 v(hold_n)=0.83
 .ic v(xvco.tank_p)={0.9+0.3*vco_on} v(xvco.tank_n)={0.9-0.1*vco_on}
 
+* vectors read below, not every node
+.save v(hold_p) v(hold_n) v(trk_n) v(vdd_sspd) i(vsupply_sspd) i(vmeter_vctrl) i(vmeter_vc1)
+.save v(vctrl) v(vc1) v(sweep) v(coil_p) v(coil_n)
+
 .control
 set num_threads=1
 

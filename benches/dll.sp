@@ -78,6 +78,12 @@ ctrk_n trk_n 0 40f
 cpump pump_en 0 20f
 cclk clk 0 30f
 
+* vectors read below, not every node of the 1 us run
+.save v(vdd) i(vpin_off) i(vpin_on) i(vpin_mux) v(ref) v(dll_ref) v(dll_start) v(xdll.tap16) v(xdll.vctl)
+.save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11)
+.save v(tap12) v(tap13) v(tap14) v(tap15) v(vpreset) i(vdl) i(vbi)
+.save i(vm_dll) i(vm_sspd) i(vm_vco) i(vm_aux) i(vm_div)
+
 .option method=trap klu
 .control
 set num_threads=1

@@ -31,8 +31,9 @@ REF_START = 2e-9
 COARSE_VCTRL = (0.35, 0.55, 0.75, 0.95, 1.2, 1.45)
 FINE_SPAN = 0.025
 
-# sampler run: the oscillator 12.5 MHz above 3.2 GHz walks the sample through 1/8 of a period a cycle
-SAMPLER_OFFSET_HZ = 12.5e6
+# sampler run: 13.75 MHz above 3.2 GHz walks the sample 49.5 degrees a cycle, so the 24 samples
+# fall on 24 different phases (12.5 MHz put them on only eight, too few for a three-harmonic fit)
+SAMPLER_OFFSET_HZ = 13.75e6
 SAMPLER_SETTLE = 5
 SAMPLER_CYCLES = 24
 # Taps come from bench sources at the DLL's spacing. The lead-in is the first loop's tap-0 delay at tt;
@@ -393,14 +394,12 @@ class Decks:
                   "ctrk_p trk_p 0 40f", "ctrk_n trk_n 0 40f", "cpump pump_en 0 20f", "cclk clk 0 30f",
                   "cdll dll_ref 0 20f",
                   ".control", "set num_threads=1",
-                  f"dc vref 0 {self.vdd} 0.001",
-                  "let trip = -1",
-                  f"meas dc trip when v(xrefbuf.ref_b)={self.vdd / 2} fall=1",
+                  *trip_search("vref", 0, self.vdd, 0.001, f"v(xrefbuf.ref_b)={self.vdd / 2}"),
                   "echo trip $&trip > reference.dat",
                   "alter vref dc = $&trip",
                   "op",
                   "noise v(xrefbuf.ref_b) vref dec 20 1k 100g",
-                  "setplot noise1",
+                  "setplot previous",
                   "wrdata reference_noise.dat onoise_spectrum inoise_spectrum",
                   ".endc", ".end", ""]
         return "\n".join(lines)
@@ -463,14 +462,13 @@ class Decks:
                   "* tap-0 load, estimated",
                   "ctap_copy tap_copy 0 10f",
                   ".control", "set num_threads=1",
-                  f"dc vin {0.2 * self.vdd:.3f} {0.8 * self.vdd:.3f} 0.0005",
-                  "let trip = -1",
-                  f"meas dc trip when v(lead_out)={self.vdd / 2} fall=1",
+                  *trip_search("vin", round(0.2 * self.vdd, 3), round(0.8 * self.vdd, 3), 0.0005,
+                               f"v(lead_out)={self.vdd / 2}"),
                   "echo trip $&trip > dll.dat",
                   "alter vin dc = $&trip",
                   "op",
                   "noise v(lead_out) vin dec 20 1k 100g",
-                  "setplot noise1",
+                  "setplot previous",
                   "wrdata dll_noise.dat onoise_spectrum inoise_spectrum",
                   ".endc", ".end", ""]
         return "\n".join(lines)
@@ -519,6 +517,29 @@ class Decks:
                       "destroy all"]
         lines += [".endc", ".end", ""]
         return "\n".join(lines), thetas
+
+
+def trip_search(source, start, stop, step, level):
+    """Falling trip point of a DC sweep, found on a 10 mV grid and then read on the fine grid.
+
+    Every point of a fine sweep over the whole range fell back on gmin stepping at ff, so only
+    the three coarse intervals around the crossing get the fine step, on the same grid points.
+    The second sweep moves the plot numbers, so a noise run after it takes its spectra with
+    setplot previous rather than by the plot's name."""
+    return [f"dc {source} {start} {stop} 0.01",
+            "let coarse = -1",
+            f"meas dc coarse when {level} fall=1",
+            f"let fine_low = {start} + floor((coarse - {start})/0.01)*0.01 - 0.01",
+            f"if fine_low < {start}",
+            f"  let fine_low = {start}",
+            "end",
+            "let fine_high = fine_low + 0.03",
+            f"if fine_high > {stop}",
+            f"  let fine_high = {stop}",
+            "end",
+            f"dc {source} $&fine_low $&fine_high {step}",
+            "let trip = -1",
+            f"meas dc trip when {level} fall=1"]
 
 
 # block measurements

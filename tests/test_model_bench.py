@@ -87,6 +87,19 @@ def test_fine_points_only_where_target_is_reached():
         [centre - bench.FINE_SPAN, centre, centre + bench.FINE_SPAN], abs=1e-4)
 
 
+def test_trip_search_reads_the_fine_grid_around_the_coarse_crossing():
+    lines = bench.trip_search("vin", 0.36, 1.44, 0.0005, "v(out)=0.9")
+    assert lines[0] == "dc vin 0.36 1.44 0.01"
+    assert lines.index("dc vin $&fine_low $&fine_high 0.0005") > lines.index("meas dc coarse when v(out)=0.9 fall=1")
+    assert lines[-1] == "meas dc trip when v(out)=0.9 fall=1"
+    formula = next(line for line in lines if line.startswith("let fine_low = ")).split("=", 1)[1]
+    for coarse in (0.3612, 0.8617, 0.87, 1.4371):
+        low = max(eval(formula.replace("floor", "math.floor"), {"math": math, "coarse": coarse}), 0.36)
+        assert low < coarse - 0.005 or low == 0.36
+        assert coarse + 0.01 < low + 0.03
+        assert round((low - 0.36) / 0.0005, 6) == round((low - 0.36) / 0.0005)
+
+
 def synthetic_sampler(held_peak=0.23, amplitude=0.31, gm=-25e-6, cycles=32, step=5e-12):
     time = np.arange(0, cycles * 10e-9, step)
     freq = 3.2125e9
