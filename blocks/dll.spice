@@ -100,25 +100,50 @@ xcl_idle tap16 vss vss vss vdd vdd tap16_bus sky130_fd_sc_hd__einvp_2
 cw_tap16_bus tap16_bus vss 10f $ estimated wire load, as refbuf's tap0 dummy
 
 * tap load balance
-* Outside the block tap0 carries the refbuf replica inverter and the idle aux inverter, and
-* the PFD clock buffer here, about 4 fF more than a tap whose own aux inverter is selected.
-* Each tap gets that difference as a dummy, less the refbuf inverters on taps 2, 4 and 12
-* (1.5 fF) and the aux mux2 on tap8 (1.1 fF).
-xdm1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
-xdm2 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.6 fF
-xdm3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
-xdm4 tap4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.6 fF
-xdm5 tap5 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
-xdm6 tap6 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
-xdm7 tap7 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
-xdm8 tap8 vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05 $ 2.9 fF
-xdm9 tap9 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
-xdm10 tap10 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
-xdm11 tap11 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
-xdm12 tap12 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.6 fF
-xdm13 tap13 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
-xdm14 tap14 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
-xdm15 tap15 vss sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ 4 fF
+* Outside the block tap0 carries the refbuf replica inverter (selected), an idle aux inverter and
+* the PFD clock buffer here, where a tap with its own aux inverter selected carries only that.
+* Each tap gets the difference as gate copies, an idle einvp_2 and a buf_2, so the balance holds
+* at every corner, where MIM dummies grew 11.5 % at the cap corners and gates did not. Taps 2, 4
+* and 12 skip the buf_2, since refbuf's inverter there (about 1.5 fF) already stands in for it,
+* and so does tap8, whose aux mux2 input (1.1 fF) stands in for most of it.
+xdi1 tap1 vss vss vss vdd vdd dummy_bus sky130_fd_sc_hd__einvp_2
+xdi2 tap2 vss vss vss vdd vdd dummy_bus sky130_fd_sc_hd__einvp_2
+xdi3 tap3 vss vss vss vdd vdd dummy_bus sky130_fd_sc_hd__einvp_2
+xdi4 tap4 vss vss vss vdd vdd dummy_bus sky130_fd_sc_hd__einvp_2
+xdi5 tap5 vss vss vss vdd vdd dummy_bus sky130_fd_sc_hd__einvp_2
+xdi6 tap6 vss vss vss vdd vdd dummy_bus sky130_fd_sc_hd__einvp_2
+xdi7 tap7 vss vss vss vdd vdd dummy_bus sky130_fd_sc_hd__einvp_2
+xdi8 tap8 vss vss vss vdd vdd dummy_bus sky130_fd_sc_hd__einvp_2
+xdi9 tap9 vss vss vss vdd vdd dummy_bus sky130_fd_sc_hd__einvp_2
+xdi10 tap10 vss vss vss vdd vdd dummy_bus sky130_fd_sc_hd__einvp_2
+xdi11 tap11 vss vss vss vdd vdd dummy_bus sky130_fd_sc_hd__einvp_2
+xdi12 tap12 vss vss vss vdd vdd dummy_bus sky130_fd_sc_hd__einvp_2
+xdi13 tap13 vss vss vss vdd vdd dummy_bus sky130_fd_sc_hd__einvp_2
+xdi14 tap14 vss vss vss vdd vdd dummy_bus sky130_fd_sc_hd__einvp_2
+xdi15 tap15 vss vss vss vdd vdd dummy_bus sky130_fd_sc_hd__einvp_2
+xdb1 tap1 vss vss vdd vdd dummy_ck1 sky130_fd_sc_hd__buf_2
+xdb3 tap3 vss vss vdd vdd dummy_ck3 sky130_fd_sc_hd__buf_2
+xdb5 tap5 vss vss vdd vdd dummy_ck5 sky130_fd_sc_hd__buf_2
+xdb6 tap6 vss vss vdd vdd dummy_ck6 sky130_fd_sc_hd__buf_2
+xdb7 tap7 vss vss vdd vdd dummy_ck7 sky130_fd_sc_hd__buf_2
+xdb9 tap9 vss vss vdd vdd dummy_ck9 sky130_fd_sc_hd__buf_2
+xdb10 tap10 vss vss vdd vdd dummy_ck10 sky130_fd_sc_hd__buf_2
+xdb11 tap11 vss vss vdd vdd dummy_ck11 sky130_fd_sc_hd__buf_2
+xdb13 tap13 vss vss vdd vdd dummy_ck13 sky130_fd_sc_hd__buf_2
+xdb14 tap14 vss vss vdd vdd dummy_ck14 sky130_fd_sc_hd__buf_2
+xdb15 tap15 vss vss vdd vdd dummy_ck15 sky130_fd_sc_hd__buf_2
+cw_dummy_bus dummy_bus vss 10f $ estimated wire load, as an aux bus
+cw_dummy_ck1 dummy_ck1 vss 2f $ estimated wire load, as the PFD clock pin
+cw_dummy_ck3 dummy_ck3 vss 2f $ estimated wire load, as the PFD clock pin
+cw_dummy_ck5 dummy_ck5 vss 2f $ estimated wire load, as the PFD clock pin
+cw_dummy_ck6 dummy_ck6 vss 2f $ estimated wire load, as the PFD clock pin
+cw_dummy_ck7 dummy_ck7 vss 2f $ estimated wire load, as the PFD clock pin
+cw_dummy_ck9 dummy_ck9 vss 2f $ estimated wire load, as the PFD clock pin
+cw_dummy_ck10 dummy_ck10 vss 2f $ estimated wire load, as the PFD clock pin
+cw_dummy_ck11 dummy_ck11 vss 2f $ estimated wire load, as the PFD clock pin
+cw_dummy_ck13 dummy_ck13 vss 2f $ estimated wire load, as the PFD clock pin
+cw_dummy_ck14 dummy_ck14 vss 2f $ estimated wire load, as the PFD clock pin
+cw_dummy_ck15 dummy_ck15 vss 2f $ estimated wire load, as the PFD clock pin
 
 * start
 * Arming on the falling reference edge makes tap16 the first edge the detector sees, since

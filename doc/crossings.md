@@ -49,20 +49,25 @@ ff at -40 and 125 C, all at 1.71 V).
 ## DLL, detector and reference buffer
 
 dll, detector and refbuf benches, one run each (`signoff sim crossings/crossings.toml BENCH --corner C`),
-run after the CI run of 20 December on commit c88b8a3's blocks.
+run after the CI run of 20 December on commit c88b8a3's blocks. The dll bench at fast_hot_low,
+slow_low_passives and fast_high_passives was run again with the gate-copy tap dummies of the
+fourth dll_tap_error attempt (runs build/work/dll4/X_fast_hot_low, X_slow_low_passives and
+X_fast_high_passives) and read the same line errors. The line error is signed as the bench prints
+it, positive when the line is long.
 
 | Crossing | DLL lock, cycles (limit 96) | DLL settled line error, ps | Worst tap error, ps (limit 12) | Reference spur, dBc (limit -40) | duty_hold, ns (limit 0) |
 |---|---|---|---|---|---|
-| slow_cold | 74.2 | within 10 | 4 | -97.6 | 2.63 |
-| fast_hot_low | no lock | -16.8 | no figure | -102.2 | 2.43 |
-| slow_low_passives | no lock | -15.0 | no figure | -100.8 | 2.65 |
-| fast_high_passives | no lock | +10.5 | no figure | -104.9 | 2.34 |
+| slow_cold | 74.2 | -7.7 | 4 | -97.6 | 2.63 |
+| fast_hot_low | no lock | +16.8 | no figure | -102.2 | 2.43 |
+| slow_low_passives | no lock | +15.0 | no figure | -100.8 | 2.65 |
+| fast_high_passives | no lock | -10.5 | no figure | -104.9 | 2.34 |
 
 The detector and the reference buffer hold at every crossing. The DLL does not: at three
 crossings its line settles steadily 10.5 to 16.8 ps away from one reference period, outside the
 bench's 10 ps lock window, so the bench reports no lock. The offset changes sign between the
 fast-hot and the fast cold crossing with high passives, so it is not one trim. It is the same
-static detector and pump offset that leaves ss at 12.4 ps of tap error in the CI run, and it is
+static detector and pump offset that leaves the line 9.5 ps long at ss. A scratch deck of the pump
+alone puts it in the switch edges, where it follows vctl (fourth dll_tap_error attempt). It is
 listed under the pending row `crossings` until the DLL is mended.
 
 ## Not run yet
