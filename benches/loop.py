@@ -217,7 +217,7 @@ def line_delay(work, header, netlist, vdd, control):
     lines += [
         ".control",
         "set num_threads=1",
-        "tran 5p 20n 0 5p",
+        "tran 5p 14n 0 5p",
         f"meas tran t_first when v(tap0)={vdd / 2} rise=1",
         "* a line longer than the run keeps this value, which reads as too long",
         "let t_last = 1",
@@ -264,25 +264,126 @@ def latch_state(flop, high, vdd):
     }
 
 
-def dll_start_state(control, vdd):
-    """Initial conditions that start the DLL armed at its bisected control.
+def dll_line_state(vdd, dll="xtop.xdll"):
+    """Initial conditions of the DLL line with the previous reference pulse in flight.
 
-    Left to itself the arming flip-flop pulls vctl to its fast end until the first falling
-    reference edge. Armed from the start, the detector's first tap0 edge would have no tap16
-    edge to pair with, so the slow flip-flop starts set, as if tap16 had just arrived. The flops
-    are set through the kit cell's own node names.
+    The pulse's rising edge is past stage LINE_RISING_STAGE and its falling edge past
+    LINE_FALLING_STAGE, so with the next reference edge LINE_REF_EDGE into the run the previous
+    tap16 meets the next tap0 at the detector, to some tens of ps. The detector starts armed and
+    clear. The flops are set through the kit cell's own node names.
     """
     netlist = (ROOT / "blocks/dll.spice").read_text()
     for flop, output in (("xarm", "armed"), ("xffast", "fast"), ("xfslow", "slow")):
         if not re.search(rf"^{flop} .* {output} sky130_fd_sc_hd__dfrtp_1\s*$", netlist, re.MULTILINE):
             raise BenchError(f"the DLL has no {flop} flip-flop driving {output}, which its start state sets")
-    dll = "xtop.xdll"
-    state = {f"{dll}.vctl": control, f"{dll}.vg": vdd / 2,
-             f"{dll}.armed": vdd, f"{dll}.fast": 0.0, f"{dll}.slow": vdd}
+    state = {}
+    for stage in range(18):
+        high = LINE_FALLING_STAGE < stage <= LINE_RISING_STAGE
+        state[f"{dll}.d{stage}"] = vdd if high else 0.0
+        if stage:
+            state[f"{dll}.xs{stage}.mid"] = 0.0 if high else vdd
+    state.update({f"{dll}.armed": vdd, f"{dll}.fast": 0.0, f"{dll}.slow": 0.0})
     state.update(latch_state(f"{dll}.xarm", True, vdd))
     state.update(latch_state(f"{dll}.xffast", False, vdd))
-    state.update(latch_state(f"{dll}.xfslow", True, vdd))
+    state.update(latch_state(f"{dll}.xfslow", False, vdd))
     return state
+
+
+# DLL pre-run
+# Started at the bisected control, the DLL in the whole deck moved its control 6 to 26 mV over
+# the lock run, because the bisection runs the line alone from rest on an ideal bias current.
+# It is therefore run first alone with its bias, the refbuf and the aux inverters on its taps,
+# from the bisected control with a pulse in flight, and every node of it at the end of that run
+# starts the whole-deck runs. The bisection's ideal bias leaves the control up to 50 mV off at ss,
+# which 28 cycles settle to about 1 mV. A 20 ps step settles 0.5 mV below a 10 ps one at tt, and
+# costs less than half the time.
+DLL_PRERUN_CYCLES = 28
+DLL_PRERUN_STEP = 20e-12
+DLL_PRERUN_SETTLED = 10
+LINE_RISING_STAGE = 11
+LINE_FALLING_STAGE = 3
+LINE_REF_EDGE = 2.43e-9
+
+
+def dll_prerun_deck(header, netlist, vdd, control, cycles):
+    taps = " ".join(f"tap{k}" for k in range(16))
+    lines = [deck_head("leanlock loop bench: DLL pre-run with its bias and tap loads", header, netlist)]
+    lines += [
+        "vsupply vdd 0 {vdd}",
+        f"vref ref_src 0 pulse(0 {{vdd}} {LINE_REF_EDGE:.6g} {REF_EDGE} {REF_EDGE} 4.7n 10n)",
+        "rref ref_src ref 50",
+        "rdll_start vdd dll_start 1k",
+        "xbias vdd 0 vdd ib_sspd ib_vco ib_dll ib_aux ib_div vpreset bias",
+        "xrefbuf ref tap0 tap2 tap4 tap12 trk_p trk_n pump_en clk dll_ref vdd 0 refbuf",
+        f"xdll dll_ref dll_start {taps} ib_dll vdd 0 dll",
+        "* refbuf loads: the sspd switch gates, the logic clock pins and the pump gates, estimated",
+        "ctrk_p trk_p 0 150f",
+        "ctrk_n trk_n 0 150f",
+        "cclk clk 0 30f",
+        "cpump pump_en 0 20f",
+        "* aux loads on the taps: a tri-state inverter each onto one bus, tap0 selected, and the",
+        "* evaluation select on tap8",
+        "xmux0 tap0 vdd 0 0 vdd vdd bus sky130_fd_sc_hd__einvp_2",
+    ]
+    lines += [f"xmux{k} tap{k} 0 0 0 vdd vdd bus sky130_fd_sc_hd__einvp_2" for k in range(1, 16)]
+    lines += [
+        "cbus bus 0 60f",
+        "xevsel tap8 0 vdd 0 0 vdd vdd evsel sky130_fd_sc_hd__mux2_1",
+        ".ic " + " ".join(f"v({node})={value:.5g}" for node, value in
+                          {"xdll.vctl": control, **dll_line_state(vdd, "xdll")}.items()),
+        ".control",
+        "set num_threads=1",
+        "save all",
+        f"tran {DLL_PRERUN_STEP:.4g} {cycles * REF_PERIOD + LINE_REF_EDGE:.6g} 0 {DLL_PRERUN_STEP:.4g}",
+        "write dll_prerun.raw",
+        "rusage totiter tranpoints time",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def dll_prerun(work, header, netlist, vdd, control, cycles=DLL_PRERUN_CYCLES):
+    """The DLL run alone from its bisected control, and its node voltages after its last cycle."""
+    deck = work / "dll_prerun.sp"
+    deck.write_text(dll_prerun_deck(header, netlist, vdd, control, cycles))
+    run_ngspice(deck, work / "dll_prerun.log", 3600)
+    path = work / "dll_prerun.raw"
+    data = raw.read(path)
+    time = data["time"]
+    end = cycles * REF_PERIOD
+    if time[-1] < end + 0.999 * LINE_REF_EDGE:
+        raise BenchError(f"the DLL pre-run stopped at {time[-1] * 1e9:.1f} ns")
+
+    # save all writes bare node names
+    data = {name[2:-1] if name.startswith("v(") else name: values for name, values in data.items()}
+    tap0 = crossings.crossings(time, data["tap0"], level=0.5 * vdd, edge="rising")
+    tap16 = crossings.crossings(time, data["xdll.tap16"], level=0.5 * vdd, edge="rising")
+    errors = [t16 - tap0[np.argmin(np.abs(tap0 - t16))] for t16 in tap16 if t16 > tap0[0] + 0.5 * REF_PERIOD]
+    if len(errors) < DLL_PRERUN_SETTLED:
+        raise BenchError(f"the DLL pre-run holds {len(errors)} line errors")
+    vctl = data["xdll.vctl"]
+    settled = tap0[-DLL_PRERUN_SETTLED - 1]
+    # every node of the DLL, and the taps and bias between it and its loads, about the end
+    window = time >= end
+    names = [name for name in data if not name.endswith("#branch") and not name.startswith("i(")
+             and (name.startswith("xdll.") or re.fullmatch(r"tap\d+|ib_dll", name))]
+    nodes = {name: data[name][window] for name in names}
+    result = {"time": time[window], "nodes": nodes, "end": end, "control": control,
+              "line_errors": errors[-DLL_PRERUN_SETTLED:],
+              "vctl_moved": float(vctl[-1] - np.interp(settled, time, vctl)), "vctl": float(vctl[-1])}
+    path.unlink()
+    return result
+
+
+def dll_settled_state(prerun, ref_delay):
+    """The pre-run's DLL nodes at the instant that stands ref_delay before its last reference edge."""
+    instant = prerun["end"] + LINE_REF_EDGE - ref_delay
+    if not prerun["time"][0] <= instant <= prerun["time"][-1]:
+        raise BenchError(f"a reference delay of {ref_delay * 1e9:.3f} ns falls outside the DLL pre-run's end")
+    return {f"xtop.{name}": float(np.interp(instant, prerun["time"], values))
+            for name, values in prerun["nodes"].items()}
 
 
 # loop decks
@@ -521,10 +622,9 @@ def vctrl_kick(data):
 def start_kicks(data, vdd, dll):
     """What the first nanoseconds of a run add to vctrl and to the DLL's vctl, and where the DLL would lock.
 
-    The tank's start moves charge from its varactors onto vctrl, and the detector's first
-    pairing moves the DLL's vctl until tap0 first rises. Both then stay for many cycles. The
-    bisected control was found with estimated tap loads, so the line's own error in the run,
-    tap16 against the next tap0, gives the control at which the DLL holds still.
+    The tank's start moves charge from its varactors onto vctrl, which then stays for many
+    cycles. The DLL starts from its pre-run, and the line's own error in the run, tap16 against
+    the next tap0, gives the control at which it holds still in the whole deck.
     """
     time = data["time"]
     tap0 = crossings.crossings(time, data["v(xtop.tap0)"], level=0.5 * vdd, edge="rising")
@@ -533,7 +633,8 @@ def start_kicks(data, vdd, dll):
         raise BenchError("the probe run holds too few tap0 and tap16 edges")
     vctrl = vctrl_kick(data)
     kicked = value_at(data, "v(xtop.xdll.vctl)", tap0[1] - 0.5e-9)
-    errors = [t16 - tap0[k + 1] for k, t16 in enumerate(tap16) if k >= 1 and k + 1 < len(tap0)]
+    # the DLL starts with a pulse in flight, whose tap16 edge comes before the first tap0
+    errors = [t16 - tap0[np.argmin(np.abs(tap0 - t16))] for t16 in tap16 if t16 > tap0[0] + 0.5 * REF_PERIOD]
     if not errors:
         raise BenchError("the probe run holds no tap16 edge with a tap0 edge after it")
     line_error = float(np.mean(errors))
@@ -656,6 +757,13 @@ def dll_run(work, header, netlist, vdd):
     print(f"DLL control for one reference period: {dll['control']:.4f} V, where tap0 moves "
           f"{dll['tap0_slope'] * 1e9:.2f} ps/mV and the line {dll['line_slope'] * 1e9:.1f} ps/mV "
           "(DLL line run, transistors)")
+    prerun = dll_prerun(work, header, netlist, vdd, dll["control"])
+    print(f"DLL pre-run: vctl ends at {prerun['vctl']:.4f} V and moved {prerun['vctl_moved'] * 1e3:+.2f} mV over "
+          f"its last {DLL_PRERUN_SETTLED} cycles; line errors there "
+          + ", ".join(f"{error * 1e12:+.1f}" for error in prerun["line_errors"])
+          + f" ps (DLL, bias and refbuf on transistors, {DLL_PRERUN_CYCLES} cycles)")
+    dll["prerun"] = prerun
+    dll["control"] = prerun["vctl"]
     return dll
 
 
@@ -673,7 +781,7 @@ def main():
     top = transistor_top(work, code, vdd)
     initial = {"xtop.vctrl": vctrl, "xtop.vc1": vctrl, "xtop.xvco.tank_p": 1.0, "xtop.xvco.tank_n": 0.8,
                "xtop.xdivider.latch1_p": 1.6, "xtop.xdivider.latch1_n": 1.5}
-    initial.update(dll_start_state(dll["control"], vdd))
+    initial.update(dll_settled_state(dll["prerun"], FIRST_EDGE))
     save = COMMON_SAVE + OUTPUT_SAVE
 
     # first probe: the deck's own frequency, its start kicks and roughly where its samples fall
@@ -702,14 +810,18 @@ def main():
           + ", ".join(f"{node} {value:.4f} V" for node, value in first["initial"].items()))
 
     # second probe from that start: with the first, it gives the sampler's lag
+    # The DLL starts from its pre-run at every reference delay, never from the probe's estimate.
+    first["initial"].pop("xtop.xdll.vctl")
     initial.update(first["initial"])
     ref_delay = FIRST_EDGE + first["shift"]
+    initial.update(dll_settled_state(dll["prerun"], ref_delay))
     data = probe("probe2", "leanlock loop bench: second transistor probe of the start", ref_delay,
                  SECOND_PROBE_CYCLES)
     second = samples(data, vdd, SECOND_PROBE_CYCLES * REF_PERIOD)
     print_samples(second, "second probe run")
     refined = refine_start(first["samples"], second)
     ref_delay += refined["shift"]
+    initial.update(dll_settled_state(dll["prerun"], ref_delay))
     print(f"probe runs: the sampler holds zero at a tracked phase of {refined['lag']:.1f} degrees with a held "
           f"gain of {refined['gain'] * 1e3:.0f} mV; the second probe sampled {refined['error_deg']:.1f} degrees "
           f"from it, so the reference moves {refined['shift'] * 1e12:.1f} ps more (transistors)")

@@ -51,16 +51,25 @@ def flop_state(path, high, set_type=False):
     return [f"v({path}.{slave})={level}", f"v({path}.{inverse})={other}"]
 
 
-def initial_state(control, vdd):
-    """DLL at its control with the previous pulse in the line; aux ring on tap 0, idle."""
-    entries = [f"v(xdll.vctl)={control:.5f}", f"v(xdll.vg)={vdd / 2:.4f}"]
+def line_state(vdd):
+    """.ic entries of the DLL line with the previous pulse in flight."""
+    entries = []
     for stage in range(TAPS + 2):
         high = FALLING_STAGE < stage <= RISING_STAGE
         entries.append(f"v(xdll.d{stage})={vdd if high else 0}")
         if stage:
             entries.append(f"v(xdll.xs{stage}.mid)={0 if high else vdd}")
-    entries += flop_state("xdll.xarm", True)
-    entries += flop_state("xdll.xffast", False) + flop_state("xdll.xfslow", False)
+    return entries
+
+
+def initial_state(control, vdd):
+    """DLL at its control with the previous pulse in the line; aux ring on tap 0, idle."""
+    entries = [f"v(xdll.vctl)={control:.5f}"] + line_state(vdd)
+    # The arming flop's master is set too: left free, it came up low at ss and took the slave
+    # with it, and the start switch then emptied vctl.
+    detector = {**loop.latch_state("xdll.xarm", True, vdd), **loop.latch_state("xdll.xffast", False, vdd),
+                **loop.latch_state("xdll.xfslow", False, vdd)}
+    entries += [f"v({node})={value:.4g}" for node, value in detector.items()]
 
     # ring flops: sel0 set, every other clear; step and arm synchronisers clear
     entries += flop_state("xaux.xring0", True)
@@ -207,6 +216,7 @@ def read_run(path, vdd):
 
     buffer = data["v(vbuf_p)"] - data["v(vbuf_n)"]
     run["buffer"] = crossings.crossings(time, buffer, 0.0, "rising")
+    run["buffer_falling"] = crossings.crossings(time, buffer, 0.0, "falling")
     late = time > tap0
     run["buffer_peak"] = float(np.max(np.abs(buffer[late])))
     run["taps"] = {0: tap0}
@@ -218,13 +228,20 @@ def read_run(path, vdd):
     return run
 
 
-def line_deck(header, netlist, vdd, controls):
-    """The DLL line at each control voltage, held there by the bench, detector idle."""
+def line_deck(header, netlist, vdd, controls, in_flight):
+    """The DLL line at each control voltage, held there by the bench, detector idle.
+
+    From rest the first pulse runs about 17 ps faster over the line than one that follows
+    another, as in the skew run. The fine search therefore starts with the skew run's previous
+    pulse in flight and measures the pulse after it.
+    """
+    delay, stop, last_edge = (REF_DELAY_GUESS, IN_PHASE_STOP + 1e-9, 2) if in_flight else (2e-9, 17e-9, 1)
     lines = [loop.deck_head("leanlock skew bench: DLL line against its control", header, netlist)]
     lines += [
         "vsupply vdd 0 {vdd}",
         "ibias vdd ib 20u",
-        f"vref ref_src 0 pulse(0 {{vdd}} 2n {REF_EDGE} {REF_EDGE} {REF_PERIOD / 2 - REF_EDGE:.6g} {REF_PERIOD})",
+        f"vref ref_src 0 pulse(0 {{vdd}} {delay:.6g} {REF_EDGE} {REF_EDGE} {REF_PERIOD / 2 - REF_EDGE:.6g} "
+        f"{REF_PERIOD})",
         "rref ref_src dll_ref 50",
         "xdll dll_ref 0 " + " ".join(f"tap{k}" for k in range(TAPS)) + " ib vdd 0 dll",
         "* the control held through 10 mohm, which outweighs the integrator and the start switch",
@@ -244,15 +261,17 @@ def line_deck(header, netlist, vdd, controls):
               f"xin{k}_p in{k} tap{k} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26"
               for k in (2, 4, 12)]
     lines += ["xevsel tap8 0 vdd 0 0 vdd vdd evsel sky130_fd_sc_hd__mux2_1"]
+    if in_flight:
+        lines += [".ic " + " ".join(line_state(vdd))]
     lines += [".control", "set num_threads=1", "echo -n > line_delays.dat"]
     for control in controls:
         lines += [
             f"alter vhold dc = {control:.5f}",
-            "tran 5p 17n 0 5p",
+            f"tran 5p {stop:.4g} 0 5p",
             "let t_first = -1",
             "let t_last = -1",
             f"meas tran t_first when v(tap0)={vdd / 2} rise=1",
-            f"meas tran t_last when v(xdll.tap16)={vdd / 2} rise=1",
+            f"meas tran t_last when v(xdll.tap16)={vdd / 2} rise={last_edge}",
             f"echo {control:.5f} $&t_first $&t_last >> line_delays.dat",
             "destroy all",
         ]
@@ -260,9 +279,9 @@ def line_deck(header, netlist, vdd, controls):
     return "\n".join(lines)
 
 
-def line_delays(work, header, netlist, vdd, controls, name):
+def line_delays(work, header, netlist, vdd, controls, name, in_flight=False):
     deck = work / f"{name}.sp"
-    deck.write_text(line_deck(header, netlist, vdd, controls))
+    deck.write_text(line_deck(header, netlist, vdd, controls, in_flight))
     run_ngspice(deck, work / f"{name}.log", 900, may_fail=("t_last",))
     rows = []
     for line in (work / "line_delays.dat").read_text().splitlines():
@@ -289,7 +308,7 @@ def dll_control(work, header, netlist, vdd):
                          + ", ".join(f"{c:.2f} V {d * 1e9:.2f} ns" for c, d in coarse))
     (c0, d0), (c1, d1) = below[-1], above[0]
     guess = c0 + (REF_PERIOD - d0) * (c1 - c0) / (d1 - d0)
-    fine = line_delays(work, header, netlist, vdd, [guess - 0.01, guess + 0.01], "line_fine")
+    fine = line_delays(work, header, netlist, vdd, [guess - 0.01, guess + 0.01], "line_fine", in_flight=True)
     controls, delays = zip(*fine)
     slope, offset = np.polyfit(delays, controls, 1)
     control = float(slope * REF_PERIOD + offset)
@@ -353,7 +372,7 @@ def analyse(work, vdd):
         raise BenchError(f"the in-phase run shows {len(run['taps'])} of {TAPS} tap edges")
     path = instants["aux"] - run["tap0"]
     nominal = [run["taps"][tap] + path for tap in range(TAPS)]
-    offsets = skew.grid_offsets(run["buffer"], nominal, FREQUENCY, run["phase"])
+    offsets = skew.grid_offsets(run["buffer"], nominal, FREQUENCY, run["phase"], run["buffer_falling"])
     tap_instants = {tap: nominal[tap] + skew.wrap(offsets[tap] - offsets[0], OSC_PERIOD) for tap in range(TAPS)}
     errors = skew.tap_errors(tap_instants, TAP_SPACING)
     for tap, error in errors.items():

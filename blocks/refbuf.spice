@@ -15,16 +15,13 @@ xi4_p tap4_b tap4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 xi12_n tap12_b tap12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, about 1.5 fF on the tap
 xi12_p tap12_b tap12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet
 
-* track window: trk_p = tap12 and not ref
-* The window ends on the reference edge through a copy of the aux tap path (tri-state inverter
-* onto a bus, then the sampler clock nand2_4), so the main hold has the aux hold's gates and
-* edges. Ending it on tap0 instead, as the aux tap-0 sample is, aligned the two holds within
-* 16 ps at tt and ff, but then the main sample rides on the DLL, and the whole-deck lock run
-* cannot start the DLL settled (see the design failures).
-xrd_n ref_d ref_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the reference polarity
-xrd_p ref_d ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
-cw_ref_d ref_d vss 2f $ estimated wire load
-xrep_sel ref_d vdd vss vss vdd vdd rep_bus sky130_fd_sc_hd__einvp_2
+* track window: trk_p = tap12 and not tap0
+* The window ends on tap0 through a copy of the aux tap path (tri-state inverter onto a bus,
+* then the sampler clock nand2_4), so the main and aux holds share one edge and matched gates.
+* The bus carries 5 idle tri-state outputs where the aux bus carries 15. The lighter bus moves
+* the edge earlier, which makes up for the heavier switch load on trk_n, the bootstrap turn-off
+* delay and the slower track pole of the main sampler.
+xrep_sel tap0 vdd vss vss vdd vdd rep_bus sky130_fd_sc_hd__einvp_2
 xrep_idle1 vss vss vss vss vdd vdd rep_bus sky130_fd_sc_hd__einvp_2
 xrep_idle2 vss vss vss vss vdd vdd rep_bus sky130_fd_sc_hd__einvp_2
 xrep_idle3 vss vss vss vss vdd vdd rep_bus sky130_fd_sc_hd__einvp_2
@@ -37,12 +34,6 @@ cw_rep_bus rep_bus vss 10f $ estimated wire load, as the aux bus
 cw_rep_mux rep_mux vss 3f $ estimated wire load
 cw_rep_ring rep_ring vss 8f $ estimated wire load, the aux ring clock
 cw_rep_late rep_late vss 3f $ estimated wire load
-
-* tap0 dummy
-* A copy of the replica's selected tri-state inverter, so tap0 carries the load that the DLL's
-* tap dummies on taps 1 to 15 were sized against.
-xtap0_dummy tap0 vdd vss vss vdd vdd tap0_dummy sky130_fd_sc_hd__einvp_2
-cw_tap0_dummy tap0_dummy vss 10f $ estimated wire load, as the replica bus
 
 * tap12 opens the window
 xi12d_n tap12_d tap12_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one nand2_4 input

@@ -56,21 +56,44 @@ def skew(main_instant, aux_instant, period):
     return wrap(main_instant - aux_instant, period)
 
 
-def grid_offsets(crossing_times, instants, frequency, phase):
-    """For each instant, how far the last rising crossing before it lies from the sine's ideal grid.
+def grid_offsets(crossing_times, instants, frequency, phase, falling_times=None):
+    """For each instant, how far the last crossing before it lies from the sine's ideal grid.
 
-    The ideal rising crossings of sin(2 pi f t + phase) lie at (2 pi n - phase) / (2 pi f). The
-    crossing before the instant is taken, because switching at the instant itself moves the next.
+    The ideal rising crossings of sin(2 pi f t + phase) lie at (2 pi n - phase) / (2 pi f), and
+    the falling ones half a period later. The crossing before the instant is taken, because
+    switching at the instant itself moves the next. With falling crossings given, the later of
+    the two kinds counts, which halves the distance to it, so a buffer kick a cycle earlier is
+    not read as the phase at the instant; the falling crossings' median offset from the rising
+    ones (a duty error) is removed. A stretched cycle can put the crossing a little more than
+    its spacing back, so up to 1.5 spacings are accepted; a missing crossing leaves two.
     """
-    crossing_times = np.sort(np.asarray(crossing_times, dtype=float))
     period = 1 / frequency
+    rising = np.sort(np.asarray(crossing_times, dtype=float))
+    kinds = [(rising, wrap_all(rising + phase / (2 * math.pi * frequency), period))]
+    spacing = period
+    if falling_times is not None:
+        falling = np.sort(np.asarray(falling_times, dtype=float))
+        if len(rising) == 0 or len(falling) == 0:
+            raise ValueError("no rising or no falling crossings")
+        shifted = wrap_all(falling + phase / (2 * math.pi * frequency) - 0.5 * period, period)
+        duty = wrap(float(np.median(shifted)) - float(np.median(kinds[0][1])), period)
+        kinds.append((falling, wrap_all(shifted - duty, period)))
+        spacing = 0.5 * period
     offsets = []
     for instant in instants:
-        earlier = crossing_times[crossing_times <= instant]
-        if len(earlier) == 0 or instant - earlier[-1] > period:
-            raise ValueError(f"no rising crossing within a period before {instant:.4g} s")
-        offsets.append(wrap(earlier[-1] + phase / (2 * math.pi * frequency), period))
+        best = None
+        for times, kind_offsets in kinds:
+            earlier = np.flatnonzero(times <= instant)
+            if len(earlier) and (best is None or times[earlier[-1]] > best[0]):
+                best = (times[earlier[-1]], kind_offsets[earlier[-1]])
+        if best is None or instant - best[0] > 1.5 * spacing:
+            raise ValueError(f"no crossing within 1.5 spacings before {instant:.4g} s")
+        offsets.append(float(best[1]))
     return offsets
+
+
+def wrap_all(values, period):
+    return (np.asarray(values, dtype=float) + 0.5 * period) % period - 0.5 * period
 
 
 def tap_errors(instants, spacing):

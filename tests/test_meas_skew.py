@@ -95,6 +95,43 @@ def test_grid_offsets_take_the_crossing_before():
     assert grid_offsets(crossings, [5.2 * PERIOD], FREQUENCY, phase) == pytest.approx([20e-12], abs=1e-16)
 
 
+def test_grid_offsets_of_a_stretched_cycle():
+    # the cycle before the instant lasts 1.04 periods, so its crossing lies more than a period back
+    phase = 0.0
+    crossings = list(np.arange(10) * PERIOD)
+    crossings[5] += 0.04 * PERIOD
+    instant = crossings[5] - 1e-12
+    assert grid_offsets(crossings, [instant], FREQUENCY, phase) == pytest.approx([0.0], abs=1e-16)
+    late = crossings[:5] + [crossings[5] + 12e-12] + crossings[6:]
+    assert grid_offsets(late, [late[5] + 1e-12], FREQUENCY, phase) == pytest.approx([0.04 * PERIOD + 12e-12],
+                                                                                     abs=1e-16)
+    # a missing crossing is no stretch
+    missing = crossings[:4] + crossings[5:]
+    with pytest.raises(ValueError):
+        grid_offsets(missing, [crossings[5] - 1e-12], FREQUENCY, phase)
+
+
+def test_grid_offsets_with_falling_crossings():
+    # the falling crossings run 6 ps late (a duty error), and one rising crossing is kicked 15 ps early
+    phase = 0.0
+    shift = 4e-12
+    rising = list(np.arange(20) * PERIOD + shift)
+    falling = list((np.arange(20) + 0.5) * PERIOD + shift + 6e-12)
+    rising[10] -= 15e-12
+    after_falling = falling[10] + 20e-12
+    after_kick = rising[10] + 20e-12
+    offsets = grid_offsets(rising, [after_falling, after_kick, falling[3] + 1e-12], FREQUENCY, phase, falling)
+    assert offsets == pytest.approx([shift, shift - 15e-12, shift], abs=1e-16)
+    # rising crossings alone read the kick a half period on
+    assert grid_offsets(rising, [after_falling], FREQUENCY, phase) == pytest.approx([shift - 15e-12], abs=1e-16)
+    with pytest.raises(ValueError):
+        grid_offsets(rising, [after_falling], FREQUENCY, phase, [])
+    # a missing crossing of both kinds leaves a whole period
+    with pytest.raises(ValueError):
+        grid_offsets(rising[:10] + rising[11:], [falling[10] - 1e-12], FREQUENCY, phase,
+                     falling[:9] + falling[10:])
+
+
 def test_tap_errors_against_the_grid():
     spacing = 625e-12
     instants = {0: 1.0e-9, 1: 1.0e-9 + spacing + 3e-12, 2: 1.0e-9 + 2 * spacing - 5e-12}
