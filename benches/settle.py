@@ -12,6 +12,7 @@ BENCHES = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 
 import loop  # noqa: E402
+from meas import wander  # noqa: E402
 from loop import (ADDR_HARMONIC, ADDR_LOCK_THRESHOLD, ADDR_WARM_START, FIRST_EDGE, OSC_PERIOD,  # noqa: E402
                   REF_PERIOD, ROOT, TARGET_HZ, TOP_KIT_CELLS, BenchError, raw, setting)
 
@@ -19,9 +20,12 @@ SETTLE_STEP = OSC_PERIOD / 25
 PROBE_CYCLES = 3
 SECOND_PROBE_CYCLES = 1.6
 RESET_CYCLES = 1
-SETTLE_CYCLES = 38
+# Lock comes at cycle 22 and the logic holds the acquisition gear 16 cycles more, so the run
+# ends 12 cycles after the gear drop.
+SETTLE_CYCLES = 50
 LOCK_THRESHOLD = 16
 START_ERROR_DEG = 30.0
+PROBE_SPREAD_DEG = 30.0
 SETTLED_SAMPLES = 10
 SETTLED_DEG = 2.0
 
@@ -101,6 +105,30 @@ def lock_detected(data, vdd):
     return float(time[mode[0]]) if len(mode) else None
 
 
+def oscillator_phases(data, found):
+    """The behavioural oscillator's phase in degrees at each sample's hold.
+
+    The sampler's tracked phase is fitted over the two periods before the hold, and the aux
+    sampler's mode and tap changes move that fit by up to 4 degrees while the oscillator and
+    the held voltage do not move, so the settled figures read the oscillator's own phase node.
+    """
+    time = data["time"]
+    phase = data["v(xtop.xvco.phase)"]
+    holds = np.array([s["time"] for s in found], dtype=float)
+    if len(holds) == 0 or np.any(holds < time[0]) or np.any(holds > time[-1]):
+        raise BenchError("a sample lies outside the run")
+    return [float(value) for value in np.degrees(np.interp(holds, time, phase)) % 360.0]
+
+
+def oscillator_zero(probes):
+    """The oscillator phase at which the main sampler holds zero, from (data, samples) of the probe runs."""
+    phases, held = [], []
+    for data, found in probes:
+        phases += oscillator_phases(data, found)
+        held += [s["held"] for s in found]
+    return wander.hold_response(phases, held)[1]
+
+
 def settled_from(phases, bound):
     """First index from which every phase stays within bound of the mean of the last few."""
     final = float(np.mean(phases[-3:]))
@@ -125,7 +153,7 @@ def main():
     includes = [fit, BENCHES / "behavioural/vco_behav.spice", settle_top(work), top_cells]
     start_vctrl = vctrl + (TARGET_HZ - freq) / gain
     initial = {"xtop.vctrl": start_vctrl, "xtop.vc1": start_vctrl, "xtop.xvco.phase": 0.0}
-    initial.update(loop.dll_start_state(dll["control"], vdd))
+    initial.update(loop.dll_settled_state(dll["prerun"], FIRST_EDGE))
 
     # probes, logic in reset: where the samples fall, then the sampler's lag from a second start
     registers = loop.register_sources([], ADDR_HARMONIC, PROBE_CYCLES, PROBE_CYCLES, vdd)
@@ -134,30 +162,37 @@ def main():
                                                        PROBE_CYCLES, logic), PROBE_CYCLES)
     first = loop.samples(data, vdd, PROBE_CYCLES * REF_PERIOD)
     loop.print_samples(first, "settling first probe run")
+    probes = [(data, first)]
     kicks = loop.start_kicks(data, vdd, dll)
     hold_shift = dll["tap0_slope"] * (kicks["dll_lock"] - kicks["dll_held"])
     for sample in first:
         sample["moved"] = (-loop.drift_correction(data, start_vctrl, gain, sample["time"])
                            + 360.0 * hold_shift / OSC_PERIOD)
     estimate = loop.circular_mean([s["estimate"] + s["moved"] for s in first])
-    phase0 = math.radians(START_ERROR_DEG - estimate)
+    # The second probe must sample well away from the first, or the sampler's lag cannot be fitted.
+    near = abs(loop.wrap(estimate - START_ERROR_DEG)) < PROBE_SPREAD_DEG
+    target = -START_ERROR_DEG if near else START_ERROR_DEG
+    phase0 = math.radians(target - estimate)
     initial["xtop.xvco.phase"] = phase0 % (2 * math.pi)
-    initial["xtop.xdll.vctl"] = kicks["dll_lock"] - kicks["dll"]
-    print(f"settling first probe run: the start kicks the DLL's vctl by {kicks['dll'] * 1e3:.1f} mV and the DLL "
-          f"holds still at {kicks['dll_lock']:.4f} V, where the runs that follow start it; samples about "
-          f"{estimate:.1f} degrees from the held zero there")
+    print(f"settling first probe run: the DLL's vctl moves {kicks['dll'] * 1e3:.1f} mV by the second tap0 edge "
+          f"from its pre-run state, and would hold still at {kicks['dll_lock']:.4f} V; samples about "
+          f"{estimate:.1f} degrees from the held zero")
 
     data = run_deck(work, "settle_probe2", settle_deck("leanlock settling bench: second probe of the start phase",
                                                         work, header, netlist, includes, vdd, registers, initial,
                                                         SECOND_PROBE_CYCLES, logic), SECOND_PROBE_CYCLES)
     second = loop.samples(data, vdd, SECOND_PROBE_CYCLES * REF_PERIOD)
     loop.print_samples(second, "settling second probe run")
+    probes.append((data, second))
+    zero = oscillator_zero(probes)
     refined = loop.refine_start(first, second)
     phase0 -= math.radians(refined["error_deg"] - START_ERROR_DEG)
     initial["xtop.xvco.phase"] = phase0 % (2 * math.pi)
     print(f"settling probe runs: the sampler holds zero at a tracked phase of {refined['lag']:.1f} degrees; the "
           f"second probe sampled {refined['error_deg']:.1f} degrees from it, so the oscillator starts "
           f"{math.degrees(phase0 % (2 * math.pi)):.1f} degrees on")
+    print(f"settling probe runs: the sampler holds zero at an oscillator phase of {zero:.1f} degrees, from which "
+          "the settling run's phases are read")
 
     # settling run: reset, lock threshold and warm start written, pull-in, lock
     writes = [(RESET_CYCLES, ADDR_WARM_START, 0x10 | code), (RESET_CYCLES + 1, ADDR_LOCK_THRESHOLD, LOCK_THRESHOLD)]
@@ -167,7 +202,9 @@ def main():
                     SETTLE_CYCLES)
 
     end = SETTLE_CYCLES * REF_PERIOD
-    found = loop.with_lag(loop.samples(data, vdd, end), refined["lag"])
+    found = loop.samples(data, vdd, end)
+    for sample, phase in zip(found, oscillator_phases(data, found)):
+        sample["phase"] = loop.wrap(phase - zero)
     loop.print_samples(found, "settling run")
     phases = [s["phase"] for s in found]
     ref_edges = loop.reference_edges(data, vdd)

@@ -14,6 +14,14 @@ xr_bottom mid vc1 vss sky130_fd_pr__res_high_po w=1.41 l=24.8 $ 6 kohm, shorted 
 xbypass_n mid gear vc1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ carries the low end of the range
 xbypass_p mid gear_n vc1 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ bypass under 200 ohm (3 % of the half) at mid-rail
 
+* bypass charge dummies
+* Without them the bypass channels left about 25 fC in the filter at each gear change, a vc1
+* step of 0.7 mV that the normal gear takes hundreds of ns to pull out. Dummies of the same size
+* on vc1, gated in antiphase, take that charge back at any vctrl. On mid they would have to
+* match the bypass edges, and the charge left there reaches vctrl directly.
+xdummy_n vc1 gear_n vc1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as xbypass_n
+xdummy_p vc1 gear vc1 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ as xbypass_p
+
 * capacitors
 xc1_1 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.07 pF unit, 16 make C1 = 33 pF
 xc1_2 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ C1 unit

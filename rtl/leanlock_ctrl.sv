@@ -24,6 +24,7 @@ module leanlock_ctrl
   parameter int LOSS_RUN = 4,
   parameter int MAX_ATTEMPTS = 8,
   parameter int CAL_LIMIT = 8192,
+  parameter int GEAR_HOLD = 16,
   parameter logic [3:0] START_CODE = 4'd8
 ) (
   input  logic       clk,
@@ -159,6 +160,7 @@ module leanlock_ctrl
   logic [1:0]  low_end_hits, high_end_hits;
   logic [13:0] cal_timer;
   logic [3:0]  code;
+  logic [4:0]  gear_hold;
 
   // Decode and correction
   logic              decode_valid;
@@ -299,6 +301,7 @@ module leanlock_ctrl
       high_end_hits <= '0;
       cal_timer     <= '0;
       code          <= START_CODE;
+      gear_hold     <= '0;
       harmonic      <= '0;
       decode_done   <= 1'b0;
       locked        <= 1'b0;
@@ -375,6 +378,17 @@ module leanlock_ctrl
         end
       end
 
+      // Acquisition gear hold after lock
+      // A lock from a short zero-code run is declared while the pull-in transient still sits in
+      // vc1, and the normal gear integrates it out four times slower. Holding the gear for
+      // GEAR_HOLD cycles lets the loop finish settling before the gear drops.
+      if (state == PULL_IN && state_next == TRACK)
+        gear_hold <= 5'(GEAR_HOLD);
+      else if (state_next == PRESET || state_next == SWEEP || state_next == PULL_IN || state_next == FAIL)
+        gear_hold <= '0;
+      else if (gear_hold != '0)
+        gear_hold <= gear_hold - 5'd1;
+
       // Lock flag
       if (state == PULL_IN && state_next == TRACK && override_enable)
         locked <= 1'b1;
@@ -445,7 +459,8 @@ module leanlock_ctrl
       // one cycle in SLOW_DIVIDE. At full rate the stop came 4 to 9 MHz past the harmonic, more
       // than the gear pulls in within PULL_IN_LIMIT.
       sweep     <= state_next == SWEEP && ((sweep_run < 3'(SLOW_RUN) && !sweep_slow) || sweep_tick == '0);
-      gear      <= state_next == PRESET || state_next == SWEEP || state_next == PULL_IN;
+      gear      <= state_next == PRESET || state_next == SWEEP || state_next == PULL_IN
+                   || (GEAR_HOLD > 0 && state == PULL_IN && state_next == TRACK) || gear_hold > 5'd1;
       mode      <= state_next == RING_RESET || state_next == TAP_SELECT
                    || state_next == TAP_ARM || state_next == TAP_CAPTURE;
       ring_rst  <= state_next == RING_RESET;

@@ -23,6 +23,7 @@ ADDR_HARMONIC = 7
 
 SWEEP_STATE = 2
 SWEEP_GAP = 4
+GEAR_HOLD = 16
 
 
 class Plant:
@@ -317,6 +318,28 @@ async def failed_pull_in_moves_the_code_up_with_a_preset(dut):
     assert int(dut.locked.value) == 1 and int(dut.band.value) == 9
     assert await read_register(dut, ADDR_HARMONIC) == 0x80
     assert recorder.faults == []
+
+
+@cocotb.test()
+async def gear_drops_a_fixed_time_after_lock(dut):
+    plant = Plant(dut, lambda band: 0)
+    await reset(dut)
+    cocotb.start_soon(plant.run())
+    await wait_for(dut, "mode", 1, 400)
+
+    # Lock is taken on the edge before mode rises, and the gear drops GEAR_HOLD edges after it.
+    assert int(dut.gear.value) == 1
+    edges = 1
+    while int(dut.gear.value):
+        await RisingEdge(dut.clk)
+        await Timer(1, unit="ns")
+        edges += 1
+        assert edges <= 2 * GEAR_HOLD, "the gear never dropped"
+    assert edges == GEAR_HOLD
+    for _ in range(20):
+        await RisingEdge(dut.clk)
+        await Timer(1, unit="ns")
+        assert int(dut.gear.value) == 0
 
 
 @cocotb.test()

@@ -62,6 +62,22 @@ stated otherwise.
   probe pulled the start down 120 mV with the search's gain. The residual left the run at ff
   ramping 1.4 to 3.5 degrees a cycle and the held voltage at 181 mV, over the 150 mV row, so the
   candidate was not taken in and the single-slice oscillator stays.
+- **Flat tuning curve, band search walking one code at a time (open).** Sizing the two slices
+  16 and 15 fingers made the gain at 3.2 GHz flat (175 to 188 MHz/V at ff), and the model's ff
+  bandwidth fell to 4.06 MHz, but the acquisition run then took 24.8 us at tt and 29.2 us at ff.
+  Scaled to 11 and 10 fingers (88 to 151 MHz/V) it took 36.1 us at tt, with two cal_fail
+  starts, and 51.6 us at ss. The slow starts move up one code after another, which the logic
+  does after a sweep with no stop or a pull-in that does not lock (3.1 us a code at tt, less
+  than a full sweep). The pull-in rule counts on a higher gain lower on the next code's curve,
+  which the single-slice oscillator has (255 to 287 MHz/V near the bottom of vctrl at tt, and
+  11 to 14 us of acquisition) and a flat curve does not.
+  Neither candidate was taken in (records bandwidth, attempts 2 and 3).
+- **Held slope read from eight phases.** The model bench's sampler run puts the oscillator
+  12.5 MHz above 3.2 GHz, so its 24 samples fall on eight phases, three at a time. At ff the held
+  curve is flat near plus and minus 243 mV and steep at the crossing, and the three-harmonic fit
+  gave 369, 382 and 406 mV/rad for oscillators whose buffer swing differed by under 0.2 %. The
+  406 mV/rad run stopped on the track gain check (1.277 against at most 1.2). Not changed here,
+  since the sampler run is outside the oscillator.
 
 ## Divider
 
@@ -211,6 +227,25 @@ stated otherwise.
 - **Step times in PWL sources.** A phase step of 3.5 ps on edges 200 ns into the run needs more
   than the six digits the loop decks write; at six digits the edges land on 0.1 ps, a few percent
   of the step. The step run writes its sources with ten.
+- **Settling phase read from a disturbed fit.** The settling bench read each sample's phase
+  from a sinusoid fitted to the tracked voltage over the two periods before the hold. When the
+  logic switched the comparator to the aux sampler, and again at the first tap capture, that fit
+  moved by 2 to 4 degrees while the oscillator's phase at the hold and the held voltage did not,
+  so the clean-clone spreads of 3.21 degrees at tt and 4.57 at ff read 4.44 and 6.78 on the
+  oscillator's phase node. The settled figures now read the behavioural oscillator's phase node.
+- **Gear dropped in the middle of the pull-in.** With lock_threshold 16 the gear dropped 17
+  cycles into a 30-degree pull-in, with vc1 1.5 to 2.9 mV below its lock value, and the normal
+  gear integrates four times slower, so the phase walked 8 to 13 degrees after the drop. The
+  logic now holds the acquisition gear 16 cycles after lock (GEAR_HOLD). The tail of the filter
+  zero still moves the phase 0.23 degrees a cycle after the drop at tt (settle_phase attempt 2).
+- **Bypass charge at each gear change.** The bypass switches left a vc1 step of -0.84 mV when the
+  gear rose and +0.73 mV when it dropped (filter alone, tt). Dummies on vc1 gated in antiphase
+  take the charge back. Dummies on mid as well made the kick on vctrl five times larger, because
+  they switch while the bypass pfet still holds mid and their charge then reaches vctrl.
+- **Second probe on the first probe's phase.** With the DLL started settled, the first probe at
+  ss sampled 27 degrees from the held zero, so the second probe, aimed at 30 degrees, sampled
+  within 2 degrees of it and the sampler's lag could not be fitted. The second probe now aims at
+  -30 degrees when the first lands within 30 degrees of the start target.
 
 ## DLL
 
@@ -253,14 +288,25 @@ stated otherwise.
   complementary pair is kept.
 - **MIM tap dummies against gate loads.** At ss taps 1 to 15 came about 3 ps late against tap0
   on top of the line error (tap error 12.4 ps, limit 12): their dummies are MIM capacitors,
-  11.5 % heavier at the ss corner, while tap0's extra load is gates (open).
+  11.5 % heavier at the ss corner, while tap0's extra load is gates. The dummies are gate copies
+  now (an idle einvp_2 and a buf_2), and tap 1 sits 0.7 ps off at ss (tap error 10.1 ps, dll
+  bench, schematic, run build/work/dll4/A_ss).
 
 - **DLL offset at the crossings (open).** At fast_hot_low, slow_low_passives and fast_high_passives
-  the line settles steadily -16.8, -15.0 and +10.5 ps off one reference period, outside the
-  bench's 10 ps lock window, so the dll bench reports no lock there (schematic, crossings runs
-  after the CI run of 20 December). The offset changes sign between crossings, so it is the
+  the line settles steadily +16.8, +15.0 and -10.5 ps off one reference period (positive when
+  long), outside the bench's 10 ps lock window, so the dll bench reports no lock there
+  (schematic, crossings runs after the CI run of 20 December, and again with the gate-copy tap
+  dummies). The offset changes sign between crossings, so it is the
   detector and pump's static offset moving with corner and temperature, not a fixed error that a
   trim could take out. Listed under the crossings row until the detector is mended.
+- **Pump offset that follows vctl.** In a scratch deck of the pump alone, with equal detector
+  pulses and vctl held, the charge per cycle amounts to +1.6, +6.7 and +18.1 ps of line offset
+  at 0.4, 0.89 and 1.2 V at tt (schematic, build/work/dll4/pump). Each vctl switch leads its idle
+  switch by one inverter, so a pair is make-before-break as a pulse starts and break-before-make
+  as it ends, and the current divides over those intervals by the switches' overdrive against pu
+  or pd. Smaller switches left the offset within 2 ps, wider ones or a doubled current made it
+  worse, and drives that make both edges alike flattened it over vctl but added a constant 28 to
+  45 ps (open, see the fourth dll_tap_error attempt).
 
 ## Model
 
@@ -308,6 +354,14 @@ stated otherwise.
   pump's DC sweeps, for its ladder alone. Its latches sent every sweep point into gmin stepping,
   which took 9.5 of the bench's 20 minutes at ff. The ladder now has an operating-point run of
   its own, and the sweeps run in seconds.
+- **Trip point sweeps at ff.** The reference buffer's trip point came from a 1 mV sweep over the
+  whole supply, and at ff (-40 C) every one of its 1,891 points fell back on gmin stepping, 144 s
+  of the bench in the clean-clone CI run; the DLL lead-in's 0.5 mV sweep did the same on 1,391 of
+  its points. Both now find the crossing on a 10 mV grid and then sweep only the 30 mV around it on
+  the original grid. At ff every figure the bench prints and both noise spectra came out as in
+  the CI run, and the reference run took 21 s (model bench on the committed blocks, run
+  build/work/citime/private_model_ff); the tt trip points are unchanged as well (run
+  build/work/citime/final_model).
 
 ## Reference buffer and sampling skew
 
@@ -336,7 +390,11 @@ stated otherwise.
 - **Line search against the skew run.** At the control found by the bench's line search (DLL
   alone, control held), the skew run's line measured 10.012 to 10.027 ns over the corners, which
   puts 1 to 1.7 ps a tap of slope on the tap instants (tap_instant missed, see its attempts
-  record). Loading the search's taps with their real inputs closed only part of the gap.
+  record). Loading the search's taps with their real inputs closed only part of the gap. The
+  rest was the search's start: from rest the first pulse crosses the line about 17 ps faster
+  than one that follows another, while the starving bias settles under the line's edges. The
+  fine search now starts with a pulse in flight, as the skew run does, and the skew run's line
+  is within 1.1 to 4.2 ps of 10 ns.
 - **Held swing read as the tracked swing.** The held voltage is about 0.78 of the hold node's
   tracked swing at tt (held gain 177 to 216 mV against 246 mV tracked), so reading the phase as
   the arcsine of held over tracked put a sample at -43 degrees that was at -81. The start is now
@@ -348,7 +406,8 @@ stated otherwise.
   ten cycles at tt, and tap0 moved 49 ps later. The main track window ends on tap0, so the loop
   carried the oscillator about 45 degrees against the reference grid (lock_wander 32.3 degrees)
   while every sample stayed inside the zero window. The settling run shows the same ringing,
-  settled by about cycle 30.
+  settled by about cycle 30. With the DLL pre-run below, the loop bench's DLL control moved
+  -0.06, +1.37 and +0.05 mV at tt, ss and ff (record sampling_skew, attempt 3).
 - **Slow integral path in the settling run (open).** After the acquisition gear drops, vc1
   charges through the 12 kohm zero resistor into 33 pF (about 400 ns), and the phase still moved
   0.6 degrees a cycle 150 ns later, so the settling run's last ten samples span 4.9 degrees.
@@ -360,6 +419,21 @@ stated otherwise.
   twelve cycles and tap0 moved with it, and the main hold with tap0. The replica chain is now
   driven from the restored reference, so the hold ends on the reference edge through the same
   gates, and the skew is back to about one tap (tt -563 ps, record sampling_skew, attempt 2).
+  The loop and settle benches now start the DLL from a pre-run of its own (bias, refbuf and tap
+  loads, 20 cycles from the bisected control with a pulse in flight), every node of it carried
+  into the whole-deck runs, and the hold is on tap0 again (record sampling_skew, attempt 3).
+- **Crossing read too strict.** The ff skew run stopped with "no rising crossing within a period
+  before" the tap-0 instant: the main switch and the dummy had stretched that buffer cycle to
+  325 ps, so the crossing before the instant lay more than 312.5 ps back. The read now accepts
+  1.5 spacings, which a missing crossing still exceeds.
+- **Buffer kick read a cycle on.** With the hold on tap0 the ff run read tap 13 17 ps off: its
+  instant fell just before an on-grid crossing, and the rising crossing a cycle earlier had been
+  kicked by the main window opening at tap 12. The buffer's phase is now read from the last
+  crossing of either kind, at most half a cycle back, with the falling crossings' duty offset
+  removed.
+- **Arming flop lost at the skew run's start.** At ss the quadrature run's vctl fell 736 mV in
+  4.7 ns: only the slave latch of the arming flip-flop was set, its master came up low and the
+  start switch emptied vctl. Both latches are now set.
 
 ## Aux sampler and comparator
 
