@@ -243,15 +243,15 @@ run once at tt outside the configuration.
        +-26 ps that the decoder table allows. Only the true-lock pattern was read in a loop, and
        it decodes as i = 0 at any skew.
      - high
-     - refbuf ends the main track window through a copy of the aux tap path (tri-state inverter onto a bus, the sampler clock nand2_4 and inv_8). Ending it on tap0 met the skew at tt and ff, but the main hold then follows the DLL, and the short whole-deck run cannot start the DLL settled, so the chain is driven from the reference edge for now.
-     - Skew bench, row ``sampling_skew`` at every corner (pending: about one tap with the hold on the reference edge; -13.1 and +15.7 ps at tt and ff with the hold on tap0). The model's calibration run uses the budget's worst skew, not the measured one.
+     - refbuf ends the main track window on tap0 through a copy of the aux tap path (tri-state inverter onto a bus with five idle outputs, the sampler clock nand2_4 and inv_8). The main hold then follows the DLL, so the loop and settle benches start the DLL from a pre-run of its own with its real tap loads, which holds its control within 1.4 mV over the whole-deck run.
+     - Skew bench, row ``sampling_skew`` at every corner: met at tt and ff, missed at ss (pending, three attempts), because the copy's lighter bus saves a gate delay that grows at ss. The model's calibration run uses the budget's worst skew, not the measured one.
    * - V2
      - The calibration path was signed off nowhere on transistors. The aux bench failed under
        signoff (kit cells missing from the netlist) and, run outside it at tt, read 16 of 16 taps
        wrong at 3.1 and 3.3 GHz; the dll bench was not in the configuration.
      - high
      - The aux bench carries the kit cells it uses and reads its expected codes from the same run's measured hold instants, gain and thresholds; the aux sampler's nfets are low-threshold, so a moving input is held at the right common mode. The dll bench loads every tap with the measured input capacitance of its aux cells and the real refbuf.
-     - Rows ``aux_wrong_codes``, ``dll_tap_error`` and ``dll_lock`` at every corner. ``dll_lock`` is met (44, 61 and 38 cycles at tt, ss and ff). ``dll_tap_error`` is met at tt and ff and misses at ss by 0.4 ps, and ``aux_wrong_codes`` gives 8 at tt and 32 at ss with no figure at ff, because the held common mode moves with the input phase (both pending with three attempts).
+     - Rows ``aux_wrong_codes``, ``dll_tap_error`` and ``dll_lock`` at every corner. ``dll_lock`` is met (44, 61 and 38 cycles at tt, ss and ff). ``dll_tap_error`` is met at every corner since the dummies on taps 1 to 15 are gate copies, and ``aux_wrong_codes`` gives 8 at tt and 32 at ss with no figure at ff, because the held common mode moves with the input phase (both pending with three attempts).
    * - V3
      - The transistor run was not in lock: at tt the held voltage sat at +53 to +85 mV and was
        still pulling in, and at ss and ff the run started on the falling crossing.
@@ -269,13 +269,13 @@ run once at tt outside the configuration.
        band's fine range fell to 54 MHz at slow-cold, and the varactor node put 8 mV at 6.4 GHz
        onto vctrl.
      - medium
-     - Built and run: AC-coupled varactor gates in two biased slices behind a decoupled tuning node (gain spread at most 1.54 at tt, ss and ff, 6.4 GHz on vctrl under 4 mV). Not taken in, because its gate bias settles so slowly that the whole-deck run drifts 16 MHz in its first 150 ns.
+     - Built and run: AC-coupled varactor gates in two biased slices behind a decoupled tuning node, with a fast gate bias. Sized flat at 190 MHz/V (spread 1.56, 1.76 and 1.05 at tt, ss and ff) it meets the tuning-curve row, but the ff bandwidth stays over 4 MHz and the band search walks one code at a time, so acquisition passes 20 us; sized at 140 MHz/V acquisition takes 36 to 52 us. Not taken in (bandwidth attempts 2 and 3).
      - vco bench prints each band's gain at its 3.2 GHz point and ``gain_spread``; the model's ``bandwidth`` and ``phase_margin`` rows at every band that holds 3.2 GHz; pending row ``vco_tuning_curve``.
    * - V6
      - The settling run's DLL and aux were an unfitted Verilog stand-in whose sixteen reads at
        3.2 GHz were all low.
      - high
-     - The settle bench carries the DLL and aux on transistors; the stand-in is removed.
+     - The settle bench carries the DLL and aux on transistors, started settled from the DLL pre-run; the stand-in is removed.
      - settle bench at every corner, rows ``settle_start``, ``settle_phase`` and ``settle_lock``; its log prints the CPU time and each block's netlist.
    * - V7
      - This table said S5 was not built while the logic already had the longer pull-in limit.
@@ -299,14 +299,14 @@ Review of the changed plan
      - With the DLL and aux as a stand-in the settling run stays pending; on transistors a full
        settling run with a 64-cycle lock count takes about 62 minutes a corner.
      - high
-     - The settle bench starts inside the zero window with lock_threshold 16 and the DLL at its settled control, and runs 38 cycles as a bench of its own.
+     - The settle bench starts inside the zero window with lock_threshold 16 and the DLL settled, and runs 50 cycles as a bench of its own. The logic keeps the acquisition gear 16 cycles after lock, and dummy switches on vc1 take back the bypass charge at the gear change.
      - settle bench CPU time at every corner (README, sign-off run).
    * - W2
      - The main track-and-hold loaded the shared buffer only from tap 12 to the reference edge,
        moving its crossings by about 15 ps for taps 12 to 15.
      - high
      - An antiphase dummy track-and-hold in sspd, four times wider, holds the buffer's load while the main one holds.
-     - Skew bench: every tap's instant with sspd and aux on one buffer, row ``tap_instant`` (pending: the DLL line in the skew run is longer than its line search found; the buffer's own share is within 3 ps at tt and ff).
+     - Skew bench: every tap's instant with sspd and aux on one buffer, row ``tap_instant`` at every corner (met since the line search starts with a pulse in the line, as the skew run does).
    * - W3
      - The tables took the comparator's amplitude as the buffer's 255 to 345 mV, while the aux
        bench measured 213 mV held from a 300 mV source.
@@ -322,5 +322,5 @@ Review of the changed plan
      - Extra loads on taps 0, 2, 4 and 12 could slow their line stages (already handled in part:
        every tap has its own buffer).
      - low
-     - Every tap carries its real load in the dll bench. Since the main hold runs from the reference, tap0 carries a dummy copy of the replica's tri-state inverter in refbuf, and tap16 copies of tap0's gates, so the two detector clocks see the same load.
-     - dll bench: every tap's error with its measured load (6.8, 12.4 and 3.6 ps worst at tt, ss and ff).
+     - Every tap carries its real load in the dll bench. tap0 drives the replica's selected tri-state inverter in refbuf, taps 1 to 15 carry gate copies of tap0's outside load, and tap16 copies of tap0's gates, so the two detector clocks see the same load.
+     - dll bench: every tap's error with its measured load, row ``dll_tap_error``.

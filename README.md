@@ -22,12 +22,11 @@ CK pair and four quadrature phases.
  bias ──► every block
 ```
 
-The main track window ends on the reference edge through a copy of the aux tap path (the aux
-multiplexer's tri-state inverter, its bus and the sampler clock gate), and an antiphase dummy
-track-and-hold keeps the oscillator buffer's load the same at every tap. Ending the window on
-tap 0 instead, as the aux tap-0 sample does, aligned the two samplers within 16 ps at tt and ff,
-but the short whole-deck lock run cannot start the DLL settled, so that change waits for a DLL
-pre-run in the loop bench (`doc/attempts/sampling_skew-2.md`).
+The main track window ends on DLL tap 0 through a copy of the aux tap path (the aux
+multiplexer's tri-state inverter, its bus and the sampler clock gate), so both samplers hold on
+the same edge through matched gates, and an antiphase dummy track-and-hold keeps the oscillator
+buffer's load the same at every tap. The main sampling instant therefore rides on the DLL, and
+the loop and settle benches start the DLL settled from a pre-run of its own.
 
 ## Results
 
@@ -90,7 +89,9 @@ at tt (schematic, the loop bench's transistor runs of the first loop), so settli
 specification's two-run form is used at every corner, as two benches that share the cores:
 
 1. The `loop` bench runs the whole deck on transistors. An oscillator run finds the bank code
-   and vctrl for 3.2 GHz, a DLL line run finds the DLL control for one reference period, and two
+   and vctrl for 3.2 GHz, a DLL line run finds the DLL control for one reference period, a
+   pre-run of the DLL with its bias, refbuf and tap loads settles the line from that control
+   (its end state starts every later run, so tap 0 and the main hold stand still), and two
    probe runs place the start from the waveforms themselves (the held voltage against the
    tracked phase of the sampler), with the vctrl kick of the tank's start taken off. Then
    eighteen reference cycles run with the logic's lock-state levels held by the bench; the loop
@@ -103,7 +104,8 @@ specification's two-run form is used at every corner, as two benches that share 
    in Icarus through d_cosim; only the oscillator (a phase integrator fitted to that corner's
    oscillator run) and the divider (its input load) are behavioural. It starts about 30 degrees
    off lock inside the comparator's zero window, with the DLL at its settled control and
-   lock_threshold written to 16 through the register port, and runs 38 cycles. The logic's
+   lock_threshold written to 16 through the register port, and runs 50 cycles. The settled
+   phase is read from the behavioural oscillator's phase node. The logic's
    DLL wait is cut to 3 cycles in the bench's own compile of the RTL (`iverilog -P`), because
    the DLL starts settled; the product keeps its 128 cycles.
 
