@@ -257,7 +257,7 @@ run once at tt outside the configuration.
        still pulling in, and at ss and ff the run started on the falling crossing.
      - high
      - The loop bench places the start from two probe runs (held voltage against the sampler's tracked phase), takes off the vctrl kick of the tank's start, prints every cycle's held voltage, and runs eighteen cycles so that the last ten follow the loop's move from the held zero to its own equilibrium.
-     - Rows ``loop_start`` (start within 5 degrees) and ``loop_held`` (held voltage inside +-150 mV), met at every corner; ``lock_typical`` met at tt (1.79 degrees over the last ten of eighteen cycles); ``lock_corners`` pending at ss and ff (see its attempts).
+     - Rows ``loop_start`` (start within 5 degrees) and ``loop_held`` (held voltage inside +-150 mV), met at every corner; ``lock_typical`` met at tt (6.00 degrees over the last ten of eighteen cycles, with the DLL pre-run); ``lock_corners`` pending at ss and ff (10.53 and 11.76 degrees, see its attempts).
    * - V4
      - The logic waited 32 cycles for the DLL, which took 46 at tt; with V1's fix the main
        sampling instant rides on the DLL.

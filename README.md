@@ -32,8 +32,8 @@ the loop and settle benches start the DLL settled from a pre-run of its own.
 
 Every figure is from the schematic (transistors with estimated wire loads; nothing is drawn yet)
 or from the model fitted to schematic block runs, as the last column says. All come from one
-clean-clone run of `.ci/run` with an empty HOME, started at 22:54 on 20 December on commit
-c88b8a3 (the "CI run"), unless the row says otherwise. The corners are tt (1.8 V, 27 C), ss
+clean-clone run of `.ci/run` with an empty HOME, started at 04:48 on 21 December on commit
+2f70469 (the "CI run"), unless the row says otherwise. The corners are tt (1.8 V, 27 C), ss
 (1.71 V, 125 C, high passives) and ff (1.89 V, -40 C, low passives).
 
 | Row | Limit | tt | ss | ff | Run |
@@ -44,35 +44,35 @@ c88b8a3 (the "CI run"), unless the row says otherwise. The corners are tt (1.8 V
 | quadrature | at most 3 degrees | 2.44 | 2.00 | 2.71 | divider bench, worst of 10 mismatch samples, clock from a copy of the oscillator's divider buffer loads |
 | quadrature_crossings (own row) | at most 3 degrees | | 2.60 at -40 C, 2.00 at 125 C | 2.87 at -40 C, 2.13 at 125 C | divider bench at 1.71 V, 10 samples |
 | reference_spur | at most -40 dBc | -105.4 | -97.8 | -105.4 | detector bench, oscillator gain from the same run |
-| power | at most 36 mW at tt | 17.61 | | | loop bench, transistor run |
-| aux_power_stretch | at most 1.5 mW (stretch) | 0.481 | | | loop bench, transistor run |
-| lock_typical | at most 10 degrees | 1.79 | | | loop bench, eighteen-cycle transistor run |
-| lock_corners | at most 10 degrees | 1.79 | 11.68 (missed) | 19.20 (missed) | loop bench, eighteen-cycle transistor run |
-| loop_start (own row) | at most 5 degrees | 1.86 | 1.63 | 1.29 | loop bench, transistor run |
-| loop_held (own row) | at most 150 mV | 68.8 | 38.6 | 141.1 | loop bench, eighteen-cycle transistor run |
-| model_agreement | at most 20 % | 0.77 | 4.27 | 1.40 | loop bench, reference step run against the model |
-| settle_start (own row) | at most 150 mV | 54.6 | 48.6 | 95.4 | settle bench |
-| settle_phase (own row) | at most 2 degrees | 3.21 (missed) | 1.82 | 4.57 (missed) | settle bench |
+| power | at most 36 mW at tt | 17.64 | | | loop bench, transistor run |
+| aux_power_stretch | at most 1.5 mW (stretch) | 0.524 | | | loop bench, transistor run |
+| lock_typical | at most 10 degrees | 6.00 | | | loop bench, eighteen-cycle transistor run |
+| lock_corners | at most 10 degrees | 6.00 | 10.53 (missed) | 11.76 (missed) | loop bench, eighteen-cycle transistor run |
+| loop_start (own row) | at most 5 degrees | 1.81 | 0.14 | 2.39 | loop bench, transistor run |
+| loop_held (own row) | at most 150 mV | 64.1 | 31.4 | 65.4 | loop bench, eighteen-cycle transistor run |
+| model_agreement | at most 20 % | 1.62 | 3.13 | 1.68 | loop bench, reference step run against the model |
+| settle_start (own row) | at most 150 mV | 86.3 | 77.4 | 96.5 | settle bench |
+| settle_phase (own row) | at most 2 degrees | 3.11 (missed) | 2.04 (missed) | 1.89 | settle bench, last ten of fifty samples on the oscillator's phase node |
 | settle_lock (own row) | cycle 1 to 30 | 22 | 22 | 22 | settle bench |
-| bandwidth | 1 to 4 MHz, every band | 4.67 (missed) | 0.84 (missed) | 5.37 (missed) | model bench, worst band |
-| phase_margin | at least 50 degrees | 56.1 | 54.8 | 57.5 | model bench, worst band |
-| jitter | at most 1.5 ps (stretch 1.2) | 0.66 | 0.66 | 0.48 | model bench, an estimate from .noise and the impulse sensitivity |
-| acquisition | at most 20 us | 14.07 | 11.01 | 10.86 | model bench, RTL around the plant |
+| bandwidth | 1 to 4 MHz, every band | 4.63 (missed) | 0.85 (missed) | 5.60 (missed) | model bench, worst band |
+| phase_margin | at least 50 degrees | 56.7 | 55.1 | 57.6 | model bench, worst band |
+| jitter | at most 1.5 ps (stretch 1.2) | 0.66 | 0.65 | 0.46 | model bench, an estimate from .noise and the impulse sensitivity |
+| acquisition | at most 20 us | 13.74 | 11.21 | 10.54 | model bench, RTL around the plant |
 | false_locks | 0 | 0 | 0 | 0 | model bench, RTL around the plant, 16 codes x 32 phases |
 | logic_bench | 0 | 0 | | | logic bench, RTL around the plant |
 | logic_reset | 0 | 0 | | | logic bench, reset test in Icarus |
-| dll_tap_error (own row) | at most 12 ps | 6.8 | 12.4 (missed) | 3.6 | dll bench |
-| dll_lock (own row) | at most 96 cycles | 44.2 | 61.2 | 38.2 | dll bench |
+| dll_tap_error (own row) | at most 12 ps | 5.6 | 9.8 | 3.6 | dll bench |
+| dll_lock (own row) | at most 96 cycles | 45.2 | 60.2 | 37.2 | dll bench |
 | aux_wrong_codes (own row) | 0 | 8 (missed) | 32 (missed) | no figure (missed) | aux bench |
-| sampling_skew (own row) | -26 to 26 ps | -567 (missed) | -645 (missed) | no figure (missed) | skew bench |
-| tap_instant (own row) | at most 12 ps | 16.0 (missed) | 18.6 (missed) | no figure (missed) | skew bench |
+| sampling_skew (own row) | -26 to 26 ps | -19.95 | -74.74 (missed) | +1.92 | skew bench |
+| tap_instant (own row) | at most 12 ps | 8.1 | 10.96 | 9.68 | skew bench |
 | duty_hold (own row) | at least 0 ns | 2.46 | 2.65 | 2.34 | refbuf bench with a 45 % duty reference |
 | flow_setup, flow_hold, flow_violations | | not built | | | |
 
 Every missed row stands in `signoff/pending` with its reason, and its attempts are in
 `doc/attempts/`. The CI run caught all three planted faults: the bank fault
-(band_bottom 3.161 GHz at ff), the filter fault (phase margin 16.2, 14.2 and 16.4 degrees at tt,
-ss and ff) and the logic fault (two failures of the logic bench, the 3.15 GHz cases).
+(band_bottom 3.161 GHz at ff), the filter fault (phase margin 16.6, 14.5 and 17.0 degrees at tt,
+ss and ff) and the logic fault (two failures of the logic bench).
 
 Further figures:
 
@@ -159,11 +159,15 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` 
 everything that failed stands in `signoff/pending`, the list of rows, cells and faults not yet
 met or built, each with its reason; `make check` prints it.
 
-The longest bench is the loop bench at ff, 1,776 s of CPU on one core in the CI run (the
-eighteen-cycle whole-deck run and the reference step run); the settle bench takes 1,138 to
-1,472 s, the aux bench about 15 minutes and the model bench 417 to 620 s. The clean-clone CI run
-took 4,140 s (69 minutes) on 8 cores: 3,041 s for the benches at three corners and 1,052 s for
-the three faults. That is over the 45 minutes the project aims at.
+The longest bench is the loop bench at ff, 2,814 s of CPU on one core in the CI run (the DLL
+pre-run, the eighteen-cycle whole-deck run and the reference step run), and the settle bench
+took 2,051 to 2,765 s. Both are over the 35 minutes a corner that the project aims at, with eight
+runs sharing the cores; the loop bench took 1,867 s at tt on a lighter load (sampling_skew,
+attempt 3). The aux bench takes about 17 minutes, the dll bench about 14 minutes of wall time and the model bench
+445 to 495 s. The clean-clone CI run took 4,587 s (76 minutes) on 8 cores: 3,411 s for the benches at three
+corners and 1,110 s for the three faults. That is over the 45 minutes the project aims at.
+The loop and settle benches have a 60-minute time-out, so that a loaded machine does not void
+their runs.
 
 ## Layout of the project
 

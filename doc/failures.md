@@ -76,8 +76,10 @@ stated otherwise.
   12.5 MHz above 3.2 GHz, so its 24 samples fall on eight phases, three at a time. At ff the held
   curve is flat near plus and minus 243 mV and steep at the crossing, and the three-harmonic fit
   gave 369, 382 and 406 mV/rad for oscillators whose buffer swing differed by under 0.2 %. The
-  406 mV/rad run stopped on the track gain check (1.277 against at most 1.2). Not changed here,
-  since the sampler run is outside the oscillator.
+  406 mV/rad run stopped on the track gain check (1.277 against at most 1.2), and so did the ff
+  run with the main hold on tap0 (1.208). The sampler run now sits 13.75 MHz above 3.2 GHz, so
+  the 24 samples fall on 24 phases, and the same ff tree read 356 mV/rad, a track gain of 1.092
+  (model bench, schematic, run build/work/lead/m_ff).
 
 ## Divider
 
