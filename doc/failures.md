@@ -249,6 +249,13 @@ stated otherwise.
   within 2 degrees of it and the sampler's lag could not be fitted. The second probe now aims at
   -30 degrees when the first lands within 30 degrees of the start target.
 
+- **Settle runs voided by their time-out.** With the fifty-cycle run and the DLL pre-run, the
+  settle bench at tt and ff did not finish inside its 35-minute wall-time limit while six other
+  runs shared the machine (runs build/work/lead/int/settle_tt and settle_ff, on commit 2e17ad5's
+  tree), so those runs gave no figure at all. The loop and settle benches now have a 60-minute
+  time-out, and in the clean-clone CI run of 21 December the settle bench finished at every
+  corner (2,051 to 2,765 s of CPU). Its CPU time is still over the 35-minute aim at tt and ff.
+
 ## DLL
 
 - **Integrator pump rang.** A variant that pumped into a virtual ground held at mid-supply by
