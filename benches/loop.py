@@ -28,11 +28,13 @@ TAP0_STEP = 0.02
 FIRST_EDGE = 0.5e-9
 
 # transistor run, in reference cycles
-PROBE_CYCLES = 4
-SECOND_PROBE_CYCLES = 1.6
-# The run starts on the held zero, and the pump's offset then moves the loop some 15 degrees to its
-# own equilibrium within about eight cycles, so ten cycles of lock are measured after eight more.
-TRANSISTOR_CYCLES = 18
+PROBE_CYCLES = 2.5
+# The second probe starts near lock, and its last cycle gives the control voltage of 3.2 GHz.
+SECOND_PROBE_CYCLES = 2
+LOCK_CYCLES = 1
+# The run starts at the loop's equilibrium with the oscillator settled, so two cycles come
+# before the ten that are measured.
+TRANSISTOR_CYCLES = 12
 WANDER_CYCLES = 10
 WINDOW_V = 0.15
 # The main sampler holds about 60 ps after trk_n crosses mid-rail (sspd's bootstrap).
@@ -196,6 +198,101 @@ def find_band(work, header, netlist, vdd):
     vctrl = low[0] + (TARGET_HZ - low[1]) / gain
     freq, crossing = measure_point(work, header, netlist, vdd, code, vctrl)
     return code, vctrl, freq, gain, crossing
+
+
+# oscillator pre-run
+# Kicked from rest with 0.2 V across the tank, the oscillator overshoots to about 1.5 times its
+# amplitude, and its buffers' common-mode nodes take some 40 ns to settle. That moved its
+# frequency by about 2 MHz at a fixed vctrl over the first five cycles of every whole-deck run,
+# which the loop then took many cycles to pull back. The oscillator is therefore run alone
+# first, and the whole deck starts from its settled node voltages, with the coil carrying the
+# settled peak current at a zero crossing of the tank.
+OSC_PRERUN_TIME = 60e-9
+OSC_PRERUN_PERIODS = 32
+COIL_SERIES = ("xcoil.mid", "coil_n")
+
+
+def oscillator_prerun_deck(header, netlist, code, vctrl, vdd):
+    lines = [deck_head("leanlock loop bench: oscillator pre-run", header, netlist)]
+    lines += [
+        "vsupply vdd 0 {vdd}",
+        "xbias vdd 0 vdd ib_sspd ib ib_dll ib_aux ib_div vpreset bias",
+        "* other blocks' bias diodes, estimated",
+        "rib_sspd ib_sspd 0 40k",
+        "rib_dll ib_dll 0 40k",
+        "rib_aux ib_aux 0 40k",
+        "rib_div ib_div 0 40k",
+        "rctrl vctrl_src vctrl 1k",
+        f"vctrl vctrl_src 0 {vctrl:.5f}",
+    ]
+    lines += [f"vband{bit} band{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
+    lines += [
+        "xvco vctrl band3 band2 band1 band0 coil_p coil_n vbuf_p vbuf_n vdiv_p vdiv_n ib vdd 0 vco",
+        "xcoil coil_p coil_n 0 coil",
+        "* sampler and divider loads, estimated",
+        "cbuf_p vbuf_p 0 155f",
+        "cbuf_n vbuf_n 0 155f",
+        "cdiv_p vdiv_p 0 55f",
+        "cdiv_n vdiv_n 0 55f",
+        ".ic v(xvco.tank_p)=1.0 v(xvco.tank_n)=0.8",
+        ".control",
+        "set num_threads=1",
+        "save all",
+        f"tran {OSC_STEP:.4g} {OSC_PRERUN_TIME:.4g} 0 {OSC_STEP:.4g}",
+        "write osc_prerun.raw",
+        "rusage totiter tranpoints time",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def settled_oscillator(data):
+    """Start voltages of the whole deck's oscillator from a pre-run's last OSC_PRERUN_PERIODS periods.
+
+    Every internal node of the oscillator and its bias input start at their mean. The tank nodes
+    are left free, and the coil's ends are set so that its series resistor carries the settled
+    peak current, which the operating point passes through the coil's inductor.
+    """
+    data = {name[2:-1] if name.startswith("v(") else name: values for name, values in data.items()}
+    for name in ("time", "coil_p", "coil_n", *COIL_SERIES, "ib"):
+        if name not in data:
+            raise BenchError(f"the oscillator pre-run holds no {name}")
+    time = data["time"]
+    edges = crossings.crossings(time, data["coil_p"] - data["coil_n"], edge="rising")
+    if len(edges) < OSC_PRERUN_PERIODS + 1:
+        raise BenchError(f"the oscillator pre-run holds {len(edges)} oscillator crossings")
+    start, stop = edges[-OSC_PRERUN_PERIODS - 1], edges[-1]
+    inside = (time >= start) & (time <= stop)
+
+    def mean(values):
+        return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+    state = {f"xtop.{name}": mean(values) for name, values in data.items()
+             if name.startswith("xvco.") and name.count(".") == 1 and name not in ("xvco.tank_p", "xvco.tank_n")}
+    if len(state) < 4:
+        raise BenchError("the oscillator pre-run holds too few oscillator nodes")
+    state["xtop.ib_vco"] = mean(data["ib"])
+    drop = float(np.max(np.abs(data[COIL_SERIES[0]] - data[COIL_SERIES[1]])[inside]))
+    common = mean(0.5 * (data["coil_p"] + data["coil_n"]))
+    state.update({"coil_p": common + 0.5 * drop, "coil_n": common - 0.5 * drop})
+    frequency = OSC_PRERUN_PERIODS / (stop - start)
+    amplitude = 0.5 * float(np.ptp((data["coil_p"] - data["coil_n"])[inside]))
+    return state, {"frequency": frequency, "amplitude": amplitude, "coil_drop": drop}
+
+
+def oscillator_prerun(work, header, netlist, vdd, code, vctrl):
+    deck = work / "osc_prerun.sp"
+    deck.write_text(oscillator_prerun_deck(header, netlist, code, vctrl, vdd))
+    run_ngspice(deck, work / "osc_prerun.log", 1200)
+    path = work / "osc_prerun.raw"
+    data = raw.read(path)
+    if data["time"][-1] < 0.999 * OSC_PRERUN_TIME:
+        raise BenchError(f"the oscillator pre-run stopped at {data['time'][-1] * 1e9:.1f} ns")
+    state, figures = settled_oscillator(data)
+    path.unlink()
+    return state, figures
 
 
 # DLL control voltage
@@ -651,8 +748,7 @@ def place_start(data, vdd, gain, end, dll):
     """
     found = samples(data, vdd, end)
     kicks = start_kicks(data, vdd, dll)
-    # The tank's frequency rises by several MHz over the first 20 ns as its amplitude settles,
-    # which is the same in every run, so 3.2 GHz is set from the probe's last cycle alone.
+    # first estimate of 3.2 GHz from the probe's last cycle
     osc = oscillator_edges(data, "v(coil_p)", "v(coil_n)")
     osc = osc[(osc >= end - REF_PERIOD) & (osc <= end)]
     if len(osc) < RATIO - 2:
@@ -680,6 +776,39 @@ def refine_start(first, second):
     error = circular_mean([wrap(s["tracked"] - lag) for s in second])
     shift = -error / 360.0 * OSC_PERIOD
     return {"gain": gain, "lag": lag, "error_deg": error, "shift": shift}
+
+
+def lock_voltage(data, gain, end, cycles=LOCK_CYCLES):
+    """Mean vctrl over the last `cycles` reference cycles, trimmed by the oscillator gain to 3.2 GHz.
+
+    The span is a whole number of reference cycles, so it holds one pump pulse a cycle as in lock.
+    """
+    osc = oscillator_edges(data, "v(coil_p)", "v(coil_n)")
+    osc = osc[(osc >= end - cycles * REF_PERIOD) & (osc <= end)]
+    if len(osc) < cycles * RATIO - 2:
+        raise BenchError(f"the last {cycles} cycles of the run hold {len(osc)} oscillator crossings")
+    frequency = (len(osc) - 1) / (osc[-1] - osc[0])
+    mean_vctrl = time_mean(data, "v(xtop.vctrl)", osc[0], osc[-1])
+    return {"frequency": frequency, "mean_vctrl": mean_vctrl, "vctrl": mean_vctrl + (TARGET_HZ - frequency) / gain}
+
+
+def equilibrium_start(first, second, start_vc1, lock_vc1, gain, zero_v):
+    """The sampler's lag from both probes, and the further shift that puts the second probe's first
+    sample where the pump nets zero charge, once vc1 starts at lock_vc1 in place of start_vc1.
+
+    zero_v is the held voltage at which the pump's charge is zero. The oscillator runs faster by
+    gain times the change of vc1 from the start, which moves the sample by that much phase.
+    """
+    held_gain, lag = sampler_lag(first + second)
+    if abs(zero_v) >= held_gain:
+        raise BenchError(f"the pump's zero charge at {zero_v * 1e3:.1f} mV lies outside the held swing of "
+                         f"{held_gain * 1e3:.0f} mV")
+    zero_deg = float(np.degrees(np.arcsin(zero_v / held_gain)))
+    sample = second[0]
+    moved = 360.0 * gain * (lock_vc1 - start_vc1) * sample["time"]
+    error = wrap(sample["tracked"] - lag + moved - zero_deg)
+    return {"gain": held_gain, "lag": lag, "zero_deg": zero_deg, "moved": moved, "error_deg": error,
+            "shift": -error / 360.0 * OSC_PERIOD}
 
 
 def print_samples(found, run):
@@ -777,10 +906,19 @@ def main():
 
     code, vctrl, freq, gain = oscillator_run(work, header, netlist, vdd, corner)
     dll = dll_run(work, header, netlist, vdd)
+    settled, osc = oscillator_prerun(work, header, netlist, vdd, code, vctrl)
+    print(f"oscillator pre-run: {osc['frequency'] / 1e9:.5f} GHz at {vctrl:.4f} V after "
+          f"{OSC_PRERUN_TIME * 1e9:.0f} ns, {osc['amplitude']:.3f} V across the coil, "
+          f"{osc['coil_drop'] * 1e3:.1f} mV peak on its series resistor (oscillator and bias on transistors)")
+
+    # pump's zero charge, from the sampler runs of the step comparison
+    import step
+    walks = step.sampler_walks(work, header, netlist, vdd, freq, gain, vctrl)
+    zero_v = walks["sampler"]["zero_charge_v"]
 
     top = transistor_top(work, code, vdd)
-    initial = {"xtop.vctrl": vctrl, "xtop.vc1": vctrl, "xtop.xvco.tank_p": 1.0, "xtop.xvco.tank_n": 0.8,
-               "xtop.xdivider.latch1_p": 1.6, "xtop.xdivider.latch1_n": 1.5}
+    initial = {"xtop.vctrl": vctrl, "xtop.vc1": vctrl, "xtop.xdivider.latch1_p": 1.6, "xtop.xdivider.latch1_n": 1.5}
+    initial.update(settled)
     initial.update(dll_settled_state(dll["prerun"], FIRST_EDGE))
     save = COMMON_SAVE + OUTPUT_SAVE
 
@@ -809,7 +947,8 @@ def main():
           f"moves {first['shift'] * 1e12:.1f} ps and the start is "
           + ", ".join(f"{node} {value:.4f} V" for node, value in first["initial"].items()))
 
-    # second probe from that start: with the first, it gives the sampler's lag
+    # second probe from that start: with the first, it gives the sampler's lag, and near lock the
+    # control voltage of 3.2 GHz
     # The DLL starts from its pre-run at every reference delay, never from the probe's estimate.
     first["initial"].pop("xtop.xdll.vctl")
     initial.update(first["initial"])
@@ -819,24 +958,32 @@ def main():
                  SECOND_PROBE_CYCLES)
     second = samples(data, vdd, SECOND_PROBE_CYCLES * REF_PERIOD)
     print_samples(second, "second probe run")
-    refined = refine_start(first["samples"], second)
+    lock = lock_voltage(data, gain, SECOND_PROBE_CYCLES * REF_PERIOD)
+    start_vc1 = initial["xtop.vc1"]
+    refined = equilibrium_start(first["samples"], second, start_vc1, lock["vctrl"], gain, zero_v)
     ref_delay += refined["shift"]
     initial.update(dll_settled_state(dll["prerun"], ref_delay))
+    initial.update({"xtop.vctrl": lock["vctrl"] - kicks["vctrl"], "xtop.vc1": lock["vctrl"]})
+    span = f"{LOCK_CYCLES} reference cycles" if LOCK_CYCLES > 1 else "reference cycle"
+    print(f"second probe run: {lock['frequency'] / 1e9:.5f} GHz at a mean vctrl of {lock['mean_vctrl']:.4f} V over "
+          f"its last {span}, so vc1 starts at {lock['vctrl']:.4f} V in place of {start_vc1:.4f} V, which moves its "
+          f"first sample by {refined['moved']:.1f} degrees (transistors)")
     print(f"probe runs: the sampler holds zero at a tracked phase of {refined['lag']:.1f} degrees with a held "
-          f"gain of {refined['gain'] * 1e3:.0f} mV; the second probe sampled {refined['error_deg']:.1f} degrees "
-          f"from it, so the reference moves {refined['shift'] * 1e12:.1f} ps more (transistors)")
+          f"gain of {refined['gain'] * 1e3:.0f} mV; the pump nets zero charge at {zero_v * 1e3:.1f} mV held, "
+          f"{refined['zero_deg']:.1f} degrees from the held zero; the second probe's first sample falls "
+          f"{refined['error_deg']:.1f} degrees from there, so the reference moves {refined['shift'] * 1e12:.1f} ps "
+          "more (transistors)")
 
     deck = work / "transistors.sp"
-    deck.write_text(loop_deck("leanlock loop bench: transistor run started in lock", header, netlist,
-                              [top, top_cells], "leanlock_held", vdd, ref_delay, idle_registers(vdd), initial,
-                              TRANSISTOR_CYCLES, OSC_STEP, save))
+    deck.write_text(loop_deck("leanlock loop bench: transistor run started at the loop's equilibrium", header,
+                              netlist, [top, top_cells], "leanlock_held", vdd, ref_delay, idle_registers(vdd),
+                              initial, TRANSISTOR_CYCLES, OSC_STEP, save))
     run_ngspice(deck, work / "transistors.log", 3 * 3600)
     (work / "loop.raw").rename(work / "transistors.raw")
     figures = measure_transistors(work / "transistors.raw", vdd, TRANSISTOR_CYCLES, refined["lag"])
 
     # reference phase step against the model
-    import step
-    step_figures = step.step_comparison(work, header, netlist, vdd, freq, gain, vctrl)
+    step_figures = step.step_comparison(work, header, netlist, vdd, freq, gain, vctrl, walks)
     figures["loop_cpu_s"] = cpu_seconds()
     print_figures(figures, f"transistor run, the whole deck on transistors for {TRANSISTOR_CYCLES} reference cycles")
     print_figures(step_figures, "reference step run, behavioural oscillator and divider, refbuf, sspd, lpf and bias "

@@ -30,6 +30,7 @@ REF_START = 2e-9
 # tuning curves: a coarse sweep of every band, then three points around 3.2 GHz
 COARSE_VCTRL = (0.35, 0.55, 0.75, 0.95, 1.2, 1.45)
 FINE_SPAN = 0.025
+TUNING_STOP = 16e-9
 
 # sampler run: 13.75 MHz above 3.2 GHz walks the sample 49.5 degrees a cycle, so the 24 samples
 # fall on 24 different phases (12.5 MHz put them on only eight, too few for a three-harmonic fit)
@@ -80,9 +81,13 @@ def run_ngspice(deck, work, name, text, limit_s=1800, may_fail=()):
     path = work / f"{name}.sp"
     path.write_text(text)
     log = work / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, stdout=stream,
                                 stderr=subprocess.STDOUT, timeout=limit_s)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{name} run: {used:.1f} s of CPU")
     content = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {path.name} (exit {result.returncode}), see {log}")
@@ -199,23 +204,34 @@ class Decks:
         lines += self.sampler_load()
         lines += [".ic v(xvco.tank_p)=1.0 v(xvco.tank_n)=0.8", ".control", "set num_threads=1",
                   f"echo -n > {name}.dat"]
-        for code, vctrl in points:
+        previous = None
+        for code, vctrl in sorted(points):
+            # A band's frequency rises with vctrl, so the next point's 45th rising crossing comes
+            # before this one's, give or take the start phase, and its run stops 1 % and 100 ps after
+            # this one's (5 to 12 % fewer steps). The amplitudes peak in the first period after 8 ns,
+            # as the start-up swing decays.
+            if code != previous:
+                lines.append(f"set point_stop = {TUNING_STOP:.4g}")
+                previous = code
             lines += [f"alter vband{bit} dc = {self.vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
             lines += [
                 f"alter vctrl dc = {vctrl:.5f}",
-                f"tran {FREQ_STEP:.4g} 16n 0 {FREQ_STEP:.4g}",
+                f"tran {FREQ_STEP:.4g} $point_stop 0 {FREQ_STEP:.4g}",
                 "let vbuf = v(vbuf_p) - v(vbuf_n)",
                 "let vtank = v(coil_p) - v(coil_n)",
                 "let t_first = -1", "let t_last = -1", "let buf_high = -1", "let buf_low = 1",
                 "let tank_high = -1",
                 "meas tran t_first when vbuf=0 rise=25",
                 "meas tran t_last when vbuf=0 rise=45",
-                "meas tran buf_high max vbuf from=8n to=16n",
-                "meas tran buf_low min vbuf from=8n to=16n",
-                "meas tran tank_high max vtank from=8n to=16n",
+                "meas tran buf_high max vbuf from=8n",
+                "meas tran buf_low min vbuf from=8n",
+                "meas tran tank_high max vtank from=8n",
                 "let freq = 20/(t_last - t_first)",
                 "let buf_amp = (buf_high - buf_low)/2",
                 f"echo {code} {vctrl:.5f} $&freq $&buf_amp $&tank_high >> {name}.dat",
+                "let bound = 1.01 * t_last + 100p",
+                f"if bound gt {TUNING_STOP:.4g}", f"let bound = {TUNING_STOP:.4g}", "end",
+                "set point_stop = $&bound",
                 "destroy all",
             ]
         lines += [".endc", ".end", ""]
@@ -424,17 +440,32 @@ class Decks:
         lines += [f"vref dll_ref 0 pulse(0 {{vdd}} 2n 0.1n 0.1n 4.9n 10n)"]
         lines += self.dll({"dll_ref": "dll_ref"})
         lines += [".control", "set num_threads=1", "echo -n > dll_line.dat"]
-        for control in controls:
-            lines += [f"alter vcontrol dc = {control:.4f}",
-                      "tran 10p 16n 0 10p",
-                      "let t_first = -1", "let t_last = -1",
-                      f"meas tran t_first when v(tap0)={self.vdd / 2} rise=1 td=2n",
-                      f"meas tran t_last when v(xdll.tap16)={self.vdd / 2} rise=1 td=2n",
-                      "let line = t_last - t_first",
-                      f"echo {control:.4f} $&line >> dll_line.dat",
-                      "destroy all"]
+        lines += self.line_walk(list(controls), len(controls) // 2, 0)
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
+
+    def line_walk(self, controls, index, direction):
+        """Line runs from the middle control outwards until two runs bracket one reference period.
+
+        Only the two runs next to the period enter the interpolation, so the controls beyond them
+        are not run. A run whose tap 16 edge does not come before the stop counts as too long."""
+        lines = [f"alter vcontrol dc = {controls[index]:.4f}",
+                 "tran 10p 16n 0 10p",
+                 "let t_first = -1", "let t_last = -1",
+                 f"meas tran t_first when v(tap0)={self.vdd / 2} rise=1 td=2n",
+                 f"meas tran t_last when v(xdll.tap16)={self.vdd / 2} rise=1 td=2n",
+                 "let line = t_last - t_first",
+                 f"echo {controls[index]:.4f} $&line >> dll_line.dat",
+                 f"let long = (line gt {REF_PERIOD:g}) or (line lt 0)"]
+        shorter = ["destroy all", *self.line_walk(controls, index - 1, -1)] if index > 0 and direction <= 0 else []
+        longer = ["destroy all", *self.line_walk(controls, index + 1, 1)] if index < len(controls) - 1 and direction >= 0 else []
+        if shorter and longer:
+            lines += ["if long", *shorter, "else", *longer, "end"]
+        elif shorter:
+            lines += ["if long", *shorter, "end"]
+        elif longer:
+            lines += ["if long eq 0", *longer, "end"]
+        return lines
 
     def dll_bias(self, control):
         lines = self.head("model bench: DLL starving bias at its line control", klu=False)
@@ -951,6 +982,8 @@ def main():
         uncorrected = list(result["uncorrected"])
         print(f"acquisition: {len(result['runs'])} calibrations from every start code, start codes not "
               f"ending in true lock: {uncorrected or 'none'} (model, RTL in Icarus)")
+        if "cpu_s" in result:
+            print(f"acquisition run: {result['cpu_s']:.1f} s of CPU")
         if math.isfinite(result["worst_us"]):
             print_figure("acquisition_us", float(result["worst_us"]))
         else:

@@ -277,7 +277,8 @@ def pulse_timing(data, vdd, holds):
 
 
 def slow_walk_figures(held, phases, charges):
-    """Held slope at zero and the phase that holds zero, then pump charge per held volt near zero.
+    """Held slope at zero and the phase that holds zero, then pump charge per held volt near zero
+    and the held voltage at which the pump's charge is zero.
 
     held = slope sin(phase - lag) over the walk gives both; the charge is fitted over the
     samples within the window where the pump is still linear.
@@ -286,8 +287,10 @@ def slow_walk_figures(held, phases, charges):
     near = np.abs(held) <= PUMP_LINEAR_V
     if near.sum() < 3:
         raise BenchError(f"only {near.sum()} samples of the slow walk lie within {PUMP_LINEAR_V * 1e3:.0f} mV of zero")
-    return {"held_slope_v": slope, "lag_rad": math.radians(lag_deg),
-            "charge_per_volt": measure.slope(held[near], charges[near])}
+    charge_per_volt = measure.slope(held[near], charges[near])
+    offset = float(np.mean(charges[near]) - charge_per_volt * np.mean(held[near]))
+    return {"held_slope_v": slope, "lag_rad": math.radians(lag_deg), "charge_per_volt": charge_per_volt,
+            "zero_charge_v": -offset / charge_per_volt}
 
 
 def gm_figure(path):
@@ -339,8 +342,8 @@ def run(work, name, text, limit_s=3600):
     return loop.run_ngspice(deck, work / f"{name}.log", limit_s)
 
 
-def step_comparison(work, header, netlist, vdd, freq, gain, vctrl):
-    """The step run and its block runs at this corner, the model over the same samples, and the figure."""
+def sampler_walks(work, header, netlist, vdd, freq, gain, vctrl):
+    """Sampler runs with the loop opened at the pump: hold and pulse timing, held slope, lag and pump charge."""
     start_cpu = loop.cpu_seconds()
     includes = fit_include(work, freq, gain, vctrl)
     vlock = vctrl + (TARGET_HZ - freq) / gain
@@ -363,6 +366,20 @@ def step_comparison(work, header, netlist, vdd, freq, gain, vctrl):
                                         SLOW_SAMPLES, "step_slow.raw"))
     _, held, phases, charges = sampler_samples(raw.read(work / "step_slow.raw"), vdd, SLOW_SAMPLES)
     sampler = slow_walk_figures(held, phases, charges)
+    return {"includes": includes, "vlock": vlock, "timing": timing, "common": common, "sampler": sampler,
+            "cpu_s": loop.cpu_seconds() - start_cpu}
+
+
+def step_comparison(work, header, netlist, vdd, freq, gain, vctrl, walks=None):
+    """The step run and its block runs at this corner, the model over the same samples, and the figure.
+
+    walks, if given, are this corner's sampler runs made earlier by the caller.
+    """
+    if walks is None:
+        walks = sampler_walks(work, header, netlist, vdd, freq, gain, vctrl)
+    start_cpu = loop.cpu_seconds()
+    includes, vlock, timing, common, sampler = (walks[name] for name in
+                                                ("includes", "vlock", "timing", "common", "sampler"))
 
     run(work, "step_gm", static_deck(header, netlist, vdd, common, vlock))
     gm = gm_figure(work / "step_gm.dat")
@@ -373,7 +390,8 @@ def step_comparison(work, header, netlist, vdd, freq, gain, vctrl):
           f"{math.degrees(sampler['lag_rad']):.1f} degrees of the oscillator, hold {timing['hold_delay_s'] * 1e12:.0f} ps "
           f"after the reference edge, pump pulse {timing['pulse_s'] * 1e9:.3f} ns from "
           f"{timing['pulse_start_s'] * 1e9:.3f} ns after the hold, Gm {gm * 1e6:.2f} uS at DC and "
-          f"{pulse_gm * 1e6:.2f} uS from the charge in its pulse, R {r_ohm / 1e3:.2f} kohm, C1 {c1_f * 1e12:.2f} pF, "
+          f"{pulse_gm * 1e6:.2f} uS from the charge in its pulse, zero charge at "
+          f"{sampler['zero_charge_v'] * 1e3:.1f} mV held, R {r_ohm / 1e3:.2f} kohm, C1 {c1_f * 1e12:.2f} pF, "
           f"C2 {c2_f * 1e12:.3f} pF (transistors, behavioural oscillator)")
     if not (gm < 0 and pulse_gm < 0 and sampler["held_slope_v"] > 0):
         raise BenchError("the pump does not lower vctrl for a positive held voltage at polarity 0")
@@ -419,4 +437,4 @@ def step_comparison(work, header, netlist, vdd, freq, gain, vctrl):
           f"{COMPARED_SAMPLES - 1} after a {STEP_DEG:g} degree reference step, in percent of the step")
     return {"model_error_pct": error, "model_error_dc_gm_pct": model_error_pct(measured, static),
             "step_held_peak_mv": 1e3 * max(np.max(np.abs(h)) for h in held.values()),
-            "step_cpu_s": loop.cpu_seconds() - start_cpu}
+            "step_cpu_s": loop.cpu_seconds() - start_cpu + walks["cpu_s"]}

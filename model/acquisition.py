@@ -1,5 +1,6 @@
 """Frequency calibration of the RTL around the plant, from every start code (Icarus through cocotb)."""
 
+import functools
 import json
 import os
 import pickle
@@ -10,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import cocotb
+from cocotb.handle import Immediate
 from cocotb.triggers import FallingEdge
 
 from model.params import RATIO, REF_HZ
@@ -40,7 +42,7 @@ class AcquisitionError(RuntimeError):
     pass
 
 
-@dataclass
+@dataclass(frozen=True)
 class Status:
     controls: Controls
     locked: int
@@ -48,6 +50,7 @@ class Status:
     cal_fail: int
 
 
+@functools.cache
 def unpack(word):
     controls = Controls(band=word >> 12 & 15, step=word >> 11 & 1, arm=word >> 10 & 1,
                         mode=word >> 9 & 1, ring_rst=word >> 8 & 1, sweep=word >> 7 & 1,
@@ -85,9 +88,12 @@ class Harness:
 
     def __init__(self, dut):
         self.dut = dut
+        self.controls = dut.controls
+        self.window = dut.window
+        self.falling = FallingEdge(dut.clk)
 
     def status(self):
-        return unpack(self.dut.controls.value.to_unsigned())
+        return unpack(self.controls.value.to_unsigned())
 
     async def reset(self, start_code, cycles=2):
         await FallingEdge(self.dut.clk)
@@ -110,10 +116,12 @@ class Harness:
         self.dut.reg_we.value = 0
 
     async def cycle(self, plant):
-        await FallingEdge(self.dut.clk)
+        await self.falling
         status = self.status()
         hi, lo = plant.step(status.controls)
-        self.dut.window.value = hi << 1 | lo
+        # The logic samples the window on the next rising edge, so it is written at once; this
+        # saves the simulator a read-write phase every cycle.
+        self.window.value = Immediate(hi << 1 | lo)
         return status
 
 

@@ -2,6 +2,7 @@
 
 import math
 import random
+from bisect import bisect_right
 from dataclasses import dataclass
 
 import numpy as np
@@ -14,7 +15,19 @@ TAP_S = REF_S / TAPS
 SUPPLY_V = 1.8
 
 
-@dataclass
+def interpolate(x, xs, ys):
+    """np.interp of one value on plain lists, with the same arithmetic but without the call overhead."""
+    if x < xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    j = bisect_right(xs, x) - 1
+    if xs[j] == x:
+        return ys[j]
+    return (ys[j + 1] - ys[j]) / (xs[j + 1] - xs[j]) * (x - xs[j]) + ys[j]
+
+
+@dataclass(frozen=True)
 class Controls:
     """Logic outputs as registered at the start of a reference cycle."""
 
@@ -66,9 +79,7 @@ class Filter:
 
     def step(self, vctrl, vc1, pump_a, sweep_a, gear):
         """vctrl and vc1 at the end of the cycle, and the mean of vctrl over it."""
-        rows = self.maps[gear]
-        inputs = (vctrl, vc1, pump_a, sweep_a)
-        end = [sum(weight * value for weight, value in zip(row, inputs)) for row in rows]
+        end = [a * vctrl + b * vc1 + c * pump_a + d * sweep_a for a, b, c, d in self.maps[gear]]
         return end[0], end[1], end[2] / REF_S
 
 
@@ -82,6 +93,9 @@ class Plant:
     def __init__(self, params, phase=0.0, vctrl=None, dll_lock_cycles=0, noise_v=0.0, seed=1):
         self.params = params
         self.filter = Filter(params)
+        self.curves = [(band.vctrl.tolist(), band.freq.tolist()) for band in params.bands]
+        self.pump_curves = {gear: tuple(np.asarray(curve, dtype=float).tolist())
+                            for gear, curve in params.pump_curve.items()}
         self.frequency_offset_hz = 0.0
         self.phase = phase % 1.0
         self.vctrl = params.vpreset_v if vctrl is None else vctrl
@@ -121,7 +135,7 @@ class Plant:
     # Oscillator and aux sampler
 
     def oscillator_hz(self, band, vctrl):
-        return self.params.bands[band].frequency(vctrl) + self.frequency_offset_hz
+        return interpolate(vctrl, *self.curves[band]) + self.frequency_offset_hz
 
     def aux_volts(self, tap):
         """Aux sample of the selected tap, with the phase the oscillator has at that instant."""
@@ -141,12 +155,11 @@ class Plant:
 
     def pump_current(self, held_v, gear):
         """Pump current during the pulse: the measured curve of the gear, or Gm times held where none is."""
-        curve = self.params.pump_curve.get(gear)
+        curve = self.pump_curves.get(gear)
         if curve is None:
             gm = self.params.gm_s * (self.params.gear_ratio if gear else 1.0)
             return gm * held_v
-        volts, amps = curve
-        return float(np.interp(held_v, volts, amps))
+        return interpolate(held_v, *curve)
 
     # One reference cycle
 

@@ -141,3 +141,56 @@ def test_sampler_figures_missing_pump_fails():
     data["v(pump_en)"] = np.zeros_like(data["time"])
     with pytest.raises(bench.BenchError):
         bench.sampler_figures(data, 1.8)
+
+
+def walk_runs(lines, line_of):
+    """Controls the DLL line walk runs, for a line delay against control (None: no tap-16 edge)."""
+    runs, long, branches = [], False, []
+    for text in lines:
+        active = all(taken for _, taken in branches)
+        if text in ("if long", "if long eq 0"):
+            branches.append((active, active and long == (text == "if long")))
+        elif text == "else":
+            outer, taken = branches.pop()
+            branches.append((outer, outer and not taken))
+        elif text == "end":
+            branches.pop()
+        elif active and text.startswith("alter vcontrol dc = "):
+            runs.append(float(text.split("=")[1]))
+            line = line_of(runs[-1])
+            long = line is None or line > bench.REF_PERIOD
+        else:
+            assert not text.startswith("if ")
+    return runs
+
+
+def test_line_walk_runs_only_the_controls_around_one_period():
+    decks = bench.Decks.__new__(bench.Decks)
+    decks.vdd = 1.8
+    controls = list(np.linspace(0.5, 1.3, 5))
+    lines = decks.line_walk(controls, 2, 0)
+    assert lines[0] == "alter vcontrol dc = 0.9000"
+    assert walk_runs(lines, lambda c: 7.5e-9 + 6e-9 * (c - 0.5)) == pytest.approx([0.9, 1.1])
+    assert walk_runs(lines, lambda c: 8e-9 + 6e-9 * (c - 0.5)) == pytest.approx([0.9, 0.7])
+    assert walk_runs(lines, lambda c: 10.5e-9 + 6e-9 * (c - 0.5)) == pytest.approx([0.9, 0.7, 0.5])
+    assert walk_runs(lines, lambda c: 5e-9 + 1e-9 * (c - 0.5)) == pytest.approx([0.9, 1.1, 1.3])
+    assert walk_runs(lines, lambda c: None if c > 1.0 else 4e-9 + 8e-9 * (c - 0.5)) == pytest.approx([0.9, 1.1])
+    assert sum(line.startswith("tran ") for line in lines) == 5
+    assert any("v(xdll.tap16)=0.9" in line for line in lines)
+
+
+def test_tuning_runs_stop_after_the_last_crossing_within_a_band():
+    decks = bench.Decks.__new__(bench.Decks)
+    decks.vdd = 1.8
+    decks.header, decks.netlist_path = "header.spice", "cells.spice"
+    decks.netlist = NETLIST.replace(".subckt coil", ".subckt bias vdd vss en ib_sspd ib_vco ib_dll ib_aux ib_div "
+                                    "vpreset\n.ends bias\n.subckt vco vctrl band3 band2 band1 band0 coil_p coil_n "
+                                    "vbuf_p vbuf_n vdiv_p vdiv_n ibias vdd vss\n.ends vco\n.subckt coil")
+    lines = decks.tuning([(4, 0.35), (3, 0.55), (3, 0.35)], "tuning").splitlines()
+    order = [line.split("= ")[1] for line in lines if line.startswith("alter vctrl dc")]
+    assert order == ["0.35000", "0.55000", "0.35000"]
+    resets = [k for k, line in enumerate(lines) if line == f"set point_stop = {bench.TUNING_STOP:.4g}"]
+    runs = [k for k, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(resets) == 2 and resets[0] < runs[0] < runs[1] < resets[1] < runs[2]
+    assert all("$point_stop" in lines[k] for k in runs)
+    assert lines.index("let bound = 1.01 * t_last + 100p") > lines.index("meas tran t_last when vbuf=0 rise=45")

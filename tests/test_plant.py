@@ -5,7 +5,7 @@ import pytest
 
 from model import afc_table
 from model.params import Band, LoopParams, ParameterError
-from model.plant import REF_S, Controls, Filter, Plant
+from model.plant import REF_S, Controls, Filter, Plant, interpolate
 
 
 def params(**changes):
@@ -190,3 +190,24 @@ def test_garbled_parameters_fail():
     with pytest.raises(ParameterError):
         params(bands=params().bands[:15])
     assert math.isfinite(Plant(params()).frequency)
+
+
+def test_interpolate_matches_numpy_bit_for_bit():
+    generator = np.random.default_rng(3)
+    xs = np.sort(generator.uniform(-0.5, 0.5, 41))
+    ys = -3e-6 * np.tanh(xs / 0.12)
+    for x in [*generator.uniform(-0.7, 0.7, 500), xs[0], xs[17], xs[-1], -1.0, 1.0]:
+        assert interpolate(float(x), xs.tolist(), ys.tolist()) == float(np.interp(x, xs, ys))
+    assert interpolate(0.5, [0.0, 1.0], [2.0, 4.0]) == 3.0
+    assert interpolate(0.25, [0.0, 1.0], [4.0, 2.0]) == 3.5
+
+
+def test_plant_follows_the_band_curve_and_pump_curve():
+    volts = np.linspace(-0.5, 0.5, 41)
+    loop = params(pump_curve={0: np.vstack([volts, -25e-6 * 0.12 * np.tanh(volts / 0.12)]),
+                              1: np.vstack([volts, -100e-6 * 0.12 * np.tanh(volts / 0.12)])})
+    plant = Plant(loop, phase=0.25, vctrl=0.8)
+    assert plant.oscillator_hz(5, 0.9) == pytest.approx(2.99e9 + 125e6 + 130e6 * 0.55)
+    assert plant.oscillator_hz(9, 0.9) - plant.oscillator_hz(8, 0.9) == pytest.approx(25e6)
+    assert plant.pump_current(0.3, 1) == pytest.approx(-100e-6 * 0.12 * math.tanh(2.5), rel=1e-3)
+    assert plant.pump_current(-0.3, 0) == pytest.approx(25e-6 * 0.12 * math.tanh(2.5), rel=1e-3)

@@ -141,3 +141,11 @@ def test_slow_walk_needs_samples_near_zero():
         step.slow_walk_figures(held + 0.2, phases, charges)
     with pytest.raises(ValueError):
         step.slow_walk_figures(held[:1], phases[:1], charges[:1])
+
+
+def test_slow_walk_pump_zero_charge():
+    held, phases, charges = slow_walk(offset=-0.3e-15)
+    # -0.3 fC of offset against -40 fC/V puts the zero at -7.5 mV held
+    assert step.slow_walk_figures(held, phases, charges)["zero_charge_v"] == pytest.approx(-7.5e-3, rel=1e-6)
+    held, phases, charges = slow_walk(offset=0.3e-15)
+    assert step.slow_walk_figures(held, phases, charges)["zero_charge_v"] == pytest.approx(7.5e-3, rel=1e-6)

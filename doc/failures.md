@@ -256,6 +256,15 @@ stated otherwise.
   time-out, and in the clean-clone CI run of 21 December the settle bench finished at every
   corner (2,051 to 2,765 s of CPU). Its CPU time is still over the 35-minute aim at tt and ff.
 
+- **Oscillator settling read as the loop's equilibrium.** Kicked from rest with 0.2 V across
+  the tank, the oscillator overshot to 1.5 times its amplitude and its buffers' common-mode nodes
+  settled over some 40 ns, which raised its frequency by about 2 MHz at a fixed vctrl (oscillator
+  alone at tt). The first probe read 3.2 GHz while this was still going on, so the transistor runs
+  of attempt 5 started vc1 1.3 to 2.6 mV off the settled lock voltage, and the loop spent the run
+  pulling that in (lock_corners missed at ss and ff). The oscillator now runs alone first, every
+  whole-deck run starts from its settled node voltages with the coil carrying the settled peak
+  current, and vc1 comes from the second probe near lock (lock_corners attempt 6).
+
 ## DLL
 
 - **Integrator pump rang.** A variant that pumped into a virtual ground held at mid-supply by
@@ -371,6 +380,32 @@ stated otherwise.
   the CI run, and the reference run took 21 s (model bench on the committed blocks, run
   build/work/citime/private_model_ff); the tt trip points are unchanged as well (run
   build/work/citime/final_model).
+- **Model bench time.** In the clean-clone CI run of 21 December the model bench took 445 to
+  495 s of CPU a corner. At tt its tuning runs took 157 s, the sampler run 160 s, the DLL line
+  runs 68 s, the kicks 48 s, the acquisition run 48 s and the rest 27 s (run
+  build/work/model4/base). The DLL line now runs outward from the middle control and stops once
+  two runs bracket one reference period, since only those two enter the interpolation (two or
+  three runs of five). Each tuning run after a band's first stops just past the 45th crossing it
+  measures, and the acquisition run interpolates on plain lists and writes the comparator result
+  at once instead of in a read-write phase. Every line the bench prints, apart from its CPU time,
+  is as in the CI run at tt, ss and ff (runs build/work/model4/final_tt, final_ss and final_ff).
+  Run beside the committed bench at ff, under the same load, it took 381 s against 434 s (runs
+  build/work/model4/ab_new_ff and ab_base_ff). The sampler, kick and tuning runs keep 280 s of it,
+  and none of them can be shortened without moving a figure, as the next two notes show.
+- **Tuning curves read during the start drift (open).** The tuning runs start the tank at 1.0 and
+  0.8 V and read it 8 to 16 ns later, while it still settles (see the start common mode under
+  Oscillator). Read instead in one swept run after 3 ns at each point, the sixteen bands at tt
+  came out up to 6.6 MHz higher and about 3.5 % lower in buffer amplitude, and the jitter estimate
+  fell from 0.661 to 0.478 ps with band 6's gain (scratch run, schematic). That run takes about
+  half the tuning time but moves the figures, so the per-point runs stay until the start moves to
+  the running common mode. The kick run is tied to its start as well: leaving out a single one of
+  its 24 kicks moves the mean of the impulse sensitivity, which sets the flicker share, by as much
+  as 60 %, so its kick times and lead-in stay.
+- **Acquisition time jumps with small changes.** A sampler lead-in of two cycles instead of five
+  moved the held slope by 0.4 to 1.0 % and bandwidth, phase margin and jitter by under 0.9 %, but
+  the acquisition time at ss went from 11.21 to 12.04 us (tt 13.74 to 13.85 us, ff 10.54 to
+  10.53 us), since it is the worst of 512 calibrations (runs build/work/model4/new1_tt, new1_ss and
+  new1_ff). The lead-in stays at five cycles.
 
 ## Reference buffer and sampling skew
 
