@@ -20,9 +20,10 @@ SETTLE_STEP = OSC_PERIOD / 25
 PROBE_CYCLES = 3
 SECOND_PROBE_CYCLES = 1.6
 RESET_CYCLES = 1
-# Lock comes at cycle 22 and the logic holds the acquisition gear 16 cycles more, so the run
-# ends 12 cycles after the gear drop.
-SETTLE_CYCLES = 50
+# Lock comes at cycle 22 and the acquisition gear drops at cycle 45, so the run ends 13 cycles
+# after the drop.
+SETTLE_CYCLES = 58
+NORMAL_GEAR_CYCLES = 12
 LOCK_THRESHOLD = 16
 START_ERROR_DEG = 30.0
 PROBE_SPREAD_DEG = 30.0
@@ -78,6 +79,19 @@ def settle_top(work):
     return path
 
 
+def with_bypass(text):
+    """The deck with device bypass on, for the probe runs only.
+
+    Bypass takes a third off the probes, whose samples only place the start. In the settling run
+    it pulled vc1 down by about 7 uV a cycle in the normal gear and added 0.23 degrees to the
+    settled spread at tt, so that run keeps it off.
+    """
+    options = ".options method=trap klu"
+    if text.count(options) != 1:
+        raise BenchError("the deck holds no single options line")
+    return text.replace(options, options + " bypass=1")
+
+
 def settle_deck(title, work, header, netlist, includes, vdd, registers, initial, cycles, logic):
     return loop.loop_deck(title, header, netlist, includes, "leanlock_settle", vdd, FIRST_EDGE, registers,
                           initial, cycles, SETTLE_STEP, SAVE, logic=logic)
@@ -103,6 +117,15 @@ def lock_detected(data, vdd):
         return None
     mode = np.flatnonzero((data["v(xtop.mode_a)"] > 0.5 * vdd) & (time > time[gear[0]]))
     return float(time[mode[0]]) if len(mode) else None
+
+
+def gear_dropped(data, vdd):
+    """When the acquisition gear last fell, or None if it never rose or is still on at the end."""
+    gear = data["v(xtop.gear_a)"] > 0.5 * vdd
+    if not gear.any() or gear[-1]:
+        return None
+    last = np.flatnonzero(gear)[-1]
+    return float(data["time"][last + 1])
 
 
 def oscillator_phases(data, found):
@@ -157,9 +180,9 @@ def main():
 
     # probes, logic in reset: where the samples fall, then the sampler's lag from a second start
     registers = loop.register_sources([], ADDR_HARMONIC, PROBE_CYCLES, PROBE_CYCLES, vdd)
-    data = run_deck(work, "settle_probe", settle_deck("leanlock settling bench: first probe of the start phase",
-                                                       work, header, netlist, includes, vdd, registers, initial,
-                                                       PROBE_CYCLES, logic), PROBE_CYCLES)
+    deck = settle_deck("leanlock settling bench: first probe of the start phase", work, header, netlist, includes,
+                       vdd, registers, initial, PROBE_CYCLES, logic)
+    data = run_deck(work, "settle_probe", with_bypass(deck), PROBE_CYCLES)
     first = loop.samples(data, vdd, PROBE_CYCLES * REF_PERIOD)
     loop.print_samples(first, "settling first probe run")
     probes = [(data, first)]
@@ -178,9 +201,9 @@ def main():
           f"from its pre-run state, and would hold still at {kicks['dll_lock']:.4f} V; samples about "
           f"{estimate:.1f} degrees from the held zero")
 
-    data = run_deck(work, "settle_probe2", settle_deck("leanlock settling bench: second probe of the start phase",
-                                                        work, header, netlist, includes, vdd, registers, initial,
-                                                        SECOND_PROBE_CYCLES, logic), SECOND_PROBE_CYCLES)
+    deck = settle_deck("leanlock settling bench: second probe of the start phase", work, header, netlist, includes,
+                       vdd, registers, initial, SECOND_PROBE_CYCLES, logic)
+    data = run_deck(work, "settle_probe2", with_bypass(deck), SECOND_PROBE_CYCLES)
     second = loop.samples(data, vdd, SECOND_PROBE_CYCLES * REF_PERIOD)
     loop.print_samples(second, "settling second probe run")
     probes.append((data, second))
@@ -215,6 +238,16 @@ def main():
     # lock detector's own decision is taken where the pull-in ends and the tap read begins.
     detected = lock_detected(data, vdd)
     figures["lock_detected_cycle"] = -1 if detected is None else int(np.searchsorted(ref_edges, detected))
+
+    # The settled figure must describe the normal gear.
+    dropped = gear_dropped(data, vdd)
+    if dropped is None:
+        raise BenchError("the acquisition gear did not drop in the settling run")
+    drop_cycle = int(np.searchsorted(ref_edges, dropped))
+    if SETTLE_CYCLES - drop_cycle < NORMAL_GEAR_CYCLES:
+        raise BenchError(f"the gear dropped at cycle {drop_cycle}, fewer than {NORMAL_GEAR_CYCLES} cycles "
+                         "before the end of the settling run")
+    print(f"settling run: the acquisition gear drops at cycle {drop_cycle}")
     last = phases[-SETTLED_SAMPLES:]
     figures["settled_error_deg"] = float(np.max(last) - np.min(last))
     figures["final_error_deg"] = float(np.mean(last))

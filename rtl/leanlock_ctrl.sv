@@ -24,7 +24,7 @@ module leanlock_ctrl
   parameter int LOSS_RUN = 4,
   parameter int MAX_ATTEMPTS = 8,
   parameter int CAL_LIMIT = 8192,
-  parameter int GEAR_HOLD = 16,
+  parameter int GEAR_HOLD = 24,
   parameter logic [3:0] START_CODE = 4'd8
 ) (
   input  logic       clk,
@@ -160,7 +160,7 @@ module leanlock_ctrl
   logic [1:0]  low_end_hits, high_end_hits;
   logic [13:0] cal_timer;
   logic [3:0]  code;
-  logic [4:0]  gear_hold;
+  logic [5:0]  gear_hold;
 
   // Decode and correction
   logic              decode_valid;
@@ -381,13 +381,15 @@ module leanlock_ctrl
       // Acquisition gear hold after lock
       // A lock from a short zero-code run is declared while the pull-in transient still sits in
       // vc1, and the normal gear integrates it out four times slower. Holding the gear for
-      // GEAR_HOLD cycles lets the loop finish settling before the gear drops.
+      // GEAR_HOLD cycles lets the loop finish settling before the gear drops. The tail decays
+      // with the gear's filter zero, about 20 reference cycles, and a hold of 16 left the phase
+      // walking 0.3 degrees a cycle after the drop at the lowest-gain band.
       if (state == PULL_IN && state_next == TRACK)
-        gear_hold <= 5'(GEAR_HOLD);
+        gear_hold <= 6'(GEAR_HOLD);
       else if (state_next == PRESET || state_next == SWEEP || state_next == PULL_IN || state_next == FAIL)
         gear_hold <= '0;
       else if (gear_hold != '0)
-        gear_hold <= gear_hold - 5'd1;
+        gear_hold <= gear_hold - 6'd1;
 
       // Lock flag
       if (state == PULL_IN && state_next == TRACK && override_enable)
@@ -460,7 +462,7 @@ module leanlock_ctrl
       // than the gear pulls in within PULL_IN_LIMIT.
       sweep     <= state_next == SWEEP && ((sweep_run < 3'(SLOW_RUN) && !sweep_slow) || sweep_tick == '0);
       gear      <= state_next == PRESET || state_next == SWEEP || state_next == PULL_IN
-                   || (GEAR_HOLD > 0 && state == PULL_IN && state_next == TRACK) || gear_hold > 5'd1;
+                   || (GEAR_HOLD > 0 && state == PULL_IN && state_next == TRACK) || gear_hold > 6'd1;
       mode      <= state_next == RING_RESET || state_next == TAP_SELECT
                    || state_next == TAP_ARM || state_next == TAP_CAPTURE;
       ring_rst  <= state_next == RING_RESET;

@@ -58,3 +58,25 @@ def test_zero_without_spread_fails():
     data = ramp(0.0)
     with pytest.raises(ValueError):
         settle.oscillator_zero([(data, held_samples(data, [10e-9, 20e-9], 40.0))])
+
+
+def gear_wave(levels, step=1e-9):
+    time = np.arange(len(levels)) * step
+    return {"time": time, "v(xtop.gear_a)": np.array(levels, dtype=float)}
+
+
+def test_gear_drop_is_the_last_fall():
+    data = gear_wave([0, 1.8, 1.8, 0, 0, 1.8, 1.8, 1.8, 0, 0])
+    assert settle.gear_dropped(data, 1.8) == pytest.approx(8e-9)
+
+
+def test_gear_drop_needs_a_fall():
+    assert settle.gear_dropped(gear_wave([0, 0, 0, 0]), 1.8) is None
+    assert settle.gear_dropped(gear_wave([0, 1.8, 0, 1.8]), 1.8) is None
+
+
+def test_bypass_goes_on_the_options_line():
+    text = "title\n.options method=trap klu\n.end\n"
+    assert settle.with_bypass(text) == "title\n.options method=trap klu bypass=1\n.end\n"
+    with pytest.raises(settle.BenchError):
+        settle.with_bypass("title\n.end\n")

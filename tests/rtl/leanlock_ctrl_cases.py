@@ -23,7 +23,7 @@ ADDR_HARMONIC = 7
 
 SWEEP_STATE = 2
 SWEEP_GAP = 4
-GEAR_HOLD = 16
+GEAR_HOLD = 24
 
 
 class Plant:
@@ -340,6 +340,28 @@ async def gear_drops_a_fixed_time_after_lock(dut):
         await RisingEdge(dut.clk)
         await Timer(1, unit="ns")
         assert int(dut.gear.value) == 0
+
+
+@cocotb.test()
+async def relock_holds_the_gear_again(dut):
+    plant = Plant(dut, lambda band: 0)
+    await reset(dut)
+    cocotb.start_soon(plant.run())
+    await wait_for(dut, "cal_done", 1, 900)
+    assert int(dut.gear.value) == 0
+
+    plant.loss_cycles = 4
+    await wait_for(dut, "locked", 0, 20)
+    await wait_for(dut, "gear", 1, 20)
+    await wait_for(dut, "mode", 1, 300)
+    assert int(dut.gear.value) == 1
+    edges = 1
+    while int(dut.gear.value):
+        await RisingEdge(dut.clk)
+        await Timer(1, unit="ns")
+        edges += 1
+        assert edges <= 2 * GEAR_HOLD, "the gear never dropped after the relock"
+    assert edges == GEAR_HOLD
 
 
 @cocotb.test()

@@ -15,6 +15,7 @@ CASES = [
     "slow_sweep_holds_until_the_beat_is_fast",
     "failed_pull_in_moves_the_code_up_with_a_preset",
     "gear_drops_a_fixed_time_after_lock",
+    "relock_holds_the_gear_again",
     "lock_needs_exactly_threshold_zero_codes",
     "false_lock_at_3p1_ghz_moves_the_code",
     "falling_edge_polarity_reads_3p3_ghz_pattern_as_below",

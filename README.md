@@ -91,15 +91,23 @@ specification's two-run form is used at every corner, as two benches that share 
 1. The `loop` bench runs the whole deck on transistors. An oscillator run finds the bank code
    and vctrl for 3.2 GHz, a DLL line run finds the DLL control for one reference period, a
    pre-run of the DLL with its bias, refbuf and tap loads settles the line from that control
-   (its end state starts every later run, so tap 0 and the main hold stand still), and two
-   probe runs place the start from the waveforms themselves (the held voltage against the
-   tracked phase of the sampler), with the vctrl kick of the tank's start taken off. Then
-   eighteen reference cycles run with the logic's lock-state levels held by the bench; the loop
-   moves from the held zero to its own equilibrium (where the pump nets zero charge) within about
-   eight cycles at tt, and the last ten are measured. The bench prints
+   (its end state starts every later run, so tap 0 and the main hold stand still), and a 60 ns
+   pre-run of the oscillator alone settles its amplitude and its buffers' common mode, which
+   move its frequency by about 2 MHz over the first 40 ns after a kick from rest. Two probe
+   runs then place the start from the waveforms themselves: the held voltage against the
+   tracked phase of the sampler gives the sampler's lag, and the second probe's last cycle gives
+   the vctrl of 3.2 GHz. The start phase is the one at which the pump nets zero charge, from the
+   sampler walk of the step comparison. Twelve reference cycles then run with the logic's
+   lock-state levels held by the bench, and the last ten are measured. The bench prints
    the start error, every cycle's held voltage, the cycle count, the sign of the vctrl change,
    `lock_wander_deg` (peak-to-peak phase of every output crossing against the 3.2 GHz grid of
-   the reference over the last ten cycles) and the power.
+   the reference over the last ten cycles) and the power. The whole-deck runs use 50 steps an
+   oscillator period (6.25 ps) and read crossings by interpolation. The plan asks 200 steps for
+   timing figures. The twelve-cycle run at tt, rerun at 200 steps from the same start (43 minutes
+   of CPU, build/work/step200, schematic), ran about 4 MHz faster, since the trapezoidal
+   rule slows a 50-step oscillator by about 0.13 %, so it pulled in from 15 degrees and did not
+   lock inside twelve cycles. The start must therefore be placed by probes at the same step, and
+   lock_wander at 200 steps has not been measured yet (pending).
 2. The `settle` bench keeps refbuf, sspd, lpf, bias, the DLL and aux on transistors and the logic
    in Icarus through d_cosim; only the oscillator (a phase integrator fitted to that corner's
    oscillator run) and the divider (its input load) are behavioural. It starts about 30 degrees

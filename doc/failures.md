@@ -255,6 +255,17 @@ stated otherwise.
   tree), so those runs gave no figure at all. The loop and settle benches now have a 60-minute
   time-out, and in the clean-clone CI run of 21 December the settle bench finished at every
   corner (2,051 to 2,765 s of CPU). Its CPU time is still over the 35-minute aim at tt and ff.
+- **Gear hold shorter than the filter zero's tail.** With the gear held 16 cycles after lock, vc1
+  was still about 2 mV below its lock value at the drop at tt, because the acquisition gear's
+  zero takes about 20 reference cycles, and the phase then walked 0.3 degrees a cycle in the
+  normal gear. The logic now holds the gear 24 cycles and the settling run lasts 58 cycles. The
+  drop itself still leaves charge on vctrl that advances the phase by about 1.5 degrees at tt
+  and 2.6 at ss (settle_phase attempt 3).
+- **Bypass in the settling run.** With `.options bypass=1` the settling run took 14 % less time,
+  but in the normal gear vc1 fell behind the run without bypass by about 7 uV a cycle and the
+  settled spread at tt rose from 3.11 to 3.34 degrees (runs build/work/settle3/run_tree_b and
+  run_tree, hold of 16). On the DLL pre-run bypass moved the control by 0.27 mV and the line
+  errors by up to 2 ps. Only the settle bench's two probe runs use it.
 
 - **Oscillator settling read as the loop's equilibrium.** Kicked from rest with 0.2 V across
   the tank, the oscillator overshot to 1.5 times its amplitude and its buffers' common-mode nodes
@@ -406,6 +417,26 @@ stated otherwise.
   the acquisition time at ss went from 11.21 to 12.04 us (tt 13.74 to 13.85 us, ff 10.54 to
   10.53 us), since it is the worst of 512 calibrations (runs build/work/model4/new1_tt, new1_ss and
   new1_ff). The lead-in stays at five cycles.
+- **Oscillator runs read from a settled start (open, not taken in).** In a private copy the
+  tuning, kick and sampler runs were started from the settled node voltages of a 60 ns pre-run of
+  the oscillator alone, as the loop bench does (band 8 at 0.9 V for the tuning runs, leaving the
+  switched bank's nodes to each band's operating point, and the lock band at its lock voltage for
+  the kick and sampler runs), with each tuning point read over its 10th to 30th rising crossing.
+  At six points from band 0 to band 15 at tt that reading came within 0.23 MHz and 0.5 % in
+  amplitude of one taken 62 to 69 ns after the old kick, where the old reading was up to 6.6 MHz
+  low and 3 to 4 % high (scratch check, schematic). All 24 kicks then fell on the fitted
+  sensitivity, and the oscillator's flicker share of the jitter fell from 94 % to 0.4 % at tt.
+  The model bench gave bandwidth 4.88/0.99/6.20 MHz, phase margin 55.98/56.07/56.32 deg, jitter
+  0.188/0.264/0.365 ps and acquisition 13.57/9.09/9.76 us at tt, ss and ff (model, runs
+  build/work/model5/runs/a_tt, a_ss and b_ff), and the filter fault still failed the phase margin
+  at tt (16.86 deg). It is not taken in, because at ff the sampler run then sits 9.7 MHz above
+  3.2 GHz instead of 17.4 MHz, and its held slope read 386 mV/rad against a tuning amplitude of
+  316 mV, a track gain of 1.224, which stops the bench on the model's range check of at most 1.2.
+  A passive track-and-hold should not hold more than its input, so we keep the check and treat
+  the ff slope as a fit that is still wrong: the held curve at ff is flat near plus and minus
+  240 mV, and the three-harmonic fit moves with the walk rate (about 425 mV/rad at 14.2 MHz above
+  3.2 GHz in a scratch run). The model bench keeps its old start until the held slope at ff is
+  read without that dependence.
 
 ## Reference buffer and sampling skew
 
