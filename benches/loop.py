@@ -107,12 +107,12 @@ def deck_head(title, header, netlist, includes=()):
 
 # oscillator alone
 
-def vco_deck(header, netlist, points, vdd):
-    """One ngspice run that measures the oscillator at each (code, vctrl) point."""
-    lines = [deck_head("leanlock loop bench: oscillator search", header, netlist)]
+def oscillator_alone(code, vctrl, vdd, bias_comment=None):
+    """The oscillator with its bias cell, coil and estimated loads, kicked from rest."""
+    lines = ["vsupply vdd 0 {vdd}"]
+    if bias_comment:
+        lines.append(bias_comment)
     lines += [
-        "vsupply vdd 0 {vdd}",
-        "* the bias cell's own current, which moves the oscillator by several MHz against an ideal 20 uA",
         "xbias vdd 0 vdd ib_sspd ib ib_dll ib_aux ib_div vpreset bias",
         "* other blocks' bias diodes, estimated",
         "rib_sspd ib_sspd 0 40k",
@@ -120,9 +120,9 @@ def vco_deck(header, netlist, points, vdd):
         "rib_aux ib_aux 0 40k",
         "rib_div ib_div 0 40k",
         "rctrl vctrl_src vctrl 1k",
-        "vctrl vctrl_src 0 0.9",
+        f"vctrl vctrl_src 0 {vctrl}",
     ]
-    lines += [f"vband{bit} band{bit} 0 0" for bit in range(4)]
+    lines += [f"vband{bit} band{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
     lines += [
         "xvco vctrl band3 band2 band1 band0 coil_p coil_n vbuf_p vbuf_n vdiv_p vdiv_n ib vdd 0 vco",
         "xcoil coil_p coil_n 0 coil",
@@ -132,6 +132,16 @@ def vco_deck(header, netlist, points, vdd):
         "cdiv_p vdiv_p 0 55f",
         "cdiv_n vdiv_n 0 55f",
         ".ic v(xvco.tank_p)=1.0 v(xvco.tank_n)=0.8",
+    ]
+    return lines
+
+
+def vco_deck(header, netlist, points, vdd):
+    """One ngspice run that measures the oscillator at each (code, vctrl) point."""
+    lines = [deck_head("leanlock loop bench: oscillator search", header, netlist)]
+    lines += oscillator_alone(0, "0.9", vdd,
+                              "* the bias cell's own current, which moves the oscillator by several MHz against an ideal 20 uA")
+    lines += [
         ".control",
         "set num_threads=1",
         "echo -n > vco_points.dat",
@@ -214,27 +224,8 @@ COIL_SERIES = ("xcoil.mid", "coil_n")
 
 def oscillator_prerun_deck(header, netlist, code, vctrl, vdd):
     lines = [deck_head("leanlock loop bench: oscillator pre-run", header, netlist)]
+    lines += oscillator_alone(code, f"{vctrl:.5f}", vdd)
     lines += [
-        "vsupply vdd 0 {vdd}",
-        "xbias vdd 0 vdd ib_sspd ib ib_dll ib_aux ib_div vpreset bias",
-        "* other blocks' bias diodes, estimated",
-        "rib_sspd ib_sspd 0 40k",
-        "rib_dll ib_dll 0 40k",
-        "rib_aux ib_aux 0 40k",
-        "rib_div ib_div 0 40k",
-        "rctrl vctrl_src vctrl 1k",
-        f"vctrl vctrl_src 0 {vctrl:.5f}",
-    ]
-    lines += [f"vband{bit} band{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
-    lines += [
-        "xvco vctrl band3 band2 band1 band0 coil_p coil_n vbuf_p vbuf_n vdiv_p vdiv_n ib vdd 0 vco",
-        "xcoil coil_p coil_n 0 coil",
-        "* sampler and divider loads, estimated",
-        "cbuf_p vbuf_p 0 155f",
-        "cbuf_n vbuf_n 0 155f",
-        "cdiv_p vdiv_p 0 55f",
-        "cdiv_n vdiv_n 0 55f",
-        ".ic v(xvco.tank_p)=1.0 v(xvco.tank_n)=0.8",
         ".control",
         "set num_threads=1",
         "save all",

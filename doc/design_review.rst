@@ -186,7 +186,7 @@ Found during design
    * - D6
      - ``.options bypass=1`` makes the varactors draw 2.5 to 8 uA out of vctrl in the whole deck.
      - medium
-     - The loop and settle benches run without bypass.
+     - The loop bench and the settling run run without bypass; only the settle bench's two probe runs use it.
      - Loop bench log (vctrl change over the run).
    * - D7
      - The two-slice oscillator's gate bias settles through 42 kohm, and its frequency rises
@@ -299,7 +299,7 @@ Review of the changed plan
      - With the DLL and aux as a stand-in the settling run stays pending; on transistors a full
        settling run with a 64-cycle lock count takes about 62 minutes a corner.
      - high
-     - The settle bench starts inside the zero window with lock_threshold 16 and the DLL settled, and runs 50 cycles as a bench of its own. The logic keeps the acquisition gear 16 cycles after lock, and dummy switches on vc1 take back the bypass charge at the gear change.
+     - The settle bench starts inside the zero window with lock_threshold 16 and the DLL settled, and runs 58 cycles as a bench of its own. The logic keeps the acquisition gear 24 cycles after lock, so the filter zero's tail has settled when the gear drops, and dummy switches on vc1 take back the bypass charge at the gear change.
      - settle bench CPU time at every corner (README, sign-off run).
    * - W2
      - The main track-and-hold loaded the shared buffer only from tap 12 to the reference edge,

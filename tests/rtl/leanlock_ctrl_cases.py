@@ -320,6 +320,18 @@ async def failed_pull_in_moves_the_code_up_with_a_preset(dut):
     assert recorder.faults == []
 
 
+async def gear_edges(dut):
+    """Clock edges from the one before mode rose until the acquisition gear drops."""
+    assert int(dut.gear.value) == 1
+    edges = 1
+    while int(dut.gear.value):
+        await RisingEdge(dut.clk)
+        await Timer(1, unit="ns")
+        edges += 1
+        assert edges <= 2 * GEAR_HOLD, "the gear never dropped"
+    return edges
+
+
 @cocotb.test()
 async def gear_drops_a_fixed_time_after_lock(dut):
     plant = Plant(dut, lambda band: 0)
@@ -328,14 +340,7 @@ async def gear_drops_a_fixed_time_after_lock(dut):
     await wait_for(dut, "mode", 1, 400)
 
     # Lock is taken on the edge before mode rises, and the gear drops GEAR_HOLD edges after it.
-    assert int(dut.gear.value) == 1
-    edges = 1
-    while int(dut.gear.value):
-        await RisingEdge(dut.clk)
-        await Timer(1, unit="ns")
-        edges += 1
-        assert edges <= 2 * GEAR_HOLD, "the gear never dropped"
-    assert edges == GEAR_HOLD
+    assert await gear_edges(dut) == GEAR_HOLD
     for _ in range(20):
         await RisingEdge(dut.clk)
         await Timer(1, unit="ns")
@@ -354,14 +359,7 @@ async def relock_holds_the_gear_again(dut):
     await wait_for(dut, "locked", 0, 20)
     await wait_for(dut, "gear", 1, 20)
     await wait_for(dut, "mode", 1, 300)
-    assert int(dut.gear.value) == 1
-    edges = 1
-    while int(dut.gear.value):
-        await RisingEdge(dut.clk)
-        await Timer(1, unit="ns")
-        edges += 1
-        assert edges <= 2 * GEAR_HOLD, "the gear never dropped after the relock"
-    assert edges == GEAR_HOLD
+    assert await gear_edges(dut) == GEAR_HOLD
 
 
 @cocotb.test()

@@ -112,7 +112,9 @@ specification's two-run form is used at every corner, as two benches that share 
    in Icarus through d_cosim; only the oscillator (a phase integrator fitted to that corner's
    oscillator run) and the divider (its input load) are behavioural. It starts about 30 degrees
    off lock inside the comparator's zero window, with the DLL at its settled control and
-   lock_threshold written to 16 through the register port, and runs 50 cycles. The settled
+   lock_threshold written to 16 through the register port, and runs 58 cycles. Lock is declared
+   at cycle 22, the logic holds the acquisition gear 24 cycles more, and the run ends 13 cycles
+   after the gear drops, so the last ten samples are in the normal gear. The settled
    phase is read from the behavioural oscillator's phase node. The logic's
    DLL wait is cut to 3 cycles in the bench's own compile of the RTL (`iverilog -P`), because
    the DLL starts settled; the product keeps its 128 cycles.
@@ -125,7 +127,11 @@ model's closed-loop step response (`model/loop.py`), whose detector slope, pump 
 come from the bench's own block runs at that corner. `model_error_pct` is the largest difference
 of the two normalised responses, in percent of the step.
 
-`.options bypass=1` is not used: it made the varactors draw a false 2.5 to 8 uA out of vctrl.
+`.options bypass=1` is used only in the settle bench's two probe runs, which place the start. In
+the whole deck it made the varactors draw a false 2.5 to 8 uA out of vctrl, and in the settling run
+it moved vc1 by about 7 uV a cycle. Because the probes and the settling run differ in this option,
+the settling run at ss starts 27.3 degrees off lock where the probes aim at 30 (settle_phase,
+attempt 3).
 
 ## How calibration is proven
 
