@@ -32,8 +32,8 @@ the loop and settle benches start the DLL settled from a pre-run of its own.
 
 Every figure is from the schematic (transistors with estimated wire loads; nothing is drawn yet)
 or from the model fitted to schematic block runs, as the last column says. All come from one
-clean-clone run of `.ci/run` with an empty HOME, started at 04:48 on 21 December on commit
-2f70469 (the "CI run"), unless the row says otherwise. The corners are tt (1.8 V, 27 C), ss
+clean-clone run of `.ci/run` with an empty HOME, started at 09:56 on 21 December on commit
+77d6765 (the "CI run"), unless the row says otherwise. The corners are tt (1.8 V, 27 C), ss
 (1.71 V, 125 C, high passives) and ff (1.89 V, -40 C, low passives).
 
 | Row | Limit | tt | ss | ff | Run |
@@ -46,13 +46,13 @@ clean-clone run of `.ci/run` with an empty HOME, started at 04:48 on 21 December
 | reference_spur | at most -40 dBc | -105.4 | -97.8 | -105.4 | detector bench, oscillator gain from the same run |
 | power | at most 36 mW at tt | 17.64 | | | loop bench, transistor run |
 | aux_power_stretch | at most 1.5 mW (stretch) | 0.524 | | | loop bench, transistor run |
-| lock_typical | at most 10 degrees | 6.00 | | | loop bench, eighteen-cycle transistor run |
-| lock_corners | at most 10 degrees | 6.00 | 10.53 (missed) | 11.76 (missed) | loop bench, eighteen-cycle transistor run |
-| loop_start (own row) | at most 5 degrees | 1.81 | 0.14 | 2.39 | loop bench, transistor run |
-| loop_held (own row) | at most 150 mV | 64.1 | 31.4 | 65.4 | loop bench, eighteen-cycle transistor run |
+| lock_typical | at most 10 degrees | 4.76 | | | loop bench, twelve-cycle transistor run |
+| lock_corners | at most 10 degrees | 4.76 | 4.97 | 3.38 | loop bench, twelve-cycle transistor run |
+| loop_start (own row) | at most 5 degrees | 0.01 | 2.35 | 1.49 | loop bench, transistor run |
+| loop_held (own row) | at most 150 mV | 15.2 | 16.8 | 19.1 | loop bench, twelve-cycle transistor run |
 | model_agreement | at most 20 % | 1.62 | 3.13 | 1.68 | loop bench, reference step run against the model |
-| settle_start (own row) | at most 150 mV | 86.3 | 77.4 | 96.5 | settle bench |
-| settle_phase (own row) | at most 2 degrees | 3.11 (missed) | 2.04 (missed) | 1.89 | settle bench, last ten of fifty samples on the oscillator's phase node |
+| settle_start (own row) | at most 150 mV | 86.1 | 71.4 | 93.3 | settle bench |
+| settle_phase (own row) | at most 2 degrees | 1.29 | 1.87 | 1.28 | settle bench, last ten of 58 samples on the oscillator's phase node; the ss run starts 27.3 degrees off lock |
 | settle_lock (own row) | cycle 1 to 30 | 22 | 22 | 22 | settle bench |
 | bandwidth | 1 to 4 MHz, every band | 4.63 (missed) | 0.85 (missed) | 5.60 (missed) | model bench, worst band |
 | phase_margin | at least 50 degrees | 56.7 | 55.1 | 57.6 | model bench, worst band |
@@ -173,14 +173,16 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` 
 everything that failed stands in `signoff/pending`, the list of rows, cells and faults not yet
 met or built, each with its reason; `make check` prints it.
 
-The longest bench is the loop bench at ff, 2,814 s of CPU on one core in the CI run (the DLL
-pre-run, the eighteen-cycle whole-deck run and the reference step run), and the settle bench
-took 2,051 to 2,765 s. Both are over the 35 minutes a corner that the project aims at, with eight
-runs sharing the cores; the loop bench took 1,867 s at tt on a lighter load (sampling_skew,
-attempt 3). The aux bench takes about 17 minutes, the dll bench about 14 minutes of wall time and the model bench
-445 to 495 s. The clean-clone CI run took 4,587 s (76 minutes) on 8 cores: 3,411 s for the benches at three
-corners and 1,110 s for the three faults. That is over the 45 minutes the project aims at.
-The loop and settle benches have a 60-minute time-out, so that a loaded machine does not void
+The longest bench is the settle bench at ff, 2,886 s of CPU on one core in the CI run (2,556 s
+at tt and 2,463 s at ss), most of it the 58-cycle settling run. The loop bench took 2,271, 2,017
+and 2,442 s at tt, ss and ff (band search, DLL and oscillator pre-runs, two probe runs, the
+twelve-cycle whole-deck run and the reference step run). Both are over the 35 minutes a corner
+that the project aims at, with eight runs sharing the cores; under a lighter load the loop bench
+took 1,905, 1,774 and 2,154 s (lock_corners, attempt 6). The aux bench takes 17 to 22 minutes,
+the dll bench 9 to 13 minutes of wall time and the model bench 372 to 437 s. The clean-clone CI
+run took 4,507 s (75 minutes) on 8 cores: 3,460 s for the benches at three corners and 995 s
+for the three faults. That is over the 45 minutes the project aims at. The loop bench has a
+60-minute time-out and the settle bench a 90-minute one, so that a loaded machine does not void
 their runs.
 
 ## Layout of the project

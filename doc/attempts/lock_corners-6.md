@@ -76,3 +76,5 @@ took 36 % longer here than in CI. A whole-deck iteration cost 10.5 ms in the tra
 and 17 to 22 ms in the probes at ff, where more runs were active. The bench stays over the 30-minute
 aim at tt and ff under that load. `.options bypass=1` stays off, since it breaks charge
 conservation on vctrl (see the failure notes of the loop bench).
+
+The clean-clone CI run started at 09:56 on 21 December (commit 77d6765) gave the same figures at every corner, with 2,271, 2,017 and 2,442 s of CPU at tt, ss and ff.

@@ -105,3 +105,5 @@ bypass), the DLL pre-run 191 s and the oscillator and DLL line searches about 21
 two probes took 550 s even with bypass. The 30-minute aim is not met. The hold adds 8 cycles,
 about 240 s, and bypass, which would save about 280 s in the settling run, moves the figure. Meeting the aim needs a settling run of about
 40 cycles, which needs an acquisition gear that settles faster (see Expected figure).
+
+The clean-clone CI run started at 09:56 on 21 December (commit 77d6765) gave the same figures at every corner (1.29, 1.87 and 1.28 degrees), with 2,556, 2,463 and 2,886 s of CPU at tt, ss and ff. The row is met there and has left the pending list. The start at ss and the probes' bypass remain as described above.
