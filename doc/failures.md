@@ -276,6 +276,14 @@ stated otherwise.
   whole-deck run starts from its settled node voltages with the coil carrying the settled peak
   current, and vc1 comes from the second probe near lock (lock_corners attempt 6).
 
+- **A 200-step rerun started from a 50-step lock.** The tt transistor run, rerun at 200 steps an
+  oscillator period from the same start, sampled 15 degrees off at its first hold and pulled in
+  for the whole twelve cycles (held voltage up to 180 mV, vctrl down 17.6 mV), so it gave no
+  lock figure (schematic, build/work/step200). The trapezoidal rule slows a 50-step oscillator by
+  about 0.13 %, about 4 MHz at 3.2 GHz, and the start, placed by 50-step probes, carries that
+  offset. A run at another step must have its start placed by probes at the same step. Listed as
+  pending (loop_timing_step).
+
 ## DLL
 
 - **Integrator pump rang.** A variant that pumped into a virtual ground held at mid-supply by
