@@ -324,3 +324,134 @@ Review of the changed plan
      - low
      - Every tap carries its real load in the dll bench. tap0 drives the replica's selected tri-state inverter in refbuf, taps 1 to 15 carry gate copies of tap0's outside load, and tap16 copies of tap0's gates, so the two detector clocks see the same load.
      - dll bench: every tap's error with its measured load, row ``dll_tap_error``.
+
+Review of the corners run
+-------------------------
+
+The second landing was read from its netlists, logic, model and the logs of one clean-clone
+sign-off run at three corners; nothing was simulated for the review. Most of the fixes rebuild
+the window comparator and the aux sampler, which is the next piece of work. Until then each such
+row says "not built" and names its pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - At ss the aux bench read every tap as zero at 3.1 and 3.3 GHz, which the table decodes as
+       i = 0, so a false lock there would end in cal_done at the wrong frequency. At ff neither
+       latch switched on a +-210 mV staircase. The aux hold has 5 fF of MIM against about 30 fF
+       of latch gates, and the reference pair sits at the buffer's DC common mode while the held
+       common mode moves with phase. The same latches make the main-mode zero window.
+     - high
+     - Not built. The comparator is to be rebuilt with linear hold capacitors, a preamplifier of
+       fixed output common mode, a differential offset at the signal's own common mode and a
+       threshold that follows the held amplitude.
+     - Pending rows ``aux_wrong_codes``, ``comparator_thresholds`` (staircase on the latch
+       inputs in both modes, threshold ratios) and ``lock_off_window`` (a run that starts outside
+       the zero window and must not declare lock early).
+   * - X2
+     - The model took the comparator window from the ladder's operating point, the skew and tap
+       errors from the budget (+26 ps, +-12 ps) and the aux amplitude from the main sampler's
+       track gain, so false_locks and acquisition at ss described a comparator and skew that ss
+       does not have.
+     - high
+     - Skew part built: the model bench measures the main-to-tap-0 skew and every tap's sampling
+       instant in a short run of its own, and the plant takes them. The thresholds and the aux
+       held amplitude are still not measured there (the window is the ladder's, the aux amplitude
+       the main track gain times the band's), and the bench log says so.
+     - Model bench: rows ``sampling_skew``, ``tap_instant``, ``false_locks`` and
+       ``acquisition`` at every corner with the measured skew. Pending row
+       ``model_comparator_inputs`` for the thresholds and aux amplitude.
+   * - X3
+     - Bandwidth 0.85 MHz at ss and 5.6 MHz at ff. The tuning gain at 3.2 GHz spreads 4.2 times
+       over the bands at tt, and calibration may end in any band that reaches 3.2 GHz.
+     - high
+     - Not built. A vctrl window (about 0.55 to 1.0 V) lets calibration end only in bands whose
+       3.2 GHz point lies mid-range, with Gm lowered by about a third.
+     - Pending rows ``bandwidth`` and ``vctrl_window``.
+   * - X4
+     - sampling_skew -74.7 ps at ss, because the aux sampler's lag after the tap grows from 442 ps
+       at tt to 663 ps at ss while the main bootstrapped sampler's moves less. No trim of the
+       replica held all corners.
+     - medium
+     - Not built. The aux sampler becomes a scaled copy of the main track-and-hold, so the two
+       lags match by construction.
+     - Row ``sampling_skew`` from the model bench at every corner (pending at ss), and at the
+       slow-cold and fast-hot crossings once ``make crossings`` runs the model bench's skew run.
+   * - X5
+     - CI took about 25,000 s of CPU, and on a slower machine of the same kind four benches ran
+       past their time-outs and the run passed 120 minutes.
+     - high
+     - Each figure simulated once a corner: the skew runs moved into the model bench. The
+       settle, loop, aux, model and deck benches were cut in CPU with their figures unchanged
+       (fewer probe runs, fine time steps only where the waveform needs them, KLU and save lists).
+     - The README's table of CPU by bench and corner and the CI wall time, from the clean-clone
+       CI run.
+   * - X6
+     - The DLL does not lock at three crossings, where its line settles 10.5 to 16.8 ps off one
+       period.
+     - medium
+     - Not built. The line's control range must reach one period at every crossing with 15 % to
+       spare.
+     - Pending row ``crossings``; ``make crossings`` runs the dll bench at every crossing.
+   * - X7
+     - The decoder tables stay on the buffer's 255 to 345 mV while the aux held amplitude is 166 to
+       300 mV.
+     - medium
+     - Not built. With the aux sampler rebuilt the tables are generated over the measured
+       amplitudes and thresholds of all three corners.
+     - Pending row ``aux_tables_amplitude``.
+   * - X8
+     - lock_wander is a 50-step figure. A 200-step rerun from the 50-step start ran about 4 MHz
+       faster and did not lock in twelve cycles.
+     - low
+     - Not built. Timing figures come from a run whose probes use the same step, as a make target
+       if CI cannot hold it.
+     - Pending row ``loop_timing_step``.
+   * - X9
+     - aux_wrong_codes counts reads on the wrong side of the staircase's thresholds, while
+       calibration needs the decoded offset. The tt patterns carry 8 wrong codes and still decode
+       right; the ss patterns decode as i = 0 at both false locks.
+     - medium
+     - Not built. A row for the decoded offset beside aux_wrong_codes.
+     - Pending row ``aux_decoded``.
+   * - Y1
+     - Moving the code down when vctrl is high sends a refused lock past the pump's compliance.
+     - high
+     - Not built. Up when vctrl is high, down when low, and the retry counts as an attempt.
+     - Pending row ``vctrl_window`` (logic cases at each window edge, acquisition with the window
+       in the RTL).
+   * - Y2
+     - A full-size aux sampler copy tracking only in aux mode loads the shared buffer for half the
+       taps, a step of about 15 ps.
+     - high
+     - Not built. A preamplifier isolates the latches, the aux copy is scaled down, and its load
+       is constant in both modes or counted in the tap error.
+     - Row ``tap_instant`` from the model bench's skew run, with both modes' loads once the copy
+       is built (pending row ``comparator_thresholds``).
+   * - Y3
+     - The settle run alone needed about 2,100 s a corner, so three corners of the whole deck,
+       aux and dll benches already passed 12,000 s.
+     - high
+     - As X5. The skew runs moved into the model bench, which stays one bench because the locked
+       rows name all its figures as the model bench's.
+     - The README's CPU table from the clean-clone CI run.
+   * - Y4
+     - In lock, a window bit held over a recheck would move the code and drop lock while the PHY
+       runs.
+     - medium
+     - Not built. After cal_done a window bit is only reported in status.
+     - Pending row ``vctrl_window`` (logic case with vctrl drifting past an edge after cal_done).
+   * - Y5
+     - A threshold that follows the held amplitude spreads with it 1.78 times, so a fixed band of
+       120 to 180 mV cannot hold.
+     - medium
+     - Not built. Rows as the ratio of threshold to held amplitude of the same mode and corner,
+       0.4 to 0.6.
+     - Pending row ``comparator_thresholds``.
