@@ -59,10 +59,16 @@ xlead_p lead dll_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xlead45_n lead45 dll_ref45 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlead45_p lead45 dll_ref45 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-.option method=trap
+* vectors read below, not every node
+.save v(vdd) v(ref) v(tap0) v(trk_p) v(trk_n) v(pump_en) v(clk) v(dll_ref) i(vrb)
+.save v(tap0_45) v(trk_p45)
+
+.option method=trap klu
 .control
 set num_threads=1
-tran 5p 50n 0 5p
+
+* The last edge read is the 45 % hold near 40 ns, and the power window ends at 41 ns.
+tran 5p 42n 0 5p
 
 * the tap0 edge after 30 ns; the track window that it closes opened at tap12 before it
 let vh = v(vdd)[0]/2
@@ -125,5 +131,8 @@ if bad = 0
 else
   echo "refbuf bench: a measurement failed"
 end
+
+* CPU of this run, read by meas.cpu
+shell python3 $ROOT/meas/cpu.py record
 .endc
 .end
