@@ -31,7 +31,7 @@ cdiv_p vdiv_p 0 20f
 cdiv_n vdiv_n 0 20f
 
 .ic v(xvco.tank_p)=1.2 v(xvco.tank_n)=1.0
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1
@@ -65,8 +65,8 @@ while code < 16
     let vc = vctrl_list[k]
     alter vctrl dc = vc
 
-    * 12 ns to settle, then 20 periods
-    tran 5p 22n 0 5p
+    * 12 ns to settle, then 20 periods, which end by 19.6 ns in the lowest band at 2.79 GHz
+    tran 5p 20n 0 5p
     let vtank = v(coil_p) - v(coil_n)
     let vbuf = v(vbuf_p) - v(vbuf_n)
     let t_first = -1
@@ -78,7 +78,7 @@ while code < 16
     let tank_high = -1
     meas tran t_first when vtank=0 rise=1 td=12n
     meas tran t_last when vtank=0 rise=21 td=12n
-    meas tran tank_high max vtank from=12n to=22n
+    meas tran tank_high max vtank from=12n to=20n
 
     * A decaying ring from the initial kick still crosses zero, so the tank amplitude is checked too.
     if t_first < 0 or t_last <= t_first or tank_high < 0.1
@@ -120,5 +120,8 @@ echo "vco_power_mw = $&vco_power_mw"
 * Peak to peak over the measuring window, an upper bound for the 6.4 GHz the varactors put on vctrl.
 let vctrl_ripple_mv = vecmax(ripple)*1e3
 echo "vctrl_ripple_mv = $&vctrl_ripple_mv"
+
+* CPU of this run, read by meas.cpu
+shell python3 $ROOT/meas/cpu.py record
 .endc
 .end
