@@ -28,6 +28,10 @@ cload_dqs_270 dqs_270 0 150f
 * The ring has a metastable DC point and the transient is noiseless, so one latch starts unbalanced.
 .ic v(xdiv.latch1_p)=1.6 v(xdiv.latch1_n)=1.5
 
+* vectors read below, not every node
+.save v(vdd) v(dqs_0) v(dqs_90) v(dqs_180) v(dqs_270) v(ck_t) v(ck_c) i(vsupply)
+
+.options klu
 .control
 tran 1.5625p 12n 0 1.5625p
 
@@ -150,5 +154,8 @@ else
   echo "divider_freq_ghz = $&frequency"
   echo "spacings in degrees: $&spacing1 $&spacing2 $&spacing3 $&spacing4"
 end
+
+* CPU of this run, read by meas.cpu
+shell python3 $ROOT/meas/cpu.py record
 .endc
 .end
