@@ -275,14 +275,15 @@ while stage < 4
   alterparam b0 = $&bit0
   alterparam tune = $&tune_now
   reset
-  tran 5p 22n 0 5p
+  * 20 periods from 12 ns end by 19.6 ns in the lowest band at 2.79 GHz
+  tran 5p 20n 0 5p
   let vtank = v(coil_p) - v(coil_n)
   let t_first = -1
   let t_last = -1
   let tank_high = -1
   meas tran t_first when vtank=0 rise=1 td=12n
   meas tran t_last when vtank=0 rise=21 td=12n
-  meas tran tank_high max vtank from=12n to=22n
+  meas tran tank_high max vtank from=12n to=20n
   * A decaying ring from the kick still crosses zero, so the tank amplitude is checked too.
   if t_first < 0 or t_last <= t_first or tank_high < 0.1
     echo "Error: no oscillation at code $&code, vctrl $&tune_now"
@@ -485,5 +486,8 @@ if failures = 0
 else
   echo "Error: detector bench failed, no figures"
 end
+
+* CPU of this run, read by meas.cpu
+shell python3 $ROOT/meas/cpu.py record
 .endc
 .end
