@@ -312,5 +312,8 @@ if bad = 0
 else
   echo "Error: dll bench: a measurement failed or the line did not lock"
 end
+
+* CPU of this run, read by meas.cpu
+shell python3 $ROOT/meas/cpu.py record
 .endc
 .end
