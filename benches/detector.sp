@@ -275,7 +275,7 @@ while stage < 4
   alterparam b0 = $&bit0
   alterparam tune = $&tune_now
   reset
-  * 20 periods from 12 ns end by 19.6 ns in the lowest band at 2.79 GHz
+  * 20 periods from 12 ns end by 19.5 ns in the lowest band at 2.79 GHz
   tran 5p 20n 0 5p
   let vtank = v(coil_p) - v(coil_n)
   let t_first = -1

@@ -65,7 +65,7 @@ while code < 16
     let vc = vctrl_list[k]
     alter vctrl dc = vc
 
-    * 12 ns to settle, then 20 periods, which end by 19.6 ns in the lowest band at 2.79 GHz
+    * 12 ns to settle, then 20 periods, which end by 19.5 ns in the lowest band at 2.79 GHz
     tran 5p 20n 0 5p
     let vtank = v(coil_p) - v(coil_n)
     let vbuf = v(vbuf_p) - v(vbuf_n)
