@@ -141,10 +141,30 @@ The calibration path is proven in parts that together cover it:
 |---|---|---|
 | aux block on transistors | `aux` | reads of all sixteen taps at 3.1, 3.2 and 3.3 GHz with the logic clock phase swept, each read's expected code worked from the same run's measured hold instant, gain and thresholds; held amplitude at 2.8 to 3.6 GHz |
 | DLL with its real tap loads | `dll` | lock time from dll_start, every tap's error, tap-0 delay, power |
-| sampling skew | `skew` | main-to-tap-0 skew with each track path's phase at 3.2 GHz, and every tap's sampling instant, both samplers on one buffer |
-| calibration around the model | `model` | the RTL in cocotb around the per-cycle plant fitted to that corner's block runs, from all sixteen start codes and 32 start phases each |
+| sampling skew | `model` (its skew run) | main-to-tap-0 skew with each track path's phase at 3.2 GHz, and every tap's sampling instant, both samplers on one buffer |
+| calibration around the model | `model` | the RTL in cocotb around the per-cycle plant fitted to that corner's block runs, with the skew and tap errors of the same bench's skew run, from all sixteen start codes and 32 start phases each |
 | model against transistors | `loop` | the response to a reference phase step on transistors against the model's, row `model_agreement` |
 | logic around the plant | `logic` | twelve self-checking cases around the plant with typical figures, and the reset test |
+
+The model's comparator is not yet the transistors'. The plant takes the window from the
+ladder's operating point (+-150 mV at 1.8 V), not from the latches' decision levels, and the aux
+held amplitude as the main sampler's track gain times the band amplitude, not from the aux
+sampler. Only the skew and the tap errors are measured at the model's own corner. The aux bench
+shows why this matters (schematic, clean-clone CI run of 21 December). At tt the reads switch
+about 20 mV away from the staircase's thresholds, and 8 codes come out wrong, yet the design
+review of the corners run decoded that run's 3.1, 3.2 and 3.3 GHz patterns by the landed table as
+i = -1, 0 and +1, which is right. At ss every tap read zero at both 3.1 and 3.3 GHz (the 32 wrong
+codes). The decoder table maps a pattern with no high and no low code to i = 0, so on
+transistors a false lock at 3.1 or 3.3 GHz at ss would end in cal_done at the wrong frequency.
+At ff neither latch switches on the staircase, so the aux bench stops there with no figure. This
+holds until the window comparator
+and the aux sampler are rebuilt (pending rows `aux_wrong_codes`, `comparator_thresholds`,
+`model_comparator_inputs` and `aux_decoded`).
+
+With the measured skew the model now misses calibration at ss: the skew run gives -74.7 ps
+there, against the +-26 ps that the decoder table holds, and start codes 0 to 5 end in cal_fail
+(rows `acquisition` and `false_locks`, pending). The same ss plant with the budget's +26 ps locked
+from every start within 11.2 us, so the miss comes from the measured skew alone.
 
 ## Using it
 
