@@ -24,6 +24,7 @@ OSC_PERIOD = 1 / TARGET_HZ
 OSC_STEP = OSC_PERIOD / 50
 CODES = range(16)
 BISECTIONS = 7
+VCTRL_SPAN = (0.35, 1.45)
 TAP0_STEP = 0.02
 FIRST_EDGE = 0.5e-9
 
@@ -182,30 +183,70 @@ def measure_point(work, header, netlist, vdd, code, vctrl):
     return freq, crossing
 
 
-def find_band(work, header, netlist, vdd):
-    """Code whose middle control voltage is nearest 3.2 GHz, then vctrl for 3.2 GHz by bisection."""
-    sweep = [(code, 0.9) for code in CODES]
-    deck = work / "vco_search.sp"
-    deck.write_text(vco_deck(header, netlist, sweep, vdd))
-    run_ngspice(deck, work / "vco_search.log", 1200)
-    points = read_points(work / "vco_points.dat", len(sweep))
-    code = min(points, key=lambda row: abs(row[2] - TARGET_HZ))[0]
+def nearest_code(frequency_of, codes, target):
+    """Code of a monotonic bank whose frequency is nearest the target, measuring few codes.
 
-    # the tuning curve bends hard near 0.9 V, so bisect rather than use a secant
-    low = (0.35, measure_point(work, header, netlist, vdd, code, 0.35)[0])
-    high = (1.45, measure_point(work, header, netlist, vdd, code, 1.45)[0])
-    if not low[1] < TARGET_HZ < high[1]:
-        raise BenchError(f"code {code} spans {low[1] / 1e9:.4f} to {high[1] / 1e9:.4f} GHz, "
-                         "which misses 3.2 GHz")
-    for _ in range(BISECTIONS):
+    The codes are halved about the target, so sixteen codes take five or six points. Each
+    frequency is measured once and kept, and the table of them is returned with the code.
+    """
+    codes = list(codes)
+    known = {}
+
+    def frequency(code):
+        if code not in known:
+            known[code] = frequency_of(code)
+        return known[code]
+
+    middle = len(codes) // 2 - 1
+    rising = frequency(codes[middle + 1]) > frequency(codes[middle])
+    low, high = -1, len(codes)
+    while high - low > 1:
+        index = (low + high) // 2
+        if (frequency(codes[index]) < target) == rising:
+            low = index
+        else:
+            high = index
+    nearest = [codes[index] for index in (low, high) if 0 <= index < len(codes)]
+    return min(nearest, key=lambda code: abs(frequency(code) - target)), known
+
+
+def bisect_control(frequency_of, middle_freq, span=VCTRL_SPAN, steps=BISECTIONS):
+    """vctrl for 3.2 GHz and the local gain, by bisection of span limited by count.
+
+    middle_freq is the frequency already measured at the middle of the span. An end of the span
+    is measured only if the bisection never leaves it, so no point runs twice.
+    """
+    low, high = (span[0], None), (span[1], None)
+    for step in range(steps):
         middle = 0.5 * (low[0] + high[0])
-        freq = measure_point(work, header, netlist, vdd, code, middle)[0]
+        freq = middle_freq if step == 0 else frequency_of(middle)
         if freq < TARGET_HZ:
             low = (middle, freq)
         else:
             high = (middle, freq)
+    if low[1] is None:
+        low = (low[0], frequency_of(low[0]))
+    if high[1] is None:
+        high = (high[0], frequency_of(high[0]))
+    if not low[1] < TARGET_HZ < high[1]:
+        raise BenchError(f"{low[0]:.4f} to {high[0]:.4f} V spans {low[1] / 1e9:.4f} to {high[1] / 1e9:.4f} GHz, "
+                         "which misses 3.2 GHz")
     gain = (high[1] - low[1]) / (high[0] - low[0])
-    vctrl = low[0] + (TARGET_HZ - low[1]) / gain
+    return low[0] + (TARGET_HZ - low[1]) / gain, gain
+
+
+def find_band(work, header, netlist, vdd):
+    """Code whose middle control voltage is nearest 3.2 GHz, then vctrl for 3.2 GHz by bisection."""
+    def frequency_of(code, vctrl):
+        return measure_point(work, header, netlist, vdd, code, vctrl)[0]
+
+    middle = round(0.5 * sum(VCTRL_SPAN), 5)
+    code, middles = nearest_code(lambda code: frequency_of(code, middle), CODES, TARGET_HZ)
+    # the tuning curve bends hard near 0.9 V, so bisect rather than use a secant
+    try:
+        vctrl, gain = bisect_control(lambda vctrl: frequency_of(code, vctrl), middles[code])
+    except BenchError as error:
+        raise BenchError(f"code {code}: {error}") from None
     freq, crossing = measure_point(work, header, netlist, vdd, code, vctrl)
     return code, vctrl, freq, gain, crossing
 
