@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop bench: the whole transistor deck at one corner, started in lock from a probe run's waveforms."""
 
+import math
 import os
 import pathlib
 import re
@@ -104,6 +105,26 @@ def deck_head(title, header, netlist, includes=()):
     # the varactors' skipped charge updates, which no pump in lock can follow.
     lines += [".options method=trap klu", ""]
     return "\n".join(lines)
+
+
+def start_state(initial, hold=False):
+    """Start voltages, as .ic lines or held through the operating point by switched sources.
+
+    ngspice enforces every .ic in every iteration of the operating point with a search over all
+    nodes of the matrix, which cost about 0.4 s an iteration with the whole deck's 326 start
+    voltages, some 200 s an operating point. With hold set, each node is held instead by a
+    source through a switch that opens 10 fs into the run, which takes about 8 s. The switch's
+    1 mohm moves a node by its current times 1 mohm, 25 uV on the coil's ends at 25 mA. A
+    smaller resistance stopped the first step.
+    """
+    if not hold:
+        return [".ic " + " ".join(f"v({node})={value:.5g}" for node, value in initial.items())]
+    lines = ["* start voltages, held through the operating point and released at 10 fs",
+             "vstart_hold start_hold 0 pwl(0 1 10f 0)",
+             ".model start_switch sw vt=0.5 vh=0 ron=1m roff=1e15"]
+    for index, (node, value) in enumerate(initial.items()):
+        lines += [f"shold{index} {node} hold{index} start_hold 0 start_switch", f"vhold{index} hold{index} 0 {value:.5g}"]
+    return lines
 
 
 # oscillator alone
@@ -327,61 +348,6 @@ def oscillator_prerun(work, header, netlist, vdd, code, vctrl):
     return state, figures
 
 
-# DLL control voltage
-
-def line_delay(work, header, netlist, vdd, control):
-    """Sixteen-stage line delay with vctl forced by the bench and the detector idle."""
-    lines = [deck_head("leanlock loop bench: DLL line at a fixed control", header, netlist)]
-    lines += [
-        "vsupply vdd 0 {vdd}",
-        "ibias vdd ib 20u",
-        f"vref ref_src 0 pulse(0 {{vdd}} 2n 0.1n 0.1n 4.9n 10n)",
-        "rref ref_src dll_ref 50",
-        "xdll dll_ref 0 " + " ".join(f"tap{k}" for k in range(16)) + " ib vdd 0 dll",
-        "* vctl forced, so the line is measured at one control voltage",
-        f"vforce xdll.vctl 0 {control:.5f}",
-        "* multiplexer, comparator and refbuf loads on the taps, estimated",
-    ]
-    lines += [f"ctap{k} tap{k} 0 10f" for k in range(16)]
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "tran 5p 14n 0 5p",
-        f"meas tran t_first when v(tap0)={vdd / 2} rise=1",
-        "* a line longer than the run keeps this value, which reads as too long",
-        "let t_last = 1",
-        f"meas tran t_last when v(xdll.tap16)={vdd / 2} rise=1",
-        "let line = t_last - t_first",
-        "echo $&line $&t_first > line_delay.dat",
-        ".endc",
-        ".end",
-        "",
-    ]
-    deck = work / "line_delay.sp"
-    deck.write_text("\n".join(lines))
-    run_ngspice(deck, work / "line_delay.log", 600, may_fail=("t_last",))
-    line, first = (float(value) for value in (work / "line_delay.dat").read_text().split()[:2])
-    return line, first
-
-
-def find_dll_control(work, header, netlist, vdd):
-    """vctl for a line of one reference period, by bisection limited by count, and how tap0 moves with it."""
-    low, high = 0.0, vdd
-    for _ in range(BISECTIONS + 1):
-        middle = 0.5 * (low + high)
-        if line_delay(work, header, netlist, vdd, middle)[0] < REF_PERIOD:
-            low = middle
-        else:
-            high = middle
-    control = 0.5 * (low + high)
-    delay, tap0 = line_delay(work, header, netlist, vdd, control)
-    if abs(delay - REF_PERIOD) > 0.01 * REF_PERIOD:
-        raise BenchError(f"the DLL line spans no reference period: {delay * 1e9:.3f} ns at vctl {control:.3f} V")
-    line, moved = line_delay(work, header, netlist, vdd, control + TAP0_STEP)
-    return {"control": control, "tap0_slope": (moved - tap0) / TAP0_STEP,
-            "line_slope": (line - delay) / TAP0_STEP}
-
-
 def latch_state(flop, high, vdd):
     """Initial conditions of a kit sky130_fd_sc_hd__dfrtp_1 holding high or low, master as if D were high."""
     low = 0.0
@@ -418,26 +384,31 @@ def dll_line_state(vdd, dll="xtop.xdll"):
     return state
 
 
-# DLL pre-run
-# Started at the bisected control, the DLL in the whole deck moved its control 6 to 26 mV over
-# the lock run, because the bisection runs the line alone from rest on an ideal bias current.
-# It is therefore run first alone with its bias, the refbuf and the aux inverters on its taps,
-# from the bisected control with a pulse in flight, and every node of it at the end of that run
-# starts the whole-deck runs. The bisection's ideal bias leaves the control up to 50 mV off at ss,
-# which 28 cycles settle to about 1 mV. A 20 ps step settles 0.5 mV below a 10 ps one at tt, and
-# costs less than half the time.
-DLL_PRERUN_CYCLES = 28
-DLL_PRERUN_STEP = 20e-12
-DLL_PRERUN_SETTLED = 10
+# DLL line and pre-run
+# Started at a control found on the line alone from rest with an ideal bias current, the DLL in
+# the whole deck moved its control 6 to 26 mV over the lock run. It is therefore run first alone
+# with its bias, the refbuf and the aux inverters on its taps, from its control with a pulse in
+# flight, and every node of it at the end of that run starts the whole-deck runs. The control
+# itself is found on the same circuit and step with vctl forced. From there the pre-run at tt
+# settled within 14 cycles: over cycles 18 to 28 of a 28-cycle run vctl moved 0.05 mV and the
+# line error 0.2 ps. A 20 ps step settles 0.5 mV below a 10 ps one at tt, and costs less than
+# half the time.
+DLL_PRERUN_CYCLES = 18
+DLL_STEP = 20e-12
+DLL_PRERUN_SETTLED = 5
 LINE_RISING_STAGE = 11
 LINE_FALLING_STAGE = 3
 LINE_REF_EDGE = 2.43e-9
+# A line run measures the pulse launched by the first reference edge, up to 1.35 periods long.
+LINE_RUN_TIME = LINE_REF_EDGE + 1.45 * REF_PERIOD
+LINE_ROUNDS = 4
+LINE_RETREAT = 0.1
 
 
-def dll_prerun_deck(header, netlist, vdd, control, cycles):
+def dll_circuit(vdd):
+    """The DLL with its bias, the refbuf and the aux inverters on its taps."""
     taps = " ".join(f"tap{k}" for k in range(16))
-    lines = [deck_head("leanlock loop bench: DLL pre-run with its bias and tap loads", header, netlist)]
-    lines += [
+    lines = [
         "vsupply vdd 0 {vdd}",
         f"vref ref_src 0 pulse(0 {{vdd}} {LINE_REF_EDGE:.6g} {REF_EDGE} {REF_EDGE} 4.7n 10n)",
         "rref ref_src ref 50",
@@ -458,12 +429,105 @@ def dll_prerun_deck(header, netlist, vdd, control, cycles):
     lines += [
         "cbus bus 0 60f",
         "xevsel tap8 0 vdd 0 0 vdd vdd evsel sky130_fd_sc_hd__mux2_1",
-        ".ic " + " ".join(f"v({node})={value:.5g}" for node, value in
-                          {"xdll.vctl": control, **dll_line_state(vdd, "xdll")}.items()),
+    ]
+    return lines
+
+
+def line_deck(header, netlist, vdd, control):
+    lines = [deck_head("leanlock loop bench: DLL line at a forced control", header, netlist)]
+    lines += dll_circuit(vdd)
+    lines += [
+        "* vctl forced, so the line is measured at one control voltage",
+        f"vforce xdll.vctl 0 {control:.5f}",
+    ]
+    lines += start_state(dll_line_state(vdd, "xdll"), hold=True)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "save v(tap0) v(xdll.tap16)",
+        f"tran {DLL_STEP:.4g} {LINE_RUN_TIME:.6g} 0 {DLL_STEP:.4g}",
+        "write line.raw",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def line_edges(data, vdd):
+    """Line delay and tap0's delay after the reference edge, of the pulse the first edge launches.
+
+    A line longer than the run shows no tap16 edge and reads as infinitely long.
+    """
+    time = data["time"]
+    if time[-1] < 0.999 * LINE_RUN_TIME:
+        raise BenchError(f"the DLL line run stopped at {time[-1] * 1e9:.2f} ns")
+    tap0 = crossings.crossings(time, data["v(tap0)"], level=0.5 * vdd, edge="rising")
+    tap0 = tap0[tap0 > LINE_REF_EDGE]
+    if not len(tap0):
+        raise BenchError("the DLL line run shows no tap0 edge after the reference edge")
+    # the pulse in flight at the start leaves tap16 about when the launched one reaches tap0
+    tap16 = crossings.crossings(time, data["v(xdll.tap16)"], level=0.5 * vdd, edge="rising")
+    tap16 = tap16[tap16 > tap0[0] + 0.5 * REF_PERIOD]
+    line = float(tap16[0] - tap0[0]) if len(tap16) else math.inf
+    return line, float(tap0[0] - LINE_REF_EDGE)
+
+
+def line_delay(work, header, netlist, vdd, control):
+    deck = work / "line.sp"
+    deck.write_text(line_deck(header, netlist, vdd, control))
+    run_ngspice(deck, work / "line.log", 1200)
+    path = work / "line.raw"
+    found = line_edges(raw.read(path), vdd)
+    path.unlink()
+    return found
+
+
+def control_step(control, pair):
+    """Where the straight line through a pair of line runs meets one reference period, and its slopes.
+
+    pair holds (line, tap0) at control and at control + TAP0_STEP. Returns the control, the line's
+    and tap0's slopes, and whether the control lies within a step of the pair.
+    """
+    (line, tap0), (line_up, tap0_up) = pair
+    if not (math.isfinite(line) and math.isfinite(line_up)):
+        return control - LINE_RETREAT, None, None, False
+    line_slope = (line_up - line) / TAP0_STEP
+    if not line_slope > 0:
+        raise BenchError(f"the DLL line does not lengthen with its control about {control:.3f} V")
+    found = control + (REF_PERIOD - line) / line_slope
+    inside = control - TAP0_STEP <= found <= control + 2 * TAP0_STEP
+    return found, line_slope, (tap0_up - tap0) / TAP0_STEP, inside
+
+
+def find_dll_control(work, header, netlist, vdd):
+    """vctl for a line of one reference period, and how the line and tap0 move with it.
+
+    Each round measures the line at a control and TAP0_STEP above it, and moves to where the
+    straight line through the two meets one period, until that lies within a step of the pair.
+    """
+    control = 0.5 * vdd
+    for _ in range(LINE_ROUNDS):
+        pair = [line_delay(work, header, netlist, vdd, value) for value in (control, control + TAP0_STEP)]
+        found, line_slope, tap0_slope, inside = control_step(control, pair)
+        if inside:
+            return {"control": found, "tap0_slope": tap0_slope, "line_slope": line_slope}
+        control = min(max(found, 0.0), vdd - TAP0_STEP)
+    raise BenchError(f"the DLL line search did not close on one reference period in {LINE_ROUNDS} rounds, "
+                     f"last at {control:.4f} V")
+
+
+def dll_prerun_deck(header, netlist, vdd, control, cycles):
+    # only the cycles that are read are stored
+    kept_from = max(cycles - DLL_PRERUN_SETTLED - 2, 0) * REF_PERIOD
+    lines = [deck_head("leanlock loop bench: DLL pre-run with its bias and tap loads", header, netlist)]
+    lines += dll_circuit(vdd)
+    lines += start_state({"xdll.vctl": control, **dll_line_state(vdd, "xdll")}, hold=True)
+    lines += [
         ".control",
         "set num_threads=1",
         "save all",
-        f"tran {DLL_PRERUN_STEP:.4g} {cycles * REF_PERIOD + LINE_REF_EDGE:.6g} 0 {DLL_PRERUN_STEP:.4g}",
+        f"tran {DLL_STEP:.4g} {cycles * REF_PERIOD + LINE_REF_EDGE:.6g} {kept_from:.6g} {DLL_STEP:.4g}",
         "write dll_prerun.raw",
         "rusage totiter tranpoints time",
         ".endc",
@@ -474,7 +538,7 @@ def dll_prerun_deck(header, netlist, vdd, control, cycles):
 
 
 def dll_prerun(work, header, netlist, vdd, control, cycles=DLL_PRERUN_CYCLES):
-    """The DLL run alone from its bisected control, and its node voltages after its last cycle."""
+    """The DLL run alone from the line runs' control, and its node voltages after its last cycle."""
     deck = work / "dll_prerun.sp"
     deck.write_text(dll_prerun_deck(header, netlist, vdd, control, cycles))
     run_ngspice(deck, work / "dll_prerun.log", 3600)
@@ -558,8 +622,11 @@ def register_sources(writes, read_address, reset_cycles, cycles, vdd):
 
 
 def loop_deck(title, header, netlist, includes, top, vdd, ref_delay, registers, initial, cycles, step, save,
-              logic=None):
-    """A deck around the top level `top`; logic is the compiled RTL for d_cosim, if the top holds it."""
+              logic=None, hold=False):
+    """A deck around the top level `top`; logic is the compiled RTL for d_cosim, if the top holds it.
+
+    hold sets the start voltages through switched sources rather than .ic (see start_state).
+    """
     lines = [deck_head(title, header, netlist, includes)]
     if logic is not None:
         lines.append(f".model leanlock_logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"] delay=300p")
@@ -580,7 +647,7 @@ def loop_deck(title, header, netlist, includes, top, vdd, ref_delay, registers, 
     ]
     lines += [f"c{name} {name} 0 20f" for name in
               ("locked", "cal_done", "cal_fail") + tuple(f"reg_rdata{b}" for b in range(8))]
-    lines += [".ic " + " ".join(f"v({node})={value:.5g}" for node, value in initial.items())]
+    lines += start_state(initial, hold)
     lines += [
         ".control",
         "set num_threads=1",
@@ -600,13 +667,12 @@ def idle_registers(vdd):
     return register_sources([], ADDR_HARMONIC, 0, 1, vdd)
 
 
-COMMON_SAVE = [
-    "v(ref)", "v(xtop.vbuf_p)", "v(xtop.vbuf_n)", "v(xtop.vctrl)", "v(xtop.vc1)",
-    "v(xtop.hold_p)", "v(xtop.hold_n)", "v(xtop.trk_n)", "v(xtop.pump_en)", "v(locked)",
-    "v(xtop.xdll.vctl)", "v(xtop.tap0)", "v(xtop.xdll.tap16)", "v(xtop.hi)", "v(xtop.lo)", "v(xtop.gear_a)", "v(xtop.mode_a)",
-]
-OUTPUT_SAVE = ["v(coil_p)", "v(coil_n)", "v(ck_t)", "v(ck_c)", "v(dqs_0)", "v(dqs_90)", "v(dqs_180)",
-               "v(dqs_270)", "i(vsupply)", "i(vsupply_aux)", "v(vdd)"]
+# what the probes and the transistor run read
+PROBE_SAVE = ["v(xtop.hold_p)", "v(xtop.hold_n)", "v(xtop.trk_n)", "v(xtop.tap0)", "v(xtop.xdll.tap16)",
+              "v(xtop.vctrl)", "v(xtop.vc1)", "v(xtop.xdll.vctl)", "v(coil_p)", "v(coil_n)"]
+RUN_SAVE = ["v(ref)", "v(coil_p)", "v(coil_n)", "v(ck_t)", "v(ck_c)", "v(dqs_0)", "v(dqs_90)", "v(dqs_180)",
+            "v(dqs_270)", "v(xtop.trk_n)", "v(xtop.hold_p)", "v(xtop.hold_n)", "v(xtop.vctrl)", "v(xtop.xdll.vctl)",
+            "v(vdd)", "i(vsupply)", "i(vsupply_aux)"]
 
 
 def without_instance(lines, name):
@@ -917,7 +983,7 @@ def dll_run(work, header, netlist, vdd):
     dll = find_dll_control(work, header, netlist, vdd)
     print(f"DLL control for one reference period: {dll['control']:.4f} V, where tap0 moves "
           f"{dll['tap0_slope'] * 1e9:.2f} ps/mV and the line {dll['line_slope'] * 1e9:.1f} ps/mV "
-          "(DLL line run, transistors)")
+          "(DLL line runs at a forced control with the pre-run's bias and tap loads, transistors)")
     prerun = dll_prerun(work, header, netlist, vdd, dll["control"])
     print(f"DLL pre-run: vctl ends at {prerun['vctl']:.4f} V and moved {prerun['vctl_moved'] * 1e3:+.2f} mV over "
           f"its last {DLL_PRERUN_SETTLED} cycles; line errors there "
@@ -952,13 +1018,12 @@ def main():
     initial = {"xtop.vctrl": vctrl, "xtop.vc1": vctrl, "xtop.xdivider.latch1_p": 1.6, "xtop.xdivider.latch1_n": 1.5}
     initial.update(settled)
     initial.update(dll_settled_state(dll["prerun"], FIRST_EDGE))
-    save = COMMON_SAVE + OUTPUT_SAVE
 
     # first probe: the deck's own frequency, its start kicks and roughly where its samples fall
     def probe(name, title, ref_delay, cycles):
         deck = work / f"{name}.sp"
         deck.write_text(loop_deck(title, header, netlist, [top, top_cells], "leanlock_held", vdd, ref_delay,
-                                  idle_registers(vdd), initial, cycles, OSC_STEP, save))
+                                  idle_registers(vdd), initial, cycles, OSC_STEP, PROBE_SAVE, hold=True))
         run_ngspice(deck, work / f"{name}.log", 3600)
         (work / "loop.raw").rename(work / f"{name}.raw")
         data = raw.read(work / f"{name}.raw")
@@ -1009,7 +1074,7 @@ def main():
     deck = work / "transistors.sp"
     deck.write_text(loop_deck("leanlock loop bench: transistor run started at the loop's equilibrium", header,
                               netlist, [top, top_cells], "leanlock_held", vdd, ref_delay, idle_registers(vdd),
-                              initial, TRANSISTOR_CYCLES, OSC_STEP, save))
+                              initial, TRANSISTOR_CYCLES, OSC_STEP, RUN_SAVE, hold=True))
     run_ngspice(deck, work / "transistors.log", 3 * 3600)
     (work / "loop.raw").rename(work / "transistors.raw")
     figures = measure_transistors(work / "transistors.raw", vdd, TRANSISTOR_CYCLES, refined["lag"])

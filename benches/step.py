@@ -42,8 +42,9 @@ SLOW_START_DEG = -20.0
 GM_HELD_V = 0.02
 # held range over which the pump charge is fitted
 PUMP_LINEAR_V = 0.05
-SAVE = ["v(ref)", "v(trk_n)", "v(pump_en)", "v(hold_p)", "v(hold_n)", "v(vctrl)", "v(vc1)", "v(xvco.phase)"]
-SAMPLER_SAVE = SAVE + ["i(vpump)"]
+# what the step runs and the sampler runs read
+SAVE = ["v(trk_n)", "v(hold_p)", "v(hold_n)", "v(xvco.phase)"]
+SAMPLER_SAVE = SAVE + ["v(ref)", "v(pump_en)", "i(vpump)"]
 
 
 # decks
