@@ -13,7 +13,7 @@ sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(ROOT))
 
 import loop  # noqa: E402
-from loop import FIRST_EDGE, OSC_PERIOD, OSC_STEP, REF_EDGE, REF_PERIOD, TARGET_HZ, BenchError  # noqa: E402
+from loop import FIRST_EDGE, OSC_PERIOD, REF_EDGE, REF_PERIOD, TARGET_HZ, BenchError  # noqa: E402
 from meas import crossings, raw, wander  # noqa: E402
 from model import measure  # noqa: E402
 from model.loop import Loop  # noqa: E402
@@ -25,6 +25,12 @@ TAP0_LEAD = 0.68e-9
 TAP_EDGE = 60e-12
 TAP_SOURCE_OHM = 200
 DRIVEN_TAPS = (0, 2, 4, 12)
+
+# The oscillator is a phase integrator, which trap integrates exactly at any step, so only the
+# sampler's tracking of the 3.2 GHz buffer sets the step. At 25 steps a period against 50 at tt,
+# every held voltage moved 0.2 mV or less, the held slope 0.4 % and model_error_pct from 1.624 to
+# 1.607, for half the time.
+STEP_RUN_STEP = OSC_PERIOD / 25
 
 # step run, in reference cycles
 STEP_DEG = 4.0
@@ -139,7 +145,7 @@ def transient(end, initial, raw_name, save=SAVE):
             ".control",
             "set num_threads=1",
             "save " + " ".join(save),
-            f"tran {OSC_STEP:.4g} {end:.6g} 0 {OSC_STEP:.4g}",
+            f"tran {STEP_RUN_STEP:.4g} {end:.6g} 0 {STEP_RUN_STEP:.4g}",
             f"write {raw_name}",
             "rusage totiter traniter tranpoints trancuts time",
             ".endc", ".end", ""]
