@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from meas.crossings import crossings
+
 
 def wrap(value, period):
     """value moved by whole periods into [-period/2, period/2)."""
@@ -122,3 +124,111 @@ def worst(errors):
         raise ValueError("no errors to choose from")
     tap = max(errors, key=lambda key: abs(errors[key]))
     return tap, errors[tap]
+
+
+# two runs of the skew deck
+
+def wave(data, name):
+    if name not in data:
+        raise ValueError(f"the run holds no {name}")
+    return np.asarray(data[name], dtype=float)
+
+
+def edge_near(time, signal, level, edge, start, stop):
+    """The one crossing of level between start and stop."""
+    found = crossings(time, signal, level, edge)
+    found = found[(found >= start) & (found <= stop)]
+    if len(found) != 1:
+        raise ValueError(f"expected one {edge} crossing between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, "
+                         f"found {len(found)}")
+    return float(found[0])
+
+
+def value_at(time, signal, t):
+    if not time[0] <= t <= time[-1]:
+        raise ValueError(f"{t * 1e9:.3f} ns lies outside the run")
+    return float(np.interp(t, time, signal))
+
+
+def read_run(data, vdd, taps, tap_spacing, held_read):
+    """Hold edges and held voltages of both samplers, tap edges and the buffer's crossings of one run.
+
+    The aux ring must hold tap 0 alone at the tap-0 edge. Every tap whose edge falls 0.3 ns or
+    more before the end of the run is read."""
+    time = wave(data, "time")
+    half = 0.5 * vdd
+    first_ref = edge_near(time, wave(data, "v(ref)"), half, "rising", 0, 4e-9)
+    tap0 = edge_near(time, wave(data, "v(tap0)"), half, "rising", first_ref, first_ref + 2e-9)
+    tap16 = crossings(time, wave(data, "v(xdll.tap16)"), half, "rising")
+    if len(tap16) == 0:
+        raise ValueError("tap16 never rises")
+    main_edge = edge_near(time, wave(data, "v(trk_n)"), half, "rising", first_ref, tap0 + 1.0e-9)
+    aux_edge = edge_near(time, wave(data, "v(xaux.sampler_on)"), half, "falling", tap0 - 0.1e-9, tap0 + 1.0e-9)
+    control = wave(data, "v(xdll.vctl)")
+    run = {
+        "ref": first_ref,
+        "tap0": tap0,
+        "start_mismatch": float(tap16[0] - tap0),
+        "line": float(tap16[-1] - tap0) if tap16[-1] > tap0 + 0.5 * taps * tap_spacing else math.nan,
+        "main_edge": main_edge,
+        "aux_edge": aux_edge,
+        "main_held": value_at(time, wave(data, "v(hold_p)") - wave(data, "v(hold_n)"), main_edge + held_read),
+        "aux_held": value_at(time, wave(data, "v(xaux.comp_p)") - wave(data, "v(xaux.comp_n)"),
+                             aux_edge + held_read),
+        "vctl_start": float(control[0]),
+        "vctl_end": float(control[-1]),
+        "stop": float(time[-1]),
+    }
+    selected = [value_at(time, wave(data, f"v(xaux.sel{k})"), tap0) > half for k in (0, 1, taps - 1)]
+    if selected != [True, False, False]:
+        raise ValueError(f"the aux ring does not hold tap 0 alone (sel0, sel1, sel{taps - 1} = {selected})")
+
+    buffer = wave(data, "v(vbuf_p)") - wave(data, "v(vbuf_n)")
+    run["buffer"] = crossings(time, buffer, 0.0, "rising")
+    run["buffer_falling"] = crossings(time, buffer, 0.0, "falling")
+    run["buffer_peak"] = float(np.max(np.abs(buffer[time > tap0])))
+    run["taps"] = {0: tap0}
+    for tap in range(1, taps):
+        expected = tap0 + tap * tap_spacing
+        if expected + 0.3e-9 <= time[-1]:
+            run["taps"][tap] = edge_near(time, wave(data, f"v(tap{tap})"), half, "rising",
+                                         expected - 0.3e-9, expected + 0.3e-9)
+    return run
+
+
+def run_figures(in_phase, quadrature, frequency, ref_period, taps):
+    """Sampling skew and every tap's sampling instant error from the in-phase and quadrature runs.
+
+    Each run carries its drive phase in radians under "phase". The skew is the main sampling
+    instant minus the aux tap-0 instant, modulo ref_period. A tap's instant is its pin edge plus
+    the aux path measured at tap 0, moved by the buffer's own phase error at that instant.
+    """
+    ordered = [in_phase, quadrature]
+    phases = [run["phase"] for run in ordered]
+    samplers = {}
+    for sampler in ("main", "aux"):
+        delay, amplitude = sampling_delay([run[f"{sampler}_held"] for run in ordered],
+                                          [run[f"{sampler}_edge"] for run in ordered], phases, frequency)
+        edge = in_phase[f"{sampler}_edge"]
+        samplers[sampler] = {"edge": edge, "delay": delay, "amplitude": amplitude, "instant": edge + delay}
+    sampling_skew = skew(samplers["main"]["instant"], samplers["aux"]["instant"], ref_period)
+
+    if len(in_phase["taps"]) != taps:
+        raise ValueError(f"the in-phase run shows {len(in_phase['taps'])} of {taps} tap edges")
+    path = samplers["aux"]["instant"] - in_phase["tap0"]
+    nominal = [in_phase["taps"][tap] + path for tap in range(taps)]
+    offsets = grid_offsets(in_phase["buffer"], nominal, frequency, in_phase["phase"], in_phase["buffer_falling"])
+    buffer = [wrap(offset - offsets[0], 1 / frequency) for offset in offsets]
+    instants = {tap: nominal[tap] + buffer[tap] for tap in range(taps)}
+    spacing = ref_period / taps
+    errors = tap_errors(instants, spacing)
+    worst_tap, worst_error = worst(errors)
+    return {
+        "samplers": samplers,
+        "sampling_skew_s": sampling_skew,
+        "pins": {tap: in_phase["taps"][tap] - in_phase["tap0"] - tap * spacing for tap in range(taps)},
+        "buffer": dict(enumerate(buffer)),
+        "tap_errors": errors,
+        "worst_tap": worst_tap,
+        "worst_tap_error_s": worst_error,
+    }
