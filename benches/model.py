@@ -14,7 +14,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas import raw  # noqa: E402
+from benches.loop import latch_state  # noqa: E402
+from meas import raw, skew  # noqa: E402
 from model import loop as loopmodel  # noqa: E402
 from model import measure, noise  # noqa: E402
 from model.params import CODES, REF_HZ, TAPS, LoopParams, ParameterError  # noqa: E402
@@ -57,9 +58,28 @@ PUMP_HELD_STEP = 0.025
 # tank noise at bias points over the cycle
 CYCLE_POINTS = 16
 
-# acquisition plant timing when no skew measurement is available
-BUDGET_SKEW_S = 26e-12
-BUDGET_TAP_ERROR_S = 12e-12
+# DLL line: a coarse walk from rest, then two controls with the previous pulse in flight
+LINE_COARSE = (0.2, 0.5, 0.8, 1.1, 1.4)
+LINE_FINE_SPAN = 0.01
+LINE_STEP = 5e-12
+LINE_COARSE_STOP = 17e-9
+
+# skew run: the tank driven at 3.2 GHz, main and aux samplers on its buffer, DLL and aux on transistors
+DRIVE_AMPLITUDE = 1.0
+DRIVE_OHMS = 5
+SKEW_BAND = 8
+# Line state at the start: the last reference pulse in flight, its rising edge past stage
+# RISING_STAGE and its falling edge past FALLING_STAGE. The main track-and-hold starts in its
+# hold, so its bootstrap capacitors start charged, and tap12 opens the window 0.6 ns later.
+# The quadrature run measures when that pulse's tap16 meets the first tap0 at the phase
+# detector, and the in-phase run moves its reference edge so that the two coincide.
+RISING_STAGE = 11
+FALLING_STAGE = 3
+REF_DELAY_GUESS = 2.43e-9
+HELD_READ = 0.4e-9
+QUADRATURE_STOP = 4.7e-9
+IN_PHASE_STOP = 13.4e-9
+START_MISMATCH = 20e-12
 
 FATAL = ("Error", "error:", "Timestep too small", "simulation(s) aborted", "singular matrix",
          "measure failed", "no such vector", "failed!")
@@ -203,6 +223,7 @@ class Decks:
         lines += self.oscillator(0)
         lines += self.sampler_load()
         lines += [".ic v(xvco.tank_p)=1.0 v(xvco.tank_n)=0.8", ".control", "set num_threads=1",
+                  "save v(vbuf_p) v(vbuf_n) v(coil_p) v(coil_n)",
                   f"echo -n > {name}.dat"]
         previous = None
         for code, vctrl in sorted(points):
@@ -434,31 +455,73 @@ class Decks:
         lines += ["vcontrol xdll.vctl 0 0.5"]
         return lines
 
-    def dll_line(self, controls):
-        lines = self.head("model bench: DLL line delay against its control")
-        lines += [line for line in self.bias() if not line.startswith("rib_dll")]
-        lines += [f"vref dll_ref 0 pulse(0 {{vdd}} 2n 0.1n 0.1n 4.9n 10n)"]
-        lines += self.dll({"dll_ref": "dll_ref"})
-        lines += [".control", "set num_threads=1", "echo -n > dll_line.dat"]
-        lines += self.line_walk(list(controls), len(controls) // 2, 0)
+    def line(self, controls, in_flight):
+        """The DLL line held at each control by the bench, detector idle, with the taps' own loads.
+
+        From rest the first pulse runs about 17 ps faster over the line than one that follows
+        another, as in the skew run. The coarse runs start from rest and walk outwards from the
+        middle control; the fine runs start with the skew run's previous pulse in flight and
+        measure the pulse after it."""
+        delay, stop = (REF_DELAY_GUESS, IN_PHASE_STOP + 1e-9) if in_flight else (2e-9, LINE_COARSE_STOP)
+        lines = self.head("model bench: DLL line against its control")
+        lines += ["ibias vdd ib 20u",
+                  f"vref ref_src 0 pulse(0 {{vdd}} {delay:.6g} {REF_EDGE} {REF_EDGE} {REF_PERIOD / 2 - REF_EDGE:.6g} "
+                  f"{REF_PERIOD})",
+                  "rref ref_src dll_ref 50"]
+        nets = {f"tap{k}": f"tap{k}" for k in range(TAPS)}
+        nets.update({"dll_ref": "dll_ref", "dll_start": "0", "ibias": "ib", "vdd": "vdd", "vss": "0"})
+        lines.append(instance(self.netlist, "dll", "dll", nets))
+        lines += [
+            "* the control held through 10 mohm, which outweighs the integrator and the start switch",
+            "vhold hold 0 0.9",
+            "rhold hold xdll.vctl 0.01",
+            "",
+            "* the taps' own loads: the aux multiplexer, the refbuf replica on tap0 and its inverters",
+            "* on taps 2, 4 and 12, and the evaluation select on tap8",
+            "vselect select 0 {vdd}",
+            "xmux0 tap0 select 0 0 vdd vdd bus sky130_fd_sc_hd__einvp_2",
+            "xreplica tap0 select 0 0 vdd vdd replica sky130_fd_sc_hd__einvp_2",
+            "cbus bus 0 60f",
+            "creplica replica 0 40f",
+        ]
+        lines += [f"xmux{k} tap{k} 0 0 0 vdd vdd bus sky130_fd_sc_hd__einvp_2" for k in range(1, TAPS)]
+        lines += [f"xin{k}_n in{k} tap{k} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42\n"
+                  f"xin{k}_p in{k} tap{k} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26"
+                  for k in (2, 4, 12)]
+        lines += ["xevsel tap8 0 vdd 0 0 vdd vdd evsel sky130_fd_sc_hd__mux2_1"]
+        if in_flight:
+            lines += [".ic " + " ".join(line_state(self.vdd))]
+        lines += [".control", "set num_threads=1", "save v(tap0) v(xdll.tap16)", "echo -n > dll_line.dat"]
+        if in_flight:
+            for control in controls:
+                lines += [f"alter vhold dc = {control:.5f}", *self.line_point(control, stop, 2), "destroy all"]
+        else:
+            # A run from rest has nothing to read once tap16 has risen.
+            lines += [f"stop when v(xdll.tap16) > {0.55 * self.vdd:.4g}"]
+            lines += self.line_walk(list(controls), len(controls) // 2, 0, stop)
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
-    def line_walk(self, controls, index, direction):
+    def line_point(self, control, stop, edge):
+        return [f"tran {LINE_STEP:.4g} {stop:.4g} 0 {LINE_STEP:.4g}",
+                "let t_first = -1",
+                "let t_last = -1",
+                f"meas tran t_first when v(tap0)={self.vdd / 2} rise=1",
+                f"meas tran t_last when v(xdll.tap16)={self.vdd / 2} rise={edge}",
+                f"echo {control:.5f} $&t_first $&t_last >> dll_line.dat"]
+
+    def line_walk(self, controls, index, direction, stop):
         """Line runs from the middle control outwards until two runs bracket one reference period.
 
-        Only the two runs next to the period enter the interpolation, so the controls beyond them
+        Only the two runs next to the period set the fine search, so the controls beyond them
         are not run. A run whose tap 16 edge does not come before the stop counts as too long."""
-        lines = [f"alter vcontrol dc = {controls[index]:.4f}",
-                 "tran 10p 16n 0 10p",
-                 "let t_first = -1", "let t_last = -1",
-                 f"meas tran t_first when v(tap0)={self.vdd / 2} rise=1 td=2n",
-                 f"meas tran t_last when v(xdll.tap16)={self.vdd / 2} rise=1 td=2n",
-                 "let line = t_last - t_first",
-                 f"echo {controls[index]:.4f} $&line >> dll_line.dat",
-                 f"let long = (line gt {REF_PERIOD:g}) or (line lt 0)"]
-        shorter = ["destroy all", *self.line_walk(controls, index - 1, -1)] if index > 0 and direction <= 0 else []
-        longer = ["destroy all", *self.line_walk(controls, index + 1, 1)] if index < len(controls) - 1 and direction >= 0 else []
+        lines = [f"alter vhold dc = {controls[index]:.5f}",
+                 *self.line_point(controls[index], stop, 1),
+                 f"let long = (t_last lt 0) or (t_last - t_first ge {REF_PERIOD:g})"]
+        shorter = (["destroy all", *self.line_walk(controls, index - 1, -1, stop)]
+                   if index > 0 and direction <= 0 else [])
+        longer = (["destroy all", *self.line_walk(controls, index + 1, 1, stop)]
+                  if index < len(controls) - 1 and direction >= 0 else [])
         if shorter and longer:
             lines += ["if long", *shorter, "else", *longer, "end"]
         elif shorter:
@@ -466,6 +529,95 @@ class Decks:
         elif longer:
             lines += ["if long eq 0", *longer, "end"]
         return lines
+
+    def skew(self, control):
+        """Quadrature run, then the in-phase run with its reference edge moved to meet the DLL's pulse."""
+        pulse = f"{REF_EDGE} {REF_EDGE} {REF_PERIOD / 2 - REF_EDGE:.6g} {REF_PERIOD}"
+        taps = {f"tap{k}": f"tap{k}" for k in range(TAPS)}
+        lines = self.head("model bench: main and aux samplers on one buffer")
+        lines += [
+            "vsupply_aux vdd_aux 0 {vdd}",
+            f"vref ref_src 0 pulse(0 {self.vdd} {REF_DELAY_GUESS:.6g} {pulse})",
+            "rref ref_src ref 50",
+            "",
+            "* bias currents, as the DLL line search uses",
+            "iib_dll vdd_aux ib_dll 20u",
+            "iib_aux vdd_aux ib_aux 20u",
+            "iib_sspd vdd ib_sspd 20u",
+            "iib_vco vdd ib_vco 20u",
+            "",
+            "* static controls through the logic's output resistance",
+            "vhigh high 0 {vdd}",
+            "rdll_start high dll_start 1k",
+            "rmode high mode 1k",
+            "rstep step 0 1k",
+            "rarm arm 0 1k",
+            "rring ring_rst 0 1k",
+            "rpol pol 0 1k",
+            "rgear gear 0 1k",
+            "rsweep sweep 0 1k",
+            "rpreset preset 0 1k",
+            "vpreset_src preset_level 0 0.35",
+            "rpreset_level preset_level vpreset 10k",
+        ]
+        lines += [f"rband{bit} {'high' if (SKEW_BAND >> bit) & 1 else '0'} band{bit} 1k" for bit in range(4)]
+        lines += ["", "* blocks"]
+        nets = {port: port for port in ("ref", "tap0", "tap2", "tap4", "tap12", "trk_p", "trk_n", "pump_en", "clk",
+                                        "dll_ref", "vdd")}
+        lines.append(instance(self.netlist, "refbuf", "refbuf", {**nets, "vss": "0"}))
+        lines.append(instance(self.netlist, "dll", "dll", {**taps, "dll_ref": "dll_ref", "dll_start": "dll_start",
+                                                          "ibias": "ib_dll", "vdd": "vdd_aux", "vss": "0"}))
+        nets = {port: port for port in ("vbuf_p", "vbuf_n", "hold_p", "hold_n", "step", "arm", "mode", "ring_rst",
+                                        "hi", "lo")}
+        lines.append(instance(self.netlist, "aux", "aux", {**nets, **taps, "ibias": "ib_aux", "vdd": "vdd_aux",
+                                                          "vss": "0"}))
+        nets = {port: port for port in ("vbuf_p", "vbuf_n", "trk_p", "trk_n", "pump_en", "pol", "gear", "sweep",
+                                        "preset", "vpreset", "hold_p", "hold_n", "vctrl", "vc1", "vdd")}
+        lines.append(instance(self.netlist, "sspd", "sspd", {**nets, "ibias": "ib_sspd", "vss": "0"}))
+        lines.append(instance(self.netlist, "lpf", "lpf", {"vctrl": "vctrl", "vc1": "vc1", "gear": "gear",
+                                                          "vdd": "vdd", "vss": "0"}))
+        nets = {port: port for port in ("vctrl", "band3", "band2", "band1", "band0", "coil_p", "coil_n", "vbuf_p",
+                                        "vbuf_n", "vdiv_p", "vdiv_n", "vdd")}
+        lines.append(instance(self.netlist, "vco", "vco", {**nets, "ibias": "ib_vco", "vss": "0"}))
+        lines.append(instance(self.netlist, "coil", "coil", {"p": "coil_p", "n": "coil_n", "vss": "0"}))
+        lines += [
+            "",
+            "* tank drive at 3.2 GHz",
+            f"vdrive drive_p drive_n sin(0 {DRIVE_AMPLITUDE} {TARGET_HZ:.6g} 0 0 90)",
+            f"rdrive_p drive_p coil_p {DRIVE_OHMS}",
+            f"rdrive_n drive_n coil_n {DRIVE_OHMS}",
+            "",
+            "* logic clock pins, logic inputs and the divider input, estimated",
+            "cclk clk 0 30f",
+            "chi hi 0 5f",
+            "clo lo 0 5f",
+            "cdiv_p vdiv_p 0 55f",
+            "cdiv_n vdiv_n 0 55f",
+            "",
+            ".ic " + " ".join(skew_state(control, self.vdd) + ["v(vctrl)=0.9", "v(vc1)=0.9"]),
+            ".control",
+            "set num_threads=1",
+            "save " + " ".join(SKEW_SAVE),
+            f"tran {TIMING_STEP:.4g} {QUADRATURE_STOP:.4g} 0 {TIMING_STEP:.4g}",
+            "write skew_quadrature.raw",
+            "let t_tap0 = -1",
+            "let t_tap16 = -1",
+            f"meas tran t_tap0 when v(tap0)={self.vdd / 2} rise=1",
+            f"meas tran t_tap16 when v(xdll.tap16)={self.vdd / 2} rise=1",
+            "* the drive's phase moves back with the later reference edge, so the two runs stay in quadrature",
+            f"let ref_delay = {REF_DELAY_GUESS:.6g} + t_tap16 - t_tap0",
+            f"let drive_phase = -360 * {TARGET_HZ:.6g} * (t_tap16 - t_tap0)",
+            "echo $&drive_phase > drive_phase.dat",
+            f"alter @vref[pulse] = [ 0 {self.vdd} $&ref_delay {pulse} ]",
+            f"alter @vdrive[sin] = [ 0 {DRIVE_AMPLITUDE} {TARGET_HZ:.6g} 0 0 $&drive_phase ]",
+            "destroy all",
+            f"tran {TIMING_STEP:.4g} {IN_PHASE_STOP:.4g} 0 {TIMING_STEP:.4g}",
+            "write skew_in_phase.raw",
+            ".endc",
+            ".end",
+            "",
+        ]
+        return "\n".join(lines)
 
     def dll_bias(self, control):
         lines = self.head("model bench: DLL starving bias at its line control", klu=False)
@@ -550,6 +702,52 @@ class Decks:
         return "\n".join(lines), thetas
 
 
+# start state of the skew run
+
+def line_state(vdd):
+    """.ic entries of the DLL line with the previous pulse in flight."""
+    entries = []
+    for stage in range(TAPS + 2):
+        high = FALLING_STAGE < stage <= RISING_STAGE
+        entries.append(f"v(xdll.d{stage})={vdd if high else 0}")
+        if stage:
+            entries.append(f"v(xdll.xs{stage}.mid)={0 if high else vdd}")
+    return entries
+
+
+def flop_state(path, high, set_type=False):
+    """.ic entries holding a kit flip-flop's slave latch so that Q = high."""
+    # dfrtp: Q is the slave node a_1108_47#; dfstp: Q is a_1032_413#
+    slave, inverse = ("a_1032_413#", "a_1182_261#") if set_type else ("a_1108_47#", "a_1283_21#")
+    level, other = ("{vdd}", 0) if high else (0, "{vdd}")
+    return [f"v({path}.{slave})={level}", f"v({path}.{inverse})={other}"]
+
+
+def skew_state(control, vdd):
+    """DLL at its control with the previous pulse in the line; aux ring on tap 0, idle."""
+    entries = [f"v(xdll.vctl)={control:.5f}"] + line_state(vdd)
+    # The arming flop's master is set too: left free, it came up low at ss and took the slave
+    # with it, and the start switch then emptied vctl.
+    detector = {**latch_state("xdll.xarm", True, vdd), **latch_state("xdll.xffast", False, vdd),
+                **latch_state("xdll.xfslow", False, vdd)}
+    entries += [f"v({node})={value:.4g}" for node, value in detector.items()]
+
+    # ring flops: sel0 set, every other clear; step and arm synchronisers clear
+    entries += flop_state("xaux.xring0", True)
+    for tap in range(1, TAPS - 1):
+        entries += flop_state(f"xaux.xring{tap}", False)
+    entries += flop_state(f"xaux.xring{TAPS - 1}", False, set_type=True)
+    for name in ("xstep1", "xstep2", "xarm1", "xarm2"):
+        entries += flop_state(f"xaux.{name}", False)
+    return entries
+
+
+SKEW_SAVE = (["v(ref)", "v(trk_p)", "v(trk_n)", "v(hold_p)", "v(hold_n)", "v(vbuf_p)", "v(vbuf_n)",
+              "v(xaux.comp_p)", "v(xaux.comp_n)", "v(xaux.sampler_on)", "v(xaux.sel0)", "v(xaux.sel1)",
+              "v(xaux.sel15)", "v(xdll.tap16)", "v(xdll.vctl)", "v(pump_en)"]
+             + [f"v(tap{k})" for k in range(TAPS)])
+
+
 def trip_search(source, start, stop, step, level):
     """Falling trip point of a DC sweep, found on a 10 mV grid and then read on the fine grid.
 
@@ -600,6 +798,88 @@ def fine_points(rows):
             if np.all(np.abs(mine[:, 1] - vctrl) > 2e-3) and all(abs(v - vctrl) > 2e-3 for c, v in points if c == code):
                 points.append((code, round(vctrl, 5)))
     return points
+
+
+def line_rows(work):
+    """Control, and line delay from tap0 to tap16 (infinite where tap16 did not rise), of each line run."""
+    path = work / "dll_line.dat"
+    if not path.exists():
+        raise BenchError("the DLL line run wrote no dll_line.dat")
+    rows = []
+    for line in path.read_text().splitlines():
+        try:
+            control, first, last = (float(part) for part in line.split())
+        except ValueError:
+            raise BenchError(f"garbled line delay {line!r} in {path}") from None
+        if first < 0:
+            raise BenchError(f"the DLL line shows no tap0 edge at control {control} V")
+        rows.append((control, last - first if last > 0 else math.inf))
+    return rows
+
+
+def dll_control(decks, work):
+    """Control for a line of one reference period: a coarse walk, then two fine runs around it."""
+    run_ngspice(decks, work, "line_coarse", decks.line(LINE_COARSE, in_flight=False), may_fail=("t_last",))
+    coarse = sorted(line_rows(work))
+    below = [row for row in coarse if row[1] < REF_PERIOD]
+    above = [row for row in coarse if row[1] >= REF_PERIOD]
+    if not below or not above:
+        raise BenchError("the DLL line spans no reference period: "
+                         + ", ".join(f"{c:.2f} V {d * 1e9:.2f} ns" for c, d in coarse))
+    (c0, d0), (c1, d1) = below[-1], above[0]
+    guess = c0 + (REF_PERIOD - d0) * (c1 - c0) / (d1 - d0)
+
+    run_ngspice(decks, work, "line_fine", decks.line([guess - LINE_FINE_SPAN, guess + LINE_FINE_SPAN], in_flight=True),
+                may_fail=("t_last",))
+    fine = line_rows(work)
+    if len(fine) != 2 or not all(math.isfinite(delay) for _, delay in fine):
+        raise BenchError(f"the fine line runs give {fine}, two finite line delays expected")
+    controls, delays = zip(*fine)
+    slope, offset = np.polyfit(delays, controls, 1)
+    control = float(slope * REF_PERIOD + offset)
+    if not min(controls) - 0.05 <= control <= max(controls) + 0.05:
+        raise BenchError(f"the fine search left its span: {control:.4f} V")
+    return control, coarse, fine
+
+
+def timing_figures(work, vdd):
+    """The skew run's figures; a missing, garbled or incomplete run stops the bench."""
+    try:
+        return skew_figures(work, vdd)
+    except ValueError as error:
+        raise BenchError(f"the skew run gave no figure: {error}") from None
+
+
+def skew_figures(work, vdd):
+    """Skew of the two samplers and every tap's sampling instant, from the two skew runs' waveforms."""
+    try:
+        shift = float((work / "drive_phase.dat").read_text().split()[0])
+    except (OSError, IndexError, ValueError):
+        raise ValueError("the quadrature run wrote no drive phase") from None
+    runs = {}
+    for name, phase in (("quadrature", 90.0), ("in_phase", shift)):
+        run = skew.read_run(raw.read(work / f"skew_{name}.raw"), vdd, TAPS, REF_PERIOD / TAPS, HELD_READ)
+        run["phase"] = math.radians(phase)
+        runs[name] = run
+        print(f"{name} run: tap0 {run['tap0'] * 1e9:.4f} ns, tap16 of the previous pulse "
+              f"{run['start_mismatch'] * 1e12:+.1f} ps from it, DLL control moved "
+              f"{(run['vctl_end'] - run['vctl_start']) * 1e3:+.2f} mV (transistors, skew run)")
+    in_phase = runs["in_phase"]
+    print(f"line from tap0 to tap16 in the in-phase run: {in_phase['line'] * 1e9:.4f} ns (transistors, skew run)")
+    if abs(in_phase["start_mismatch"]) > START_MISMATCH:
+        raise ValueError("the in-phase run starts the DLL's phase detector off balance")
+
+    figures = skew.run_figures(in_phase, runs["quadrature"], TARGET_HZ, REF_PERIOD, TAPS)
+    for name, sampler in figures["samplers"].items():
+        print(f"{name} sampler: hold edge {(sampler['edge'] - in_phase['tap0']) * 1e12:.1f} ps after tap0, "
+              f"effective instant {sampler['delay'] * 1e12:+.1f} ps from it, held amplitude "
+              f"{sampler['amplitude'] * 1e3:.1f} mV of a buffer peak {in_phase['buffer_peak'] * 1e3:.1f} mV "
+              "(transistors, skew run)")
+    for tap, error in figures["tap_errors"].items():
+        print(f"tap {tap:2d}: pin {figures['pins'][tap] * 1e12:+6.1f} ps, buffer {figures['buffer'][tap] * 1e12:+6.1f} ps, "
+              f"sampling instant {error * 1e12:+6.1f} ps")
+    print(f"worst tap {figures['worst_tap']}")
+    return figures
 
 
 def sampler_figures(data, vdd):
@@ -731,6 +1011,33 @@ def print_figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def print_plant_inputs(params, timing):
+    """Every figure the acquisition plant takes, with the run that made it, and what is not measured."""
+    held = {name: sampler["amplitude"] * 1e3 for name, sampler in timing["samplers"].items()}
+    errors = ", ".join(f"{error * 1e12:+.1f}" for error in params.tap_error_s[1:])
+    print(f"plant inputs at {params.corner}, each from this bench's own run at this corner (transistors):")
+    for figure, run in (
+            (f"tuning curves of all {len(params.bands)} bands", "tuning_coarse and tuning_fine runs"),
+            ("buffer amplitude at 3.2 GHz by band, "
+             + ", ".join(f"{code}: {value * 1e3:.1f}" for code, value in sorted(params.band_amplitude_v.items()))
+             + " mV", "tuning runs"),
+            (f"track gain {params.track_gain:.3f}, pump pulse {params.pulse_s * 1e9:.3f} ns, loop delay "
+             f"{params.loop_delay_s * 1e9:.3f} ns", "sampler run"),
+            (f"Gm {params.gm_s * 1e6:.2f} uS, gear ratio {params.gear_ratio:.3f}, pump curves of both gears, sweep "
+             f"{params.sweep_a * 1e6:.2f} uA, preset {params.vpreset_v:.3f} V", "static run"),
+            (f"filter R {params.r_ohm / 1e3:.2f} kohm, C1 {params.c1_f * 1e12:.2f} pF, C2 {params.c2_f * 1e12:.2f} pF",
+             "filter run"),
+            (f"window {params.window_lo_v * 1e3:+.1f} and {params.window_hi_v * 1e3:+.1f} mV", "window run"),
+            (f"sampling skew {params.skew_s * 1e12:+.2f} ps", "skew run"),
+            (f"tap errors of taps 1 to {TAPS - 1}: {errors} ps", "skew run")):
+        print(f"  {figure} ({run})")
+    print("model inputs not measured yet: the window is the aux ladder's operating point, not the latches' "
+          "decision level; the aux held amplitude "
+          f"({params.aux_amplitude_v * 1e3:.1f} mV) is the main sampler's track gain times the least band "
+          f"amplitude, not the aux sampler's own (on one buffer in the skew run the aux sampler held "
+          f"{held['aux']:.1f} mV where the main sampler held {held['main']:.1f} mV)")
+
+
 def noise_sources(params, row, band_loop, extra, freq):
     """Output phase density of each source, one-sided rad^2/Hz, in the closed loop of one band."""
     closed = np.abs(band_loop.closed_loop(freq)) ** 2
@@ -829,11 +1136,16 @@ def main():
               f"{np.interp(0.2, volts, amps) * 1e6:+.2f} uA at +200 mV, {amps[-1] * 1e6:+.2f} uA at "
               f"{volts[-1] * 1e3:+.0f} mV; the plant takes this curve (transistors, DC sweep)")
 
-    # The skew bench offers no function to call from here, so the plant takes the budget's worst.
-    skew_s = BUDGET_SKEW_S
-    tap_error = np.array([BUDGET_TAP_ERROR_S if k % 2 == 0 else -BUDGET_TAP_ERROR_S for k in range(TAPS)])
-    print(f"skew and tap error: not measured here; the plant takes the budget's worst, "
-          f"{skew_s * 1e12:+.0f} ps skew and +-{BUDGET_TAP_ERROR_S * 1e12:.0f} ps alternating tap error")
+    # DLL line and sampling skew
+    control, coarse, fine = dll_control(decks, work)
+    print("DLL line from rest: " + ", ".join(f"{c:.2f} V {d * 1e9:.3f} ns" for c, d in coarse)
+          + "; with a pulse in flight: " + ", ".join(f"{c:.5f} V {d * 1e9:.4f} ns" for c, d in fine)
+          + f"; control {control:.4f} V for one reference period (transistors, line runs)")
+    run_ngspice(decks, work, "skew", decks.skew(control))
+    timing = timing_figures(work, vdd)
+    print_figure("sampling_skew_ps", timing["sampling_skew_s"] * 1e12)
+    print_figure("worst_tap_error_ps", abs(timing["worst_tap_error_s"]) * 1e12)
+    tap_error = np.array([0.0] + [timing["tap_errors"][tap] for tap in range(1, TAPS)])
 
     params = LoopParams(
         corner=corner, bands=bands,
@@ -843,8 +1155,9 @@ def main():
         window_hi_v=static["window_v"], window_lo_v=-static["window_v"],
         gm_s=static["gm_s"], gear_ratio=static["gear_ratio"], pulse_s=sampler["pulse_s"],
         r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f, sweep_a=static["sweep_a"], vpreset_v=static["vpreset_v"],
-        skew_s=skew_s, tap_error_s=tap_error, loop_delay_s=sampler["loop_delay_s"],
+        skew_s=timing["sampling_skew_s"], tap_error_s=tap_error, loop_delay_s=sampler["loop_delay_s"],
         band_amplitude_v=band_amplitude, pump_curve=static["pump_curve"])
+    print_plant_inputs(params, timing)
 
     # loop figures of every band that can end a calibration
     rows_loop = loopmodel.band_figures(params)
@@ -880,15 +1193,6 @@ def main():
     reference_source = noise.timing_density(ref_freq, source_density, source_density * gain_sq, slew)
     pump_freq, pump = density(work / "pump_noise.dat", 2)
 
-    controls = np.linspace(0.5, 1.3, 5)
-    run_ngspice(decks, work, "dll_line", decks.dll_line(controls), may_fail=("t_last",))
-    line = measure.read_rows(work / "dll_line.dat", 2)
-    line = line[(line[:, 1] > 0) & (line[:, 1] < 5 * REF_PERIOD)]
-    order = np.argsort(line[:, 1])
-    if not line[order[0], 1] < REF_PERIOD < line[order[-1], 1]:
-        raise BenchError(f"the DLL line spans {line[order[0], 1] * 1e9:.2f} to {line[order[-1], 1] * 1e9:.2f} ns, "
-                         "not one reference period")
-    control = float(np.interp(REF_PERIOD, line[order, 1], line[order, 0]))
     run_ngspice(decks, work, "dll_bias", decks.dll_bias(control))
     vp, vn = measure.read_rows(work / "dll_bias.dat", 2)[0]
     run_ngspice(decks, work, "dll_noise", decks.dll_noise(vp, vn))

@@ -155,10 +155,10 @@ def walk_runs(lines, line_of):
             branches.append((outer, outer and not taken))
         elif text == "end":
             branches.pop()
-        elif active and text.startswith("alter vcontrol dc = "):
+        elif active and text.startswith("alter vhold dc = "):
             runs.append(float(text.split("=")[1]))
             line = line_of(runs[-1])
-            long = line is None or line > bench.REF_PERIOD
+            long = line is None or line >= bench.REF_PERIOD
         else:
             assert not text.startswith("if ")
     return runs
@@ -168,15 +168,98 @@ def test_line_walk_runs_only_the_controls_around_one_period():
     decks = bench.Decks.__new__(bench.Decks)
     decks.vdd = 1.8
     controls = list(np.linspace(0.5, 1.3, 5))
-    lines = decks.line_walk(controls, 2, 0)
-    assert lines[0] == "alter vcontrol dc = 0.9000"
+    lines = decks.line_walk(controls, 2, 0, 17e-9)
+    assert lines[0] == "alter vhold dc = 0.90000"
     assert walk_runs(lines, lambda c: 7.5e-9 + 6e-9 * (c - 0.5)) == pytest.approx([0.9, 1.1])
     assert walk_runs(lines, lambda c: 8e-9 + 6e-9 * (c - 0.5)) == pytest.approx([0.9, 0.7])
     assert walk_runs(lines, lambda c: 10.5e-9 + 6e-9 * (c - 0.5)) == pytest.approx([0.9, 0.7, 0.5])
     assert walk_runs(lines, lambda c: 5e-9 + 1e-9 * (c - 0.5)) == pytest.approx([0.9, 1.1, 1.3])
     assert walk_runs(lines, lambda c: None if c > 1.0 else 4e-9 + 8e-9 * (c - 0.5)) == pytest.approx([0.9, 1.1])
     assert sum(line.startswith("tran ") for line in lines) == 5
-    assert any("v(xdll.tap16)=0.9" in line for line in lines)
+    assert any("v(xdll.tap16)=0.9 rise=1" in line for line in lines)
+
+
+def write_line_rows(work, rows):
+    (work / "dll_line.dat").write_text("".join(f"{c:.5f} {first:.6g} {last:.6g}\n" for c, first, last in rows))
+
+
+def test_line_rows_and_garbled(tmp_path):
+    write_line_rows(tmp_path, [(0.8, 2.7e-9, 11.87e-9), (1.1, 2.85e-9, -1)])
+    rows = bench.line_rows(tmp_path)
+    assert rows[0] == (0.8, pytest.approx(9.17e-9))
+    assert rows[1] == (1.1, math.inf)
+    write_line_rows(tmp_path, [(0.8, -1, 11.87e-9)])
+    with pytest.raises(bench.BenchError, match="no tap0 edge"):
+        bench.line_rows(tmp_path)
+    (tmp_path / "dll_line.dat").write_text("0.8 2.7e-09\n")
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.line_rows(tmp_path)
+    (tmp_path / "dll_line.dat").unlink()
+    with pytest.raises(bench.BenchError, match="wrote no"):
+        bench.line_rows(tmp_path)
+
+
+def test_dll_control_from_the_coarse_walk_and_the_fine_pair(tmp_path, monkeypatch):
+    # line delay 9.2 ns at 0.8 V rising 8 ns/V, and 17 ps longer with a pulse in flight
+    def line(control, in_flight):
+        return 9.2e-9 + 8e-9 * (control - 0.8) + (17e-12 if in_flight else 0.0)
+
+    def run(decks, work, name, text, may_fail=()):
+        controls = [float(row.split("=")[1]) for row in text.splitlines() if row.startswith("alter vhold dc = ")]
+        in_flight = name == "line_fine"
+        write_line_rows(work, [(c, 3e-9, 3e-9 + line(c, in_flight)) for c in controls])
+
+    monkeypatch.setattr(bench, "run_ngspice", run)
+    decks = bench.Decks.__new__(bench.Decks)
+    decks.vdd, decks.header, decks.netlist_path = 1.8, "header.spice", "cells.spice"
+    decks.netlist = ".subckt dll dll_ref dll_start " + " ".join(f"tap{k}" for k in range(16)) + " ibias vdd vss\n.ends\n"
+    control, coarse, fine = bench.dll_control(decks, tmp_path)
+    assert control == pytest.approx(0.8 + (0.8e-9 - 17e-12) / 8e-9, abs=1e-5)
+    assert [c for c, _ in fine] == pytest.approx([0.9 - 0.01, 0.9 + 0.01], abs=1e-5)
+
+    monkeypatch.setattr(bench, "run_ngspice", lambda decks, work, name, text, may_fail=(): write_line_rows(
+        work, [(0.8, 3e-9, 12e-9)]))
+    with pytest.raises(bench.BenchError, match="spans no reference period"):
+        bench.dll_control(decks, tmp_path)
+
+
+def write_raw(path, data):
+    names = ["time"] + [name for name in data if name != "time"]
+    header = ["Title: synthetic", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(data['time'])}", "Variables:"]
+    header += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    table = np.column_stack([np.asarray(data[name], dtype="<f8") for name in names])
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.tobytes())
+
+
+def test_skew_run_figures_and_bad_input(tmp_path):
+    from tests.test_meas_skew import skew_run
+
+    shift = -0.3
+    write_raw(tmp_path / "skew_in_phase.raw", skew_run(shift, pins={9: -8e-12}))
+    write_raw(tmp_path / "skew_quadrature.raw", skew_run(math.pi / 2, stop=4.7e-9))
+    (tmp_path / "drive_phase.dat").write_text(f"{math.degrees(shift)}\n")
+    figures = bench.timing_figures(tmp_path, 1.8)
+    assert figures["sampling_skew_s"] == pytest.approx(-20e-12, abs=0.2e-12)
+    assert figures["worst_tap"] == 9 and figures["worst_tap_error_s"] == pytest.approx(-8e-12, abs=0.3e-12)
+
+    # no tap edges in the in-phase run
+    flat = skew_run(shift)
+    for tap in range(1, 16):
+        flat[f"v(tap{tap})"] = np.zeros_like(flat["time"])
+    write_raw(tmp_path / "skew_in_phase.raw", flat)
+    with pytest.raises(bench.BenchError, match="skew run gave no figure"):
+        bench.timing_figures(tmp_path, 1.8)
+
+    # a raw file cut short
+    whole = (tmp_path / "skew_quadrature.raw").read_bytes()
+    (tmp_path / "skew_quadrature.raw").write_bytes(whole[:-800])
+    with pytest.raises(bench.BenchError, match="skew run gave no figure"):
+        bench.timing_figures(tmp_path, 1.8)
+
+    (tmp_path / "drive_phase.dat").unlink()
+    with pytest.raises(bench.BenchError, match="no drive phase"):
+        bench.timing_figures(tmp_path, 1.8)
 
 
 def test_tuning_runs_stop_after_the_last_crossing_within_a_band():
