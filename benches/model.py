@@ -61,6 +61,7 @@ CYCLE_POINTS = 16
 # DLL line: a coarse walk from rest, then two controls with the previous pulse in flight
 LINE_COARSE = (0.2, 0.5, 0.8, 1.1, 1.4)
 LINE_FINE_SPAN = 0.01
+LINE_COARSE_STEP = 10e-12
 LINE_STEP = 5e-12
 LINE_COARSE_STOP = 17e-9
 
@@ -492,18 +493,21 @@ class Decks:
         if in_flight:
             lines += [".ic " + " ".join(line_state(self.vdd))]
         lines += [".control", "set num_threads=1", "save v(tap0) v(xdll.tap16)", "echo -n > dll_line.dat"]
+        # A run has nothing more to read once the tap16 edge it measures has risen.
         if in_flight:
+            lines += [f"stop when time > {REF_DELAY_GUESS + 0.75 * REF_PERIOD:.4g} "
+                      f"when v(xdll.tap16) > {0.55 * self.vdd:.4g}"]
             for control in controls:
-                lines += [f"alter vhold dc = {control:.5f}", *self.line_point(control, stop, 2), "destroy all"]
+                lines += [f"alter vhold dc = {control:.5f}", *self.line_point(control, stop, 2, LINE_STEP),
+                          "destroy all"]
         else:
-            # A run from rest has nothing to read once tap16 has risen.
             lines += [f"stop when v(xdll.tap16) > {0.55 * self.vdd:.4g}"]
             lines += self.line_walk(list(controls), len(controls) // 2, 0, stop)
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
-    def line_point(self, control, stop, edge):
-        return [f"tran {LINE_STEP:.4g} {stop:.4g} 0 {LINE_STEP:.4g}",
+    def line_point(self, control, stop, edge, step):
+        return [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                 "let t_first = -1",
                 "let t_last = -1",
                 f"meas tran t_first when v(tap0)={self.vdd / 2} rise=1",
@@ -516,7 +520,7 @@ class Decks:
         Only the two runs next to the period set the fine search, so the controls beyond them
         are not run. A run whose tap 16 edge does not come before the stop counts as too long."""
         lines = [f"alter vhold dc = {controls[index]:.5f}",
-                 *self.line_point(controls[index], stop, 1),
+                 *self.line_point(controls[index], stop, 1, LINE_COARSE_STEP),
                  f"let long = (t_last lt 0) or (t_last - t_first ge {REF_PERIOD:g})"]
         shorter = (["destroy all", *self.line_walk(controls, index - 1, -1, stop)]
                    if index > 0 and direction <= 0 else [])
