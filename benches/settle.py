@@ -17,7 +17,8 @@ from loop import (ADDR_HARMONIC, ADDR_LOCK_THRESHOLD, ADDR_WARM_START, FIRST_EDG
                   REF_PERIOD, ROOT, TARGET_HZ, TOP_KIT_CELLS, BenchError, raw, setting)
 
 SETTLE_STEP = OSC_PERIOD / 25
-PROBE_CYCLES = 3
+# Each probe holds one main sample, read 3 ns after the hold at 11.7 ns.
+PROBE_CYCLES = 1.6
 SECOND_PROBE_CYCLES = 1.6
 RESET_CYCLES = 1
 # Lock comes at cycle 22 and the acquisition gear drops at cycle 45, so the run ends 13 cycles
@@ -29,6 +30,13 @@ START_ERROR_DEG = 30.0
 PROBE_SPREAD_DEG = 30.0
 SETTLED_SAMPLES = 10
 SETTLED_DEG = 2.0
+
+# DLL control search: secant steps from mid-rail, stopped within LINE_TOLERANCE of one period
+DLL_FIRST_STEP = 0.05
+LINE_TOLERANCE = 2e-12
+DLL_SEARCH_RUNS = 8
+# conductance that holds a DLL node at its start value in the operating point only
+START_HOLD_SIEMENS = 1e3
 
 # The DLL starts where it holds still here, so the logic's own wait for it is cut short.
 SETTLE_DLL_WAIT = 3
@@ -92,9 +100,61 @@ def with_bypass(text):
     return text.replace(options, options + " bypass=1")
 
 
-def settle_deck(title, work, header, netlist, includes, vdd, registers, initial, cycles, logic):
-    return loop.loop_deck(title, header, netlist, includes, "leanlock_settle", vdd, FIRST_EDGE, registers,
-                          initial, cycles, SETTLE_STEP, SAVE, logic=logic)
+def start_holds(state):
+    """Behavioural sources that hold each node of state at its value in the operating point only.
+
+    ngspice sweeps every node of the matrix for each .ic node at each operating-point iteration,
+    so the few hundred DLL nodes of the start state took over a minute there. A conductance that
+    acts at time zero alone gives the same start. The oscillator's phase keeps its .ic, since
+    its integrator drives tens of gigaamperes into whatever holds it.
+    """
+    return [f"bstart{index} {node} 0 i = (time > 0) ? 0 : {START_HOLD_SIEMENS:g} * (v({node}) - {value:.5g})"
+            for index, (node, value) in enumerate(state.items())]
+
+
+def settle_deck(title, work, header, netlist, includes, vdd, registers, initial, held, cycles, logic):
+    return loop.loop_deck(title, header, netlist, includes, "leanlock_settle", vdd, FIRST_EDGE,
+                          registers + start_holds(held), initial, cycles, SETTLE_STEP, SAVE, logic=logic)
+
+
+def find_dll_control(work, header, netlist, vdd):
+    """vctl for a DLL line of one reference period, and the number of line runs it took.
+
+    The line delay rises smoothly with vctl, so secant steps from mid-rail reach it in three or
+    four runs where bisection took nine. A step that leaves the bracket found so far, or a line
+    longer than the run, bisects the bracket instead.
+    """
+    low, high = 0.0, vdd
+    control, previous = 0.5 * vdd, None
+    for run in range(1, DLL_SEARCH_RUNS + 1):
+        error = loop.line_delay(work, header, netlist, vdd, control)[0] - REF_PERIOD
+        if abs(error) < LINE_TOLERANCE:
+            return control, run
+        if error < 0:
+            low = control
+        else:
+            high = control
+        if previous is None:
+            guess = control + (DLL_FIRST_STEP if error < 0 else -DLL_FIRST_STEP)
+        elif max(abs(error), abs(previous[1])) < 0.5 * REF_PERIOD and error != previous[1]:
+            guess = control - error * (control - previous[0]) / (error - previous[1])
+        else:
+            guess = None
+        previous = (control, error)
+        control = guess if guess is not None and low < guess < high else 0.5 * (low + high)
+    raise BenchError(f"the DLL line came no nearer than {error * 1e12:+.1f} ps to one reference period in "
+                     f"{DLL_SEARCH_RUNS} runs")
+
+
+def dll_run(work, header, netlist, vdd):
+    control, runs = find_dll_control(work, header, netlist, vdd)
+    print(f"DLL control for one reference period: {control:.4f} V after {runs} line runs (DLL line run, transistors)")
+    prerun = loop.dll_prerun(work, header, netlist, vdd, control)
+    print(f"DLL pre-run: vctl ends at {prerun['vctl']:.4f} V and moved {prerun['vctl_moved'] * 1e3:+.2f} mV over "
+          f"its last {loop.DLL_PRERUN_SETTLED} cycles; line errors there "
+          + ", ".join(f"{error * 1e12:+.1f}" for error in prerun["line_errors"])
+          + f" ps (DLL, bias and refbuf on transistors, {loop.DLL_PRERUN_CYCLES} cycles)")
+    return prerun
 
 
 def run_deck(work, name, text, cycles):
@@ -169,40 +229,38 @@ def main():
     logic = compile_logic(work)
 
     code, vctrl, freq, gain = loop.oscillator_run(work, header, netlist, vdd, corner)
-    dll = loop.dll_run(work, header, netlist, vdd)
+    prerun = dll_run(work, header, netlist, vdd)
 
     fit = work / "settle_fit.spice"
     fit.write_text(f".param f_fit={freq:.7g} gain_fit={gain:.5g} v_fit={vctrl:.5f}\n")
     includes = [fit, BENCHES / "behavioural/vco_behav.spice", settle_top(work), top_cells]
     start_vctrl = vctrl + (TARGET_HZ - freq) / gain
     initial = {"xtop.vctrl": start_vctrl, "xtop.vc1": start_vctrl, "xtop.xvco.phase": 0.0}
-    initial.update(loop.dll_settled_state(dll["prerun"], FIRST_EDGE))
+    held = loop.dll_settled_state(prerun, FIRST_EDGE)
 
     # probes, logic in reset: where the samples fall, then the sampler's lag from a second start
-    registers = loop.register_sources([], ADDR_HARMONIC, PROBE_CYCLES, PROBE_CYCLES, vdd)
+    probe_cycles = math.ceil(max(PROBE_CYCLES, SECOND_PROBE_CYCLES))
+    registers = loop.register_sources([], ADDR_HARMONIC, probe_cycles, probe_cycles, vdd)
     deck = settle_deck("leanlock settling bench: first probe of the start phase", work, header, netlist, includes,
-                       vdd, registers, initial, PROBE_CYCLES, logic)
+                       vdd, registers, initial, held, PROBE_CYCLES, logic)
     data = run_deck(work, "settle_probe", with_bypass(deck), PROBE_CYCLES)
     first = loop.samples(data, vdd, PROBE_CYCLES * REF_PERIOD)
     loop.print_samples(first, "settling first probe run")
     probes = [(data, first)]
-    kicks = loop.start_kicks(data, vdd, dll)
-    hold_shift = dll["tap0_slope"] * (kicks["dll_lock"] - kicks["dll_held"])
     for sample in first:
-        sample["moved"] = (-loop.drift_correction(data, start_vctrl, gain, sample["time"])
-                           + 360.0 * hold_shift / OSC_PERIOD)
+        sample["moved"] = -loop.drift_correction(data, start_vctrl, gain, sample["time"])
     estimate = loop.circular_mean([s["estimate"] + s["moved"] for s in first])
     # The second probe must sample well away from the first, or the sampler's lag cannot be fitted.
     near = abs(loop.wrap(estimate - START_ERROR_DEG)) < PROBE_SPREAD_DEG
     target = -START_ERROR_DEG if near else START_ERROR_DEG
     phase0 = math.radians(target - estimate)
     initial["xtop.xvco.phase"] = phase0 % (2 * math.pi)
-    print(f"settling first probe run: the DLL's vctl moves {kicks['dll'] * 1e3:.1f} mV by the second tap0 edge "
-          f"from its pre-run state, and would hold still at {kicks['dll_lock']:.4f} V; samples about "
-          f"{estimate:.1f} degrees from the held zero")
+    dll_moved = data["v(xtop.xdll.vctl)"][-1] - data["v(xtop.xdll.vctl)"][0]
+    print(f"settling first probe run: the DLL's vctl moves {dll_moved * 1e3:+.2f} mV from its pre-run state; "
+          f"samples about {estimate:.1f} degrees from the held zero")
 
     deck = settle_deck("leanlock settling bench: second probe of the start phase", work, header, netlist, includes,
-                       vdd, registers, initial, SECOND_PROBE_CYCLES, logic)
+                       vdd, registers, initial, held, SECOND_PROBE_CYCLES, logic)
     data = run_deck(work, "settle_probe2", with_bypass(deck), SECOND_PROBE_CYCLES)
     second = loop.samples(data, vdd, SECOND_PROBE_CYCLES * REF_PERIOD)
     loop.print_samples(second, "settling second probe run")
@@ -221,7 +279,7 @@ def main():
     writes = [(RESET_CYCLES, ADDR_WARM_START, 0x10 | code), (RESET_CYCLES + 1, ADDR_LOCK_THRESHOLD, LOCK_THRESHOLD)]
     registers = loop.register_sources(writes, ADDR_HARMONIC, RESET_CYCLES, SETTLE_CYCLES, vdd)
     data = run_deck(work, "settle", settle_deck("leanlock settling bench: settling run", work, header, netlist,
-                                                 includes, vdd, registers, initial, SETTLE_CYCLES, logic),
+                                                 includes, vdd, registers, initial, held, SETTLE_CYCLES, logic),
                     SETTLE_CYCLES)
 
     end = SETTLE_CYCLES * REF_PERIOD
