@@ -16,7 +16,13 @@ from meas import wander  # noqa: E402
 from loop import (ADDR_HARMONIC, ADDR_LOCK_THRESHOLD, ADDR_WARM_START, FIRST_EDGE, OSC_PERIOD,  # noqa: E402
                   REF_PERIOD, ROOT, TARGET_HZ, TOP_KIT_CELLS, BenchError, raw, setting)
 
-SETTLE_STEP = OSC_PERIOD / 25
+# The DLL pre-run's own step. The behavioural oscillator's phase is a node, so its frequency does
+# not rest on the step.
+SETTLE_STEP = 20e-12
+# ngspice lowers the truncation tolerance from 7 to 1 for any XSPICE device, here the logic
+# bridges alone. That cut steps on the DLL line below what its pre-run, which has no XSPICE
+# device, takes, so the decks set it back.
+TRUNCATION_TOLERANCE = 7
 # Each probe holds one main sample, read 3 ns after the hold at 11.7 ns.
 PROBE_CYCLES = 1.6
 SECOND_PROBE_CYCLES = 1.6
@@ -42,9 +48,8 @@ START_HOLD_SIEMENS = 1e3
 SETTLE_DLL_WAIT = 3
 RTL = ["rtl/afc_table_pkg.sv", "rtl/leanlock_ctrl.sv", "rtl/leanlock_cosim.sv"]
 
-SAVE = ["v(ref)", "v(xtop.vctrl)", "v(xtop.vc1)", "v(xtop.hold_p)", "v(xtop.hold_n)", "v(xtop.trk_n)",
-        "v(xtop.xvco.phase)", "v(xtop.xdll.vctl)", "v(xtop.tap0)", "v(xtop.xdll.tap16)", "v(xtop.hi)", "v(xtop.lo)",
-        "v(xtop.gear_a)", "v(xtop.mode_a)"]
+SAVE = ["v(ref)", "v(xtop.vctrl)", "v(xtop.hold_p)", "v(xtop.hold_n)", "v(xtop.trk_n)", "v(xtop.xvco.phase)",
+        "v(xtop.xdll.vctl)", "v(xtop.gear_a)", "v(xtop.mode_a)"]
 
 
 def compile_logic(work):
@@ -113,8 +118,12 @@ def start_holds(state):
 
 
 def settle_deck(title, work, header, netlist, includes, vdd, registers, initial, held, cycles, logic):
-    return loop.loop_deck(title, header, netlist, includes, "leanlock_settle", vdd, FIRST_EDGE,
+    text = loop.loop_deck(title, header, netlist, includes, "leanlock_settle", vdd, FIRST_EDGE,
                           registers + start_holds(held), initial, cycles, SETTLE_STEP, SAVE, logic=logic)
+    threads = "set num_threads=1\n"
+    if text.count(threads) != 1:
+        raise BenchError("the deck holds no single num_threads line")
+    return text.replace(threads, threads + f"set xtrtol={TRUNCATION_TOLERANCE}\n")
 
 
 def find_dll_control(work, header, netlist, vdd):
