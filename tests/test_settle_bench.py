@@ -120,3 +120,12 @@ def test_start_holds_act_at_time_zero_only():
     lines = settle.start_holds({"xtop.xdll.vctl": 0.89187, "xtop.tap0": 3.1479e-05})
     assert lines == ["bstart0 xtop.xdll.vctl 0 i = (time > 0) ? 0 : 1000 * (v(xtop.xdll.vctl) - 0.89187)",
                      "bstart1 xtop.tap0 0 i = (time > 0) ? 0 : 1000 * (v(xtop.tap0) - 3.1479e-05)"]
+
+
+def test_settle_deck_holds_the_dll_and_sets_the_truncation_tolerance():
+    text = settle.settle_deck("title", Path("."), "h.spice", "n.spice", [], 1.8, ["vreg reg 0 0"],
+                              {"xtop.vctrl": 0.9}, {"xtop.xdll.vctl": 0.89}, 2, None)
+    assert "set num_threads=1\nset xtrtol=7\n" in text
+    assert ".ic v(xtop.vctrl)=0.9\n" in text
+    assert "bstart0 xtop.xdll.vctl 0 i = (time > 0) ? 0 : 1000 * (v(xtop.xdll.vctl) - 0.89)" in text
+    assert "tran 2e-11 2e-08 0 2e-11" in text
