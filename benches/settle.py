@@ -13,15 +13,14 @@ sys.path.insert(0, str(BENCHES))
 
 import loop  # noqa: E402
 from meas import wander  # noqa: E402
-from loop import (ADDR_HARMONIC, ADDR_LOCK_THRESHOLD, ADDR_WARM_START, FIRST_EDGE, OSC_PERIOD,  # noqa: E402
-                  REF_PERIOD, ROOT, TARGET_HZ, TOP_KIT_CELLS, BenchError, raw, setting)
+from loop import (ADDR_HARMONIC, ADDR_LOCK_THRESHOLD, ADDR_WARM_START, FIRST_EDGE, REF_PERIOD,  # noqa: E402
+                  ROOT, TARGET_HZ, TOP_KIT_CELLS, BenchError, raw, setting)
 
-# The DLL pre-run's own step. The behavioural oscillator's phase is a node, so its frequency does
-# not rest on the step.
+# The DLL pre-run's step, so the DLL starts where it holds still at this step. The oscillator's
+# phase is a node, so its frequency does not rest on the step.
 SETTLE_STEP = 20e-12
-# ngspice lowers the truncation tolerance from 7 to 1 for any XSPICE device, here the logic
-# bridges alone. That cut steps on the DLL line below what its pre-run, which has no XSPICE
-# device, takes, so the decks set it back.
+# ngspice lowers the truncation tolerance from 7 to 1 for any XSPICE device, here only the logic's
+# bridges. The decks set it back to 7, as in the DLL pre-run, which has none.
 TRUNCATION_TOLERANCE = 7
 # Each probe holds one main sample, read 3 ns after the hold at 11.7 ns.
 PROBE_CYCLES = 1.6
