@@ -389,13 +389,13 @@ def dll_line_state(vdd, dll="xtop.xdll"):
 # the whole deck moved its control 6 to 26 mV over the lock run. It is therefore run first alone
 # with its bias, the refbuf and the aux inverters on its taps, from its control with a pulse in
 # flight, and every node of it at the end of that run starts the whole-deck runs. The control
-# itself is found on the same circuit and step with vctl forced. From there the pre-run at tt
-# settled within 14 cycles: over cycles 18 to 28 of a 28-cycle run vctl moved 0.05 mV and the
-# line error 0.2 ps. A 20 ps step settles 0.5 mV below a 10 ps one at tt, and costs less than
-# half the time.
-DLL_PRERUN_CYCLES = 18
+# itself is found on the same circuit and step with vctl forced. From there vctl still moves as
+# the bias nodes take up their kicks from the line edges: at ss it rose 1.4 mV over five cycles
+# and came back to within 0.05 mV of where it stays by cycle 25, while 18 cycles left it 0.3 mV
+# high. A 20 ps step settles 0.5 mV below a 10 ps one at tt, and costs less than half the time.
+DLL_PRERUN_CYCLES = 28
 DLL_STEP = 20e-12
-DLL_PRERUN_SETTLED = 5
+DLL_PRERUN_SETTLED = 10
 LINE_RISING_STAGE = 11
 LINE_FALLING_STAGE = 3
 LINE_REF_EDGE = 2.43e-9
