@@ -391,8 +391,9 @@ def dll_line_state(vdd, dll="xtop.xdll"):
 # flight, and every node of it at the end of that run starts the whole-deck runs. The control
 # itself is found on the same circuit and step with vctl forced. From there vctl still moves as
 # the bias nodes take up their kicks from the line edges: at ss it rose 1.4 mV over five cycles
-# and came back to within 0.05 mV of where it stays by cycle 25, while 18 cycles left it 0.3 mV
-# high. A 20 ps step settles 0.5 mV below a 10 ps one at tt, and costs less than half the time.
+# and was back by cycle 25, after which it moved 0.14 mV in 15 cycles, while 18 cycles left it
+# 0.3 mV high. A 20 ps step settles 0.5 mV below a 10 ps one at tt, and costs less than half the
+# time.
 DLL_PRERUN_CYCLES = 28
 DLL_STEP = 20e-12
 DLL_PRERUN_SETTLED = 10
