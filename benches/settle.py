@@ -36,10 +36,6 @@ PROBE_SPREAD_DEG = 30.0
 SETTLED_SAMPLES = 10
 SETTLED_DEG = 2.0
 
-# DLL control search: secant steps from mid-rail, stopped within LINE_TOLERANCE of one period
-DLL_FIRST_STEP = 0.05
-LINE_TOLERANCE = 2e-12
-DLL_SEARCH_RUNS = 8
 # conductance that holds a DLL node at its start value in the operating point only
 START_HOLD_SIEMENS = 1e3
 
@@ -125,46 +121,6 @@ def settle_deck(title, work, header, netlist, includes, vdd, registers, initial,
     return text.replace(threads, threads + f"set xtrtol={TRUNCATION_TOLERANCE}\n")
 
 
-def find_dll_control(work, header, netlist, vdd):
-    """vctl for a DLL line of one reference period, and the number of line runs it took.
-
-    The line delay rises smoothly with vctl, so secant steps from mid-rail reach it in three or
-    four runs where bisection took nine. A step that leaves the bracket found so far, or a line
-    longer than the run, bisects the bracket instead.
-    """
-    low, high = 0.0, vdd
-    control, previous = 0.5 * vdd, None
-    for run in range(1, DLL_SEARCH_RUNS + 1):
-        error = loop.line_delay(work, header, netlist, vdd, control)[0] - REF_PERIOD
-        if abs(error) < LINE_TOLERANCE:
-            return control, run
-        if error < 0:
-            low = control
-        else:
-            high = control
-        if previous is None:
-            guess = control + (DLL_FIRST_STEP if error < 0 else -DLL_FIRST_STEP)
-        elif max(abs(error), abs(previous[1])) < 0.5 * REF_PERIOD and error != previous[1]:
-            guess = control - error * (control - previous[0]) / (error - previous[1])
-        else:
-            guess = None
-        previous = (control, error)
-        control = guess if guess is not None and low < guess < high else 0.5 * (low + high)
-    raise BenchError(f"the DLL line came no nearer than {error * 1e12:+.1f} ps to one reference period in "
-                     f"{DLL_SEARCH_RUNS} runs")
-
-
-def dll_run(work, header, netlist, vdd):
-    control, runs = find_dll_control(work, header, netlist, vdd)
-    print(f"DLL control for one reference period: {control:.4f} V after {runs} line runs (DLL line run, transistors)")
-    prerun = loop.dll_prerun(work, header, netlist, vdd, control)
-    print(f"DLL pre-run: vctl ends at {prerun['vctl']:.4f} V and moved {prerun['vctl_moved'] * 1e3:+.2f} mV over "
-          f"its last {loop.DLL_PRERUN_SETTLED} cycles; line errors there "
-          + ", ".join(f"{error * 1e12:+.1f}" for error in prerun["line_errors"])
-          + f" ps (DLL, bias and refbuf on transistors, {loop.DLL_PRERUN_CYCLES} cycles)")
-    return prerun
-
-
 def run_deck(work, name, text, cycles):
     deck = work / f"{name}.sp"
     deck.write_text(text)
@@ -237,7 +193,7 @@ def main():
     logic = compile_logic(work)
 
     code, vctrl, freq, gain = loop.oscillator_run(work, header, netlist, vdd, corner)
-    prerun = dll_run(work, header, netlist, vdd)
+    prerun = loop.dll_run(work, header, netlist, vdd)["prerun"]
 
     fit = work / "settle_fit.spice"
     fit.write_text(f".param f_fit={freq:.7g} gain_fit={gain:.5g} v_fit={vctrl:.5f}\n")

@@ -82,40 +82,6 @@ def test_bypass_goes_on_the_options_line():
         settle.with_bypass("title\n.end\n")
 
 
-def line_of(control_at_period, slope=9.7e-9, runs=None):
-    """A DLL line whose delay rises with vctl and bends a little, one reference period at control_at_period."""
-    def line_delay(work, header, netlist, vdd, control):
-        if runs is not None:
-            runs.append(control)
-        offset = control - control_at_period
-        return settle.REF_PERIOD + slope * offset + 4e-9 * offset ** 2, 2e-9
-    return line_delay
-
-
-@pytest.mark.parametrize("answer", [0.62, 0.8965, 1.31])
-def test_dll_control_by_secant(monkeypatch, answer):
-    runs = []
-    monkeypatch.setattr(settle.loop, "line_delay", line_of(answer, runs=runs))
-    control, count = settle.find_dll_control(None, "", "", 1.8)
-    assert control == pytest.approx(answer, abs=0.5e-3)
-    assert count == len(runs) and count <= 6
-
-
-def test_dll_control_without_a_period_fails(monkeypatch):
-    monkeypatch.setattr(settle.loop, "line_delay", lambda *args: (0.5 * settle.REF_PERIOD, 2e-9))
-    with pytest.raises(settle.BenchError):
-        settle.find_dll_control(None, "", "", 1.8)
-
-
-def test_dll_control_past_a_line_longer_than_the_run(monkeypatch):
-    # a line longer than the run reads as a delay of about 1 s
-    def line_delay(work, header, netlist, vdd, control):
-        return (settle.REF_PERIOD + 9.7e-9 * (control - 0.6), 2e-9) if control < 0.85 else (1.0, 2e-9)
-    monkeypatch.setattr(settle.loop, "line_delay", line_delay)
-    control, _ = settle.find_dll_control(None, "", "", 1.8)
-    assert control == pytest.approx(0.6, abs=0.5e-3)
-
-
 def test_start_holds_act_at_time_zero_only():
     lines = settle.start_holds({"xtop.xdll.vctl": 0.89187, "xtop.tap0": 3.1479e-05})
     assert lines == ["bstart0 xtop.xdll.vctl 0 i = (time > 0) ? 0 : 1000 * (v(xtop.xdll.vctl) - 0.89187)",
