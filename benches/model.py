@@ -8,6 +8,8 @@ import re
 import resource
 import subprocess
 import sys
+import threading
+import time
 
 import numpy as np
 
@@ -97,21 +99,42 @@ def setting(name):
     return value
 
 
+PRINT_LOCK = threading.Lock()
+
+
+def say(line):
+    """One whole line of the log; the skew chain prints from its own thread."""
+    with PRINT_LOCK:
+        print(line, flush=True)
+
+
+def wait_child(process, limit_s):
+    """Exit code and CPU seconds of one ngspice child, which is killed past limit_s."""
+    deadline = time.monotonic() + limit_s
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            process.wait()
+            raise subprocess.TimeoutExpired(process.args, limit_s)
+        time.sleep(0.2)
+
+
 def run_ngspice(deck, work, name, text, limit_s=1800, may_fail=()):
     """Run one deck; any error stops the bench, except a failed measure of a name in may_fail."""
     path = work / f"{name}.sp"
     path.write_text(text)
     log = work / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, stdout=stream,
-                                stderr=subprocess.STDOUT, timeout=limit_s)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"{name} run: {used:.1f} s of CPU")
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=work, stdout=stream, stderr=subprocess.STDOUT)
+        returncode, used = wait_child(process, limit_s)
+    say(f"{name} run: {used:.1f} s of CPU")
     content = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {path.name} (exit {result.returncode}), see {log}")
+    if returncode != 0:
+        raise BenchError(f"ngspice failed on {path.name} (exit {returncode}), see {log}")
     lines = [line for line in content.splitlines()
              if not any(f"measure  {name}  " in line or f"meas tran {name} " in line for name in may_fail)]
     for marker in FATAL:
@@ -846,6 +869,34 @@ def dll_control(decks, work):
     return control, coarse, fine
 
 
+class Chain:
+    """A run of the bench in a thread of its own, whose error comes back when its result is taken."""
+
+    def __init__(self, work):
+        self.value, self.error = None, None
+        self.thread = threading.Thread(target=self.run, args=(work,), daemon=True)
+        self.thread.start()
+
+    def run(self, work):
+        try:
+            self.value = work()
+        except BaseException as error:
+            self.error = error
+
+    def result(self):
+        self.thread.join()
+        if self.error is not None:
+            raise self.error
+        return self.value
+
+
+def skew_runs(decks, work):
+    """DLL control for one reference period, then the skew run at it."""
+    control, coarse, fine = dll_control(decks, work)
+    run_ngspice(decks, work, "skew", decks.skew(control))
+    return control, coarse, fine
+
+
 def timing_figures(work, vdd):
     """The skew run's figures; a missing, garbled or incomplete run stops the bench."""
     try:
@@ -1079,6 +1130,11 @@ def main():
     kelvin = float(setting("SIGNOFF_TEMP")) + 273.15
     decks = Decks(header, netlist_path, vdd)
 
+    # The DLL line search and the skew run share nothing with the oscillator runs until the
+    # plant is built, so they run beside them. That halves the bench's wall time on an idle
+    # machine, where the planted filter fault reruns it at every corner.
+    skew_chain = Chain(lambda: skew_runs(decks, work))
+
     # tuning curves
     coarse = [(code, v) for code in range(CODES) for v in COARSE_VCTRL]
     rows = tuning_rows(decks, work, coarse, "tuning_coarse")
@@ -1141,11 +1197,10 @@ def main():
               f"{volts[-1] * 1e3:+.0f} mV; the plant takes this curve (transistors, DC sweep)")
 
     # DLL line and sampling skew
-    control, coarse, fine = dll_control(decks, work)
+    control, coarse, fine = skew_chain.result()
     print("DLL line from rest: " + ", ".join(f"{c:.2f} V {d * 1e9:.3f} ns" for c, d in coarse)
           + "; with a pulse in flight: " + ", ".join(f"{c:.5f} V {d * 1e9:.4f} ns" for c, d in fine)
           + f"; control {control:.4f} V for one reference period (transistors, line runs)")
-    run_ngspice(decks, work, "skew", decks.skew(control))
     timing = timing_figures(work, vdd)
     print_figure("sampling_skew_ps", timing["sampling_skew_s"] * 1e12)
     print_figure("worst_tap_error_ps", abs(timing["worst_tap_error_s"]) * 1e12)

@@ -1,5 +1,7 @@
 import importlib.util
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -277,3 +279,28 @@ def test_tuning_runs_stop_after_the_last_crossing_within_a_band():
     assert len(resets) == 2 and resets[0] < runs[0] < runs[1] < resets[1] < runs[2]
     assert all("$point_stop" in lines[k] for k in runs)
     assert lines.index("let bound = 1.01 * t_last + 100p") > lines.index("meas tran t_last when vbuf=0 rise=45")
+
+
+def test_chain_returns_its_result_and_raises_its_error():
+    assert bench.Chain(lambda: 42).result() == 42
+
+    def fails():
+        raise bench.BenchError("line run stopped")
+
+    with pytest.raises(bench.BenchError, match="line run stopped"):
+        bench.Chain(fails).result()
+
+
+def test_wait_child_gives_exit_code_and_cpu():
+    burn = "import sys\nx = 0\nfor i in range(3000000):\n    x += i\nsys.exit(3)"
+    process = subprocess.Popen([sys.executable, "-c", burn])
+    code, used = bench.wait_child(process, 60)
+    assert code == 3
+    assert 0.01 < used < 30
+
+
+def test_wait_child_kills_past_its_limit():
+    process = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(30)"])
+    with pytest.raises(subprocess.TimeoutExpired):
+        bench.wait_child(process, 0.5)
+    assert process.poll() is not None
