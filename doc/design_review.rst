@@ -388,11 +388,13 @@ row says "not built" and names its pending row.
      - CI took about 25,000 s of CPU, and on a slower machine of the same kind four benches ran
        past their time-outs and the run passed 120 minutes.
      - high
-     - Each figure simulated once a corner: the skew runs moved into the model bench. The
-       settle, loop, aux, model and deck benches were cut in CPU with their figures unchanged
-       (fewer probe runs, fine time steps only where the waveform needs them, KLU and save lists).
-     - The README's table of CPU by bench and corner and the CI wall time, from the clean-clone
-       CI run.
+     - Partly built. Each figure is simulated once a corner (the skew runs moved into the model
+       bench), and the settle, loop and deck benches take less CPU with their figures unchanged
+       or within a stated difference (the settling run's step and truncation tolerance, start
+       voltages held without .ic, a shorter band and DLL search, KLU and save lists). Five
+       benches still take more than 1,500 s a corner on this machine.
+     - The README's table of CPU by bench and corner; pending row ``ci_budget`` with the
+       attempt record.
    * - X6
      - The DLL does not lock at three crossings, where its line settles 10.5 to 16.8 ps off one
        period.
@@ -440,8 +442,9 @@ row says "not built" and names its pending row.
        aux and dll benches already passed 12,000 s.
      - high
      - As X5. The skew runs moved into the model bench, which stays one bench because the locked
-       rows name all its figures as the model bench's.
-     - The README's CPU table from the clean-clone CI run.
+       rows name all its figures as the model bench's. The settling run takes a 20 ps step limit
+       with the usual truncation tolerance, about 2,900 s at tt here against 4,700 before.
+     - The README's CPU table; pending row ``ci_budget``.
    * - Y4
      - In lock, a window bit held over a recheck would move the code and drop lock while the PHY
        runs.

@@ -33,7 +33,10 @@ the loop and settle benches start the DLL settled from a pre-run of its own.
 Every figure is from the schematic (transistors with estimated wire loads; nothing is drawn yet)
 or from the model fitted to schematic block runs, as the last column says. All come from one
 clean-clone run of `.ci/run` with an empty HOME, started at 09:56 on 21 December on commit
-77d6765 (the "CI run"), unless the row says otherwise. The corners are tt (1.8 V, 27 C), ss
+77d6765 (the "CI run"), unless the row says otherwise. The "second CI run" is the clean-clone
+run started at 18:48 on 21 December on commit d697d35 (Run time, below). Its vco, detector,
+divider and model figures equal the first run's wherever the model takes no new input, and the
+model rows now take the skew measured in the same bench. The corners are tt (1.8 V, 27 C), ss
 (1.71 V, 125 C, high passives) and ff (1.89 V, -40 C, low passives).
 
 | Row | Limit | tt | ss | ff | Run |
@@ -57,17 +60,23 @@ clean-clone run of `.ci/run` with an empty HOME, started at 09:56 on 21 December
 | bandwidth | 1 to 4 MHz, every band | 4.63 (missed) | 0.85 (missed) | 5.60 (missed) | model bench, worst band |
 | phase_margin | at least 50 degrees | 56.7 | 55.1 | 57.6 | model bench, worst band |
 | jitter | at most 1.5 ps (stretch 1.2) | 0.66 | 0.65 | 0.46 | model bench, an estimate from .noise and the impulse sensitivity |
-| acquisition | at most 20 us | 13.74 | 11.21 | 10.54 | model bench, RTL around the plant |
-| false_locks | 0 | 0 | 0 | 0 | model bench, RTL around the plant, 16 codes x 32 phases |
+| acquisition | at most 20 us | 13.74 | 54.25 (missed) | 10.54 | model bench, RTL around the plant with the measured skew, second CI run |
+| false_locks | 0 | 0 | 6 (missed) | 0 | model bench, RTL around the plant with the measured skew, 16 codes x 32 phases, second CI run |
 | logic_bench | 0 | 0 | | | logic bench, RTL around the plant |
 | logic_reset | 0 | 0 | | | logic bench, reset test in Icarus |
 | dll_tap_error (own row) | at most 12 ps | 5.6 | 9.8 | 3.6 | dll bench |
 | dll_lock (own row) | at most 96 cycles | 45.2 | 60.2 | 37.2 | dll bench |
 | aux_wrong_codes (own row) | 0 | 8 (missed) | 32 (missed) | no figure (missed) | aux bench |
-| sampling_skew (own row) | -26 to 26 ps | -19.95 | -74.74 (missed) | +1.92 | skew bench |
-| tap_instant (own row) | at most 12 ps | 8.1 | 10.96 | 9.68 | skew bench |
+| sampling_skew (own row) | -26 to 26 ps | -19.95 | -74.74 (missed) | +1.92 | model bench, its skew run, second CI run |
+| tap_instant (own row) | at most 12 ps | 8.09 | 10.96 | 9.68 | model bench, its skew run, second CI run |
 | duty_hold (own row) | at least 0 ns | 2.46 | 2.65 | 2.34 | refbuf bench with a 45 % duty reference |
 | flow_setup, flow_hold, flow_violations | | not built | | | |
+
+The model rows (bandwidth to false_locks) rest on two inputs that are not measured yet. The
+window comparator's thresholds are the aux ladder's operating point (+-150 mV at 1.8 V), not the
+latches' decision levels, and the aux held amplitude is the main sampler's track gain times the
+band amplitude, not the aux sampler's own. The skew and the tap errors are measured, in the model
+bench's skew run at the same corner.
 
 Every missed row stands in `signoff/pending` with its reason, and its attempts are in
 `doc/attempts/`. The CI run caught all three planted faults: the bank fault
@@ -88,8 +97,9 @@ The whole transistor loop flattens to about 9,200 equations and costs 38 to 43 m
 at tt (schematic, the loop bench's transistor runs of the first loop), so settling, declaring lock and reading sixteen taps on it would take hours a corner. The
 specification's two-run form is used at every corner, as two benches that share the cores:
 
-1. The `loop` bench runs the whole deck on transistors. An oscillator run finds the bank code
-   and vctrl for 3.2 GHz, a DLL line run finds the DLL control for one reference period, a
+1. The `loop` bench runs the whole deck on transistors. Oscillator runs find the bank code by
+   halving the sixteen codes and vctrl for 3.2 GHz by bisection, DLL line runs on the pre-run's own circuit with vctl forced find the
+   DLL control for one reference period, a
    pre-run of the DLL with its bias, refbuf and tap loads settles the line from that control
    (its end state starts every later run, so tap 0 and the main hold stand still), and a 60 ns
    pre-run of the oscillator alone settles its amplitude and its buffers' common mode, which
@@ -107,12 +117,18 @@ specification's two-run form is used at every corner, as two benches that share 
    of CPU, build/work/step200, schematic), ran about 4 MHz faster, since the trapezoidal
    rule slows a 50-step oscillator by about 0.13 %, so it pulled in from 15 degrees and did not
    lock inside twelve cycles. The start must therefore be placed by probes at the same step, and
-   lock_wander at 200 steps has not been measured yet (pending).
+   lock_wander at 200 steps has not been measured yet (pending). The DLL and whole-deck runs
+   hold their start voltages through sources that switch off 10 fs into the run, because ngspice
+   enforces every .ic node in every operating-point iteration, which cost about 200 s an
+   operating point with the whole deck's 326 start voltages.
 2. The `settle` bench keeps refbuf, sspd, lpf, bias, the DLL and aux on transistors and the logic
    in Icarus through d_cosim; only the oscillator (a phase integrator fitted to that corner's
    oscillator run) and the divider (its input load) are behavioural. It starts about 30 degrees
    off lock inside the comparator's zero window, with the DLL at its settled control and
-   lock_threshold written to 16 through the register port, and runs 58 cycles. Lock is declared
+   lock_threshold written to 16 through the register port, and runs 58 cycles at a 20 ps step
+   limit, which the phase node allows because the oscillator's frequency does not rest on the
+   step. The deck sets ngspice's truncation tolerance back to 7, because any XSPICE device
+   lowers it to 1, which had cut the steps on the DLL line below what its own pre-run takes. Lock is declared
    at cycle 22, the logic holds the acquisition gear 24 cycles more, and the run ends 13 cycles
    after the gear drops, so the last ten samples are in the normal gear. The settled
    phase is read from the behavioural oscillator's phase node. The logic's
@@ -125,9 +141,12 @@ transistors, and the taps that refbuf uses driven by bench sources through 200 o
 difference of the two runs, sampled once a reference cycle for 20 cycles, is compared with the
 model's closed-loop step response (`model/loop.py`), whose detector slope, pump charge and filter
 come from the bench's own block runs at that corner. `model_error_pct` is the largest difference
-of the two normalised responses, in percent of the step.
+of the two normalised responses, in percent of the step. These runs use 25 steps an oscillator
+period, since the behavioural oscillator's phase is a node. Against 50 steps at tt the model error
+moved from 1.624 to 1.607 % and every held voltage by 0.2 mV or less, at half the CPU (schematic,
+the step runs alone and the loop bench's runs of 21 December).
 
-`.options bypass=1` is used only in the settle bench's two probe runs, which place the start. In
+`.options bypass=1` is used only in the settle bench's two probe runs (1.6 cycles each), which place the start. In
 the whole deck it made the varactors draw a false 2.5 to 8 uA out of vctrl, and in the settling run
 it moved vc1 by about 7 uV a cycle. Because the probes and the settling run differ in this option,
 the settling run at ss starts 27.3 degrees off lock where the probes aim at 30 (settle_phase,
@@ -193,24 +212,49 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` 
 everything that failed stands in `signoff/pending`, the list of rows, cells and faults not yet
 met or built, each with its reason; `make check` prints it.
 
-The longest bench is the settle bench at ff, 2,886 s of CPU on one core in the CI run (2,556 s
-at tt and 2,463 s at ss), most of it the 58-cycle settling run. The loop bench took 2,271, 2,017
-and 2,442 s at tt, ss and ff (band search, DLL and oscillator pre-runs, two probe runs, the
-twelve-cycle whole-deck run and the reference step run). Both are over the 35 minutes a corner
-that the project aims at, with eight runs sharing the cores; under a lighter load the loop bench
-took 1,905, 1,774 and 2,154 s (lock_corners, attempt 6). The aux bench takes 17 to 22 minutes,
-the dll bench 9 to 13 minutes of wall time and the model bench 372 to 437 s. The clean-clone CI
-run took 4,507 s (75 minutes) on 8 cores: 3,460 s for the benches at three corners and 995 s
-for the three faults. That is over the 45 minutes the project aims at. The loop bench has a
-60-minute time-out and the settle bench a 90-minute one, so that a loaded machine does not void
-their runs.
+### Run time
+
+CI's budget is 12,000 s of CPU for every bench and fault together, and at most 1,500 s a bench a
+corner, so that a 2-core machine still finishes within two hours. It is not met yet (pending row
+`ci_budget`, attempt record `doc/attempts/cpu_budget-1.md`). The table gives CPU seconds a
+corner on the 2.0 GHz, 8-core machine of 21 December, where the same benches take about twice
+what they took on the machine of the earlier landings. Each command bench prints its own CPU
+(`loop_cpu_s`, `settle_cpu_s`, the model bench's closing line, the aux bench's `cpu_minutes`), and
+each deck bench prints `cpu_s`, read by `meas.cpu` from the ngspice process's own counters at the
+deck's end.
+
+| Bench | tt | ss | ff | From |
+|---|---|---|---|---|
+| loop | 2,509 |  |  | single run of the loop work at tt with an 18-cycle DLL pre-run (the bench now takes 28) |
+| settle | 2,926 | 2,836 |  | single runs of the settle work, before it took the loop bench's DLL search |
+| dll | 2,136 | 2,034 | 1,960 | single runs of the deck work, before the CPU record's own commit (cpu_s) |
+| model, with its skew run | 1,757 | 1,929 | 2,006 | CI run of 18:48 |
+| aux | about 2,350 |  |  | the unchanged bench at tt, its runs timed one by one |
+| detector | 1,291 | 1,303 | 1,294 | CI run of 18:48 |
+| vco | 165 | 173 | 172 | CI run of 18:48 |
+| divider, 10 mismatch samples | 56 | 55 | 59 | CI run of 18:48 |
+| divider, quadrature_crossings, 20 runs | | about 105 | about 100 | single runs of the deck work (30 runs at 154 and 145 s, less the 10 samples) |
+| refbuf | 41 | 45 | 50 | single runs of the deck work (cpu_s) |
+| logic, no corners | 19 | | | single run of 21 December at 15:21 (user CPU) |
+
+The planted faults rerun the vco bench (bank fault) and the model bench (filter fault) at every
+corner, about 510 and 5,700 s, and the logic bench once. In all, the benches and faults come to
+about 40,000 to 45,000 s of CPU, against the 12,000 s budget. The clean-clone run of `.ci/run` with an
+empty HOME started at 18:48 on 21 December on commit d697d35 (the "second CI run") passed its
+tests (369) and the lock check; it was still running its benches when this session ended, so it reached none of the faults and gives no verdict. The first CI run caught all three faults on the same fault patches.
+
+The time-outs are 120 minutes for the loop and settle benches, 90 for the aux, dll and model
+benches and 60 for the detector bench, about twice their wall time with eight runs sharing the
+cores. The model bench runs its DLL line search and skew run in a thread beside the oscillator
+runs, so it takes two cores for about half its wall time. That shortens the faults, where the
+filter fault reruns it at every corner on an otherwise idle machine.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `blocks/` | one hand-written SPICE subcircuit a block, and the top level `leanlock` |
-| `benches/` | ngspice decks and bench scripts (loop, settle, model, aux, skew, logic) |
+| `benches/` | ngspice decks and bench scripts (loop, settle, model, aux, logic) |
 | `rtl/` | `leanlock_ctrl`, the generated decoder table package and the d_cosim wrapper |
 | `model/` | the phase-domain model, the per-cycle acquisition plant, the decoder table generator |
 | `meas/` | measurement scripts used by the benches |

@@ -600,3 +600,33 @@ stated otherwise.
   grid (steps of at most 1.2 ps), windows only at the holds that can be evaluated, a 500 ps step
   limit elsewhere and two running taps in the read run took the bench from 28.4 to 19.2 CPU
   minutes at tt and ss, with the staircase now inside the read run and the machine fully loaded.
+
+## Run time
+
+- **Benches past their time-outs on a slower machine.** On the 2.0 GHz, 8-core machine of 21
+  December the unchanged benches at tt under eight to ten parallel runs took: settle 4,708 s of
+  CPU, model 1,011 s, detector 1,243 s, the loop bench past its 60 minutes and the aux bench past
+  its 45, the skew bench past its 15 and the dll bench past its 20 (schematic, build/base). Every
+  figure was unchanged from the landing machine, where the same benches took about half. The
+  cause is the benches' size, not the machine: CI must fit the slowest machine of the kind.
+- **ngspice tightens the truncation tolerance with XSPICE parts.** A deck that holds any XSPICE
+  device (here the logic's bridges and d_cosim) runs with trtol 1 instead of 7, which cut the
+  settling run's steps on the DLL line below what its own pre-run takes. The settle deck sets
+  `xtrtol=7` and a 20 ps step. At tt the settle bench went from 4,708 to 2,919 s of CPU with
+  settle_start 86.4 mV, settle_phase 1.23 degrees and lock at cycle 22 (86.1 mV, 1.29 degrees and
+  22 in the landing run).
+- **Start voltages through .ic cost minutes.** ngspice enforces every .ic node in every
+  operating-point iteration with a search over the whole matrix, about 0.4 s an iteration with
+  the whole deck's 326 start voltages. The DLL and whole-deck runs now hold their start voltages
+  through sources that act only at time zero (switched sources in the loop bench, conductances
+  gated by time in the settle bench), which takes seconds. The oscillator's phase node keeps its
+  .ic, since its integrator would drive tens of gigaamperes into a holding source.
+- **Skew run costs what a bench may take.** Moved into the model bench, the skew deck alone is
+  about 680 s a corner (two runs at 1.5625 ps, some 2,000 devices), and the model bench 1,700 to
+  1,900 s. Breakpoints at the fine step only in one hold window, with 6.25 ps elsewhere, halved
+  the skew run and kept tt within 0.03 ps, but moved the worst tap by 0.28 ps at ss and 0.29 ps
+  at ff, so it was not taken. The line search and skew run now run in a thread beside the
+  oscillator runs, which cuts the model bench's wall time but not its CPU.
+- **Measured skew breaks calibration at ss.** With the skew run's -74.7 ps in place of the
+  budget's +26 ps, start codes 0 to 5 end in cal_fail at ss (acquisition 54.25 us, model). The
+  cause is the skew (sampling_skew, pending), not the plant; the aux sampler rebuild is the fix.
