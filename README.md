@@ -47,13 +47,13 @@ model rows now take the skew measured in the same bench. The corners are tt (1.8
 | quadrature | at most 3 degrees | 2.44 | 2.00 | 2.71 | divider bench, worst of 10 mismatch samples, clock from a copy of the oscillator's divider buffer loads |
 | quadrature_crossings (own row) | at most 3 degrees | | 2.60 at -40 C, 2.00 at 125 C | 2.87 at -40 C, 2.13 at 125 C | divider bench at 1.71 V, 10 samples |
 | reference_spur | at most -40 dBc | -105.4 | -97.8 | -105.4 | detector bench, oscillator gain from the same run |
-| power | at most 36 mW at tt | 17.64 | | | loop bench, transistor run |
-| aux_power_stretch | at most 1.5 mW (stretch) | 0.524 | | | loop bench, transistor run |
-| lock_typical | at most 10 degrees | 4.76 | | | loop bench, twelve-cycle transistor run |
-| lock_corners | at most 10 degrees | 4.76 | 4.97 | 3.38 | loop bench, twelve-cycle transistor run |
-| loop_start (own row) | at most 5 degrees | 0.01 | 2.35 | 1.49 | loop bench, transistor run |
-| loop_held (own row) | at most 150 mV | 15.2 | 16.8 | 19.1 | loop bench, twelve-cycle transistor run |
-| model_agreement | at most 20 % | 1.62 | 3.13 | 1.68 | loop bench, reference step run against the model |
+| power | at most 36 mW at tt | 17.64 | | | loop bench, transistor run, second CI run |
+| aux_power_stretch | at most 1.5 mW (stretch) | 0.525 | | | loop bench, transistor run, second CI run |
+| lock_typical | at most 10 degrees | 4.75 | | | loop bench, twelve-cycle transistor run, second CI run |
+| lock_corners | at most 10 degrees | 4.75 | 5.03 | 3.38 | loop bench, twelve-cycle transistor run; tt and ss second CI run, ff first |
+| loop_start (own row) | at most 5 degrees | 0.05 | 2.42 | 1.49 | loop bench, transistor run; tt and ss second CI run, ff first |
+| loop_held (own row) | at most 150 mV | 15.5 | 16.7 | 19.1 | loop bench, twelve-cycle transistor run; tt and ss second CI run, ff first |
+| model_agreement | at most 20 % | 1.61 | 3.11 | 1.68 | loop bench, reference step run against the model; tt and ss second CI run at 25 steps a period, ff first at 50 |
 | settle_start (own row) | at most 150 mV | 86.1 | 71.4 | 93.3 | settle bench |
 | settle_phase (own row) | at most 2 degrees | 1.29 | 1.87 | 1.28 | settle bench, last ten of 58 samples on the oscillator's phase node; the ss run starts 27.3 degrees off lock |
 | settle_lock (own row) | cycle 1 to 30 | 22 | 22 | 22 | settle bench |
@@ -225,9 +225,9 @@ deck's end.
 
 | Bench | tt | ss | ff | From |
 |---|---|---|---|---|
-| loop | 2,509 |  |  | single run of the loop work at tt with an 18-cycle DLL pre-run (the bench now takes 28) |
+| loop | 2,720 | 2,635 | | CI run of 18:48 |
 | settle | 2,926 | 2,836 |  | single runs of the settle work, before it took the loop bench's DLL search |
-| dll | 2,136 | 2,034 | 1,960 | single runs of the deck work, before the CPU record's own commit (cpu_s) |
+| dll | 2,136 | 2,034 | 1,960 | single runs of the deck work (cpu_s) |
 | model, with its skew run | 1,757 | 1,929 | 2,006 | CI run of 18:48 |
 | aux | about 2,350 |  |  | the unchanged bench at tt, its runs timed one by one |
 | detector | 1,291 | 1,303 | 1,294 | CI run of 18:48 |
@@ -239,9 +239,9 @@ deck's end.
 
 The planted faults rerun the vco bench (bank fault) and the model bench (filter fault) at every
 corner, about 510 and 5,700 s, and the logic bench once. In all, the benches and faults come to
-about 40,000 to 45,000 s of CPU, against the 12,000 s budget. The clean-clone run of `.ci/run` with an
+about 46,000 s of CPU, against the 12,000 s budget. The clean-clone run of `.ci/run` with an
 empty HOME started at 18:48 on 21 December on commit d697d35 (the "second CI run") passed its
-tests (369) and the lock check; it was still running its benches when this session ended, so it reached none of the faults and gives no verdict. The first CI run caught all three faults on the same fault patches.
+tests (369) and the lock check; it was still running its benches when this session ended, so it reached none of the faults and gives no verdict. The fault patches are unchanged, and the first CI run caught all three.
 
 The time-outs are 120 minutes for the loop and settle benches, 90 for the aux, dll and model
 benches and 60 for the detector bench, about twice their wall time with eight runs sharing the
