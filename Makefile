@@ -79,12 +79,17 @@ sim: corner-check venv rtl
 test: venv
 	$(PY) -m pytest -q tests
 
+# Rows start their benches in row order, the locked rows first, so the dll and aux benches
+# would start last and run on with most cores idle. One and a half jobs a core starts them
+# early; every run keeps its own single thread and its figures.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 check: venv rtl
 	$(PY) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=$$?; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=$$?; \
 	done; \
 	$(MAKE) -s pending; exit $$status
 

@@ -241,11 +241,15 @@ The planted faults rerun the vco bench (bank fault) and the model bench (filter 
 corner, about 510 and 5,700 s, and the logic bench once. In all, the benches and faults come to
 about 46,000 s of CPU, against the 12,000 s budget. The clean-clone run of `.ci/run` with an
 empty HOME started at 18:48 on 21 December on commit d697d35 (the "second CI run") passed its
-tests (369) and the lock check; it was still running its benches when this session ended, so it reached none of the faults and gives no verdict. The fault patches are unchanged, and the first CI run caught all three.
+tests (369) and the lock check. After 72 minutes it had finished the vco, detector, divider and model benches at every corner and the loop bench at tt and ss, every figure within its row or missed only as listed; the settle, aux and dll benches were still running when this session ended, so it reached none of the faults and gives no verdict. At its pace the whole run would have taken about 130 minutes, over the 120 that CI allows, which the change to one and a half jobs a core below is meant to bring back under it; that is an estimate, not a run. The fault patches are unchanged, and the first CI run caught all three.
 
-The time-outs are 120 minutes for the loop and settle benches, 90 for the aux, dll and model
-benches and 60 for the detector bench, about twice their wall time with eight runs sharing the
-cores. The model bench runs its DLL line search and skew run in a thread beside the oscillator
+The time-outs are 120 minutes for the loop, settle, aux and dll benches, 90 for the model bench
+and 60 for the detector bench. `make check` runs `signoff run` with one and a half jobs a core
+(`SIGNOFF_JOBS`, 12 on 8 cores), because the locked rows start the vco, model and detector benches
+first and the second CI run left the dll and aux benches to run on alone for its last half hour;
+every ngspice run keeps one thread. At that load the loop and settle benches take about 75
+minutes of wall time each, so their time-outs are not twice their wall time; a longer one would
+pass the 120 minutes a CI run may take. The second CI run used the earlier single job a core. The model bench runs its DLL line search and skew run in a thread beside the oscillator
 runs, so it takes two cores for about half its wall time. That shortens the faults, where the
 filter fault reruns it at every corner on an otherwise idle machine.
 
