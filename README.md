@@ -229,7 +229,7 @@ deck's end.
 | settle | 2,926 | 2,836 |  | single runs of the settle work, before it took the loop bench's DLL search |
 | dll | 2,136 | 2,034 | 1,960 | single runs of the deck work (cpu_s) |
 | model, with its skew run | 1,757 | 1,929 | 2,006 | CI run of 18:48 |
-| aux | about 2,350 |  |  | the unchanged bench at tt, its runs timed one by one |
+| aux | 2,243 | | | CI run of 18:48 (the unchanged bench) |
 | detector | 1,291 | 1,303 | 1,294 | CI run of 18:48 |
 | vco | 165 | 173 | 172 | CI run of 18:48 |
 | divider, 10 mismatch samples | 56 | 55 | 59 | CI run of 18:48 |
