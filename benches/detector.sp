@@ -3,6 +3,7 @@ detector: sspd and lpf open loop, reference spur with the oscillator gain
 .param phase=0 gear=0 pol=0 vstart=0.9
 .param sweep_on=1 sweep_off=2 preset=0 preset_off=1
 .param vco_on=0 tune=0.9 b3=1 b2=0 b1=0 b0=0
+.param pace=1 pace_freq=240g
 .options method=trap
 
 vsupply vdd 0 {vdd}
@@ -23,6 +24,22 @@ vpump pump_in 0 pulse({vdd} 0 8.725n 50p 50p 1.2n 10n)
 xdrive_trk_p track_p_in 0 0 vdd vdd trk_p sky130_fd_sc_hd__inv_4
 xdrive_trk_n track_n_in 0 0 vdd vdd trk_n sky130_fd_sc_hd__inv_4
 xdrive_pump pump_in 0 0 vdd vdd pump_en sky130_fd_sc_hd__inv_2
+
+* step pacer
+* ngspice has no maximum step that varies in time, and breakpoints would drop each step after
+* them to backward Euler. Two capacitors driven by a fast sine in quadrature instead hold the
+* truncation-error step near 1.4 ps at 240 GHz (6 ps at 58 GHz) inside the windows of each
+* reference period: track start, the last 300 ps of tracking through the hold edge and the 8 ns
+* read, the pump edges and the 19.4 ns read. Elsewhere the run takes its own step up to 25 ps.
+vwindow_track window_track 0 pulse(0 1 {4.9n+1u*(1-pace)} 1p 1p 0.4n 10n)
+vwindow_hold window_hold 0 pulse(0 1 {7.2n+1u*(1-pace)} 1p 1p 0.85n 10n)
+vwindow_pump_on window_pump_on 0 pulse(0 1 {8.7n+1u*(1-pace)} 1p 1p 0.25n 10n)
+vwindow_read window_read 0 pulse(0 1 {9.3n+1u*(1-pace)} 1p 1p 0.12n 10n)
+vwindow_pump_off window_pump_off 0 pulse(0 1 {9.95n+1u*(1-pace)} 1p 1p 0.25n 10n)
+bpace_sin pace_sin 0 v={10 + pace*(v(window_track) + v(window_hold) + v(window_pump_on) + v(window_read) + v(window_pump_off))*sin(2*pi*pace_freq*time)}
+bpace_cos pace_cos 0 v={10 + pace*(v(window_track) + v(window_hold) + v(window_pump_on) + v(window_read) + v(window_pump_off))*cos(2*pi*pace_freq*time)}
+cpace_sin pace_sin 0 1p
+cpace_cos pace_cos 0 1p
 
 * controls from the logic
 vpol pol_in 0 {vdd*(1-pol)}
@@ -124,7 +141,7 @@ compose run_pol values 0 0 0 0 0 0 0 0 1 1
 foreach k 0 1
   alterparam phase = {90*$k}
   reset
-  tran 1.5625p 8.5n
+  tran 1.5625p 8.5n 0 25p
   let held = v(hold_p) - v(hold_n)
   let sample = -1e30
   let edge = -1e30
@@ -158,7 +175,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9
   let setting = (zero_rad + (2*run_above[$k] - 1)*delta_rad)*180/pi
   alterparam phase = $&setting
   reset
-  tran 1.5625p 27.5n
+  tran 1.5625p 27.5n 0 25p
   let held = v(hold_p) - v(hold_n)
   let drawn = -v(vdd_sspd)*i(vsupply_sspd)
   let sample = -1e30
@@ -184,7 +201,8 @@ end
 * sweep stop
 * Gear low is the worst case for the step, as the full 12 kohm separates vc1
 * from vctrl. This run and the preset run measure levels, not timing, so they
-* take the coarser step of 50 points an oscillator period.
+* take the coarser step of 50 points an oscillator period inside the windows.
+alterparam pace_freq = 58g
 alterparam gear = 0
 alterparam pol = 0
 alterparam vstart = 0.87
@@ -193,7 +211,7 @@ alterparam phase = $&setting
 alterparam sweep_on = 5n
 alterparam sweep_off = 165n
 reset
-tran 6.25p 192n
+tran 6.25p 192n 0 25p
 let stop_time = -1e30
 let level = -1e30
 let settled = -1e30
@@ -244,7 +262,7 @@ alterparam sweep_off = 2
 alterparam preset = 1
 alterparam preset_off = 160n
 reset
-tran 6.25p 161n
+tran 6.25p 161n 0 25p
 let level_vctrl = -1e30
 let level_vc1 = -1e30
 meas tran level_vctrl find v(vctrl) at=160n
@@ -262,6 +280,7 @@ let preset_vc1[0] = level_vc1
 * Newton steps on the band code at 0.9 V (the measured code step once two codes are known),
 * a secant step on vctrl in that band, then one run either side of 3.2 GHz.
 alterparam vco_on = 1
+alterparam pace = 0
 alterparam preset = 0
 alterparam preset_off = 1
 while stage < 4
@@ -370,12 +389,14 @@ let setting = (zero_rad + lock_held/lock_gain)*180/pi
 alterparam phase = $&setting
 alterparam vstart = $&tune_lock
 alterparam vco_on = 0
+alterparam pace = 1
+alterparam pace_freq = 240g
 alterparam gear = 0
 alterparam pol = 0
 alterparam sweep_on = 1
 alterparam sweep_off = 2
 reset
-tran 1.5625p 130n
+tran 1.5625p 130n 0 25p
 let ripple_begin = -1e30
 let ripple_end = -1e30
 meas tran ripple_begin find v(vctrl) at=50n
