@@ -26,11 +26,13 @@ xdrive_trk_n track_n_in 0 0 vdd vdd trk_n sky130_fd_sc_hd__inv_4
 xdrive_pump pump_in 0 0 vdd vdd pump_en sky130_fd_sc_hd__inv_2
 
 * step pacer
-* ngspice has no maximum step that varies in time, and breakpoints would drop each step after
-* them to backward Euler. Two capacitors driven by a fast sine in quadrature instead hold the
-* truncation-error step near 1.4 ps at 240 GHz (6 ps at 58 GHz) inside the windows of each
-* reference period: track start, the last 300 ps of tracking through the hold edge and the 8 ns
-* read, the pump edges and the 19.4 ns read. Elsewhere the run takes its own step up to 25 ps.
+* ngspice has no maximum step that varies in time, and a breakpoint restarts the integration
+* with a backward Euler step, which moved the held voltage. Two capacitors driven by a fast sine
+* in quadrature hold the truncation-error step near 1.4 ps at 240 GHz, or 6 ps at 58 GHz, in
+* windows that repeat every reference period. The windows cover the track start, the last 300 ps
+* of tracking through the hold edge and the 8 ns read, both pump edges and the 19.4 ns read.
+* Elsewhere the run takes its own step up to 25 ps. With pace at 0 the windows move past the
+* run, so the oscillator runs keep their plain 5 ps grid.
 vwindow_track window_track 0 pulse(0 1 {4.9n+1u*(1-pace)} 1p 1p 0.4n 10n)
 vwindow_hold window_hold 0 pulse(0 1 {7.2n+1u*(1-pace)} 1p 1p 0.85n 10n)
 vwindow_pump_on window_pump_on 0 pulse(0 1 {8.7n+1u*(1-pace)} 1p 1p 0.25n 10n)
