@@ -28,11 +28,11 @@ xdrive_pump pump_in 0 0 vdd vdd pump_en sky130_fd_sc_hd__inv_2
 * step pacer
 * ngspice has no maximum step that varies in time, and a breakpoint restarts the integration
 * with a backward Euler step, which moved the held voltage. Two capacitors driven by a fast sine
-* in quadrature hold the truncation-error step near 1.4 ps at 240 GHz, or 6 ps at 58 GHz, in
+* in quadrature hold the truncation-error step near 1.4 ps at 240 GHz in
 * windows that repeat every reference period. The windows cover the track start, the last 300 ps
 * of tracking through the hold edge and the 8 ns read, both pump edges and the 19.4 ns read.
 * Elsewhere the run takes its own step up to 25 ps. With pace at 0 the windows move past the
-* run, so the oscillator runs keep their plain 5 ps grid.
+* run, so the sweep, preset and oscillator runs keep their even steps.
 vwindow_track window_track 0 pulse(0 1 {4.9n+1u*(1-pace)} 1p 1p 0.4n 10n)
 vwindow_hold window_hold 0 pulse(0 1 {7.2n+1u*(1-pace)} 1p 1p 0.85n 10n)
 vwindow_pump_on window_pump_on 0 pulse(0 1 {8.7n+1u*(1-pace)} 1p 1p 0.25n 10n)
@@ -203,8 +203,9 @@ end
 * sweep stop
 * Gear low is the worst case for the step, as the full 12 kohm separates vc1
 * from vctrl. This run and the preset run measure levels, not timing, so they
-* take the coarser step of 50 points an oscillator period inside the windows.
-alterparam pace_freq = 58g
+* take the coarser step of 50 points an oscillator period. Both keep that even step, as the
+* paced windows moved the ff preset and sweep-stop levels by 6 uV from the halved-step values.
+alterparam pace = 0
 alterparam gear = 0
 alterparam pol = 0
 alterparam vstart = 0.87
@@ -213,7 +214,7 @@ alterparam phase = $&setting
 alterparam sweep_on = 5n
 alterparam sweep_off = 165n
 reset
-tran 6.25p 192n 0 25p
+tran 6.25p 192n
 let stop_time = -1e30
 let level = -1e30
 let settled = -1e30
@@ -264,7 +265,7 @@ alterparam sweep_off = 2
 alterparam preset = 1
 alterparam preset_off = 160n
 reset
-tran 6.25p 161n 0 25p
+tran 6.25p 161n
 let level_vctrl = -1e30
 let level_vc1 = -1e30
 meas tran level_vctrl find v(vctrl) at=160n
@@ -282,7 +283,6 @@ let preset_vc1[0] = level_vc1
 * Newton steps on the band code at 0.9 V (the measured code step once two codes are known),
 * a secant step on vctrl in that band, then one run either side of 3.2 GHz.
 alterparam vco_on = 1
-alterparam pace = 0
 alterparam preset = 0
 alterparam preset_off = 1
 while stage < 4
@@ -392,7 +392,6 @@ alterparam phase = $&setting
 alterparam vstart = $&tune_lock
 alterparam vco_on = 0
 alterparam pace = 1
-alterparam pace_freq = 240g
 alterparam gear = 0
 alterparam pol = 0
 alterparam sweep_on = 1
