@@ -80,6 +80,7 @@ RISING_STAGE = 11
 FALLING_STAGE = 3
 REF_DELAY_GUESS = 2.43e-9
 HELD_READ = 0.4e-9
+HELD_MARGIN = 50e-12
 QUADRATURE_STOP = 4.7e-9
 IN_PHASE_STOP = 13.4e-9
 START_MISMATCH = 20e-12
@@ -563,6 +564,9 @@ class Decks:
         taps = {f"tap{k}": f"tap{k}" for k in range(TAPS)}
         lines = self.head("model bench: main and aux samplers on one buffer")
         lines += [
+            "* At every corner plain Newton failed both operating points of this run, and gmin stepping",
+            "* starts from zero either way, so the plain attempt is skipped.",
+            ".options noopiter",
             "vsupply_aux vdd_aux 0 {vdd}",
             f"vref ref_src 0 pulse(0 {self.vdd} {REF_DELAY_GUESS:.6g} {pulse})",
             "rref ref_src ref 50",
@@ -625,7 +629,7 @@ class Decks:
             ".control",
             "set num_threads=1",
             "save " + " ".join(SKEW_SAVE),
-            f"tran {TIMING_STEP:.4g} {QUADRATURE_STOP:.4g} 0 {TIMING_STEP:.4g}",
+            *self.quadrature_stop(),
             "write skew_quadrature.raw",
             "let t_tap0 = -1",
             "let t_tap16 = -1",
@@ -638,6 +642,7 @@ class Decks:
             f"alter @vref[pulse] = [ 0 {self.vdd} $&ref_delay {pulse} ]",
             f"alter @vdrive[sin] = [ 0 {DRIVE_AMPLITUDE} {TARGET_HZ:.6g} 0 0 $&drive_phase ]",
             "destroy all",
+            "delete all",
             f"tran {TIMING_STEP:.4g} {IN_PHASE_STOP:.4g} 0 {TIMING_STEP:.4g}",
             "write skew_in_phase.raw",
             ".endc",
@@ -645,6 +650,20 @@ class Decks:
             "",
         ]
         return "\n".join(lines)
+
+    def quadrature_stop(self):
+        """The quadrature run, paused once both samplers hold and resumed until both held voltages are read."""
+        half = self.vdd / 2
+        # A stop on time sets a breakpoint there, which changes every later step, so the pause is
+        # on the two hold signals alone. The final stop comes after the last point the figures read.
+        return [f"stop when v(trk_n) > {half} when v(xaux.sampler_on) < {half}",
+                f"tran {TIMING_STEP:.4g} {QUADRATURE_STOP:.4g} 0 {TIMING_STEP:.4g}",
+                f"let t_held = time[length(time) - 1] + {HELD_READ + HELD_MARGIN:.4g}",
+                f"if t_held lt {QUADRATURE_STOP:.4g}",
+                "delete all",
+                "stop when time > $&t_held",
+                "resume",
+                "end"]
 
     def dll_bias(self, control):
         lines = self.head("model bench: DLL starving bias at its line control", klu=False)
