@@ -64,7 +64,7 @@ CYCLE_POINTS = 16
 LINE_COARSE = (0.2, 0.5, 0.8, 1.1, 1.4)
 LINE_FINE_SPAN = 0.01
 LINE_COARSE_STEP = 20e-12
-LINE_STEP = 7e-12
+LINE_STEP = 5e-12
 LINE_COARSE_STOP = 17e-9
 
 # skew run: the tank driven at 3.2 GHz, main and aux samplers on its buffer, DLL and aux on transistors
