@@ -106,19 +106,26 @@ if cap_off <= 0.5f or cap_on <= 0.5f or cap_mux <= 0.5f or cap_off > 50f or cap_
   echo "Error: tap pin capacitance out of range"
   quit 1
 end
-alterparam c_off = $&cap_off
-alterparam c_on = $&cap_on
-alterparam c_mux = $&cap_mux
-reset
+* The measured values go straight into the capacitors, since alterparam needs a reset that
+* sets the whole circuit up again (about 15 s).
+alter ctap0 = $&cap_off
+let k = 1
+while k < 16
+  alter ctap$&k = $&cap_on
+  let k = k + 1
+end
+alter cmux8 = $&cap_mux
 
 * The pin sources stand still in the main run, since every edge of theirs costs time steps.
 alter @vpin_off[pulse] = [ 0 0 2e-6 5e-11 5e-11 1e-9 4e-9 ]
 alter @vpin_on[pulse] = [ 0 0 2e-6 5e-11 5e-11 1e-9 4e-9 ]
 alter @vpin_mux[pulse] = [ 0 0 2e-6 5e-11 5e-11 1e-9 4e-9 ]
 
-* A 10 ps step limit, because ngspice's charge tolerance is far above the few fC on the
-* detector and pump nodes, so the step limit alone sets their accuracy. At 50 ps the line
-* error read 15 ps off and alternated from cycle to cycle.
+* A fixed 10 ps step. The step error sits in the slow starved edges all along the line, where
+* ngspice's own error control sees little: a charge tolerance of 1e-17 added 44 % more points
+* and left the line delay where it was, and error control with a 40 ps limit cost as much as
+* the fixed step for the same accuracy. At 20 ps the tap error read 1 ps low, at 50 ps the
+* line error read 15 ps off and alternated from cycle to cycle.
 tran 5p 1u 0 10p
 
 let vh = v(vdd)[0]/2
