@@ -79,10 +79,9 @@ sim: corner-check venv rtl
 test: venv
 	$(PY) -m pytest -q tests
 
-# Rows start their benches in row order, the locked rows first, so the dll and aux benches
-# would start last and run on with most cores idle. One and a half jobs a core starts them
-# early; every run keeps its own single thread and its figures.
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# One job a core, so that no bench's wall time stretches past half its time-out under load;
+# every run keeps its own single thread.
+SIGNOFF_JOBS ?= $(shell nproc)
 
 check: venv rtl
 	$(PY) -m pytest -q tests
