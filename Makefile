@@ -79,9 +79,10 @@ sim: corner-check venv rtl
 test: venv
 	$(PY) -m pytest -q tests
 
-# One job a core, so that no bench's wall time stretches past half its time-out under load;
-# every run keeps its own single thread.
-SIGNOFF_JOBS ?= $(shell nproc)
+# One job a core and one more. Every bench's wall time then stays under half its time-out, and
+# signoff shares the jobs among the three planted faults, so on eight cores the filter fault
+# reruns the model bench's three corners at once. Every run keeps its own single thread.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
 check: venv rtl
 	$(PY) -m pytest -q tests

@@ -391,10 +391,13 @@ row says "not built" and names its pending row.
      - Partly built. Each figure is simulated once a corner (the skew runs moved into the model
        bench), and the settle, loop and deck benches take less CPU with their figures unchanged
        or within a stated difference (the settling run's step and truncation tolerance, start
-       voltages held without .ic, a shorter band and DLL search, KLU and save lists). Five
+       voltages held without .ic, a shorter band and DLL search, KLU and save lists). In a
+       second attempt the detector deck takes fine steps only around its holds and pump edges
+       (about a third of its CPU), the model bench's line search and skew run are shorter, and
+       signoff runs one job a core so that every bench stays under half its time-out. Four
        benches still take more than 1,500 s a corner on this machine.
-     - The README's table of CPU by bench and corner; pending row ``ci_budget`` with the
-       attempt record.
+     - The README's table of CPU by bench and corner from the clean-clone CI run; pending row
+       ``ci_budget`` with the two attempt records.
    * - X6
      - The DLL does not lock at three crossings, where its line settles 10.5 to 16.8 ps off one
        period.

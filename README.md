@@ -32,12 +32,9 @@ the loop and settle benches start the DLL settled from a pre-run of its own.
 
 Every figure is from the schematic (transistors with estimated wire loads; nothing is drawn yet)
 or from the model fitted to schematic block runs, as the last column says. All come from one
-clean-clone run of `.ci/run` with an empty HOME, started at 09:56 on 21 December on commit
-77d6765 (the "CI run"), unless the row says otherwise. The "second CI run" is the clean-clone
-run started at 18:48 on 21 December on commit d697d35 (Run time, below). Its vco, detector,
-divider and model figures equal the first run's wherever the model takes no new input, and the
-model rows now take the skew measured in the same bench. The corners are tt (1.8 V, 27 C), ss
-(1.71 V, 125 C, high passives) and ff (1.89 V, -40 C, low passives).
+clean-clone run of `.ci/run` with an empty HOME, started at 23:24 on 21 December on commit
+c318f3c (the "third CI run", Run time below). The corners are tt (1.8 V, 27 C), ss (1.71 V,
+125 C, high passives) and ff (1.89 V, -40 C, low passives).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -46,29 +43,29 @@ model rows now take the skew measured in the same bench. The corners are tt (1.8
 | band_overlap | at least 0 MHz | 115.8 | 100.7 | 139.5 | vco bench |
 | quadrature | at most 3 degrees | 2.44 | 2.00 | 2.71 | divider bench, worst of 10 mismatch samples, clock from a copy of the oscillator's divider buffer loads |
 | quadrature_crossings (own row) | at most 3 degrees | | 2.60 at -40 C, 2.00 at 125 C | 2.87 at -40 C, 2.13 at 125 C | divider bench at 1.71 V, 10 samples |
-| reference_spur | at most -40 dBc | -105.4 | -97.8 | -105.4 | detector bench, oscillator gain from the same run |
-| power | at most 36 mW at tt | 17.64 | | | loop bench, transistor run, second CI run |
-| aux_power_stretch | at most 1.5 mW (stretch) | 0.525 | | | loop bench, transistor run, second CI run |
-| lock_typical | at most 10 degrees | 4.75 | | | loop bench, twelve-cycle transistor run, second CI run |
-| lock_corners | at most 10 degrees | 4.75 | 5.03 | 3.38 | loop bench, twelve-cycle transistor run; tt and ss second CI run, ff first |
-| loop_start (own row) | at most 5 degrees | 0.05 | 2.42 | 1.49 | loop bench, transistor run; tt and ss second CI run, ff first |
-| loop_held (own row) | at most 150 mV | 15.5 | 16.7 | 19.1 | loop bench, twelve-cycle transistor run; tt and ss second CI run, ff first |
-| model_agreement | at most 20 % | 1.61 | 3.11 | 1.68 | loop bench, reference step run against the model; tt and ss second CI run at 25 steps a period, ff first at 50 |
-| settle_start (own row) | at most 150 mV | 86.1 | 71.4 | 93.3 | settle bench |
-| settle_phase (own row) | at most 2 degrees | 1.29 | 1.87 | 1.28 | settle bench, last ten of 58 samples on the oscillator's phase node; the ss run starts 27.3 degrees off lock |
+| reference_spur | at most -40 dBc | -105.4 | -97.8 | -105.3 | detector bench, oscillator gain from the same run |
+| power | at most 36 mW at tt | 17.64 | | | loop bench, transistor run |
+| aux_power_stretch | at most 1.5 mW (stretch) | 0.525 | | | loop bench, transistor run |
+| lock_typical | at most 10 degrees | 4.75 | | | loop bench, twelve-cycle transistor run |
+| lock_corners | at most 10 degrees | 4.75 | 5.03 | 3.38 | loop bench, twelve-cycle transistor run |
+| loop_start (own row) | at most 5 degrees | 0.05 | 2.42 | 1.41 | loop bench, transistor run |
+| loop_held (own row) | at most 150 mV | 15.5 | 16.7 | 19.2 | loop bench, twelve-cycle transistor run |
+| model_agreement | at most 20 % | 1.61 | 3.11 | 1.69 | loop bench, reference step run against the model at 25 steps an oscillator period |
+| settle_start (own row) | at most 150 mV | 86.6 | 79.6 | 90.0 | settle bench |
+| settle_phase (own row) | at most 2 degrees | 1.23 | 1.87 | 1.15 | settle bench, last ten of 58 samples on the oscillator's phase node; the ss run starts 29.5 degrees off lock |
 | settle_lock (own row) | cycle 1 to 30 | 22 | 22 | 22 | settle bench |
 | bandwidth | 1 to 4 MHz, every band | 4.63 (missed) | 0.85 (missed) | 5.60 (missed) | model bench, worst band |
 | phase_margin | at least 50 degrees | 56.7 | 55.1 | 57.6 | model bench, worst band |
 | jitter | at most 1.5 ps (stretch 1.2) | 0.66 | 0.65 | 0.46 | model bench, an estimate from .noise and the impulse sensitivity |
-| acquisition | at most 20 us | 13.74 | 54.25 (missed) | 10.54 | model bench, RTL around the plant with the measured skew, second CI run |
-| false_locks | 0 | 0 | 6 (missed) | 0 | model bench, RTL around the plant with the measured skew, 16 codes x 32 phases, second CI run |
+| acquisition | at most 20 us | 13.74 | 54.25 (missed) | 10.54 | model bench, RTL around the plant with the measured skew |
+| false_locks | 0 | 0 | 6 (missed) | 0 | model bench, RTL around the plant with the measured skew, 16 codes x 32 phases |
 | logic_bench | 0 | 0 | | | logic bench, RTL around the plant |
 | logic_reset | 0 | 0 | | | logic bench, reset test in Icarus |
 | dll_tap_error (own row) | at most 12 ps | 5.6 | 9.8 | 3.6 | dll bench |
 | dll_lock (own row) | at most 96 cycles | 45.2 | 60.2 | 37.2 | dll bench |
 | aux_wrong_codes (own row) | 0 | 8 (missed) | 32 (missed) | no figure (missed) | aux bench |
-| sampling_skew (own row) | -26 to 26 ps | -19.95 | -74.74 (missed) | +1.92 | model bench, its skew run, second CI run |
-| tap_instant (own row) | at most 12 ps | 8.09 | 10.96 | 9.68 | model bench, its skew run, second CI run |
+| sampling_skew (own row) | -26 to 26 ps | -19.95 | -74.74 (missed) | +1.92 | model bench, its skew run |
+| tap_instant (own row) | at most 12 ps | 8.08 | 10.96 | 9.67 | model bench, its skew run |
 | duty_hold (own row) | at least 0 ns | 2.46 | 2.65 | 2.34 | refbuf bench with a 45 % duty reference |
 | flow_setup, flow_hold, flow_violations | | not built | | | |
 
@@ -149,8 +146,8 @@ the step runs alone and the loop bench's runs of 21 December).
 `.options bypass=1` is used only in the settle bench's two probe runs (1.6 cycles each), which place the start. In
 the whole deck it made the varactors draw a false 2.5 to 8 uA out of vctrl, and in the settling run
 it moved vc1 by about 7 uV a cycle. Because the probes and the settling run differ in this option,
-the settling run at ss starts 27.3 degrees off lock where the probes aim at 30 (settle_phase,
-attempt 3).
+the settling run at ss starts 29.5 degrees off lock where the probes aim at 30 (third CI run;
+settle_phase, attempt 3).
 
 ## How calibration is proven
 
@@ -169,7 +166,7 @@ The model's comparator is not yet the transistors'. The plant takes the window f
 ladder's operating point (+-150 mV at 1.8 V), not from the latches' decision levels, and the aux
 held amplitude as the main sampler's track gain times the band amplitude, not from the aux
 sampler. Only the skew and the tap errors are measured at the model's own corner. The aux bench
-shows why this matters (schematic, clean-clone CI run of 21 December). At tt the reads switch
+shows why this matters (schematic, third CI run). At tt the reads switch
 about 20 mV away from the staircase's thresholds, and 8 codes come out wrong, yet the design
 review of the corners run decoded that run's 3.1, 3.2 and 3.3 GHz patterns by the landed table as
 i = -1, 0 and +1, which is right. At ss every tap read zero at both 3.1 and 3.3 GHz (the 32 wrong
@@ -215,43 +212,45 @@ met or built, each with its reason; `make check` prints it.
 ### Run time
 
 CI's budget is 12,000 s of CPU for every bench and fault together, and at most 1,500 s a bench a
-corner, so that a 2-core machine still finishes within two hours. It is not met yet (pending row
-`ci_budget`, attempt record `doc/attempts/cpu_budget-1.md`). The table gives CPU seconds a
-corner on the 2.0 GHz, 8-core machine of 21 December, where the same benches take about twice
-what they took on the machine of the earlier landings. Each command bench prints its own CPU
-(`loop_cpu_s`, `settle_cpu_s`, the model bench's closing line, the aux bench's `cpu_minutes`), and
-each deck bench prints `cpu_s`, read by `meas.cpu` from the ngspice process's own counters at the
-deck's end.
+corner, so that a 2-core machine still finishes within two hours. It is not met (pending row
+`ci_budget`, attempt records `doc/attempts/cpu_budget-1.md` and `cpu_budget-2.md`). The table
+gives CPU seconds by bench and corner from the third CI run, on the 2.0 GHz, 8-core machine of
+21 December with one signoff job a core. Each command bench prints its own CPU (`loop_cpu_s`,
+`settle_cpu_s`, the model bench's closing line, the aux bench's `cpu_minutes`), and each deck
+bench prints `cpu_s`, read by `meas.cpu` from the ngspice process's own counters at the deck's
+end. Wall times are from the run folders.
 
-| Bench | tt | ss | ff | From |
-|---|---|---|---|---|
-| loop | 2,720 | 2,635 | | CI run of 18:48 |
-| settle | 2,926 | 2,836 |  | single runs of the settle work, before it took the loop bench's DLL search |
-| dll | 2,136 | 2,034 | 1,960 | single runs of the deck work (cpu_s) |
-| model, with its skew run | 1,757 | 1,929 | 2,006 | CI run of 18:48 |
-| aux | 2,243 | | | CI run of 18:48 (the unchanged bench) |
-| detector | 1,291 | 1,303 | 1,294 | CI run of 18:48 |
-| vco | 165 | 173 | 172 | CI run of 18:48 |
-| divider, 10 mismatch samples | 56 | 55 | 59 | CI run of 18:48 |
-| divider, quadrature_crossings, 20 runs | | about 105 | about 100 | single runs of the deck work (30 runs at 154 and 145 s, less the 10 samples) |
-| refbuf | 41 | 45 | 50 | single runs of the deck work (cpu_s) |
-| logic, no corners | 19 | | | single run of 21 December at 15:21 (user CPU) |
+| Bench | tt | ss | ff | Wall time a corner | Time-out |
+|---|---|---|---|---|---|
+| settle | 2,422 | 2,294 | 2,799 | 41 to 47 minutes | 120 minutes |
+| loop | 2,186 | 2,074 | 2,368 | 36 to 40 minutes | 120 minutes |
+| dll | 1,899 | 1,795 | 1,878 | 30 to 32 minutes | 120 minutes |
+| aux | 1,818 | 1,752 | about 2,160 (wall time: the bench stops at ff before it prints its CPU) | 30 to 36 minutes | 120 minutes |
+| model, with its skew run | 1,295 | 1,480 | 1,497 | 17 to 20 minutes (two runs at once) | 90 minutes |
+| detector | 442 | 441 | 449 | 7 to 10 minutes | 60 minutes |
+| vco | 150 | 155 | 163 | 4 minutes | 30 minutes |
+| divider, 10 mismatch samples | 49 | 43 | 37 | under a minute a sample | 30 minutes |
+| divider, quadrature_crossings, 40 runs | | 184 in all at ss and ff | | under a minute a run | 30 minutes |
+| refbuf | 35 | 31 | 38 | 1 minute | 30 minutes |
+| logic, no corners | about 16 (wall time) | | | 16 seconds | 30 minutes |
 
-The planted faults rerun the vco bench (bank fault) and the model bench (filter fault) at every
-corner, about 510 and 5,700 s, and the logic bench once. In all, the benches and faults come to
-about 46,000 s of CPU, against the 12,000 s budget. The clean-clone run of `.ci/run` with an
-empty HOME started at 18:48 on 21 December on commit d697d35 (the "second CI run") passed its
-tests (369) and the lock check. After 72 minutes it had finished the vco, detector, divider and model benches at every corner and the loop bench at tt and ss, every figure within its row or missed only as listed; the settle, aux and dll benches were still running when this session ended, so it reached none of the faults and gives no verdict. At its pace the whole run would have taken about 130 minutes, over the 120 that CI allows, which the change to one and a half jobs a core below is meant to bring back under it; that is an estimate, not a run. The fault patches are unchanged, and the first CI run caught all three.
+The benches come to about 31,950 s of CPU. The planted faults rerun the vco bench (bank fault,
+163, 133 and 133 s), the model bench (filter fault, 1,212, 1,347 and 1,327 s) and the logic bench
+once, about 4,330 s, so CI took about 36,300 s of CPU in all, three times the budget. Four benches
+still take more than 1,500 s a corner: settle, loop, dll and aux. The third CI run passed its
+tests (372) and the lock check, ended SIGNOFF OPEN with every failing row in `signoff/pending`,
+caught all three faults, and took 6,564 s of wall time (4,842 s for the benches, 1,622 s for the
+faults).
 
-The time-outs are 120 minutes for the loop, settle, aux and dll benches, 90 for the model bench
-and 60 for the detector bench. `make check` runs `signoff run` with one and a half jobs a core
-(`SIGNOFF_JOBS`, 12 on 8 cores), because the locked rows start the vco, model and detector benches
-first and the second CI run left the dll and aux benches to run on alone for its last half hour;
-every ngspice run keeps one thread. At that load the loop and settle benches take about 75
-minutes of wall time each, so their time-outs are not twice their wall time; a longer one would
-pass the 120 minutes a CI run may take. The second CI run used the earlier single job a core. The model bench runs its DLL line search and skew run in a thread beside the oscillator
-runs, so it takes two cores for about half its wall time. That shortens the faults, where the
-filter fault reruns it at every corner on an otherwise idle machine.
+Every run keeps its own single thread. The third CI run used one signoff job a core; the CPU
+figures above are lower than those of the earlier runs, which used one and a half jobs a core and
+so shared each core between runs. Signoff shares its jobs among the three planted faults, so with
+eight jobs the filter fault ran the model bench two corners at a time, and its third corner added
+about 13 minutes. `make check` therefore runs one job a core and one more (`SIGNOFF_JOBS`, nine on
+eight cores), which lets the fault run its three corners at once; that change came after the
+third CI run and is not yet timed in a whole run. The model bench runs its DLL line search and
+skew run in a thread beside the oscillator runs, so it takes two cores for about half its wall
+time.
 
 ## Layout of the project
 

@@ -630,3 +630,16 @@ stated otherwise.
 - **Measured skew breaks calibration at ss.** With the skew run's -74.7 ps in place of the
   budget's +26 ps, start codes 0 to 5 end in cal_fail at ss (acquisition 54.25 us, model). The
   cause is the skew (sampling_skew, pending), not the plant; the aux sampler rebuild is the fix.
+- **Breakpoints move held voltages.** ngspice takes a backward Euler step after every
+  breakpoint, so fine-step windows made of PWL corners moved the detector's held voltage by 0.2
+  to 0.5 %. The detector deck now paces its step with a 240 GHz sine on two capacitors, switched
+  on only in windows around the holds, pump edges and reads, and lets the truncation-error
+  control set the step (1.4 ps inside, up to 25 ps outside). The spur came within 0.05 dB of the
+  even-step run, and nearer an even 0.78 ps run (schematic, detector work p3_tt, p3_ss, p3_ff).
+- **Aux thresholds depend on the run's history.** A staircase on tap 0 from a fresh ring reset
+  gave thresholds of +193.7 and -193.7 mV at tt, where the same staircase after the 48 reads gives
+  +208.2 and -181.1 mV, and a stricter run a third pair (+200.6 and -186.7 mV). The held samples
+  move by up to 4 mV with what came before, and both thresholds lie within that of a staircase
+  level, so each moves by a whole 12 mV step (schematic, aux work build/dev). The thresholds are
+  therefore known to about one staircase step; the comparator rebuild must hold the held sample
+  and the threshold apart from the sampler's history.
