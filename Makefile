@@ -81,7 +81,8 @@ test: venv
 
 # One job a core and one more. Every bench's wall time then stays under half its time-out, and
 # signoff shares the jobs among the three planted faults, so on eight cores the filter fault
-# reruns the model bench's three corners at once. Every run keeps its own single thread.
+# reruns the model bench's three corners at once. A fourth fault needs this looked at again.
+# Every run keeps its own single thread.
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
 check: venv rtl

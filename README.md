@@ -76,11 +76,12 @@ band amplitude, not the aux sampler's own. The skew and the tap errors are measu
 bench's skew run at the same corner.
 
 Every missed row stands in `signoff/pending` with its reason, and its attempts are in
-`doc/attempts/`. The CI run caught all three planted faults: the bank fault
-(band_bottom 3.161 GHz at ff), the filter fault (phase margin 16.6, 14.5 and 17.0 degrees at tt,
-ss and ff) and the logic fault (two failures of the logic bench).
+`doc/attempts/`. The third CI run caught all three planted faults: the bank fault
+(band_bottom 3.161 GHz at ff, vco bench, schematic), the filter fault (phase margin 16.6, 14.5
+and 17.0 degrees at tt, ss and ff, model bench) and the logic fault (two failures of the logic
+bench).
 
-Further figures:
+Further figures (schematic, third CI run):
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
