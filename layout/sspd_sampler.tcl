@@ -377,10 +377,18 @@ proc sampler_caps {phase columns base} {
             }
             select cell $name
             move to $left $base
-            select clear
             set dx [expr {$left - $x1}]
             set dy [expr {$base - $y1}]
             lassign [lindex [dict get $shapes mimcapcontact] 0] c1 d1 c2 d2
+
+            # the n half's caps are flipped so that the bottom plate's own met4 faces the axis
+            if {$sign < 0} {
+                sideways
+                set flipped_c1 [expr {$x1 + $x2 - $c2}]
+                set c2 [expr {$x1 + $x2 - $c1}]
+                set c1 $flipped_c1
+            }
+            select clear
             lappend placed [list $side $sign $net_top $net_bottom \
                 [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}] \
                 [expr {$c1 + $dx}] [expr {$d1 + $dy}] [expr {$c2 + $dx}] [expr {$d2 + $dy}]]
