@@ -156,6 +156,18 @@ proc sampler_mos {name type w nf nets x y sign} {
     lassign $nets net_a net_g net_b net_body
     set model [expr {$type eq "nfet" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
     set shapes [sampler_gencell $name $model $x $y w $w l 0.15 nf $nf guard 1 viagt 100]
+
+    # the n half's devices are flipped about their own origin, so the halves mirror exactly
+    if {$sign < 0} {
+        select cell $name
+        sideways
+        select clear
+        set flipped [dict create]
+        dict for {layer rects} $shapes {
+            dict set flipped $layer [lmap r $rects {list [expr {-[lindex $r 2]}] [lindex $r 1] [expr {-[lindex $r 0]}] [lindex $r 3]}]
+        }
+        set shapes $flipped
+    }
     set geometry [sampler_mos_shape $shapes $type]
     set offsets [sampler_mos_offsets $geometry]
     set top [dict get $geometry top]
@@ -571,8 +583,8 @@ proc draw_sspd_sampler {} {
         sampler_rect metal3 [expr {$x - 33}] [expr {$y1 - 33}] [expr {$x + 33}] [expr {$y2 + 33}]
     }
 
-    # guard ring around the whole sampler
-    sampler_ring 0 0 $width $height
+    # guard ring around the whole sampler, inset so that its implant ends on the cell edge
+    sampler_ring 25 25 [expr {$width - 25}] [expr {$height - 25}]
 
     # ports
     foreach {net x} [list vss $lane_vss vdd $lane_vdd vbuf_p $lane_vbuf \
@@ -587,12 +599,14 @@ proc draw_sspd_sampler {} {
 
     # ring to vss through the bottom vss pins
     foreach x [list $lane_vss [expr {$width - $lane_vss}]] {
-        sampler_rect metal1 [expr {$x - 29}] 14 [expr {$x + 29}] 200
-        sampler_rect locali [expr {$x - 17}] 0 [expr {$x + 17}] 70
-        sampler_square mcon $x 37 17
+        sampler_rect metal1 [expr {$x - 29}] 39 [expr {$x + 29}] 200
+        sampler_rect locali [expr {$x - 17}] 25 [expr {$x + 17}] 95
+        sampler_square mcon $x 62 17
         sampler_via1 $x 160
     }
 
+    # the cell's edge is the implant's, not the paint's, so the top places it by this box
+    property FIXED_BBOX [list 0 0 $width $height]
     select top cell
     save sspd_sampler
 }
