@@ -363,57 +363,53 @@ proc sampler_draw_row {phase layout} {
     }
 }
 
-# Capacitors of one row above its channel; the top plate leaves on the outer side
+# Capacitors of one row above its channel. Each is placed by its left edge and leaves its
+# top plate to the left (exit -1) or right (exit 1), down to a channel track or onto a lane.
 
-proc sampler_caps {phase columns base} {
-    global sampler_axis
+proc sampler_cap_width {size} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 sampler_probe w $size l $size
+    lassign [sampler_extent [sampler_read_def [instance list celldef sampler_probe]]] x1 y1 x2 y2
+    select cell sampler_probe
+    delete
+    return [expr {$x2 - $x1}]
+}
+
+proc sampler_caps {specs base} {
     set placed {}
     set top_y $base
-    foreach side {p n} sign {1 -1} {
-        lassign [sampler_half_devices $side $phase] devices caps
-        foreach kind {boot hold} column $columns {
-            set cursor [expr {$column + 300}]
-            lassign [dict get $caps $kind] net_top net_bottom size
-            set name [expr {$phase eq "main" ? ($kind eq "boot" ? "xboot_cap_$side" : "xhold_cap_$side") \
-                : ($kind eq "boot" ? "xanti_boot_$side" : "xanti_cap_$side")}]
-            box 0 0 0 0
-            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size bconnect 0
-            set def [instance list celldef $name]
-            set shapes [sampler_read_def $def]
-            lassign [sampler_extent $shapes] x1 y1 x2 y2
-            set width [expr {$x2 - $x1}]
-            if {$sign > 0} {
-                set left $cursor
-            } else {
-                set left [expr {2 * $sampler_axis - $cursor - $width}]
-            }
-            select cell $name
-            move to $left $base
-            set dx [expr {$left - $x1}]
-            set dy [expr {$base - $y1}]
-            lassign [lindex [dict get $shapes mimcapcontact] 0] c1 d1 c2 d2
+    foreach spec $specs {
+        lassign $spec name net_top net_bottom size left exit lane
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
+        set shapes [sampler_read_def [instance list celldef $name]]
+        lassign [sampler_extent $shapes] x1 y1 x2 y2
+        select cell $name
+        move to $left $base
+        set dx [expr {$left - $x1}]
+        set dy [expr {$base - $y1}]
+        lassign [lindex [dict get $shapes mimcapcontact] 0] c1 d1 c2 d2
 
-            # the n half's caps are flipped so that the bottom plate's own met4 faces the axis
-            if {$sign < 0} {
-                sideways
-                set flipped_c1 [expr {$x1 + $x2 - $c2}]
-                set c2 [expr {$x1 + $x2 - $c1}]
-                set c1 $flipped_c1
-            }
-            select clear
-            lappend placed [list $side $sign $net_top $net_bottom \
-                [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}] \
-                [expr {$c1 + $dx}] [expr {$d1 + $dy}] [expr {$c2 + $dx}] [expr {$d2 + $dy}]]
-            set top_y [expr {max($top_y, $y2 + $dy)}]
+        # a cap that leaves to the right is flipped, so that its bottom plate's met4 faces left
+        if {$exit > 0} {
+            sideways
+            set flipped_c1 [expr {$x1 + $x2 - $c2}]
+            set c2 [expr {$x1 + $x2 - $c1}]
+            set c1 $flipped_c1
         }
+        select clear
+        lappend placed [list $exit $lane $net_top $net_bottom \
+            [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}] \
+            [expr {$c1 + $dx}] [expr {$d1 + $dy}] [expr {$c2 + $dx}] [expr {$d2 + $dy}]]
+        set top_y [expr {max($top_y, $y2 + $dy)}]
     }
-    return [list $placed $top_y [expr {$cursor + $width}]]
+    return [list $placed $top_y]
 }
 
 # Met3 risers from the devices up to their tracks, and from the capacitors down to theirs
 
 proc sampler_connect_row {track_base caps lanes} {
-    global sampler_risers sampler_segments sampler_pitch_track
+    global sampler_risers sampler_segments sampler_pitch_track sampler_lane_foot
     set reach [dict create]
     foreach r $sampler_risers {
         lassign $r x y net
@@ -426,7 +422,7 @@ proc sampler_connect_row {track_base caps lanes} {
     set sampler_risers {}
 
     foreach c $caps {
-        lassign $c side sign net_top net_bottom x1 y1 x2 y2 c1 d1 c2 d2
+        lassign $c exit lane net_top net_bottom x1 y1 x2 y2 c1 d1 c2 d2
         set plate_y $y1
 
         # bottom plate straight down
@@ -446,16 +442,22 @@ proc sampler_connect_row {track_base caps lanes} {
         lappend sampler_segments [list $found [expr {$track_y - 32}] $plate_y]
         dict lappend reach $net_bottom $found
 
-        # top plate out on met4 past the plate edge, then down on met3
-        set track_y [expr {$track_base + [sampler_track_index $net_top] * $sampler_pitch_track}]
+        # top plate out on met4 past the plate edge, then onto its lane or down on met3
         set via_y [expr {$d1 + 60}]
+        set inner [expr {$exit < 0 ? $c1 + 20 : $c2 - 20}]
+        if {$lane ne ""} {
+            sampler_rect metal4 $inner [expr {$via_y - 33}] $lane [expr {$via_y + 33}]
+            sampler_via3 $lane $via_y
+            set sampler_lane_foot($net_top) $via_y
+            continue
+        }
+        set track_y [expr {$track_base + [sampler_track_index $net_top] * $sampler_pitch_track}]
         set found ""
         for {set step 0} {$step < 4} {incr step} {
-            set x [expr {$sign > 0 ? $x1 - 300 - $step * 10 : $x2 + 300 + $step * 10}]
+            set x [expr {$exit < 0 ? $x1 - 300 - $step * 10 : $x2 + 300 + $step * 10}]
             if {[sampler_segment_free $x [expr {$track_y - 32}] [expr {$via_y + 32}]]} { set found $x; break }
         }
         if {$found eq ""} { error "sampler: no room for the top plate of a $net_top cap" }
-        set inner [expr {$sign > 0 ? $c1 + 20 : $c2 - 20}]
         sampler_rect metal4 $inner [expr {$via_y - 33}] $found [expr {$via_y + 33}]
         sampler_via3 $found $via_y
         sampler_rect metal3 [expr {$found - 33}] [expr {$track_y - 33}] [expr {$found + 33}] [expr {$via_y + 32}]
@@ -495,7 +497,8 @@ proc sampler_pin {name x edge_y direction} {
 }
 
 proc draw_sspd_sampler {} {
-    global sampler_risers sampler_segments sampler_axis sampler_pitch_track sampler_pitch_lane
+    global sampler_risers sampler_segments sampler_axis sampler_pitch_track sampler_pitch_lane \
+        sampler_lane_foot
 
     set sampler_risers {}
     set sampler_segments {}
@@ -509,41 +512,55 @@ proc draw_sspd_sampler {} {
     set lane_vbuf [expr {$lane_vdd + $sampler_pitch_lane}]
     set x_start [expr {$lane_vbuf + 400}]
 
-    # the boot cap's top plate drops left of the devices, the hold cap's through a gap in the row
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 sampler_probe w 12 l 12 bconnect 0
-    lassign [sampler_extent [sampler_read_def [instance list celldef sampler_probe]]] x1 y1 x2 y2
-    select cell sampler_probe
-    delete
+    # Boot caps drop their top plate left of the devices, the antiphase hold caps through a
+    # gap in their row. All four hold caps share the lower cap row, main inside and antiphase
+    # outside, so that both pairs have their centroid on the axis.
+    set boot_width [sampler_cap_width 12]
+    set hold_width [sampler_cap_width 8.5]
     set column_boot [expr {$x_start - 200}]
-    set column_target [expr {$column_boot + 300 + $x2 - $x1 + 300}]
+    set column_target [expr {$column_boot + 300 + $boot_width + 300}]
 
     # rows: antiphase at the bottom, main above it
     set anti_base 700
     set anti [sampler_row anti $anti_base $x_start $column_target]
-    set main_probe [sampler_row main 0 $x_start $column_target]
+    set main_probe [sampler_row main 0 $x_start 1e9]
     set slice_end [expr {max([lindex $anti 5], [lindex $main_probe 5])}]
-    set sampler_axis [expr {$slice_end + 400}]
+    set axis [expr {$slice_end + 400}]
+    set column_hold [lindex $anti 6]
+    set hold_inner_left [expr {$axis - 540 - $hold_width}]
+    if {$column_hold + 300 + $hold_width + 600 > $hold_inner_left} {
+        error "sampler: hold caps do not fit between the gap and the axis"
+    }
+    set sampler_axis $axis
+    set width [expr {2 * $axis}]
 
-    # antiphase row
+    # antiphase row with every hold cap
     sampler_draw_row anti $anti
     set anti_tracks [expr {[lindex $anti 4] + 92 + 60 + 32}]
     set anti_caps_base [expr {$anti_tracks + 10 * $sampler_pitch_track + 32 + 250}]
-    lassign [sampler_caps anti [list $column_boot [lindex $anti 6]] $anti_caps_base] anti_caps anti_caps_top anti_caps_end
+    set specs [list \
+        [list xanti_boot_p anti_top_p anti_bottom_p 12 [expr {$column_boot + 300}] -1 ""] \
+        [list xanti_cap_p anti_hold_p vss 8.5 [expr {$column_hold + 300}] -1 ""] \
+        [list xhold_cap_p hold_p vss 8.5 $hold_inner_left 1 [expr {$axis - 240}]] \
+        [list xhold_cap_n hold_n vss 8.5 [expr {$axis + 540}] -1 [expr {$axis + 240}]] \
+        [list xanti_cap_n anti_hold_n vss 8.5 [expr {$width - $column_hold - 300 - $hold_width}] 1 ""] \
+        [list xanti_boot_n anti_top_n anti_bottom_n 12 [expr {$width - $column_boot - 300 - $boot_width}] 1 ""]]
+    lassign [sampler_caps $specs $anti_caps_base] anti_caps anti_caps_top
 
-    # main row
+    # main row with its boot caps
     set main_base [expr {$anti_caps_top + 400}]
-    set main [sampler_row main $main_base $x_start $column_target]
+    set main [sampler_row main $main_base $x_start 1e9]
     set anti_risers $sampler_risers
     set sampler_risers {}
     sampler_draw_row main $main
     set main_risers $sampler_risers
     set main_tracks [expr {[lindex $main 4] + 92 + 60 + 32}]
     set main_caps_base [expr {$main_tracks + 10 * $sampler_pitch_track + 32 + 250}]
-    lassign [sampler_caps main [list $column_boot [lindex $main 6]] $main_caps_base] main_caps main_caps_top main_caps_end
+    set specs [list \
+        [list xboot_cap_p boot_top_p boot_bottom_p 12 [expr {$column_boot + 300}] -1 ""] \
+        [list xboot_cap_n boot_top_n boot_bottom_n 12 [expr {$width - $column_boot - 300 - $boot_width}] 1 ""]]
+    lassign [sampler_caps $specs $main_caps_base] main_caps main_caps_top
 
-    set axis $sampler_axis
-    set width [expr {2 * $axis}]
     set height [expr {$main_caps_top + 500}]
     set lanes [list \
         vss $lane_vss vdd $lane_vdd \
@@ -556,7 +573,6 @@ proc draw_sspd_sampler {} {
     foreach {net x} $lanes {
         lappend sampler_segments [list $x 0 $height]
     }
-    puts "sampler: slice end $slice_end, caps end $anti_caps_end $main_caps_end, axis $axis"
     set sampler_risers $anti_risers
     sampler_connect_row $anti_tracks $anti_caps [lrange $lanes 0 end-4]
     set sampler_risers $main_risers
@@ -578,8 +594,8 @@ proc draw_sspd_sampler {} {
         vbuf_n [expr {$width - $lane_vbuf}] $low [dict get $track_main vbuf_n] \
         trk_p [expr {$axis - 80}] [dict get $track_anti trk_p] $high \
         trk_n [expr {$axis + 80}] [dict get $track_anti trk_n] $high \
-        hold_p [expr {$axis - 240}] [dict get $track_main hold_p] $high \
-        hold_n [expr {$axis + 240}] [dict get $track_main hold_n] $high] {
+        hold_p [expr {$axis - 240}] $sampler_lane_foot(hold_p) $high \
+        hold_n [expr {$axis + 240}] $sampler_lane_foot(hold_n) $high] {
         sampler_rect metal3 [expr {$x - 33}] [expr {$y1 - 33}] [expr {$x + 33}] [expr {$y2 + 33}]
     }
 
