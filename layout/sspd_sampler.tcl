@@ -1,8 +1,8 @@
-# Track-and-hold part of sspd: main and antiphase track and hold with their gate bootstraps.
-# Each of the four halves is one row slice of transistors under a channel of met2 tracks, with
-# its boot and hold capacitors above the channel. The n halves mirror the p halves about the
-# vertical axis, and met3 lanes at the sides and on the axis carry the ports to both edges.
-# Coordinates are in Magic internal units of 5 nm.
+# Track-and-hold part of sspd: the main and antiphase track and hold with their gate
+# bootstraps, drawn as two rows of transistors, each under a channel of met2 tracks that met3
+# risers reach. The n half mirrors the p half about the vertical axis, and the hold caps of
+# both phases share one row so that each pair has its centroid on the axis.
+# Coordinates are Magic internal units of 5 nm.
 
 set sampler_pitch_track 120
 set sampler_pitch_lane 160
@@ -46,7 +46,6 @@ proc sampler_read_def {def} {
     set handle [open $def.mag]
     set layer ""
     set shapes [dict create]
-    set fixed {}
     while {[gets $handle line] >= 0} {
         if {[regexp {^<< (\S+) >>} $line -> name]} {
             set layer $name
@@ -86,8 +85,10 @@ proc sampler_gencell {name generator x y args} {
     return $shapes
 }
 
-# Transistor geometry relative to its origin, in the slice's own direction: u grows
-# away from the slice's outer edge, so the n half reuses every offset with the sign flipped
+# Transistor geometry
+
+# Offsets named u grow away from the slice's outer edge, so the n half reuses each of them
+# with the sign of x flipped.
 
 proc sampler_mos_shape {shapes type} {
     set contact [expr {$type eq "nfet" ? "ndiffc" : "pdiffc"}]
@@ -169,12 +170,11 @@ proc sampler_mos {name type w nf nets x y sign} {
         set shapes $flipped
     }
     set geometry [sampler_mos_shape $shapes $type]
-    set offsets [sampler_mos_offsets $geometry]
     set top [dict get $geometry top]
     set ring [dict get $geometry ring]
     set via_y [expr {$y + $ring + 60}]
 
-    # stripes alternate between the first and second terminal from the outer side
+    # terminals by stripe, outer first
     set ordered [lsort -integer [lmap s [dict get $geometry stripes] {expr {$sign * $s}}]]
     set a_stripes {}
     set b_stripes {}
@@ -202,7 +202,7 @@ proc sampler_mos {name type w nf nets x y sign} {
         sampler_riser [expr {$x + $sign * $u_riser}] $strap_y $net
     }
 
-    # gates joined in poly above the channel, then one via stack
+    # gates joined in poly
     set pads [dict get $geometry pads]
     set pad_y1 [lindex $pads 0 1]
     set pad_y2 [lindex $pads 0 3]
@@ -228,6 +228,9 @@ proc sampler_mos {name type w nf nets x y sign} {
     }
     sampler_rect metal1 [expr {$x + $p_low - 40}] [expr {$y + $pad_y1 - 6}] \
         [expr {$x + $p_high + 40}] [expr {$y + $pad_y2 + 6}]
+
+    # The generator's lower gate contacts are joined in metal too. Alone they are below the
+    # minimum met1 area.
     set bottom_pads [dict get $geometry bottom_pads]
     if {[llength $bottom_pads] > 0} {
         set b_low 1e9
@@ -239,13 +242,15 @@ proc sampler_mos {name type w nf nets x y sign} {
         sampler_rect metal1 [expr {$x + $b_low - 40}] [expr {$y + [lindex $bottom_pads 0 1] - 6}] \
             [expr {$x + $b_high + 40}] [expr {$y + [lindex $bottom_pads 0 3] + 6}]
     }
+
+    # gate riser
     set gate_x [expr {$x + $sign * $u_gate}]
     sampler_via1 $gate_x $pad_y
     sampler_rect metal2 [expr {$gate_x - 26}] $pad_y [expr {$gate_x + 26}] $via_y
     sampler_via2 $gate_x $via_y
     sampler_riser $gate_x $via_y $net_g
 
-    # body from the top of the guard ring
+    # body from the guard ring
     set ring_x [dict get $geometry ring_x]
     set body_x [expr {$x + $sign * $u_body}]
     sampler_rect metal1 [expr {$x - $sign * $ring_x}] [expr {$y + $ring - 46}] \
@@ -256,7 +261,7 @@ proc sampler_mos {name type w nf nets x y sign} {
     sampler_riser $body_x $via_y $net_body
 }
 
-# Device list of one half, outer side first: name, type, finger width, fingers, d g s b
+# Devices of one half, outer side first: name, type, finger width, fingers, d g s b
 
 proc sampler_half_devices {side phase} {
     if {$phase eq "main"} {
@@ -275,22 +280,32 @@ proc sampler_half_devices {side phase} {
             xanti_reset xanti_in xanti_cascode xanti_off xanti_dummy xanti_track]
     }
     set vbuf vbuf_$side
-    set rows [list \
-        [list pfet $charge_w 1 [list $top $gate vdd $top]] \
-        [list pfet {*}$pass [list $gate $control $top $top]] \
-        [list pfet {*}$drive [list $control $on vdd vdd]] \
-        [list nfet {*}$drive [list $control $on $bottom vss]] \
-        [list nfet 1 1 [list $bottom $reset vss vss]] \
-        [list nfet 2 1 [list $vbuf $gate $bottom vss]] \
-        [list nfet 3 2 [list $gate vdd $off vss]] \
-        [list nfet 3 2 [list $off $reset vss vss]] \
-        [list nfet 3 4 [list $hold $reset $hold vss]] \
-        [list nfet 3 8 [list $vbuf $gate $hold vss]]]
+    set rows {}
+
+    # Each pfet sits in its generator's own well and ring, tied to its body net. The charge
+    # and pass devices' body is the boot capacitor's top plate.
+    lappend rows [list pfet $charge_w 1 [list $top $gate vdd $top]]
+    # antiphase pass 8 um as four 2 um fingers
+    lappend rows [list pfet {*}$pass [list $gate $control $top $top]]
+    # antiphase drivers 4 um as two 2 um fingers
+    lappend rows [list pfet {*}$drive [list $control $on vdd vdd]]
+    lappend rows [list nfet {*}$drive [list $control $on $bottom vss]]
+    lappend rows [list nfet 1 1 [list $bottom $reset vss vss]]
+    lappend rows [list nfet 2 1 [list $vbuf $gate $bottom vss]]
+
+    # 6 um as two 3 um fingers
+    lappend rows [list nfet 3 2 [list $gate vdd $off vss]]
+    lappend rows [list nfet 3 2 [list $off $reset vss vss]]
+
+    # dummy 12 um as four 3 um fingers, switch 24 um as eight
+    lappend rows [list nfet 3 4 [list $hold $reset $hold vss]]
+    lappend rows [list nfet 3 8 [list $vbuf $gate $hold vss]]
+
     set devices {}
     foreach name $names row $rows {
         lappend devices [list ${name}_$side {*}$row]
     }
-    return [list $devices [dict create boot [list $top $bottom 12] hold [list $hold vss 8.5]]]
+    return $devices
 }
 
 # Track order in a channel, bottom to top
@@ -306,7 +321,7 @@ proc sampler_track_index {net} {
     error "sampler: no track for $net"
 }
 
-# Generated cell sizes, measured once on a scratch copy
+# Generated cell size from a scratch copy
 
 proc sampler_measure {type w nf} {
     set model [expr {$type eq "nfet" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
@@ -316,12 +331,11 @@ proc sampler_measure {type w nf} {
     return [sampler_mos_offsets [sampler_mos_shape $shapes $type]]
 }
 
-# One row of four halves: p halves left of the axis, n halves mirrored right
+# Row plan of the p half. Where a device would cross column_target, the row leaves a free
+# column there for a capacitor's riser.
 
 proc sampler_row {phase base x_start column_target} {
-    global sampler_risers sampler_segments sampler_pitch_track sampler_axis sampler_tracks
-
-    lassign [sampler_half_devices p $phase] devices caps
+    set devices [sampler_half_devices p $phase]
     set sizes {}
     set ring_top 0
     foreach d $devices {
@@ -346,15 +360,16 @@ proc sampler_row {phase base x_start column_target} {
         set cursor [expr {$x + [dict get $offsets right] + 140}]
     }
     set slice_end [expr {$cursor - 140}]
-    return [list $devices $caps $sizes $origins $ring_top $slice_end $column]
+    return [list $devices $sizes $origins $ring_top $slice_end $column]
 }
+
+# Both halves of a planned row
 
 proc sampler_draw_row {phase layout} {
     global sampler_axis
-    lassign $layout devices caps sizes origins ring_top slice_end column
+    lassign $layout devices sizes origins ring_top
     foreach side {p n} sign {1 -1} {
-        lassign [sampler_half_devices $side $phase] side_devices
-        foreach d $side_devices offsets $sizes x $origins {
+        foreach d [sampler_half_devices $side $phase] offsets $sizes x $origins {
             lassign $d name type w nf nets
             set y [expr {$ring_top - [dict get $offsets ring]}]
             if {$sign < 0} { set x [expr {2 * $sampler_axis - $x}] }
@@ -363,8 +378,7 @@ proc sampler_draw_row {phase layout} {
     }
 }
 
-# Capacitors of one row above its channel. Each is placed by its left edge and leaves its
-# top plate to the left (exit -1) or right (exit 1), down to a channel track or onto a lane.
+# Capacitors
 
 proc sampler_cap_width {size} {
     box 0 0 0 0
@@ -374,6 +388,9 @@ proc sampler_cap_width {size} {
     delete
     return [expr {$x2 - $x1}]
 }
+
+# Each is placed by its left edge and leaves its top plate to the left (exit -1) or right
+# (exit 1), down to a channel track or onto a lane.
 
 proc sampler_caps {specs base} {
     set placed {}
@@ -482,10 +499,9 @@ proc sampler_connect_row {track_base caps lanes} {
         sampler_rect metal2 [expr {[lindex $xs 0] - 40}] [expr {$track_y - 32}] \
             [expr {[lindex $xs end] + 40}] [expr {$track_y + 32}]
     }
-    return $reach
 }
 
-# Ports: a met2 pin on the edge under the end of its lane
+# Port pin under the end of its lane
 
 proc sampler_pin {name x edge_y direction} {
     set inner [expr {$edge_y + $direction * 380}]
@@ -524,9 +540,9 @@ proc draw_sspd_sampler {} {
     set anti_base 700
     set anti [sampler_row anti $anti_base $x_start $column_target]
     set main_probe [sampler_row main 0 $x_start 1e9]
-    set slice_end [expr {max([lindex $anti 5], [lindex $main_probe 5])}]
+    set slice_end [expr {max([lindex $anti 4], [lindex $main_probe 4])}]
     set axis [expr {$slice_end + 400}]
-    set column_hold [lindex $anti 6]
+    set column_hold [lindex $anti 5]
     set hold_inner_left [expr {$axis - 540 - $hold_width}]
     if {$column_hold + 300 + $hold_width + 600 > $hold_inner_left} {
         error "sampler: hold caps do not fit between the gap and the axis"
@@ -536,7 +552,7 @@ proc draw_sspd_sampler {} {
 
     # antiphase row with every hold cap
     sampler_draw_row anti $anti
-    set anti_tracks [expr {[lindex $anti 4] + 92 + 60 + 32}]
+    set anti_tracks [expr {[lindex $anti 3] + 92 + 60 + 32}]
     set anti_caps_base [expr {$anti_tracks + 10 * $sampler_pitch_track + 32 + 250}]
     set specs [list \
         [list xanti_boot_p anti_top_p anti_bottom_p 12 [expr {$column_boot + 300}] -1 ""] \
@@ -554,7 +570,7 @@ proc draw_sspd_sampler {} {
     set sampler_risers {}
     sampler_draw_row main $main
     set main_risers $sampler_risers
-    set main_tracks [expr {[lindex $main 4] + 92 + 60 + 32}]
+    set main_tracks [expr {[lindex $main 3] + 92 + 60 + 32}]
     set main_caps_base [expr {$main_tracks + 10 * $sampler_pitch_track + 32 + 250}]
     set specs [list \
         [list xboot_cap_p boot_top_p boot_bottom_p 12 [expr {$column_boot + 300}] -1 ""] \
@@ -578,10 +594,10 @@ proc draw_sspd_sampler {} {
     set sampler_risers $main_risers
     sampler_connect_row $main_tracks $main_caps $lanes
 
-    # lanes from edge to edge where their ports sit
+    # lanes
     set track_anti [dict create]
     set track_main [dict create]
-    foreach net {vss vdd vbuf_p vbuf_n trk_p trk_n hold_p hold_n} {
+    foreach net {vbuf_p vbuf_n trk_p trk_n} {
         dict set track_anti $net [expr {$anti_tracks + [sampler_track_index $net] * $sampler_pitch_track}]
         dict set track_main $net [expr {$main_tracks + [sampler_track_index $net] * $sampler_pitch_track}]
     }
@@ -621,8 +637,10 @@ proc draw_sspd_sampler {} {
         sampler_via1 $x 160
     }
 
-    # the cell's edge is the implant's, not the paint's, so the top places it by this box
+    # The cell's edge is the ring implant's, 0.125 um outside the paint, so the fixed box
+    # gives the top the real edge.
     property FIXED_BBOX [list 0 0 $width $height]
+    drc on
     select top cell
     save sspd_sampler
 }
