@@ -124,14 +124,10 @@ proc sampler_mos_shape {shapes type} {
 
 proc sampler_mos_offsets {geometry} {
     set stripes [dict get $geometry stripes]
-    set first [lindex $stripes 0]
-    set last [lindex $stripes end]
-    set u_a [expr {$first - 150}]
-    set u_b [expr {$last + 150}]
-    set u_body [expr {$u_a - 130}]
+    set u_b [expr {[lindex $stripes end] + 150}]
+    set u_body [expr {[lindex $stripes 0] - 280}]
     lassign [dict get $geometry extent] x1 y1 x2 y2
-    return [dict create u_a $u_a u_b $u_b u_body $u_body \
-        left [expr {min($u_body - 32, $x1)}] right [expr {max($u_b + 32, $x2)}] \
+    return [dict create left [expr {min($u_body - 32, $x1)}] right [expr {max($u_b + 32, $x2)}] \
         below [expr {-$y1}] ring [dict get $geometry ring]]
 }
 
