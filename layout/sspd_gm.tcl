@@ -3,7 +3,7 @@
 # the channel above (gates) or below (sources and drains) its row, and nets that reach more than
 # one channel or a pin are joined by a vertical met2 trunk at the left or right of the rows.
 
-set gm_pitch 0.5
+set gm_pitch 0.4
 set gm_margin 1.5
 
 # devices: name, generator, w, l, left strip net, gate net, right strip net
@@ -81,7 +81,7 @@ proc gm_paint {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# via1 with its 0.03 um extension along x (h) or y (v)
+# via1 with its met1 extension along x (h) or y (v), met2 always along y
 proc gm_via1 {x y dir} {
     if {$dir eq "h"} {
         set ex 0.16
@@ -91,7 +91,7 @@ proc gm_via1 {x y dir} {
         set ey 0.16
     }
     gm_paint metal1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
-    gm_paint metal2 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
+    gm_paint metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     gm_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
@@ -132,17 +132,16 @@ proc draw_sspd_gm {} {
     select top cell
     erase *
 
-    # device outlines from the generator
-    # Diffusion sits 0.13 um above the generated cell's corner for an nfet (poly end cap) and
-    # 0.18 um in and 0.31 um up for a pfet (its own nwell); pin positions below depend on this.
+    # rows and device places
     foreach {name type w l left gate right} $gm_devices {
         set dev($name) [list $type $w $l $left $gate $right]
     }
+    set nrows [llength $gm_rows]
     set row_width {}
     foreach row $gm_rows {
         set x 0.0
         foreach name $row {
-            lassign $dev($name) type w l
+            set l [lindex $dev($name) 2]
             if {[lsearch $gm_group_breaks $name] >= 0} {
                 set x [expr {$x + 0.4}]
             }
@@ -152,70 +151,39 @@ proc draw_sspd_gm {} {
         lappend row_width [expr {$x - 0.6}]
     }
     set region_width [tcl::mathfunc::max {*}$row_width]
+    for {set k 0} {$k < $nrows} {incr k} {
+        set shift [expr {($region_width - [lindex $row_width $k]) / 2.0}]
+        foreach name [lindex $gm_rows $k] {
+            set xoff($name) [expr {$xoff($name) + $shift}]
+        }
+    }
 
-    # nets reached by every channel
+    # stubs of every channel
     # Channel 2k lies under row k and takes its sources and drains, channel 2k+1 lies over it
-    # and takes its gates.
-    set nrows [llength $gm_rows]
+    # and takes its gates. Stub places here are from the left end of the rows.
     for {set k 0} {$k < $nrows} {incr k} {
-        set first [lindex $gm_rows $k 0]
-        set kind [string index [lindex $dev($first) 0] 0]
+        set kind [string index [lindex $dev([lindex $gm_rows $k 0]) 0] 0]
         set row_kind($k) $kind
-        set channel_nets([expr {2 * $k}]) [expr {$kind eq "n" ? "vss" : "vdd"}]
-        set channel_nets([expr {2 * $k + 1}]) {}
+        set tap_net($k) [expr {$kind eq "n" ? "vss" : "vdd"}]
+        set nets([expr {2 * $k}]) [list $tap_net($k)]
+        set nets([expr {2 * $k + 1}]) {}
         foreach name [lindex $gm_rows $k] {
-            lassign $dev($name) type w l left gate right
-            foreach net [list $left $right] {
-                if {[lsearch $channel_nets([expr {2 * $k}]) $net] < 0} {
-                    lappend channel_nets([expr {2 * $k}]) $net
-                }
-            }
-            if {[lsearch $channel_nets([expr {2 * $k + 1}]) $gate] < 0} {
-                lappend channel_nets([expr {2 * $k + 1}]) $gate
-            }
-        }
-    }
-
-    # channel tracks and row heights
-    set y [expr {$gm_margin + 0.45}]
-    for {set k 0} {$k < $nrows} {incr k} {
-        set channel [expr {2 * $k}]
-        set tap [lindex $channel_nets($channel) 0]
-        set others [lsort [lrange $channel_nets($channel) 1 end]]
-        set i 0
-        foreach net [concat [list $tap] $others] {
-            set track($channel,$net) [expr {$y + $i * $gm_pitch}]
-            incr i
-        }
-        set tap_y($k) $y
-        set row_y($k) [expr {$y + ($i - 1) * $gm_pitch + 0.6}]
-        set height 0.0
-        foreach name [lindex $gm_rows $k] {
-            set height [expr {max($height, [lindex $dev($name) 1])}]
-        }
-        set row_top($k) [expr {$row_y($k) + $height + 0.5}]
-        set channel [expr {2 * $k + 1}]
-        set y [expr {$row_top($k) + 0.45}]
-        set i 0
-        foreach net [lsort $channel_nets($channel)] {
-            set track($channel,$net) [expr {$y + $i * $gm_pitch}]
-            incr i
-        }
-        set y [expr {$y + $i * $gm_pitch + 0.3}]
-    }
-    set top_track [expr {$y - $gm_pitch - 0.3}]
-
-    # trunk sides
-    # A net takes a trunk when it reaches two channels or a pin, on the side nearer its stubs.
-    foreach row $gm_rows {
-        foreach name $row {
             lassign $dev($name) type w l left gate right
             set x0 $xoff($name)
-            lappend stub_x($left) [expr {$x0 + 0.145}]
-            lappend stub_x($right) [expr {$x0 + $l + 0.435}]
-            lappend stub_x($gate) [expr {$x0 + 0.29 + $l / 2.0}]
+            foreach {channel net x} [list [expr {2 * $k}] $left [expr {$x0 + 0.145}] \
+                    [expr {2 * $k}] $right [expr {$x0 + $l + 0.435}] \
+                    [expr {2 * $k + 1}] $gate [expr {$x0 + 0.29 + $l / 2.0}]] {
+                if {[lsearch $nets($channel) $net] < 0} {
+                    lappend nets($channel) $net
+                }
+                lappend stubs($channel,$net) $x
+                lappend all_stubs($net) $x
+            }
         }
     }
+
+    # trunks
+    # A net takes a trunk when it reaches two channels or a pin, on the side nearer its stubs.
     set pin_nets {}
     foreach {net edge} $gm_pins {
         lappend pin_edges($net) $edge
@@ -223,79 +191,139 @@ proc draw_sspd_gm {} {
             lappend pin_nets $net
         }
     }
-    set trunk_nets {}
-    foreach net [lsort [array names stub_x]] {
-        set channels {}
-        foreach key [array names track "*,$net"] {
-            lappend channels $key
-        }
-        if {[llength $channels] > 1 || [lsearch $pin_nets $net] >= 0} {
-            lappend trunk_nets $net
-        }
-    }
     set sides(left) {}
     set sides(right) {}
-    foreach net $trunk_nets {
-        set sum 0.0
-        foreach x $stub_x($net) {
-            set sum [expr {$sum + $x}]
-        }
-        set mean [expr {$sum / [llength $stub_x($net)]}]
-        if {$net eq "vss" || $net eq "vdd"} {
-            set side left
-        } elseif {$mean < $region_width / 2.0} {
-            set side left
-        } else {
-            set side right
-        }
-        lappend sides($side) $net
-    }
-
-    # trunk places, pins outermost
-    foreach side {left right} {
-        set pinned {}
-        set inner {}
-        foreach net $sides($side) {
-            if {[lsearch $pin_nets $net] >= 0} {
-                lappend pinned $net
-            } else {
-                lappend inner $net
+    foreach net [lsort [array names all_stubs]] {
+        set reach 0
+        for {set c 0} {$c < 2 * $nrows} {incr c} {
+            if {[lsearch $nets($c) $net] >= 0} {
+                incr reach
             }
         }
+        if {$reach < 2 && [lsearch $pin_nets $net] < 0} {
+            continue
+        }
+        set sum 0.0
+        foreach x $all_stubs($net) {
+            set sum [expr {$sum + $x}]
+        }
+        set mean [expr {$sum / [llength $all_stubs($net)]}]
+        if {$net eq "vss" || $net eq "vdd" || $mean < $region_width / 2.0} {
+            lappend sides(left) $net
+        } else {
+            lappend sides(right) $net
+        }
+    }
+    foreach side {left right} {
         set offset [expr {$gm_margin + 0.3}]
         set place($side) {}
-        foreach net $pinned {
-            lappend place($side) $net $offset
-            set offset [expr {$offset + 1.0}]
+        foreach net $sides($side) {
+            if {[lsearch $pin_nets $net] >= 0} {
+                lappend place($side) $net $offset
+                set offset [expr {$offset + 0.8}]
+            }
         }
-        set offset [expr {$offset - 0.5}]
-        foreach net $inner {
-            lappend place($side) $net $offset
-            set offset [expr {$offset + $gm_pitch}]
+        set offset [expr {$offset - 0.3}]
+        foreach net $sides($side) {
+            if {[lsearch $pin_nets $net] < 0} {
+                lappend place($side) $net $offset
+                set offset [expr {$offset + $gm_pitch}]
+            }
         }
-        set depth($side) [expr {$offset + 0.5}]
+        set depth($side) [expr {$offset + 0.4}]
     }
     set region_x $depth(left)
     set width [expr {$region_x + $region_width + $depth(right)}]
-    set height [expr {$top_track + 0.16 + $gm_margin + 0.3}]
     foreach side {left right} {
         foreach {net offset} $place($side) {
             set trunk_x($net) [expr {$side eq "left" ? $offset : $width - $offset}]
         }
     }
 
-    # devices
+    # tracks, packed left edge first
+    # Nets whose met1 spans leave 0.2 um between them share a track. The tap net always takes
+    # the lowest track of a source and drain channel, across the whole row.
+    for {set c 0} {$c < 2 * $nrows} {incr c} {
+        set order {}
+        foreach net $nets($c) {
+            set xs {}
+            if {[info exists stubs($c,$net)]} {
+                foreach x $stubs($c,$net) {
+                    lappend xs [expr {$region_x + $x}]
+                }
+            }
+            if {[info exists trunk_x($net)]} {
+                lappend xs $trunk_x($net)
+            }
+            set low [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+            set high [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+            if {$c % 2 == 0 && $net eq [lindex $nets($c) 0]} {
+                set low [expr {min($low, $region_x)}]
+                set high [expr {max($high, $region_x + $region_width)}]
+                set low [expr {$low - 1000.0}]
+            }
+            set span($c,$net) [list $low $high]
+            lappend order [list $net $low]
+        }
+        set ends {}
+        foreach item [lsort -real -index 1 $order] {
+            set net [lindex $item 0]
+            lassign $span($c,$net) low high
+            if {$low < -500.0} {
+                set low [expr {$low + 1000.0}]
+                set span($c,$net) [list $low $high]
+            }
+            set slot -1
+            for {set i 0} {$i < [llength $ends]} {incr i} {
+                if {[lindex $ends $i] + 0.2 <= $low} {
+                    set slot $i
+                    break
+                }
+            }
+            if {$slot < 0} {
+                set slot [llength $ends]
+                lappend ends $high
+            } else {
+                lset ends $slot $high
+            }
+            set slot_of($c,$net) $slot
+        }
+        set tracks($c) [llength $ends]
+    }
+
+    # heights
+    set y [expr {$gm_margin + 0.45}]
     for {set k 0} {$k < $nrows} {incr k} {
-        set row [lindex $gm_rows $k]
-        set shift [expr {$region_x + ($region_width - [lindex $row_width $k]) / 2.0}]
-        foreach name $row {
+        set c [expr {2 * $k}]
+        set base($c) $y
+        set row_y($k) [expr {$y + ($tracks($c) - 1) * $gm_pitch + 0.5}]
+        set tallest 0.0
+        foreach name [lindex $gm_rows $k] {
+            set tallest [expr {max($tallest, [lindex $dev($name) 1])}]
+        }
+        set row_top($k) [expr {$row_y($k) + $tallest + 0.5}]
+        set c [expr {2 * $k + 1}]
+        set base($c) [expr {$row_top($k) + 0.45}]
+        set y [expr {$base($c) + $tracks($c) * $gm_pitch + 0.3}]
+    }
+    set top_track [expr {$y - $gm_pitch - 0.3}]
+    set height [expr {$top_track + 0.16 + $gm_margin + 0.3}]
+    foreach key [array names slot_of] {
+        set c [lindex [split $key ,] 0]
+        set track($key) [expr {$base($c) + $slot_of($key) * $gm_pitch}]
+    }
+
+    # devices and their stubs
+    for {set k 0} {$k < $nrows} {incr k} {
+        foreach name [lindex $gm_rows $k] {
             lassign $dev($name) type w l left gate right
-            set x0 [expr {$shift + $xoff($name)}]
+            set x0 [expr {$region_x + $xoff($name)}]
             if {$row_kind($k) eq "n"} {
                 set corner_x $x0
                 set corner_y [expr {$row_y($k) - 0.13}]
                 set gate_y [expr {$row_y($k) + $w + 0.275}]
             } else {
+                # a pfet cell carries its own nwell around the diffusion
                 set corner_x [expr {$x0 - 0.18}]
                 set corner_y [expr {$row_y($k) - 0.31}]
                 set gate_y [expr {$row_y($k) + $w + 0.32}]
@@ -305,75 +333,63 @@ proc draw_sspd_gm {} {
                 guard 0 topc 1 botc 0
 
             set sd_y [expr {$row_y($k) + 0.16}]
-            set gate_x [expr {$x0 + 0.29 + $l / 2.0}]
             foreach {net x} [list $left [expr {$x0 + 0.145}] $right [expr {$x0 + $l + 0.435}]] {
-                gm_via1 $x $sd_y v
                 set ty $track([expr {2 * $k}],$net)
-                gm_via1 $x $ty v
+                gm_via1 $x $sd_y v
+                gm_via1 $x $ty h
                 gm_vwire $x $sd_y $ty
-                lappend span([expr {2 * $k}],$net) $x
             }
-            gm_via1 $gate_x $gate_y h
+            set x [expr {$x0 + 0.29 + $l / 2.0}]
             set ty $track([expr {2 * $k + 1}],$gate)
-            gm_via1 $gate_x $ty v
-            gm_vwire $gate_x $gate_y $ty
-            lappend span([expr {2 * $k + 1}],$gate) $gate_x
+            gm_via1 $x $gate_y h
+            gm_via1 $x $ty h
+            gm_vwire $x $gate_y $ty
         }
     }
 
-    # tracks, taps and trunks
+    # tracks and taps
     foreach key [array names track] {
-        lassign [split $key ,] channel net
-        set xs {}
-        if {[info exists span($key)]} {
-            set xs $span($key)
-        }
+        lassign [split $key ,] c net
+        lassign $span($key) low high
+        gm_hwire $track($key) [expr {$low + 0.2}] [expr {$high - 0.2}]
         if {[info exists trunk_x($net)]} {
-            lappend xs $trunk_x($net)
-            gm_via1 $trunk_x($net) $track($key) v
+            gm_via1 $trunk_x($net) $track($key) h
             lappend trunk_y($net) $track($key)
         }
-        if {$channel % 2 == 0 && ($net eq "vss" || $net eq "vdd")} {
-            lappend xs $region_x [expr {$region_x + $region_width}]
-        }
-        gm_hwire $track($key) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
     for {set k 0} {$k < $nrows} {incr k} {
+        set y $track([expr {2 * $k}],$tap_net($k))
         set x0 [expr {$region_x + 0.2}]
         set x1 [expr {$region_x + $region_width - 0.2}]
-        gm_tap [expr {$row_kind($k) eq "n" ? "p" : "n"}] $tap_y($k) $x0 $x1
+        gm_tap [expr {$row_kind($k) eq "n" ? "p" : "n"}] $y $x0 $x1
+        set tap_y($k) $y
     }
 
-    # one nwell over both pfet rows and their taps
+    # one nwell over the pfet rows and their taps
     set well_rows {}
     for {set k 0} {$k < $nrows} {incr k} {
         if {$row_kind($k) eq "p"} {
             lappend well_rows $k
         }
     }
-    set first [lindex $well_rows 0]
-    set last [lindex $well_rows end]
-    gm_paint nwell [expr {$region_x - 0.4}] [expr {$tap_y($first) - 0.5}] \
-        [expr {$region_x + $region_width + 0.4}] [expr {$row_top($last) - 0.1}]
+    gm_paint nwell [expr {$region_x - 0.4}] [expr {$tap_y([lindex $well_rows 0]) - 0.5}] \
+        [expr {$region_x + $region_width + 0.4}] [expr {$row_top([lindex $well_rows end]) - 0.1}]
 
     # trunks and pins
     foreach net [array names trunk_x] {
         set x $trunk_x($net)
-        set ys $trunk_y($net)
-        set low [tcl::mathfunc::min {*}$ys]
-        set high [tcl::mathfunc::max {*}$ys]
+        set low [tcl::mathfunc::min {*}$trunk_y($net)]
+        set high [tcl::mathfunc::max {*}$trunk_y($net)]
         if {[info exists pin_edges($net)]} {
             foreach edge $pin_edges($net) {
                 if {$edge eq "bottom"} {
                     set low 0.16
-                    gm_paint metal2 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.6
-                    box [gm_q [expr {$x - 0.3}]]um 0um [gm_q [expr {$x + 0.3}]]um 0.6um
+                    set pin_y 0.0
                 } else {
                     set high [expr {$height - 0.16}]
-                    gm_paint metal2 [expr {$x - 0.3}] [expr {$height - 0.6}] [expr {$x + 0.3}] $height
-                    box [gm_q [expr {$x - 0.3}]]um [gm_q [expr {$height - 0.6}]]um \
-                        [gm_q [expr {$x + 0.3}]]um [gm_q $height]um
+                    set pin_y [expr {$height - 0.6}]
                 }
+                gm_paint metal2 [expr {$x - 0.3}] $pin_y [expr {$x + 0.3}] [expr {$pin_y + 0.6}]
                 label $net FreeSans 0.2um 0 0 0 c metal2
                 port make
             }
@@ -385,6 +401,5 @@ proc draw_sspd_gm {} {
     gm_hwire $tap_y(0) 0.2 [expr {$width - 0.2}]
 
     select top cell
-    puts "sspd_gm bbox [box values]"
     save sspd_gm
 }
