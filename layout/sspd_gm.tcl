@@ -382,14 +382,15 @@ proc draw_sspd_gm {} {
         set high [tcl::mathfunc::max {*}$trunk_y($net)]
         if {[info exists pin_edges($net)]} {
             foreach edge $pin_edges($net) {
+                # the pin runs through the whole edge margin, so no other met2 lies there
                 if {$edge eq "bottom"} {
                     set low 0.16
                     set pin_y 0.0
                 } else {
                     set high [expr {$height - 0.16}]
-                    set pin_y [expr {$height - 0.6}]
+                    set pin_y [expr {$height - $gm_margin - 0.3}]
                 }
-                gm_paint metal2 [expr {$x - 0.3}] $pin_y [expr {$x + 0.3}] [expr {$pin_y + 0.6}]
+                gm_paint metal2 [expr {$x - 0.3}] $pin_y [expr {$x + 0.3}] [expr {$pin_y + $gm_margin + 0.3}]
                 label $net FreeSans 0.2um 0 0 0 c metal2
                 port make
             }
