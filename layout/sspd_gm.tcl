@@ -66,10 +66,10 @@ set gm_rows {
 }
 set gm_group_breaks {pol_cross_np sink_diode mirror_a_out steer_source_on}
 
-# pins: net and edge
+# pins in port order: net and edge
 set gm_pins {
-    vss bottom vdd bottom hold_p bottom hold_n bottom trk_p bottom trk_n bottom
-    vss top vdd top tail_bias top vctrl top replica top pol top pump_en top gear top
+    hold_p bottom hold_n bottom trk_p bottom trk_n bottom pol top pump_en top gear top
+    tail_bias top vctrl top replica top vdd bottom vdd top vss bottom vss top
 }
 
 proc gm_q {v} {
@@ -127,10 +127,11 @@ proc gm_tap {kind y x0 x1} {
 proc draw_sspd_gm {} {
     global gm_devices gm_rows gm_group_breaks gm_pins gm_pitch gm_margin
 
-    load sspd_gm -force
-    snap internal
+    # start from an empty cell, even where an older sspd_gm.mag is in the folder
+    load sspd_gm
     select top cell
-    erase *
+    select area
+    delete
 
     # rows and device places
     foreach {name type w l left gate right} $gm_devices {
@@ -329,6 +330,7 @@ proc draw_sspd_gm {} {
                 set gate_y [expr {$row_y($k) + $w + 0.32}]
             }
             box [gm_q $corner_x]um [gm_q $corner_y]um [gm_q $corner_x]um [gm_q $corner_y]um
+            # one finger and no guard ring, since the channel taps hold the bodies
             magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 m 1 \
                 guard 0 topc 1 botc 0
 
@@ -375,27 +377,29 @@ proc draw_sspd_gm {} {
     gm_paint nwell [expr {$region_x - 0.4}] [expr {$tap_y([lindex $well_rows 0]) - 0.5}] \
         [expr {$region_x + $region_width + 0.4}] [expr {$row_top([lindex $well_rows end]) - 0.1}]
 
-    # trunks and pins
+    # trunks
     foreach net [array names trunk_x] {
-        set x $trunk_x($net)
         set low [tcl::mathfunc::min {*}$trunk_y($net)]
         set high [tcl::mathfunc::max {*}$trunk_y($net)]
         if {[info exists pin_edges($net)]} {
-            foreach edge $pin_edges($net) {
-                # the pin runs through the whole edge margin, so no other met2 lies there
-                if {$edge eq "bottom"} {
-                    set low 0.16
-                    set pin_y 0.0
-                } else {
-                    set high [expr {$height - 0.16}]
-                    set pin_y [expr {$height - $gm_margin - 0.3}]
-                }
-                gm_paint metal2 [expr {$x - 0.3}] $pin_y [expr {$x + 0.3}] [expr {$pin_y + $gm_margin + 0.3}]
-                label $net FreeSans 0.2um 0 0 0 c metal2
-                port make
+            if {[lsearch $pin_edges($net) bottom] >= 0} {
+                set low 0.16
+            }
+            if {[lsearch $pin_edges($net) top] >= 0} {
+                set high [expr {$height - 0.16}]
             }
         }
-        gm_vwire $x $low $high
+        gm_vwire $trunk_x($net) $low $high
+    }
+
+    # pins
+    # A pin runs through the whole edge margin, so that no other met2 lies there.
+    foreach {net edge} $gm_pins {
+        set x $trunk_x($net)
+        set pin_y [expr {$edge eq "bottom" ? 0.0 : $height - $gm_margin - 0.3}]
+        gm_paint metal2 [expr {$x - 0.3}] $pin_y [expr {$x + 0.3}] [expr {$pin_y + $gm_margin + 0.3}]
+        label $net FreeSans 0.2um 0 0 0 c metal2
+        port make
     }
 
     # the cell's outline, on met1 under the lowest tap
