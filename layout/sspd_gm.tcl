@@ -66,6 +66,11 @@ set gm_rows {
 }
 set gm_group_breaks {pol_cross_np sink_diode mirror_a_out steer_source_on}
 
+# The filter node keeps clear of the pump and track clocks. vctrl gets the track next to the
+# tap with a free track over it, and the outermost trunk with replica beside it.
+set gm_quiet {vctrl}
+set gm_trunk_order {vss vdd vctrl replica tail_bias}
+
 # pins in port order: net and edge
 set gm_pins {
     hold_p bottom hold_n bottom trk_p bottom trk_n bottom pol top pump_en top gear top
@@ -125,7 +130,7 @@ proc gm_tap {kind y x0 x1} {
 }
 
 proc draw_sspd_gm {} {
-    global gm_devices gm_rows gm_group_breaks gm_pins gm_pitch gm_margin
+    global gm_devices gm_rows gm_group_breaks gm_pins gm_pitch gm_margin gm_quiet gm_trunk_order
 
     # start from an empty cell, even where an older sspd_gm.mag is in the folder
     load sspd_gm
@@ -218,11 +223,16 @@ proc draw_sspd_gm {} {
     foreach side {left right} {
         set offset [expr {$gm_margin + 0.3}]
         set place($side) {}
+        set pinned {}
         foreach net $sides($side) {
             if {[lsearch $pin_nets $net] >= 0} {
-                lappend place($side) $net $offset
-                set offset [expr {$offset + 0.8}]
+                set rank [lsearch $gm_trunk_order $net]
+                lappend pinned [list $net [expr {$rank < 0 ? 100 : $rank}]]
             }
+        }
+        foreach item [lsort -integer -index 1 $pinned] {
+            lappend place($side) [lindex $item 0] $offset
+            set offset [expr {$offset + 0.8}]
         }
         set offset [expr {$offset - 0.3}]
         foreach net $sides($side) {
@@ -242,10 +252,12 @@ proc draw_sspd_gm {} {
     }
 
     # tracks, packed left edge first
-    # Nets whose met1 spans leave 0.2 um between them share a track. The tap net always takes
-    # the lowest track of a source and drain channel, across the whole row.
+    # Nets whose met1 spans leave 0.2 um between them share a track. The tap net takes the
+    # lowest track of a source and drain channel, across the whole row.
     for {set c 0} {$c < 2 * $nrows} {incr c} {
         set order {}
+        set quiet {}
+        set ends {}
         foreach net $nets($c) {
             set xs {}
             if {[info exists stubs($c,$net)]} {
@@ -261,19 +273,23 @@ proc draw_sspd_gm {} {
             if {$c % 2 == 0 && $net eq [lindex $nets($c) 0]} {
                 set low [expr {min($low, $region_x)}]
                 set high [expr {max($high, $region_x + $region_width)}]
-                set low [expr {$low - 1000.0}]
+                set slot_of($c,$net) 0
+                lappend ends $high
+            } elseif {[lsearch $gm_quiet $net] >= 0} {
+                lappend quiet $net
+            } else {
+                lappend order [list $net $low]
             }
             set span($c,$net) [list $low $high]
-            lappend order [list $net $low]
         }
-        set ends {}
+        foreach net $quiet {
+            set slot_of($c,$net) [llength $ends]
+            set high [lindex $span($c,$net) 1]
+            lappend ends $high $high
+        }
         foreach item [lsort -real -index 1 $order] {
             set net [lindex $item 0]
             lassign $span($c,$net) low high
-            if {$low < -500.0} {
-                set low [expr {$low + 1000.0}]
-                set span($c,$net) [list $low $high]
-            }
             set slot -1
             for {set i 0} {$i < [llength $ends]} {incr i} {
                 if {[lindex $ends $i] + 0.2 <= $low} {
