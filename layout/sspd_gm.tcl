@@ -8,9 +8,6 @@ set gm_margin 1.5
 
 # devices: name, generator, w, l, left strip net, gate net, right strip net
 set gm_devices {
-    inv_pol_n        nfet_01v8      0.42 0.15 pol_n      pol        vss
-    inv_pump_n       nfet_01v8      0.84 0.15 pump_n     pump_en    vss
-    pump_pass_n      nfet_01v8      0.84 0.15 pump_en    vdd        pump_t
     pol_cross_np     nfet_01v8_lvt  2    0.15 in_n       pol_n      sample_p
     pol_straight_np  nfet_01v8_lvt  2    0.15 in_p       pol        sample_p
     isolate_np       nfet_01v8_lvt  2    0.15 hold_p     trk_n      sample_p
@@ -38,6 +35,9 @@ set gm_devices {
     steer_sink_on    nfet_01v8      1    0.15 vctrl      pump_t     sink_out
     steer_sink_dummy nfet_01v8      0.5  0.15 vctrl      pump_n     vctrl
     steer_sink_off   nfet_01v8      1    0.15 sink_out   pump_n     replica
+    inv_pol_n        nfet_01v8      0.42 0.15 pol_n      pol        vss
+    inv_pump_n       nfet_01v8      0.84 0.15 pump_n     pump_en    vss
+    pump_pass_n      nfet_01v8      0.84 0.15 pump_en    vdd        pump_t
     pol_cross_pp     pfet_01v8_lvt  2    0.35 in_n       pol        sample_p
     pol_straight_pp  pfet_01v8_lvt  2    0.35 in_p       pol_n      sample_p
     isolate_pp       pfet_01v8_lvt  2    0.35 hold_p     trk_p      sample_p
@@ -58,18 +58,22 @@ set gm_devices {
 
 # rows from the bottom, with a wider gap before each device in the second list
 set gm_rows {
-    {inv_pol_n inv_pump_n pump_pass_n pol_cross_np pol_straight_np isolate_np isolate_nn pol_straight_nn pol_cross_nn}
+    {pol_cross_np pol_straight_np isolate_np isolate_nn pol_straight_nn pol_cross_nn}
     {gm0_foot gm0_tail gm1_tail gm1_foot gm2_foot gm2_tail gm3_tail gm3_foot}
-    {gm0_in_p gm0_in_n gm1_in_n gm1_in_p gm2_in_p gm2_in_n gm3_in_n gm3_in_p sink_diode sink_out steer_sink_on steer_sink_dummy steer_sink_off}
+    {gm0_in_p gm0_in_n gm1_in_n gm1_in_p gm2_in_p gm2_in_n gm3_in_n gm3_in_p sink_diode sink_out steer_sink_on steer_sink_dummy steer_sink_off inv_pol_n inv_pump_n pump_pass_n}
     {pol_cross_pp pol_straight_pp isolate_pp isolate_pn pol_straight_pn pol_cross_pn}
     {inv_pol_p inv_pump_p pump_pass_p mirror_a_out mirror_a_diode mirror_b_diode mirror_b_copy steer_source_on steer_source_dummy steer_source_off}
 }
-set gm_group_breaks {pol_cross_np sink_diode mirror_a_out steer_source_on}
+set gm_group_breaks {sink_diode inv_pol_n mirror_a_out steer_source_on}
 
-# The filter node keeps clear of the pump and track clocks. vctrl gets the track next to the
-# tap with a free track over it, and the outermost trunk with replica beside it.
-set gm_quiet {vctrl}
-set gm_trunk_order {vss vdd vctrl replica tail_bias}
+# The filter node and the held voltages keep clear of the pump and track clocks. Each of
+# them gets a track with a free one over it, the lowest next to the tap, and a spare place
+# either side of its trunk. The p and n halves take the outermost trunks, left and right at
+# the same places, and share a track where their spans allow. vctrl follows, with replica
+# beside it.
+set gm_quiet {hold_p hold_n sample_p sample_n in_p in_n vctrl}
+set gm_pairs {hold_p hold_n sample_p sample_n in_p in_n}
+set gm_trunk_order {hold_p hold_n sample_p sample_n in_p in_n vss vdd vctrl replica tail_bias}
 
 # pins in port order: net and edge
 set gm_pins {
@@ -130,7 +134,7 @@ proc gm_tap {kind y x0 x1} {
 }
 
 proc draw_sspd_gm {} {
-    global gm_devices gm_rows gm_group_breaks gm_pins gm_pitch gm_margin gm_quiet gm_trunk_order
+    global gm_devices gm_rows gm_group_breaks gm_pins gm_pitch gm_margin gm_quiet gm_pairs gm_trunk_order
 
     # start from an empty cell, even where an older sspd_gm.mag is in the folder
     load sspd_gm
@@ -214,32 +218,38 @@ proc draw_sspd_gm {} {
             set sum [expr {$sum + $x}]
         }
         set mean [expr {$sum / [llength $all_stubs($net)]}]
-        if {$net eq "vss" || $net eq "vdd" || $mean < $region_width / 2.0} {
+        set pair [lsearch $gm_pairs $net]
+        if {$pair >= 0} {
+            lappend sides([expr {$pair % 2 == 0 ? "left" : "right"}]) $net
+        } elseif {$net eq "vss" || $net eq "vdd" || $mean < $region_width / 2.0} {
             lappend sides(left) $net
         } else {
             lappend sides(right) $net
         }
     }
     foreach side {left right} {
+        set ranked {}
+        set inner {}
+        foreach net $sides($side) {
+            set rank [lsearch $gm_trunk_order $net]
+            if {$rank >= 0 || [lsearch $pin_nets $net] >= 0} {
+                lappend ranked [list $net [expr {$rank < 0 ? 100 : $rank}]]
+            } else {
+                lappend inner $net
+            }
+        }
         set offset [expr {$gm_margin + 0.3}]
         set place($side) {}
-        set pinned {}
-        foreach net $sides($side) {
-            if {[lsearch $pin_nets $net] >= 0} {
-                set rank [lsearch $gm_trunk_order $net]
-                lappend pinned [list $net [expr {$rank < 0 ? 100 : $rank}]]
-            }
-        }
-        foreach item [lsort -integer -index 1 $pinned] {
-            lappend place($side) [lindex $item 0] $offset
-            set offset [expr {$offset + 0.8}]
+        foreach item [lsort -integer -index 1 $ranked] {
+            set net [lindex $item 0]
+            lappend place($side) $net $offset
+            set spare [expr {[lsearch $gm_quiet $net] >= 0 ? 0.4 : 0.0}]
+            set offset [expr {$offset + 0.8 + $spare}]
         }
         set offset [expr {$offset - 0.3}]
-        foreach net $sides($side) {
-            if {[lsearch $pin_nets $net] < 0} {
-                lappend place($side) $net $offset
-                set offset [expr {$offset + $gm_pitch}]
-            }
+        foreach net $inner {
+            lappend place($side) $net $offset
+            set offset [expr {$offset + $gm_pitch}]
         }
         set depth($side) [expr {$offset + 0.4}]
     }
@@ -283,8 +293,23 @@ proc draw_sspd_gm {} {
             set span($c,$net) [list $low $high]
         }
         foreach net $quiet {
-            set slot_of($c,$net) [llength $ends]
-            set high [lindex $span($c,$net) 1]
+            if {[info exists slot_of($c,$net)]} {
+                continue
+            }
+            set slot [llength $ends]
+            set slot_of($c,$net) $slot
+            lassign $span($c,$net) low high
+            set pair [lsearch $gm_pairs $net]
+            if {$pair >= 0} {
+                set partner [lindex $gm_pairs [expr {$pair ^ 1}]]
+                if {[lsearch $quiet $partner] >= 0} {
+                    lassign $span($c,$partner) partner_low partner_high
+                    if {$high + 0.2 <= $partner_low || $partner_high + 0.2 <= $low} {
+                        set slot_of($c,$partner) $slot
+                        set high [expr {max($high, $partner_high)}]
+                    }
+                }
+            }
             lappend ends $high $high
         }
         foreach item [lsort -real -index 1 $order] {
