@@ -1,12 +1,13 @@
-# Gm part of sspd: Gm input isolation and polarity, Gm cells 0 to 3, output mirrors and pump steering.
-# Devices sit in five rows with their gates up. Every terminal drops a met2 stub to a met1 track in
-# the channel above (gates) or below (sources and drains) its row, and nets that reach more than
-# one channel or a pin are joined by a vertical met2 trunk at the left or right of the rows.
+# This draws the Gm part of sspd, with the Gm input isolation and polarity switches, Gm cells 0 to 3,
+# the output mirrors and the pump steering. Devices sit in five rows with their gates up. Every
+# terminal drops a met2 stub to a met1 track in the channel over its row (gates) or under it
+# (sources and drains), and a net that reaches more than one channel or a pin is joined by a
+# vertical met2 trunk at the left or right of the rows.
 
 set gm_pitch 0.4
 set gm_margin 1.5
 
-# devices: name, generator, w, l, left strip net, gate net, right strip net
+# device, generator, w, l and the nets of its left strip, gate and right strip
 set gm_devices {
     pol_cross_np     nfet_01v8_lvt  2    0.15 in_n       pol_n      sample_p
     pol_straight_np  nfet_01v8_lvt  2    0.15 in_p       pol        sample_p
@@ -56,14 +57,18 @@ set gm_devices {
     steer_source_off pfet_01v8      1    0.15 replica    pump_t     source_out
 }
 
-# rows from the bottom, with a wider gap before each device in the second list
+# rows from the bottom
 set gm_rows {
     {pol_cross_np pol_straight_np isolate_np isolate_nn pol_straight_nn pol_cross_nn}
     {gm0_foot gm0_tail gm1_tail gm1_foot gm2_foot gm2_tail gm3_tail gm3_foot}
-    {gm0_in_p gm0_in_n gm1_in_n gm1_in_p gm2_in_p gm2_in_n gm3_in_n gm3_in_p sink_diode sink_out steer_sink_on steer_sink_dummy steer_sink_off inv_pol_n inv_pump_n pump_pass_n}
+    {gm0_in_p gm0_in_n gm1_in_n gm1_in_p gm2_in_p gm2_in_n gm3_in_n gm3_in_p
+        sink_diode sink_out steer_sink_on steer_sink_dummy steer_sink_off inv_pol_n inv_pump_n pump_pass_n}
     {pol_cross_pp pol_straight_pp isolate_pp isolate_pn pol_straight_pn pol_cross_pn}
-    {inv_pol_p inv_pump_p pump_pass_p mirror_a_out mirror_a_diode mirror_b_diode mirror_b_copy steer_source_on steer_source_dummy steer_source_off}
+    {inv_pol_p inv_pump_p pump_pass_p mirror_a_out mirror_a_diode mirror_b_diode mirror_b_copy
+        steer_source_on steer_source_dummy steer_source_off}
 }
+
+# a wider gap before each of these
 set gm_group_breaks {sink_diode inv_pol_n mirror_a_out steer_source_on}
 
 # The filter node and the held voltages keep clear of the pump and track clocks. Each of
@@ -75,7 +80,7 @@ set gm_quiet {hold_p hold_n sample_p sample_n in_p in_n vctrl}
 set gm_pairs {hold_p hold_n sample_p sample_n in_p in_n}
 set gm_trunk_order {hold_p hold_n sample_p sample_n in_p in_n vss vdd vctrl replica tail_bias}
 
-# pins in port order: net and edge
+# pins in port order, each net with its edge
 set gm_pins {
     hold_p bottom hold_n bottom trk_p bottom trk_n bottom pol top pump_en top gear top
     tail_bias top vctrl top replica top vdd bottom vdd top vss bottom vss top
@@ -360,12 +365,13 @@ proc draw_sspd_gm {} {
         foreach name [lindex $gm_rows $k] {
             lassign $dev($name) type w l left gate right
             set x0 [expr {$region_x + $xoff($name)}]
+            # The generator puts the cell's corner at the box, 0.13 um under the diffusion for
+            # an nfet (poly end cap) and 0.18 um out and 0.31 um under it for a pfet (own nwell).
             if {$row_kind($k) eq "n"} {
                 set corner_x $x0
                 set corner_y [expr {$row_y($k) - 0.13}]
                 set gate_y [expr {$row_y($k) + $w + 0.275}]
             } else {
-                # a pfet cell carries its own nwell around the diffusion
                 set corner_x [expr {$x0 - 0.18}]
                 set corner_y [expr {$row_y($k) - 0.31}]
                 set gate_y [expr {$row_y($k) + $w + 0.32}]
