@@ -1,5 +1,5 @@
 # This draws the Gm part of sspd, with the Gm input isolation and polarity switches, Gm cells 0 to 3,
-# the output mirrors and the pump steering. Devices sit in five rows with their gates up. Every
+# the output mirrors and the pump steering. Devices sit in six rows with their gates up. Every
 # terminal drops a met2 stub to a met1 track in the channel over its row (gates) or under it
 # (sources and drains), and a net that reaches more than one channel or a pin is joined by a
 # vertical met2 trunk at the left or right of the rows.
@@ -58,18 +58,20 @@ set gm_devices {
 }
 
 # rows from the bottom
+# The pump and its steering sit in the two top rows, so that their clock trunks stay above
+# the held voltages and the Gm inputs.
 set gm_rows {
     {pol_cross_np pol_straight_np isolate_np isolate_nn pol_straight_nn pol_cross_nn}
     {gm0_foot gm0_tail gm1_tail gm1_foot gm2_foot gm2_tail gm3_tail gm3_foot}
-    {gm0_in_p gm0_in_n gm1_in_n gm1_in_p gm2_in_p gm2_in_n gm3_in_n gm3_in_p
-        sink_diode sink_out steer_sink_on steer_sink_dummy steer_sink_off inv_pol_n inv_pump_n pump_pass_n}
+    {gm0_in_p gm0_in_n gm1_in_n gm1_in_p gm2_in_p gm2_in_n gm3_in_n gm3_in_p}
     {pol_cross_pp pol_straight_pp isolate_pp isolate_pn pol_straight_pn pol_cross_pn}
     {inv_pol_p inv_pump_p pump_pass_p mirror_a_out mirror_a_diode mirror_b_diode mirror_b_copy
         steer_source_on steer_source_dummy steer_source_off}
+    {inv_pol_n inv_pump_n pump_pass_n sink_diode sink_out steer_sink_on steer_sink_dummy steer_sink_off}
 }
 
 # a wider gap before each of these
-set gm_group_breaks {sink_diode inv_pol_n mirror_a_out steer_source_on}
+set gm_group_breaks {sink_diode steer_sink_on mirror_a_out steer_source_on}
 
 # The filter node and the held voltages keep clear of the pump and track clocks. Each of
 # them gets a track with a free one over it, the lowest next to the tap, and a spare place
@@ -396,11 +398,18 @@ proc draw_sspd_gm {} {
         }
     }
 
-    # tracks and taps
-    foreach key [array names track] {
+    # tracks and taps, with a name on one track of each inner net
+    foreach key [lsort [array names track]] {
         lassign [split $key ,] c net
         lassign $span($key) low high
         gm_hwire $track($key) [expr {$low + 0.2}] [expr {$high - 0.2}]
+        if {[lsearch $pin_nets $net] < 0 && ![info exists named($net)]} {
+            set named($net) 1
+            set x [expr {$low + 0.2}]
+            set y $track($key)
+            box [gm_q [expr {$x - 0.1}]]um [gm_q [expr {$y - 0.1}]]um [gm_q [expr {$x + 0.1}]]um [gm_q [expr {$y + 0.1}]]um
+            label $net FreeSans 0.1um 0 0 0 c metal1
+        }
         if {[info exists trunk_x($net)]} {
             gm_via1 $trunk_x($net) $track($key) h
             lappend trunk_y($net) $track($key)
