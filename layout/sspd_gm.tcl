@@ -405,9 +405,9 @@ proc draw_sspd_gm {} {
         gm_hwire $track($key) [expr {$low + 0.2}] [expr {$high - 0.2}]
         if {[lsearch $pin_nets $net] < 0 && ![info exists named($net)]} {
             set named($net) 1
-            set x [expr {$low + 0.2}]
+            # the name goes on the bare met1 at the track's end, clear of the via
             set y $track($key)
-            box [gm_q [expr {$x - 0.1}]]um [gm_q [expr {$y - 0.1}]]um [gm_q [expr {$x + 0.1}]]um [gm_q [expr {$y + 0.1}]]um
+            box [gm_q [expr {$low + 0.01}]]um [gm_q [expr {$y - 0.05}]]um [gm_q [expr {$low + 0.05}]]um [gm_q [expr {$y + 0.05}]]um
             label $net FreeSans 0.1um 0 0 0 c metal1
         }
         if {[info exists trunk_x($net)]} {
@@ -461,6 +461,7 @@ proc draw_sspd_gm {} {
     # the cell's outline, on met1 under the lowest tap
     gm_hwire $tap_y(0) 0.2 [expr {$width - 0.2}]
 
+    # the generated device cells are saved beside the part, so that it loads in a later session
     select top cell
-    save sspd_gm
+    writeall force sspd_gm {*}[cellname list children sspd_gm]
 }
