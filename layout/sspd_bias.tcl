@@ -180,7 +180,7 @@ proc draw_sspd_bias {} {
             continue
         }
         lassign $device name type w l nets
-        set x [expr {$x + [bias_device $name $type $w $l $x $nets] + 0.6}]
+        set x [expr {$x + [bias_device $name $type $w $l $x $nets] + 0.4}]
     }
     set row_end $x
 
@@ -215,9 +215,6 @@ proc draw_sspd_bias {} {
         lassign $device name type w l nets
         set x [expr {$x + [bias_device $name $type $w $l $x $nets] + 0.4}]
     }
-    if {$x > $row_end} {
-        set row_end $x
-    }
     set pfet_end $x
 
     # core resistor
@@ -240,16 +237,16 @@ proc draw_sspd_bias {} {
     lappend bias_taps [list core_s A $head(0) [expr {$res_y + 0.6}]]
     bias_stub $head(5) $vss_rail [expr {$res_y + 1.0}]
 
-    # replica capacitor above the resistor
-    set cap_x $res_x
-    set cap_y [expr {$res_top + 1.5}]
+    # replica capacitor right of the pfets, under the vdd rail
+    set cap_x [expr {$pfet_end + 1.5}]
+    set cap_y [expr {$top - 2.0 - 12.5}]
     box [bias_snap $cap_x]um [bias_snap $cap_y]um [bias_snap $cap_x]um [bias_snap $cap_y]um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xreplica_cap w 12.1 l 12.1
     set cap_middle [expr {$cap_y + 6.25}]
-    set width [expr {$cap_x + 13.96 + 2.0}]
+    set width [expr {max($cap_x + 13.96, $res_x + 6.54) + 2.0}]
 
     # bottom plate down to the vss rail on met3
-    set plate_x [expr {$cap_x + 12.5}]
+    set plate_x [expr {$cap_x + 1.0}]
     bias_rect metal3 [expr {$plate_x - 0.5}] [expr {$vss_rail - 0.17}] [expr {$plate_x + 0.5}] [expr {$cap_y + 1.0}]
     bias_via2 $plate_x $vss_rail
     bias_via1 $plate_x $vss_rail
