@@ -109,7 +109,11 @@ proc bias_pin {net x edge top} {
 proc draw_sspd_bias {} {
     global bias_row bias_taps
 
+    # a saved copy from an earlier run is cleared, since the instance names are reused
     load sspd_bias
+    select top cell
+    select area
+    delete
     set old_snap [snap]
     snap internal
     set bias_taps {}
