@@ -18,8 +18,6 @@ xdummy_p hold_p trk_n hold_p vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=
 xdummy_n hold_n trk_n hold_n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half of xtrack_n
 xhold_cap_p hold_p vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, bottom plate on vss
 xhold_cap_n hold_n vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, bottom plate on vss
-cwire_hold_p hold_p vss 4f $ estimated wire load
-cwire_hold_n hold_n vss 4f $ estimated wire load
 
 * gate bootstrap, p side
 xboot_in_p vbuf_p boot_gate_p boot_bottom_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the capacitor bottom plate on vbuf
@@ -31,8 +29,6 @@ xboot_control_up_p boot_control_p trk_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.
 xboot_reset_p boot_bottom_p trk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles within the hold
 xboot_cascode_p boot_gate_p vdd boot_off_p vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ keeps xboot_off_p within vdd
 xboot_off_p boot_off_p trk_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sample taken about 60 ps after trk_n crosses mid-rail
-cwire_boot_top_p boot_top_p vss 2f $ estimated wire load
-cwire_boot_gate_p boot_gate_p vss 2f $ estimated wire load
 
 * gate bootstrap, n side
 xboot_in_n vbuf_n boot_gate_n boot_bottom_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the p side
@@ -44,8 +40,6 @@ xboot_control_up_n boot_control_n trk_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.
 xboot_reset_n boot_bottom_n trk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the p side
 xboot_cascode_n boot_gate_n vdd boot_off_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the p side
 xboot_off_n boot_off_n trk_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the p side
-cwire_boot_top_n boot_top_n vss 2f $ estimated wire load
-cwire_boot_gate_n boot_gate_n vss 2f $ estimated wire load
 
 * antiphase dummy track and hold
 * A copy of the track and hold above with trk_p and trk_n swapped. It tracks while the main one
@@ -57,8 +51,6 @@ xanti_dummy_p anti_hold_p trk_p anti_hold_p vss sky130_fd_pr__nfet_01v8 w=12 l=0
 xanti_dummy_n anti_hold_n trk_p anti_hold_n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xdummy_n
 xanti_cap_p anti_hold_p vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ as xhold_cap_p
 xanti_cap_n anti_hold_n vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ as xhold_cap_n
-cwire_anti_hold_p anti_hold_p vss 4f $ estimated wire load
-cwire_anti_hold_n anti_hold_n vss 4f $ estimated wire load
 
 * dummy bootstrap, p side
 * Its hold is only the 2.5 ns main track window, so the charging pfet is twice the main one.
@@ -73,8 +65,6 @@ xanti_control_up_p anti_control_p trk_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.
 xanti_reset_p anti_bottom_p trk_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xboot_reset_p
 xanti_cascode_p anti_gate_p vdd anti_off_p vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xboot_cascode_p
 xanti_off_p anti_off_p trk_p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xboot_off_p
-cwire_anti_top_p anti_top_p vss 2f $ estimated wire load
-cwire_anti_gate_p anti_gate_p vss 2f $ estimated wire load
 
 * dummy bootstrap, n side
 xanti_in_n vbuf_n anti_gate_n anti_bottom_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the p side
@@ -86,8 +76,6 @@ xanti_control_up_n anti_control_n trk_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.
 xanti_reset_n anti_bottom_n trk_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the p side
 xanti_cascode_n anti_gate_n vdd anti_off_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the p side
 xanti_off_n anti_off_n trk_p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the p side
-cwire_anti_top_n anti_top_n vss 2f $ estimated wire load
-cwire_anti_gate_n anti_gate_n vss 2f $ estimated wire load
 
 * Gm input isolation
 * The Gm inputs see the held voltage only while holding. The Gm then takes one small
@@ -212,6 +200,5 @@ xsweep_3 vc1 sweep_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.1
 * preset
 xpreset_vc1 vc1 preset vpreset vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ C1 from 1.45 V to within 10 mV in 16 cycles
 xpreset_vctrl vctrl preset vpreset vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ C2 only
-cwire_vctrl vctrl vss 3f $ estimated wire load
 
 .ends sspd
