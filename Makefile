@@ -17,7 +17,8 @@ ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice),)
 $(error the sky130A kit is missing under PDK_ROOT=$(PDK_ROOT))
 endif
 
-.PHONY: all venv rtl afc-table loop model crossings sim check test pending clean corner-check
+.PHONY: all venv rtl afc-table loop model crossings sim check test pending clean corner-check \
+	layout layout-draw layout-tools
 
 all: venv rtl
 
@@ -76,6 +77,136 @@ logic: venv
 sim: corner-check venv rtl
 	signoff sim signoff/leanlock.toml $(BENCH) --corner $(CORNER)
 
+# drawn detector
+# Magic draws sspd from layout/sspd.tcl. Both DRC decks, the extraction and netgen then run
+# on the GDS that Magic wrote, since that is the file the configuration names. netgen reads
+# the schematic's trailing $ comments as parameters, so it gets a copy without them.
+LAYOUT_DIR := build/layout
+LAYOUT_SCRIPT := $(CURDIR)/layout/sspd.tcl
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_DECK := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+KLAYOUT_COLOURS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC_BATCH := magic -dnull -noconsole -rcfile $(MAGIC_RC)
+LAYOUT_THREADS ?= 2
+LAYOUT_SHOWN ?= 8
+
+layout-tools:
+	@for tool in magic netgen klayout; do \
+	  command -v $$tool >/dev/null || { echo "layout: $$tool is not on PATH" >&2; exit 1; }; \
+	done; \
+	for file in $(MAGIC_RC) $(KLAYOUT_DECK) $(NETGEN_SETUP) $(KLAYOUT_COLOURS); do \
+	  [ -f $$file ] || { echo "layout: the kit has no $$file" >&2; exit 1; }; \
+	done; \
+	$(LAYOUT_PYTHON) -c 'import klayout.lay' 2>/dev/null || { echo "layout: $(LAYOUT_PYTHON) has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
+
+layout-draw: layout-tools
+	@rm -rf $(LAYOUT_DIR); mkdir -p $(LAYOUT_DIR)/check
+	@echo "== layout: drawing sspd in Magic"
+	@printf '%s\n' 'if {[catch {source $(LAYOUT_SCRIPT)} message]} {puts stderr "layout/sspd.tcl: $$message"; exit 1}' \
+	  'gds write sspd.gds' 'quit -noprompt' > $(LAYOUT_DIR)/draw.tcl
+	@cd $(LAYOUT_DIR) && $(MAGIC_BATCH) draw.tcl </dev/null >draw.log 2>&1 \
+	  || { grep -iE 'error|layout/sspd.tcl' draw.log | head -$(LAYOUT_SHOWN) >&2; echo "layout: Magic failed to draw sspd (log: $(LAYOUT_DIR)/draw.log)" >&2; exit 1; }
+	@for file in sspd.mag sspd.gds; do \
+	  [ -s $(LAYOUT_DIR)/$$file ] || { echo "layout: Magic wrote no $(LAYOUT_DIR)/$$file (log: $(LAYOUT_DIR)/draw.log)" >&2; exit 1; }; \
+	done
+
+# Magic's full DRC, the area and both extractions, in one session on the GDS
+define LAYOUT_MAGIC_CHECK
+gds read ../sspd.gds
+load sspd
+select top cell
+set bounds [box values]
+set figures [open area.txt w]
+set width [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.005}]
+set height [expr {([lindex $bounds 3] - [lindex $bounds 1]) * 0.005}]
+puts $figures [format "%.3f %.3f %.1f" $width $height [expr {$width * $height}]]
+close $figures
+
+# The flat copy is checked so that every error is listed in top-cell coordinates.
+flatten sspd_drc
+load sspd_drc
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set report [open drc_magic.txt w]
+foreach {rule boxes} [drc listall why] {
+    foreach place $boxes {
+        puts $report [format "%s\t(%.3f, %.3f) to (%.3f, %.3f) um" $rule {*}[lmap value $place {expr {$value * 0.005}}]]
+    }
+}
+close $report
+
+load sspd
+extract do capacitance
+extract do coupling
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice -o sspd_lvs.spice
+ext2spice format ngspice
+ext2spice cthresh 0
+ext2spice -o ../sspd.spice
+endef
+
+# counts and the first items of the KLayout report, by rule
+define LAYOUT_KLAYOUT_REPORT
+import sys
+import xml.etree.ElementTree as tree
+
+items = tree.parse(sys.argv[1]).getroot().findall("./items/item")
+shown = int(sys.argv[2])
+print(len(items))
+for item in items[:shown]:
+    rule = item.findtext("category", "").strip("'")
+    place = item.findtext("values/value", "")
+    print(f"{rule}\t{place[:120]}")
+endef
+
+layout: layout-draw
+	$(file >$(LAYOUT_DIR)/check/steps.tcl,$(value LAYOUT_MAGIC_CHECK))
+	$(file >$(LAYOUT_DIR)/check/klayout_report.py,$(value LAYOUT_KLAYOUT_REPORT))
+	@status=0; cd $(LAYOUT_DIR); \
+	echo "== layout: Magic DRC (full rules), area and extraction"; \
+	printf '%s\n' 'if {[catch {source steps.tcl} message]} {puts stderr "check: $$message"; exit 1}' 'quit -noprompt' > check/check.tcl; \
+	(cd check && $(MAGIC_BATCH) check.tcl </dev/null >check.log 2>&1) || { echo "layout: Magic failed on the GDS (log: $(LAYOUT_DIR)/check/check.log)" >&2; status=1; }; \
+	if [ -f check/drc_magic.txt ]; then \
+	  count=$$(wc -l < check/drc_magic.txt); echo "magic drc errors = $$count"; \
+	  if [ $$count -gt 0 ]; then head -$(LAYOUT_SHOWN) check/drc_magic.txt; status=1; fi; \
+	else echo "layout: Magic wrote no DRC list" >&2; status=1; fi; \
+	echo "== layout: KLayout DRC (sky130A_mr.drc, front end, back end and grid)"; \
+	klayout -b -r $(KLAYOUT_DECK) -rd input=sspd.gds -rd top_cell=sspd -rd report=drc_klayout.lyrdb \
+	  -rd feol=true -rd beol=true -rd offgrid=true -rd thr=$(LAYOUT_THREADS) >drc_klayout.log 2>&1 \
+	  || { echo "layout: KLayout failed (log: $(LAYOUT_DIR)/drc_klayout.log)" >&2; status=1; }; \
+	if [ -f drc_klayout.lyrdb ] && $(LAYOUT_PYTHON) check/klayout_report.py drc_klayout.lyrdb $(LAYOUT_SHOWN) > drc_klayout.txt; then \
+	  count=$$(head -1 drc_klayout.txt); echo "klayout drc errors = $$count"; \
+	  if [ "$$count" != 0 ]; then tail -n +2 drc_klayout.txt; status=1; fi; \
+	else echo "layout: no readable KLayout report" >&2; status=1; fi; \
+	echo "== layout: netgen LVS against blocks/sspd.spice"; \
+	sed 's/ [$$] .*//' $(CURDIR)/blocks/sspd.spice > check/sspd_schematic.spice; \
+	if [ -f check/sspd_lvs.spice ] && [ -f sspd.spice ]; then \
+	  netgen -batch lvs "check/sspd_lvs.spice sspd" "check/sspd_schematic.spice sspd" $(NETGEN_SETUP) lvs.out >lvs.log 2>&1 \
+	    || { echo "layout: netgen failed (log: $(LAYOUT_DIR)/lvs.log)" >&2; status=1; }; \
+	  if grep -q 'Circuits match uniquely' lvs.out && ! grep -qE 'Property errors|failed pin matching|do not match' lvs.out; then \
+	    echo "lvs = match"; \
+	  else \
+	    echo "lvs = mismatch (report: $(LAYOUT_DIR)/lvs.out)"; status=1; \
+	    grep -E 'Final result|Netlists do not match|Property errors|failed pin matching|has no matching|Mismatch|is (not )?connected' lvs.out | head -$(LAYOUT_SHOWN); \
+	  fi; \
+	else echo "layout: Magic wrote no extracted netlist" >&2; status=1; fi; \
+	echo "== layout: drawing the PNG"; \
+	$(LAYOUT_PYTHON) $(CURDIR)/layout/sspd_png.py sspd.gds $(CURDIR)/doc/img/sspd_layout.png $(KLAYOUT_COLOURS) >png.log 2>&1 \
+	  || { echo "layout: the PNG was not drawn (log: $(LAYOUT_DIR)/png.log)" >&2; status=1; }; \
+	if [ -f check/area.txt ]; then \
+	  read width height area < check/area.txt; \
+	  echo "sspd bounding box = $$width x $$height um, area = $$area um2"; \
+	else echo "layout: no bounding box was read" >&2; status=1; fi; \
+	exit $$status
+
 test: venv
 	$(PY) -m pytest -q tests
 
@@ -85,7 +216,7 @@ test: venv
 # Every run keeps its own single thread.
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
-check: venv rtl
+check: venv rtl layout
 	$(PY) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -98,4 +229,4 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 clean:
-	rm -rf build/signoff build/rtl build/afc build/work
+	rm -rf build/signoff build/rtl build/afc build/work build/layout
