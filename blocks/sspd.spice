@@ -107,7 +107,7 @@ xcore_wide_1 core_p core_n core_s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0
 xcore_wide_2 core_p core_n core_s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units, K = 4
 xcore_wide_3 core_p core_n core_s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units, K = 4
 xcore_wide_4 core_p core_n core_s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units, K = 4
-xcore_r core_s vss vss sky130_fd_pr__res_high_po w=0.69 l=84 $ 40 kohm gives 25 uS at tt
+xcore_r core_s vss vss sky130_fd_pr__res_high_po_0p69 l=84 $ 40 kohm gives 25 uS at tt
 
 * core start-up
 * A copy of the core current outvotes a small sink from ibias. While the core is off the
