@@ -102,18 +102,19 @@ layout-tools:
 	$(LAYOUT_PYTHON) -c 'import klayout.lay' 2>/dev/null || { echo "layout: $(LAYOUT_PYTHON) has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
 
 layout-draw: layout-tools
-	@rm -rf $(LAYOUT_DIR); mkdir -p $(LAYOUT_DIR)/check
+	@rm -rf $(LAYOUT_DIR); mkdir -p $(LAYOUT_DIR)/drc $(LAYOUT_DIR)/extract
 	@echo "== layout: drawing sspd in Magic"
 	@printf '%s\n' 'if {[catch {source $(LAYOUT_SCRIPT)} message]} {puts stderr "layout/sspd.tcl: $$message"; exit 1}' \
-	  'gds write sspd.gds' 'quit -noprompt' > $(LAYOUT_DIR)/draw.tcl
+	  'writeall force' 'gds write sspd.gds' 'quit -noprompt' > $(LAYOUT_DIR)/draw.tcl
 	@cd $(LAYOUT_DIR) && $(MAGIC_BATCH) draw.tcl </dev/null >draw.log 2>&1 \
 	  || { grep -iE 'error|layout/sspd.tcl' draw.log | head -$(LAYOUT_SHOWN) >&2; echo "layout: Magic failed to draw sspd (log: $(LAYOUT_DIR)/draw.log)" >&2; exit 1; }
 	@for file in sspd.mag sspd.gds; do \
 	  [ -s $(LAYOUT_DIR)/$$file ] || { echo "layout: Magic wrote no $(LAYOUT_DIR)/$$file (log: $(LAYOUT_DIR)/draw.log)" >&2; exit 1; }; \
 	done
 
-# Magic's full DRC, the area and both extractions, in one session on the GDS
-define LAYOUT_MAGIC_CHECK
+# Magic's full DRC and the area. The extraction runs in a session of its own, since after a
+# full-rules check of the flat copy Magic extracted no high-resistance poly resistor.
+define LAYOUT_MAGIC_DRC
 gds read ../sspd.gds
 load sspd
 select top cell
@@ -138,7 +139,11 @@ foreach {rule boxes} [drc listall why] {
     }
 }
 close $report
+endef
 
+# flat netlists, without capacitance for netgen and with it for simulation
+define LAYOUT_MAGIC_EXTRACT
+gds read ../sspd.gds
 load sspd
 extract do capacitance
 extract do coupling
@@ -168,28 +173,33 @@ for item in items[:shown]:
 endef
 
 layout: layout-draw
-	$(file >$(LAYOUT_DIR)/check/steps.tcl,$(value LAYOUT_MAGIC_CHECK))
-	$(file >$(LAYOUT_DIR)/check/klayout_report.py,$(value LAYOUT_KLAYOUT_REPORT))
+	$(file >$(LAYOUT_DIR)/drc/steps.tcl,$(value LAYOUT_MAGIC_DRC))
+	$(file >$(LAYOUT_DIR)/extract/steps.tcl,$(value LAYOUT_MAGIC_EXTRACT))
+	$(file >$(LAYOUT_DIR)/drc/klayout_report.py,$(value LAYOUT_KLAYOUT_REPORT))
 	@status=0; cd $(LAYOUT_DIR); \
-	echo "== layout: Magic DRC (full rules), area and extraction"; \
-	printf '%s\n' 'if {[catch {source steps.tcl} message]} {puts stderr "check: $$message"; exit 1}' 'quit -noprompt' > check/check.tcl; \
-	(cd check && $(MAGIC_BATCH) check.tcl </dev/null >check.log 2>&1) || { echo "layout: Magic failed on the GDS (log: $(LAYOUT_DIR)/check/check.log)" >&2; status=1; }; \
-	if [ -f check/drc_magic.txt ]; then \
-	  count=$$(wc -l < check/drc_magic.txt); echo "magic drc errors = $$count"; \
-	  if [ $$count -gt 0 ]; then head -$(LAYOUT_SHOWN) check/drc_magic.txt; status=1; fi; \
+	for step in drc extract; do \
+	  printf '%s\n' 'if {[catch {source steps.tcl} message]} {puts stderr "$$message"; exit 1}' 'quit -noprompt' > $$step/run.tcl; \
+	done; \
+	echo "== layout: Magic DRC (full rules) and area"; \
+	(cd drc && $(MAGIC_BATCH) run.tcl </dev/null >magic.log 2>&1) || { echo "layout: Magic DRC failed (log: $(LAYOUT_DIR)/drc/magic.log)" >&2; status=1; }; \
+	if [ -f drc/drc_magic.txt ]; then \
+	  count=$$(wc -l < drc/drc_magic.txt); echo "magic drc errors = $$count"; \
+	  if [ $$count -gt 0 ]; then head -$(LAYOUT_SHOWN) drc/drc_magic.txt; status=1; fi; \
 	else echo "layout: Magic wrote no DRC list" >&2; status=1; fi; \
+	echo "== layout: Magic extraction, capacitance only"; \
+	(cd extract && $(MAGIC_BATCH) run.tcl </dev/null >magic.log 2>&1) || { echo "layout: Magic extraction failed (log: $(LAYOUT_DIR)/extract/magic.log)" >&2; status=1; }; \
 	echo "== layout: KLayout DRC (sky130A_mr.drc, front end, back end and grid)"; \
 	klayout -b -r $(KLAYOUT_DECK) -rd input=sspd.gds -rd top_cell=sspd -rd report=drc_klayout.lyrdb \
 	  -rd feol=true -rd beol=true -rd offgrid=true -rd thr=$(LAYOUT_THREADS) >drc_klayout.log 2>&1 \
 	  || { echo "layout: KLayout failed (log: $(LAYOUT_DIR)/drc_klayout.log)" >&2; status=1; }; \
-	if [ -f drc_klayout.lyrdb ] && $(LAYOUT_PYTHON) check/klayout_report.py drc_klayout.lyrdb $(LAYOUT_SHOWN) > drc_klayout.txt; then \
+	if [ -f drc_klayout.lyrdb ] && $(LAYOUT_PYTHON) drc/klayout_report.py drc_klayout.lyrdb $(LAYOUT_SHOWN) > drc_klayout.txt; then \
 	  count=$$(head -1 drc_klayout.txt); echo "klayout drc errors = $$count"; \
 	  if [ "$$count" != 0 ]; then tail -n +2 drc_klayout.txt; status=1; fi; \
 	else echo "layout: no readable KLayout report" >&2; status=1; fi; \
 	echo "== layout: netgen LVS against blocks/sspd.spice"; \
-	sed 's/ [$$] .*//' $(CURDIR)/blocks/sspd.spice > check/sspd_schematic.spice; \
-	if [ -f check/sspd_lvs.spice ] && [ -f sspd.spice ]; then \
-	  netgen -batch lvs "check/sspd_lvs.spice sspd" "check/sspd_schematic.spice sspd" $(NETGEN_SETUP) lvs.out >lvs.log 2>&1 \
+	sed 's/ [$$] .*//' $(CURDIR)/blocks/sspd.spice > extract/sspd_schematic.spice; \
+	if [ -f extract/sspd_lvs.spice ] && [ -f sspd.spice ]; then \
+	  netgen -batch lvs "extract/sspd_lvs.spice sspd" "extract/sspd_schematic.spice sspd" $(NETGEN_SETUP) lvs.out >lvs.log 2>&1 \
 	    || { echo "layout: netgen failed (log: $(LAYOUT_DIR)/lvs.log)" >&2; status=1; }; \
 	  if grep -q 'Circuits match uniquely' lvs.out && ! grep -qE 'Property errors|failed pin matching|do not match' lvs.out; then \
 	    echo "lvs = match"; \
@@ -201,8 +211,8 @@ layout: layout-draw
 	echo "== layout: drawing the PNG"; \
 	$(LAYOUT_PYTHON) $(CURDIR)/layout/sspd_png.py sspd.gds $(CURDIR)/doc/img/sspd_layout.png $(KLAYOUT_COLOURS) >png.log 2>&1 \
 	  || { echo "layout: the PNG was not drawn (log: $(LAYOUT_DIR)/png.log)" >&2; status=1; }; \
-	if [ -f check/area.txt ]; then \
-	  read width height area < check/area.txt; \
+	if [ -f drc/area.txt ]; then \
+	  read width height area < drc/area.txt; \
 	  echo "sspd bounding box = $$width x $$height um, area = $$area um2"; \
 	else echo "layout: no bounding box was read" >&2; status=1; fi; \
 	exit $$status
