@@ -205,7 +205,7 @@ layout: layout-draw
 	    echo "lvs = match"; \
 	  else \
 	    echo "lvs = mismatch (report: $(LAYOUT_DIR)/lvs.out)"; status=1; \
-	    grep -E 'Final result|Netlists do not match|Property errors|failed pin matching|has no matching|Mismatch|is (not )?connected' lvs.out | head -$(LAYOUT_SHOWN); \
+	    grep -E 'Final result|Property errors|Mismatch|^Net: |^Instance: |no matching' lvs.out | head -$(LAYOUT_SHOWN); \
 	  fi; \
 	else echo "layout: Magic wrote no extracted netlist" >&2; status=1; fi; \
 	echo "== layout: drawing the PNG"; \
