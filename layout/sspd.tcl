@@ -84,6 +84,17 @@ proc sspd_track {net y width drops {edge ""}} {
     }
 }
 
+# a straight met2 line between two pins that face each other across a channel
+proc sspd_straight {lower upper} {
+    lassign [sspd_pin {*}$lower] x_lower y_lower
+    lassign [sspd_pin {*}$upper] x_upper y_upper
+    if {abs($x_lower - $x_upper) > 0.001} {
+        error "pins $lower and $upper do not line up"
+    }
+    sspd_drop {*}$lower $y_upper
+    sspd_drop {*}$upper $y_lower
+}
+
 # a port on a part's pin at the block's outer edge
 proc sspd_edge_port {net part edge x} {
     lassign [sspd_pin $part $edge $x] x y
@@ -137,11 +148,9 @@ sspd_track vdd 124.87 $sspd_strap_width {{gm top 6.2} {bias bottom 3.7}}
 sspd_track replica 126.67 $sspd_track_width {{gm top 31.1} {bias bottom 22.9}}
 sspd_track vctrl 127.77 $sspd_track_width {{gm top 32.3} {bias bottom 21.7}} right
 
-# tail_bias lines up across the channel
-set y_top [lindex [sspd_pin gm top 7.0] 1]
-set y_bottom [lindex [sspd_pin bias bottom 15.7] 1]
-sspd_drop gm top 7.0 $y_bottom
-sspd_drop bias bottom 15.7 $y_top
+
+# tail_bias, lined up across the channel
+sspd_straight {gm top 7.0} {bias bottom 15.7}
 
 # ports on the outer edges
 sspd_edge_port vbuf_p sampler bottom 3.6
