@@ -148,7 +148,6 @@ sspd_track vdd 124.87 $sspd_strap_width {{gm top 6.2} {bias bottom 3.7}}
 sspd_track replica 126.67 $sspd_track_width {{gm top 31.1} {bias bottom 22.9}}
 sspd_track vctrl 127.77 $sspd_track_width {{gm top 32.3} {bias bottom 21.7}} right
 
-
 # tail_bias, lined up across the channel
 sspd_straight {gm top 7.0} {bias bottom 15.7}
 
