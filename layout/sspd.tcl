@@ -1,21 +1,24 @@
-# Top of the drawn detector. The bias part sits above the Gm part, which sits above the
-# sampler, and the parts are joined in the two channels between them. A signal crosses a channel
-# as a met2 drop from each pin, a via2 and a met3 track, and vdd and vss cross each channel on
-# wide met3 straps. Ports that leave the block do so on its edges.
+# Top of the drawn detector. The Gm part sits above the sampler's hold and track pins, and the
+# bias part stands beside it upside down, so that its vctrl, replica and tail_bias pins face the
+# Gm part's across one channel along the top. The sampler joins the Gm part, and the bias inputs
+# leave for the right edge, in the channel below. A signal crosses a channel as a met2 drop from
+# each pin, a via2 and a met3 track, and vdd and vss reach every part on wide met3 straps.
 
 set sspd_folder [file dirname [file normalize [info script]]]
 foreach part {sampler gm bias} {
     source [file join $sspd_folder sspd_$part.tcl]
 }
 
-# part bounding boxes in Magic and their lower-left places, um
+# part bounding boxes in Magic, lower-left places and orientation, um
 # The routes below are written against these, so the script stops if a part has changed.
+# Pins of the flipped bias part are named by the edge they face once placed.
 array set sspd_part {
-    sampler {{0.125 0 110.215 59.36} {0 0}}
-    gm {{0 0 37.7 47.91} {36.32 69.16}}
-    bias {{0 0 58.47 44.185} {27.62 129.07}}
+    sampler {{0.125 0 110.215 59.36} {0 0} upright}
+    gm {{0 0 37.7 47.91} {26.07 69.16} upright}
+    bias {{0 0 58.47 44.185} {64.77 74.66} upsidedown}
 }
-set sspd_width 110.34
+set sspd_width 123.24
+set sspd_height 122.65
 
 set sspd_track_width 0.6
 set sspd_strap_width 2.0
@@ -84,22 +87,19 @@ proc sspd_track {net y width drops {edge ""}} {
     }
 }
 
-# a straight met2 line between two pins that face each other across a channel
-proc sspd_straight {lower upper} {
-    lassign [sspd_pin {*}$lower] x_lower y_lower
-    lassign [sspd_pin {*}$upper] x_upper y_upper
-    if {abs($x_lower - $x_upper) > 0.001} {
-        error "pins $lower and $upper do not line up"
-    }
-    sspd_drop {*}$lower $y_upper
-    sspd_drop {*}$upper $y_lower
-}
-
 # a port on a part's pin at the block's outer edge
 proc sspd_edge_port {net part edge x} {
     lassign [sspd_pin $part $edge $x] x y
     set into [expr {$edge eq "top" ? -0.6 : 0.6}]
     sspd_port $net met2 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$y + $into}]
+}
+
+# a port at the block's top edge, on a met2 line up from a part's top pin
+proc sspd_top_port {net part x} {
+    global sspd_height
+    lassign [sspd_pin $part top $x] x y
+    sspd_paint met2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] $sspd_height
+    sspd_port $net met2 [expr {$x - 0.3}] [expr {$sspd_height - 0.6}] [expr {$x + 0.3}] $sspd_height
 }
 
 # parts
@@ -109,7 +109,7 @@ draw_sspd_bias
 
 load sspd
 foreach part {sampler gm bias} {
-    lassign $sspd_part($part) bounds place
+    lassign $sspd_part($part) bounds place orientation
     load sspd_$part
     select top cell
     set drawn [lmap value [box values] {expr {$value * 0.005}}]
@@ -122,43 +122,54 @@ foreach part {sampler gm bias} {
     sspd_box {*}$place {*}$place
     getcell sspd_$part
     identify $part
+    if {$orientation eq "upsidedown"} {
+        upsidedown
+    }
+    set placed [lmap value [box values] {expr {$value * 0.005}}]
+    foreach value $placed bound $bounds corner [list {*}$place {*}$place] {
+        if {abs($value - $corner - $bound) > 0.001} {
+            error "sspd_$part landed at $placed um"
+        }
+    }
 }
 select clear
 
 # sampler to Gm
 # The holds share the lowest track, one to each side, and the vss strap shields them from the
-# track nets above.
+# track nets above. The track pins of the two parts line up.
 sspd_track hold_p 60.66 $sspd_track_width {{sampler top 53.97} {gm bottom 1.8}} left
 sspd_track hold_n 60.66 $sspd_track_width {{sampler top 56.37} {gm bottom 35.9}} right
 sspd_track vss 62.46 $sspd_strap_width {
-    {sampler top 2.0} {sampler top 108.34} {gm bottom 5.4}
+    {sampler top 2.0} {sampler top 108.34} {gm bottom 5.4} {bias bottom 2.5}
 } left
 sspd_track trk_n 64.26 $sspd_track_width {{sampler top 55.57} {gm bottom 29.5}} left
 sspd_track trk_p 65.36 $sspd_track_width {{sampler top 54.77} {gm bottom 28.7}} left
 sspd_track vdd 67.16 $sspd_strap_width {
-    {sampler top 2.8} {sampler top 107.54} {gm bottom 6.2}
+    {sampler top 2.8} {sampler top 107.54} {gm bottom 6.2} {bias bottom 3.7}
 } left
 
-# Gm to bias
-sspd_track pol 118.37 $sspd_track_width {{gm top 7.8}} left
-sspd_track pump_en 119.47 $sspd_track_width {{gm top 8.6}} left
-sspd_track gear 120.57 $sspd_track_width {{gm top 30.3}} right
-sspd_track vss 122.37 $sspd_strap_width {{gm top 5.4} {bias bottom 2.5}}
-sspd_track vdd 124.87 $sspd_strap_width {{gm top 6.2} {bias bottom 3.7}}
-sspd_track replica 126.67 $sspd_track_width {{gm top 31.1} {bias bottom 22.9}}
-sspd_track vctrl 127.77 $sspd_track_width {{gm top 32.3} {bias bottom 21.7}} right
+# bias inputs to the right edge
+# The leftmost pin takes the lowest track, so that no drop crosses another input's track.
+sspd_track ibias 68.96 $sspd_track_width {{bias bottom 4.9}} right
+sspd_track sweep 70.06 $sspd_track_width {{bias bottom 6.1}} right
+sspd_track preset 71.16 $sspd_track_width {{bias bottom 7.3}} right
+sspd_track vpreset 72.26 $sspd_track_width {{bias bottom 8.5}} right
+sspd_track vc1 73.36 $sspd_track_width {{bias bottom 9.7}} right
 
-# tail_bias, lined up across the channel
-sspd_straight {gm top 7.0} {bias bottom 15.7}
+# Gm to bias
+# replica's pins lie outside vctrl's on both parts, so replica takes the outer track and vctrl
+# meets it only where its port line climbs to the top edge.
+sspd_track tail_bias 120.15 $sspd_track_width {{gm top 7.0} {bias top 15.7}}
+sspd_track vctrl 121.25 $sspd_track_width {{gm top 32.3} {bias top 21.7}}
+sspd_track replica 122.35 $sspd_track_width {{gm top 31.1} {bias top 22.9}}
 
 # ports on the outer edges
 sspd_edge_port vbuf_p sampler bottom 3.6
 sspd_edge_port vbuf_n sampler bottom 106.74
-sspd_edge_port ibias bias top 4.9
-sspd_edge_port sweep bias top 6.1
-sspd_edge_port preset bias top 7.3
-sspd_edge_port vpreset bias top 8.5
-sspd_edge_port vc1 bias top 9.7
+sspd_top_port pol gm 7.8
+sspd_top_port pump_en gm 8.6
+sspd_top_port gear gm 30.3
+sspd_top_port vctrl gm 32.3
 
 select top cell
 save sspd
