@@ -422,7 +422,7 @@ proc sampler_caps {specs base} {
 # Met3 risers from the devices up to their tracks, and from the capacitors down to theirs
 
 proc sampler_connect_row {track_base caps lanes} {
-    global sampler_risers sampler_segments sampler_pitch_track sampler_lane_foot
+    global sampler_risers sampler_segments sampler_pitch_track sampler_lane_foot sampler_axis
     set reach [dict create]
     foreach r $sampler_risers {
         lassign $r x y net
@@ -440,10 +440,12 @@ proc sampler_connect_row {track_base caps lanes} {
 
         # bottom plate straight down
         set track_y [expr {$track_base + [sampler_track_index $net_bottom] * $sampler_pitch_track}]
+        # the search runs away from the axis first on both halves, so the risers mirror
         set centre [expr {($x1 + $x2) / 2}]
+        set away [expr {$centre < $sampler_axis ? -10 : 10}]
         set found ""
         for {set step 0} {$step < 400} {incr step} {
-            foreach x [list [expr {$centre + $step * 10}] [expr {$centre - $step * 10}]] {
+            foreach x [list [expr {$centre + $step * $away}] [expr {$centre - $step * $away}]] {
                 if {$x - 32 < $x1 || $x + 32 > $x2} continue
                 if {[sampler_segment_free $x [expr {$track_y - 32}] $plate_y]} { set found $x; break }
             }
@@ -539,7 +541,7 @@ proc draw_sspd_sampler {} {
     set slice_end [expr {max([lindex $anti 4], [lindex $main_probe 4])}]
     set axis [expr {$slice_end + 400}]
     set column_hold [lindex $anti 5]
-    set hold_inner_left [expr {$axis - 540 - $hold_width}]
+    set hold_inner_left [expr {$axis - 840 - $hold_width}]
     if {$column_hold + 300 + $hold_width + 600 > $hold_inner_left} {
         error "sampler: hold caps do not fit between the gap and the axis"
     }
@@ -553,8 +555,8 @@ proc draw_sspd_sampler {} {
     set specs [list \
         [list xanti_boot_p anti_top_p anti_bottom_p 12 [expr {$column_boot + 300}] -1 ""] \
         [list xanti_cap_p anti_hold_p vss 8.5 [expr {$column_hold + 300}] -1 ""] \
-        [list xhold_cap_p hold_p vss 8.5 $hold_inner_left 1 [expr {$axis - 240}]] \
-        [list xhold_cap_n hold_n vss 8.5 [expr {$axis + 540}] -1 [expr {$axis + 240}]] \
+        [list xhold_cap_p hold_p vss 8.5 $hold_inner_left 1 [expr {$axis - 520}]] \
+        [list xhold_cap_n hold_n vss 8.5 [expr {$axis + 840}] -1 [expr {$axis + 520}]] \
         [list xanti_cap_n anti_hold_n vss 8.5 [expr {$width - $column_hold - 300 - $hold_width}] 1 ""] \
         [list xanti_boot_n anti_top_n anti_bottom_n 12 [expr {$width - $column_boot - 300 - $boot_width}] 1 ""]]
     lassign [sampler_caps $specs $anti_caps_base] anti_caps anti_caps_top
@@ -573,13 +575,16 @@ proc draw_sspd_sampler {} {
         [list xboot_cap_n boot_top_n boot_bottom_n 12 [expr {$width - $column_boot - 300 - $boot_width}] 1 ""]]
     lassign [sampler_caps $specs $main_caps_base] main_caps main_caps_top
 
+    # The clock lanes run at the axis with a vss lane on each side, and the hold lanes beyond
+    # them, so that each held node sees both clocks alike and only through the shield.
     set height [expr {$main_caps_top + 500}]
     set lanes [list \
         vss $lane_vss vdd $lane_vdd \
         vss [expr {$width - $lane_vss}] vdd [expr {$width - $lane_vdd}] \
         vbuf_p $lane_vbuf vbuf_n [expr {$width - $lane_vbuf}] \
         trk_p [expr {$axis - 80}] trk_n [expr {$axis + 80}] \
-        hold_p [expr {$axis - 240}] hold_n [expr {$axis + 240}]]
+        vss [expr {$axis - 300}] vss [expr {$axis + 300}] \
+        hold_p [expr {$axis - 520}] hold_n [expr {$axis + 520}]]
 
     # channels
     foreach {net x} $lanes {
@@ -593,7 +598,7 @@ proc draw_sspd_sampler {} {
     # lanes
     set track_anti [dict create]
     set track_main [dict create]
-    foreach net {vbuf_p vbuf_n trk_p trk_n} {
+    foreach net {vbuf_p vbuf_n trk_p trk_n vss} {
         dict set track_anti $net [expr {$anti_tracks + [sampler_track_index $net] * $sampler_pitch_track}]
         dict set track_main $net [expr {$main_tracks + [sampler_track_index $net] * $sampler_pitch_track}]
     }
@@ -606,8 +611,10 @@ proc draw_sspd_sampler {} {
         vbuf_n [expr {$width - $lane_vbuf}] $low [dict get $track_main vbuf_n] \
         trk_p [expr {$axis - 80}] [dict get $track_anti trk_p] $high \
         trk_n [expr {$axis + 80}] [dict get $track_anti trk_n] $high \
-        hold_p [expr {$axis - 240}] $sampler_lane_foot(hold_p) $high \
-        hold_n [expr {$axis + 240}] $sampler_lane_foot(hold_n) $high] {
+        vss [expr {$axis - 300}] [dict get $track_anti vss] $high \
+        vss [expr {$axis + 300}] [dict get $track_anti vss] $high \
+        hold_p [expr {$axis - 520}] $sampler_lane_foot(hold_p) $high \
+        hold_n [expr {$axis + 520}] $sampler_lane_foot(hold_n) $high] {
         sampler_rect metal3 [expr {$x - 33}] [expr {$y1 - 33}] [expr {$x + 33}] [expr {$y2 + 33}]
     }
 
@@ -619,8 +626,8 @@ proc draw_sspd_sampler {} {
         vbuf_n [expr {$width - $lane_vbuf}] vdd [expr {$width - $lane_vdd}] vss [expr {$width - $lane_vss}]] {
         sampler_pin $net $x 0 1
     }
-    foreach {net x} [list vss $lane_vss vdd $lane_vdd hold_p [expr {$axis - 240}] trk_p [expr {$axis - 80}] \
-        trk_n [expr {$axis + 80}] hold_n [expr {$axis + 240}] \
+    foreach {net x} [list vss $lane_vss vdd $lane_vdd hold_p [expr {$axis - 520}] vss [expr {$axis - 300}] \
+        trk_p [expr {$axis - 80}] trk_n [expr {$axis + 80}] vss [expr {$axis + 300}] hold_n [expr {$axis + 520}] \
         vdd [expr {$width - $lane_vdd}] vss [expr {$width - $lane_vss}]] {
         sampler_pin $net $x $height -1
     }
