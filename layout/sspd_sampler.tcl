@@ -576,7 +576,8 @@ proc draw_sspd_sampler {} {
     lassign [sampler_caps $specs $main_caps_base] main_caps main_caps_top
 
     # The clock lanes run at the axis with a vss lane on each side, and the hold lanes beyond
-    # them, so that each held node sees both clocks alike and only through the shield.
+    # them, so that each held node sees both clocks alike and only through the shield. The
+    # shield starts at the lowest track of the lower channel, beside the antiphase hold risers.
     set height [expr {$main_caps_top + 500}]
     set lanes [list \
         vss $lane_vss vdd $lane_vdd \
@@ -598,7 +599,7 @@ proc draw_sspd_sampler {} {
     # lanes
     set track_anti [dict create]
     set track_main [dict create]
-    foreach net {vbuf_p vbuf_n trk_p trk_n vss} {
+    foreach net {vbuf_p vbuf_n trk_p trk_n} {
         dict set track_anti $net [expr {$anti_tracks + [sampler_track_index $net] * $sampler_pitch_track}]
         dict set track_main $net [expr {$main_tracks + [sampler_track_index $net] * $sampler_pitch_track}]
     }
@@ -611,8 +612,8 @@ proc draw_sspd_sampler {} {
         vbuf_n [expr {$width - $lane_vbuf}] $low [dict get $track_main vbuf_n] \
         trk_p [expr {$axis - 80}] [dict get $track_anti trk_p] $high \
         trk_n [expr {$axis + 80}] [dict get $track_anti trk_n] $high \
-        vss [expr {$axis - 300}] [dict get $track_anti vss] $high \
-        vss [expr {$axis + 300}] [dict get $track_anti vss] $high \
+        vss [expr {$axis - 300}] $anti_tracks $high \
+        vss [expr {$axis + 300}] $anti_tracks $high \
         hold_p [expr {$axis - 520}] $sampler_lane_foot(hold_p) $high \
         hold_n [expr {$axis + 520}] $sampler_lane_foot(hold_n) $high] {
         sampler_rect metal3 [expr {$x - 33}] [expr {$y1 - 33}] [expr {$x + 33}] [expr {$y2 + 33}]
