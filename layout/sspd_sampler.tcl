@@ -304,10 +304,11 @@ proc sampler_half_devices {side phase} {
     return $devices
 }
 
-# Track order in a channel, bottom to top
+# Track order in a channel, bottom to top. The hold track lies lowest, so that the hold
+# risers from the devices below stop short of the clock tracks.
 
 proc sampler_track_index {net} {
-    set order {vdd trk_p trk_n vbuf gate control off bottom top hold vss}
+    set order {hold vdd trk_p trk_n vbuf gate control off bottom top vss}
     foreach {pattern role} {
         {^vdd$} vdd {^trk_p$} trk_p {^trk_n$} trk_n {^vbuf_} vbuf {_gate_} gate
         {_control_} control {_off_} off {_bottom_} bottom {_top_} top {hold_} hold {^vss$} vss
