@@ -527,9 +527,11 @@ proc draw_sspd_sampler {} {
     set lane_vbuf [expr {$lane_vdd + $sampler_pitch_lane}]
     set x_start [expr {$lane_vbuf + 400}]
 
-    # Boot caps drop their top plate left of the devices, the antiphase hold caps through a
-    # gap in their row. All four hold caps share the lower cap row, main inside and antiphase
-    # outside, so that both pairs have their centroid on the axis.
+    # Boot caps drop their top plate outside the devices. The antiphase hold caps, placed over a
+    # gap in their row, drop theirs on the axis side, so that their hold track spans only the
+    # dummy and the switch and few clock risers cross it. All four hold caps share the lower
+    # cap row, main inside and antiphase outside, so that both pairs have their centroid on
+    # the axis.
     set boot_width [sampler_cap_width 12]
     set hold_width [sampler_cap_width 8.5]
     set column_boot [expr {$x_start - 200}]
@@ -555,10 +557,10 @@ proc draw_sspd_sampler {} {
     set anti_caps_base [expr {$anti_tracks + 10 * $sampler_pitch_track + 32 + 250}]
     set specs [list \
         [list xanti_boot_p anti_top_p anti_bottom_p 12 [expr {$column_boot + 300}] -1 ""] \
-        [list xanti_cap_p anti_hold_p vss 8.5 [expr {$column_hold + 300}] -1 ""] \
+        [list xanti_cap_p anti_hold_p vss 8.5 [expr {$column_hold + 300}] 1 ""] \
         [list xhold_cap_p hold_p vss 8.5 $hold_inner_left 1 [expr {$axis - 520}]] \
         [list xhold_cap_n hold_n vss 8.5 [expr {$axis + 840}] -1 [expr {$axis + 520}]] \
-        [list xanti_cap_n anti_hold_n vss 8.5 [expr {$width - $column_hold - 300 - $hold_width}] 1 ""] \
+        [list xanti_cap_n anti_hold_n vss 8.5 [expr {$width - $column_hold - 300 - $hold_width}] -1 ""] \
         [list xanti_boot_n anti_top_n anti_bottom_n 12 [expr {$width - $column_boot - 300 - $boot_width}] 1 ""]]
     lassign [sampler_caps $specs $anti_caps_base] anti_caps anti_caps_top
 
