@@ -183,10 +183,12 @@ proc sampler_mos {name type w nf nets x y sign} {
     set u_b [expr {[lindex $ordered end] + 150}]
     set u_body [expr {$u_a - 130}]
 
-    # source and drain straps
+    # Source and drain straps. A dummy's two straps share the inner riser, so that its hold
+    # track starts past the gate riser and the clock does not cross it.
     set y_a [expr {$y + $top - 50}]
     set y_b [expr {$y - $top + 50}]
-    foreach {stripes u_riser strap_y net} [list $a_stripes $u_a $y_a $net_a $b_stripes $u_b $y_b $net_b] {
+    set u_riser_a [expr {$net_a eq $net_b ? $u_b : $u_a}]
+    foreach {stripes u_riser strap_y net} [list $a_stripes $u_riser_a $y_a $net_a $b_stripes $u_b $y_b $net_b] {
         set u_low [expr {min($u_riser, [lindex $stripes 0])}]
         set u_high [expr {max($u_riser, [lindex $stripes end])}]
         sampler_rect metal2 [expr {$x + $sign * ($u_low - 40)}] [expr {$strap_y - 32}] \
@@ -195,6 +197,7 @@ proc sampler_mos {name type w nf nets x y sign} {
             sampler_via1 [expr {$x + $sign * $u}] $strap_y
         }
         sampler_via2 [expr {$x + $sign * $u_riser}] $strap_y
+        if {$strap_y == $y_a && $net_a eq $net_b} continue
         sampler_riser [expr {$x + $sign * $u_riser}] $strap_y $net
     }
 
