@@ -547,7 +547,7 @@ proc draw_sspd_sampler {} {
     set slice_end [expr {max([lindex $anti 4], [lindex $main_probe 4])}]
     set axis [expr {$slice_end + 400}]
     set column_hold [lindex $anti 5]
-    set hold_inner_left [expr {$axis - 840 - $hold_width}]
+    set hold_inner_left [expr {$axis - 880 - $hold_width}]
     if {$column_hold + 300 + $hold_width + 600 > $hold_inner_left} {
         error "sampler: hold caps do not fit between the gap and the axis"
     }
@@ -561,8 +561,8 @@ proc draw_sspd_sampler {} {
     set specs [list \
         [list xanti_boot_p anti_top_p anti_bottom_p 12 [expr {$column_boot + 300}] -1 ""] \
         [list xanti_cap_p anti_hold_p vss 8.5 [expr {$column_hold + 300}] 1 ""] \
-        [list xhold_cap_p hold_p vss 8.5 $hold_inner_left 1 [expr {$axis - 520}]] \
-        [list xhold_cap_n hold_n vss 8.5 [expr {$axis + 840}] -1 [expr {$axis + 520}]] \
+        [list xhold_cap_p hold_p vss 8.5 $hold_inner_left 1 [expr {$axis - 560}]] \
+        [list xhold_cap_n hold_n vss 8.5 [expr {$axis + 880}] -1 [expr {$axis + 560}]] \
         [list xanti_cap_n anti_hold_n vss 8.5 [expr {$width - $column_hold - 300 - $hold_width}] -1 ""] \
         [list xanti_boot_n anti_top_n anti_bottom_n 12 [expr {$width - $column_boot - 300 - $boot_width}] 1 ""]]
     lassign [sampler_caps $specs $anti_caps_base] anti_caps anti_caps_top
@@ -590,8 +590,8 @@ proc draw_sspd_sampler {} {
         vss [expr {$width - $lane_vss}] vdd [expr {$width - $lane_vdd}] \
         vbuf_p $lane_vbuf vbuf_n [expr {$width - $lane_vbuf}] \
         trk_p [expr {$axis - 80}] trk_n [expr {$axis + 80}] \
-        vss [expr {$axis - 300}] vss [expr {$axis + 300}] \
-        hold_p [expr {$axis - 520}] hold_n [expr {$axis + 520}]]
+        vss [expr {$axis - 230}] vss [expr {$axis + 230}] \
+        hold_p [expr {$axis - 560}] hold_n [expr {$axis + 560}]]
 
     # channels
     foreach {net x} $lanes {
@@ -618,10 +618,10 @@ proc draw_sspd_sampler {} {
         vbuf_n [expr {$width - $lane_vbuf}] $low [dict get $track_main vbuf_n] \
         trk_p [expr {$axis - 80}] [dict get $track_anti trk_p] $high \
         trk_n [expr {$axis + 80}] [dict get $track_anti trk_n] $high \
-        vss [expr {$axis - 300}] $anti_tracks $high \
-        vss [expr {$axis + 300}] $anti_tracks $high \
-        hold_p [expr {$axis - 520}] $sampler_lane_foot(hold_p) $high \
-        hold_n [expr {$axis + 520}] $sampler_lane_foot(hold_n) $high] {
+        vss [expr {$axis - 230}] $anti_tracks $high \
+        vss [expr {$axis + 230}] $anti_tracks $high \
+        hold_p [expr {$axis - 560}] $sampler_lane_foot(hold_p) $high \
+        hold_n [expr {$axis + 560}] $sampler_lane_foot(hold_n) $high] {
         sampler_rect metal3 [expr {$x - 33}] [expr {$y1 - 33}] [expr {$x + 33}] [expr {$y2 + 33}]
     }
 
@@ -633,8 +633,8 @@ proc draw_sspd_sampler {} {
         vbuf_n [expr {$width - $lane_vbuf}] vdd [expr {$width - $lane_vdd}] vss [expr {$width - $lane_vss}]] {
         sampler_pin $net $x 0 1
     }
-    foreach {net x} [list vss $lane_vss vdd $lane_vdd hold_p [expr {$axis - 520}] vss [expr {$axis - 300}] \
-        trk_p [expr {$axis - 80}] trk_n [expr {$axis + 80}] vss [expr {$axis + 300}] hold_n [expr {$axis + 520}] \
+    foreach {net x} [list vss $lane_vss vdd $lane_vdd hold_p [expr {$axis - 560}] vss [expr {$axis - 230}] \
+        trk_p [expr {$axis - 80}] trk_n [expr {$axis + 80}] vss [expr {$axis + 230}] hold_n [expr {$axis + 560}] \
         vdd [expr {$width - $lane_vdd}] vss [expr {$width - $lane_vss}]] {
         sampler_pin $net $x $height -1
     }
