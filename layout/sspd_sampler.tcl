@@ -39,6 +39,14 @@ proc sampler_via3 {x y} {
     sampler_square via3 $x $y 32
 }
 
+# From met2 up to a met4 lane, with the met3 between grown to its minimum area below the via2
+
+proc sampler_via_stack {x y} {
+    sampler_via2 $x $y
+    sampler_rect metal3 [expr {$x - 38}] [expr {$y - 160}] [expr {$x + 38}] [expr {$y + 33}]
+    sampler_via3 $x [expr {$y - 110}]
+}
+
 # Generated cell geometry
 
 proc sampler_read_def {def} {
@@ -461,12 +469,11 @@ proc sampler_connect_row {track_base caps lanes} {
         lappend sampler_segments [list $found [expr {$track_y - 32}] $plate_y]
         dict lappend reach $net_bottom $found
 
-        # top plate out on met4 past the plate edge, then onto its lane or down on met3
+        # top plate out on met4 past the plate edge, then onto its met4 lane or down on met3
         set via_y [expr {$d1 + 60}]
         set inner [expr {$exit < 0 ? $c1 + 20 : $c2 - 20}]
         if {$lane ne ""} {
-            sampler_rect metal4 $inner [expr {$via_y - 33}] $lane [expr {$via_y + 33}]
-            sampler_via3 $lane $via_y
+            sampler_rect metal4 $inner [expr {$via_y - 33}] [expr {$lane + ($lane > $inner ? 33 : -33)}] [expr {$via_y + 33}]
             set sampler_lane_foot($net_top) $via_y
             continue
         }
@@ -489,7 +496,11 @@ proc sampler_connect_row {track_base caps lanes} {
     foreach {net x} $lanes {
         if {[dict exists $reach $net]} {
             set track_y [expr {$track_base + [sampler_track_index $net] * $sampler_pitch_track}]
-            sampler_via2 $x $track_y
+            if {[string match hold_* $net]} {
+                sampler_via_stack $x $track_y
+            } else {
+                sampler_via2 $x $track_y
+            }
             dict lappend reach $net $x
         }
     }
@@ -508,7 +519,11 @@ proc sampler_connect_row {track_base caps lanes} {
 proc sampler_pin {name x edge_y direction} {
     set inner [expr {$edge_y + $direction * 380}]
     sampler_rect metal2 [expr {$x - 60}] $edge_y [expr {$x + 60}] $inner
-    sampler_via2 $x [expr {$edge_y + $direction * 342}]
+    if {[string match hold_* $name]} {
+        sampler_via_stack $x [expr {$edge_y + $direction * 342}]
+    } else {
+        sampler_via2 $x [expr {$edge_y + $direction * 342}]
+    }
     box [expr {$x - 60}] [expr {min($edge_y, $inner)}] [expr {$x + 60}] [expr {max($edge_y, $inner)}]
     label $name c metal2
     port make
@@ -561,8 +576,8 @@ proc draw_sspd_sampler {} {
     set specs [list \
         [list xanti_boot_p anti_top_p anti_bottom_p 12 [expr {$column_boot + 300}] -1 ""] \
         [list xanti_cap_p anti_hold_p vss 8.5 [expr {$column_hold + 300}] 1 ""] \
-        [list xhold_cap_p hold_p vss 8.5 $hold_inner_left 1 [expr {$axis - 560}]] \
-        [list xhold_cap_n hold_n vss 8.5 [expr {$axis + 880}] -1 [expr {$axis + 560}]] \
+        [list xhold_cap_p hold_p vss 8.5 $hold_inner_left 1 [expr {$axis - 700}]] \
+        [list xhold_cap_n hold_n vss 8.5 [expr {$axis + 880}] -1 [expr {$axis + 700}]] \
         [list xanti_cap_n anti_hold_n vss 8.5 [expr {$width - $column_hold - 300 - $hold_width}] -1 ""] \
         [list xanti_boot_n anti_top_n anti_bottom_n 12 [expr {$width - $column_boot - 300 - $boot_width}] 1 ""]]
     lassign [sampler_caps $specs $anti_caps_base] anti_caps anti_caps_top
@@ -584,6 +599,7 @@ proc draw_sspd_sampler {} {
     # The clock lanes run at the axis with a vss lane on each side, and the hold lanes beyond
     # them, so that each held node sees both clocks alike and only through the shield. The
     # shield starts at the lowest track of the lower channel, beside the antiphase hold risers.
+    # The hold lanes are on met4, which carries less capacitance to the substrate.
     set height [expr {$main_caps_top + 500}]
     set lanes [list \
         vss $lane_vss vdd $lane_vdd \
@@ -591,7 +607,7 @@ proc draw_sspd_sampler {} {
         vbuf_p $lane_vbuf vbuf_n [expr {$width - $lane_vbuf}] \
         trk_p [expr {$axis - 80}] trk_n [expr {$axis + 80}] \
         vss [expr {$axis - 230}] vss [expr {$axis + 230}] \
-        hold_p [expr {$axis - 560}] hold_n [expr {$axis + 560}]]
+        hold_p [expr {$axis - 700}] hold_n [expr {$axis + 700}]]
 
     # channels
     foreach {net x} $lanes {
@@ -620,9 +636,17 @@ proc draw_sspd_sampler {} {
         trk_n [expr {$axis + 80}] [dict get $track_anti trk_n] $high \
         vss [expr {$axis - 230}] $anti_tracks $high \
         vss [expr {$axis + 230}] $anti_tracks $high \
-        hold_p [expr {$axis - 560}] $sampler_lane_foot(hold_p) $high \
-        hold_n [expr {$axis + 560}] $sampler_lane_foot(hold_n) $high] {
-        sampler_rect metal3 [expr {$x - 33}] [expr {$y1 - 33}] [expr {$x + 33}] [expr {$y2 + 33}]
+        hold_p [expr {$axis - 700}] $sampler_lane_foot(hold_p) [expr {$high - 110}] \
+        hold_n [expr {$axis + 700}] $sampler_lane_foot(hold_n) [expr {$high - 110}]] {
+        set layer [expr {[string match hold_* $net] ? "metal4" : "metal3"}]
+        sampler_rect $layer [expr {$x - 33}] [expr {$y1 - 33}] [expr {$x + 33}] [expr {$y2 + 33}]
+    }
+
+    # The shield lanes are doubled on met4, level with the hold lanes.
+    foreach x [list [expr {$axis - 230}] [expr {$axis + 230}]] {
+        sampler_rect metal4 [expr {$x - 33}] [expr {$anti_tracks - 33}] [expr {$x + 33}] [expr {$high + 33}]
+        sampler_via3 $x $anti_tracks
+        sampler_via3 $x $high
     }
 
     # guard ring around the whole sampler, inset so that its implant ends on the cell edge
@@ -633,8 +657,8 @@ proc draw_sspd_sampler {} {
         vbuf_n [expr {$width - $lane_vbuf}] vdd [expr {$width - $lane_vdd}] vss [expr {$width - $lane_vss}]] {
         sampler_pin $net $x 0 1
     }
-    foreach {net x} [list vss $lane_vss vdd $lane_vdd hold_p [expr {$axis - 560}] vss [expr {$axis - 230}] \
-        trk_p [expr {$axis - 80}] trk_n [expr {$axis + 80}] vss [expr {$axis + 230}] hold_n [expr {$axis + 560}] \
+    foreach {net x} [list vss $lane_vss vdd $lane_vdd hold_p [expr {$axis - 700}] vss [expr {$axis - 230}] \
+        trk_p [expr {$axis - 80}] trk_n [expr {$axis + 80}] vss [expr {$axis + 230}] hold_n [expr {$axis + 700}] \
         vdd [expr {$width - $lane_vdd}] vss [expr {$width - $lane_vss}]] {
         sampler_pin $net $x $height -1
     }
