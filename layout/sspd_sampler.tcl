@@ -191,11 +191,13 @@ proc sampler_mos {name type w nf nets x y sign} {
     set u_b [expr {[lindex $ordered end] + 150}]
     set u_body [expr {$u_a - 130}]
 
-    # Source and drain straps. A dummy's two straps share the inner riser, so that its hold
-    # track starts past the gate riser and the clock does not cross it.
-    set y_a [expr {$y + $top - 50}]
-    set y_b [expr {$y - $top + 50}]
-    set u_riser_a [expr {$net_a eq $net_b ? $u_b : $u_a}]
+    # Source and drain straps. A dummy's two straps are one, across the middle of its fingers
+    # and away from the gate contacts, and reach its track through the inner riser, so that the
+    # hold track starts past the gate riser and the clock does not cross it.
+    set dummy [expr {$net_a eq $net_b}]
+    set y_a [expr {$dummy ? $y : $y + $top - 50}]
+    set y_b [expr {$dummy ? $y : $y - $top + 50}]
+    set u_riser_a [expr {$dummy ? $u_b : $u_a}]
     foreach {stripes u_riser strap_y net} [list $a_stripes $u_riser_a $y_a $net_a $b_stripes $u_b $y_b $net_b] {
         set u_low [expr {min($u_riser, [lindex $stripes 0])}]
         set u_high [expr {max($u_riser, [lindex $stripes end])}]
@@ -205,7 +207,7 @@ proc sampler_mos {name type w nf nets x y sign} {
             sampler_via1 [expr {$x + $sign * $u}] $strap_y
         }
         sampler_via2 [expr {$x + $sign * $u_riser}] $strap_y
-        if {$strap_y == $y_a && $net_a eq $net_b} continue
+        if {$dummy && $stripes eq $a_stripes} continue
         sampler_riser [expr {$x + $sign * $u_riser}] $strap_y $net
     }
 
