@@ -39,6 +39,14 @@ proc sampler_via3 {x y} {
     sampler_square via3 $x $y 32
 }
 
+# From met2 up to a met4 lane, with the met3 between grown to its minimum area below the via2
+
+proc sampler_via_stack {x y} {
+    sampler_via2 $x $y
+    sampler_rect metal3 [expr {$x - 38}] [expr {$y - 160}] [expr {$x + 38}] [expr {$y + 33}]
+    sampler_via3 $x [expr {$y - 110}]
+}
+
 # Generated cell geometry
 
 proc sampler_read_def {def} {
@@ -183,10 +191,14 @@ proc sampler_mos {name type w nf nets x y sign} {
     set u_b [expr {[lindex $ordered end] + 150}]
     set u_body [expr {$u_a - 130}]
 
-    # source and drain straps
-    set y_a [expr {$y + $top - 50}]
-    set y_b [expr {$y - $top + 50}]
-    foreach {stripes u_riser strap_y net} [list $a_stripes $u_a $y_a $net_a $b_stripes $u_b $y_b $net_b] {
+    # Source and drain straps. A dummy's two straps are one, across the middle of its fingers
+    # and away from the gate contacts, and reach its track through the inner riser, so that the
+    # hold track starts past the gate riser and the clock does not cross it.
+    set dummy [expr {$net_a eq $net_b}]
+    set y_a [expr {$dummy ? $y : $y + $top - 50}]
+    set y_b [expr {$dummy ? $y : $y - $top + 50}]
+    set u_riser_a [expr {$dummy ? $u_b : $u_a}]
+    foreach {stripes u_riser strap_y net} [list $a_stripes $u_riser_a $y_a $net_a $b_stripes $u_b $y_b $net_b] {
         set u_low [expr {min($u_riser, [lindex $stripes 0])}]
         set u_high [expr {max($u_riser, [lindex $stripes end])}]
         sampler_rect metal2 [expr {$x + $sign * ($u_low - 40)}] [expr {$strap_y - 32}] \
@@ -195,6 +207,7 @@ proc sampler_mos {name type w nf nets x y sign} {
             sampler_via1 [expr {$x + $sign * $u}] $strap_y
         }
         sampler_via2 [expr {$x + $sign * $u_riser}] $strap_y
+        if {$dummy && $stripes eq $a_stripes} continue
         sampler_riser [expr {$x + $sign * $u_riser}] $strap_y $net
     }
 
@@ -304,10 +317,11 @@ proc sampler_half_devices {side phase} {
     return $devices
 }
 
-# Track order in a channel, bottom to top
+# Track order in a channel, bottom to top. The hold track lies lowest, so that the hold
+# risers from the devices below stop short of the clock tracks.
 
 proc sampler_track_index {net} {
-    set order {vdd trk_p trk_n vbuf gate control off bottom top hold vss}
+    set order {hold vdd trk_p trk_n vbuf gate control off bottom top vss}
     foreach {pattern role} {
         {^vdd$} vdd {^trk_p$} trk_p {^trk_n$} trk_n {^vbuf_} vbuf {_gate_} gate
         {_control_} control {_off_} off {_bottom_} bottom {_top_} top {hold_} hold {^vss$} vss
@@ -422,7 +436,7 @@ proc sampler_caps {specs base} {
 # Met3 risers from the devices up to their tracks, and from the capacitors down to theirs
 
 proc sampler_connect_row {track_base caps lanes} {
-    global sampler_risers sampler_segments sampler_pitch_track sampler_lane_foot
+    global sampler_risers sampler_segments sampler_pitch_track sampler_lane_foot sampler_axis
     set reach [dict create]
     foreach r $sampler_risers {
         lassign $r x y net
@@ -440,10 +454,12 @@ proc sampler_connect_row {track_base caps lanes} {
 
         # bottom plate straight down
         set track_y [expr {$track_base + [sampler_track_index $net_bottom] * $sampler_pitch_track}]
+        # the search runs away from the axis first on both halves, so the risers mirror
         set centre [expr {($x1 + $x2) / 2}]
+        set away [expr {$centre < $sampler_axis ? -10 : 10}]
         set found ""
         for {set step 0} {$step < 400} {incr step} {
-            foreach x [list [expr {$centre + $step * 10}] [expr {$centre - $step * 10}]] {
+            foreach x [list [expr {$centre + $step * $away}] [expr {$centre - $step * $away}]] {
                 if {$x - 32 < $x1 || $x + 32 > $x2} continue
                 if {[sampler_segment_free $x [expr {$track_y - 32}] $plate_y]} { set found $x; break }
             }
@@ -455,12 +471,11 @@ proc sampler_connect_row {track_base caps lanes} {
         lappend sampler_segments [list $found [expr {$track_y - 32}] $plate_y]
         dict lappend reach $net_bottom $found
 
-        # top plate out on met4 past the plate edge, then onto its lane or down on met3
+        # top plate out on met4 past the plate edge, then onto its met4 lane or down on met3
         set via_y [expr {$d1 + 60}]
         set inner [expr {$exit < 0 ? $c1 + 20 : $c2 - 20}]
         if {$lane ne ""} {
-            sampler_rect metal4 $inner [expr {$via_y - 33}] $lane [expr {$via_y + 33}]
-            sampler_via3 $lane $via_y
+            sampler_rect metal4 $inner [expr {$via_y - 33}] [expr {$lane + ($lane > $inner ? 33 : -33)}] [expr {$via_y + 33}]
             set sampler_lane_foot($net_top) $via_y
             continue
         }
@@ -483,7 +498,11 @@ proc sampler_connect_row {track_base caps lanes} {
     foreach {net x} $lanes {
         if {[dict exists $reach $net]} {
             set track_y [expr {$track_base + [sampler_track_index $net] * $sampler_pitch_track}]
-            sampler_via2 $x $track_y
+            if {[string match hold_* $net]} {
+                sampler_via_stack $x $track_y
+            } else {
+                sampler_via2 $x $track_y
+            }
             dict lappend reach $net $x
         }
     }
@@ -502,7 +521,11 @@ proc sampler_connect_row {track_base caps lanes} {
 proc sampler_pin {name x edge_y direction} {
     set inner [expr {$edge_y + $direction * 380}]
     sampler_rect metal2 [expr {$x - 60}] $edge_y [expr {$x + 60}] $inner
-    sampler_via2 $x [expr {$edge_y + $direction * 342}]
+    if {[string match hold_* $name]} {
+        sampler_via_stack $x [expr {$edge_y + $direction * 342}]
+    } else {
+        sampler_via2 $x [expr {$edge_y + $direction * 342}]
+    }
     box [expr {$x - 60}] [expr {min($edge_y, $inner)}] [expr {$x + 60}] [expr {max($edge_y, $inner)}]
     label $name c metal2
     port make
@@ -524,9 +547,11 @@ proc draw_sspd_sampler {} {
     set lane_vbuf [expr {$lane_vdd + $sampler_pitch_lane}]
     set x_start [expr {$lane_vbuf + 400}]
 
-    # Boot caps drop their top plate left of the devices, the antiphase hold caps through a
-    # gap in their row. All four hold caps share the lower cap row, main inside and antiphase
-    # outside, so that both pairs have their centroid on the axis.
+    # Boot caps drop their top plate outside the devices. The antiphase hold caps, placed over a
+    # gap in their row, drop theirs on the axis side, so that their hold track spans only the
+    # dummy and the switch and few clock risers cross it. All four hold caps share the lower
+    # cap row, main inside and antiphase outside, so that both pairs have their centroid on
+    # the axis.
     set boot_width [sampler_cap_width 12]
     set hold_width [sampler_cap_width 8.5]
     set column_boot [expr {$x_start - 200}]
@@ -539,7 +564,7 @@ proc draw_sspd_sampler {} {
     set slice_end [expr {max([lindex $anti 4], [lindex $main_probe 4])}]
     set axis [expr {$slice_end + 400}]
     set column_hold [lindex $anti 5]
-    set hold_inner_left [expr {$axis - 540 - $hold_width}]
+    set hold_inner_left [expr {$axis - 880 - $hold_width}]
     if {$column_hold + 300 + $hold_width + 600 > $hold_inner_left} {
         error "sampler: hold caps do not fit between the gap and the axis"
     }
@@ -552,10 +577,10 @@ proc draw_sspd_sampler {} {
     set anti_caps_base [expr {$anti_tracks + 10 * $sampler_pitch_track + 32 + 250}]
     set specs [list \
         [list xanti_boot_p anti_top_p anti_bottom_p 12 [expr {$column_boot + 300}] -1 ""] \
-        [list xanti_cap_p anti_hold_p vss 8.5 [expr {$column_hold + 300}] -1 ""] \
-        [list xhold_cap_p hold_p vss 8.5 $hold_inner_left 1 [expr {$axis - 240}]] \
-        [list xhold_cap_n hold_n vss 8.5 [expr {$axis + 540}] -1 [expr {$axis + 240}]] \
-        [list xanti_cap_n anti_hold_n vss 8.5 [expr {$width - $column_hold - 300 - $hold_width}] 1 ""] \
+        [list xanti_cap_p anti_hold_p vss 8.5 [expr {$column_hold + 300}] 1 ""] \
+        [list xhold_cap_p hold_p vss 8.5 $hold_inner_left 1 [expr {$axis - 700}]] \
+        [list xhold_cap_n hold_n vss 8.5 [expr {$axis + 880}] -1 [expr {$axis + 700}]] \
+        [list xanti_cap_n anti_hold_n vss 8.5 [expr {$width - $column_hold - 300 - $hold_width}] -1 ""] \
         [list xanti_boot_n anti_top_n anti_bottom_n 12 [expr {$width - $column_boot - 300 - $boot_width}] 1 ""]]
     lassign [sampler_caps $specs $anti_caps_base] anti_caps anti_caps_top
 
@@ -573,13 +598,18 @@ proc draw_sspd_sampler {} {
         [list xboot_cap_n boot_top_n boot_bottom_n 12 [expr {$width - $column_boot - 300 - $boot_width}] 1 ""]]
     lassign [sampler_caps $specs $main_caps_base] main_caps main_caps_top
 
+    # The clock lanes run at the axis with a vss lane on each side, and the hold lanes beyond
+    # them, so that each held node sees both clocks alike and only through the shield. The
+    # shield starts at the lowest track of the lower channel, beside the antiphase hold risers.
+    # The hold lanes are on met4, which carries less capacitance to the substrate.
     set height [expr {$main_caps_top + 500}]
     set lanes [list \
         vss $lane_vss vdd $lane_vdd \
         vss [expr {$width - $lane_vss}] vdd [expr {$width - $lane_vdd}] \
         vbuf_p $lane_vbuf vbuf_n [expr {$width - $lane_vbuf}] \
         trk_p [expr {$axis - 80}] trk_n [expr {$axis + 80}] \
-        hold_p [expr {$axis - 240}] hold_n [expr {$axis + 240}]]
+        vss [expr {$axis - 230}] vss [expr {$axis + 230}] \
+        hold_p [expr {$axis - 700}] hold_n [expr {$axis + 700}]]
 
     # channels
     foreach {net x} $lanes {
@@ -606,9 +636,19 @@ proc draw_sspd_sampler {} {
         vbuf_n [expr {$width - $lane_vbuf}] $low [dict get $track_main vbuf_n] \
         trk_p [expr {$axis - 80}] [dict get $track_anti trk_p] $high \
         trk_n [expr {$axis + 80}] [dict get $track_anti trk_n] $high \
-        hold_p [expr {$axis - 240}] $sampler_lane_foot(hold_p) $high \
-        hold_n [expr {$axis + 240}] $sampler_lane_foot(hold_n) $high] {
-        sampler_rect metal3 [expr {$x - 33}] [expr {$y1 - 33}] [expr {$x + 33}] [expr {$y2 + 33}]
+        vss [expr {$axis - 230}] $anti_tracks $high \
+        vss [expr {$axis + 230}] $anti_tracks $high \
+        hold_p [expr {$axis - 700}] $sampler_lane_foot(hold_p) [expr {$high - 110}] \
+        hold_n [expr {$axis + 700}] $sampler_lane_foot(hold_n) [expr {$high - 110}]] {
+        set layer [expr {[string match hold_* $net] ? "metal4" : "metal3"}]
+        sampler_rect $layer [expr {$x - 33}] [expr {$y1 - 33}] [expr {$x + 33}] [expr {$y2 + 33}]
+    }
+
+    # The shield lanes are doubled on met4, level with the hold lanes.
+    foreach x [list [expr {$axis - 230}] [expr {$axis + 230}]] {
+        sampler_rect metal4 [expr {$x - 33}] [expr {$anti_tracks - 33}] [expr {$x + 33}] [expr {$high + 33}]
+        sampler_via3 $x $anti_tracks
+        sampler_via3 $x $high
     }
 
     # guard ring around the whole sampler, inset so that its implant ends on the cell edge
@@ -619,8 +659,8 @@ proc draw_sspd_sampler {} {
         vbuf_n [expr {$width - $lane_vbuf}] vdd [expr {$width - $lane_vdd}] vss [expr {$width - $lane_vss}]] {
         sampler_pin $net $x 0 1
     }
-    foreach {net x} [list vss $lane_vss vdd $lane_vdd hold_p [expr {$axis - 240}] trk_p [expr {$axis - 80}] \
-        trk_n [expr {$axis + 80}] hold_n [expr {$axis + 240}] \
+    foreach {net x} [list vss $lane_vss vdd $lane_vdd hold_p [expr {$axis - 700}] vss [expr {$axis - 230}] \
+        trk_p [expr {$axis - 80}] trk_n [expr {$axis + 80}] vss [expr {$axis + 230}] hold_n [expr {$axis + 700}] \
         vdd [expr {$width - $lane_vdd}] vss [expr {$width - $lane_vss}]] {
         sampler_pin $net $x $height -1
     }
