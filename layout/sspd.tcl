@@ -137,10 +137,10 @@ select clear
 # sampler to Gm
 # The holds share the lowest track, one to each side, and the vss strap shields them from the
 # track nets above. The track pins of the two parts line up.
-sspd_track hold_p 60.66 $sspd_track_width {{sampler top 53.97} {gm bottom 1.8}} left
-sspd_track hold_n 60.66 $sspd_track_width {{sampler top 56.37} {gm bottom 35.9}} right
+sspd_track hold_p 60.66 $sspd_track_width {{sampler top 51.67} {gm bottom 1.8}} left
+sspd_track hold_n 60.66 $sspd_track_width {{sampler top 58.67} {gm bottom 35.9}} right
 sspd_track vss 62.46 $sspd_strap_width {
-    {sampler top 2.0} {sampler top 108.34} {gm bottom 5.4} {bias bottom 2.5}
+    {sampler top 2.0} {sampler top 54.02} {sampler top 56.32} {sampler top 108.34} {gm bottom 5.4} {bias bottom 2.5}
 } left
 sspd_track trk_n 64.26 $sspd_track_width {{sampler top 55.57} {gm bottom 29.5}} left
 sspd_track trk_p 65.36 $sspd_track_width {{sampler top 54.77} {gm bottom 28.7}} left
