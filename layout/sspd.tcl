@@ -87,7 +87,15 @@ proc sspd_track {net y width drops {edge ""}} {
     }
 }
 
-# a port on a part's pin at the block's outer edge
+# a port on a track, over the via to a part's pin
+proc sspd_track_port {net part edge x y} {
+    global sspd_track_width
+    set x [lindex [sspd_pin $part $edge $x] 0]
+    set half [expr {$sspd_track_width / 2.0}]
+    sspd_port $net met3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# a port on a part's pin, on met2 just inside the part
 proc sspd_edge_port {net part edge x} {
     lassign [sspd_pin $part $edge $x] x y
     set into [expr {$edge eq "top" ? -0.6 : 0.6}]
@@ -136,31 +144,35 @@ select clear
 
 # sampler to Gm
 # The holds share the lowest track, one to each side, and the vss strap shields them from the
-# track nets above. The track pins of the two parts line up.
-sspd_track hold_p 60.66 $sspd_track_width {{sampler top 51.67} {gm bottom 1.8}} left
-sspd_track hold_n 60.66 $sspd_track_width {{sampler top 58.67} {gm bottom 35.9}} right
+# clocks. The sampler's clock pins lie 2.5 um apart about its vss pin, trk_n on the left, and
+# the Gm part's lie 0.8 um apart the other way round, so the two clock tracks cross once just
+# under the Gm part. Each net's port sits on its track where it meets the other part.
+sspd_track hold_p 60.66 $sspd_track_width {{sampler top 51.67} {gm bottom 1.8}}
+sspd_track hold_n 60.66 $sspd_track_width {{sampler top 58.67} {gm bottom 35.9}}
 sspd_track vss 62.46 $sspd_strap_width {
-    {sampler top 2.0} {sampler top 54.02} {sampler top 56.32} {sampler top 108.34} {gm bottom 5.4} {bias bottom 2.5}
+    {sampler top 2.0} {sampler top 55.17} {sampler top 108.34} {gm bottom 5.4} {bias bottom 2.5}
 } left
-sspd_track trk_n 64.26 $sspd_track_width {{sampler top 55.57} {gm bottom 29.5}} left
-sspd_track trk_p 65.36 $sspd_track_width {{sampler top 54.77} {gm bottom 28.7}} left
-sspd_track vdd 67.16 $sspd_strap_width {
+sspd_track vdd 64.86 $sspd_strap_width {
     {sampler top 2.8} {sampler top 107.54} {gm bottom 6.2} {bias bottom 3.7}
 } left
+sspd_track trk_p 66.96 $sspd_track_width {{sampler top 56.42} {gm bottom 28.7}}
+sspd_track trk_n 68.06 $sspd_track_width {{sampler top 53.92} {gm bottom 29.5}}
+sspd_track_port hold_p sampler top 51.67 60.66
+sspd_track_port hold_n sampler top 58.67 60.66
+sspd_track_port trk_p sampler top 56.42 66.96
+sspd_track_port trk_n sampler top 53.92 68.06
 
-# bias inputs to the right edge
-# The leftmost pin takes the lowest track, so that no drop crosses another input's track.
-sspd_track ibias 68.96 $sspd_track_width {{bias bottom 4.9}} right
-sspd_track sweep 70.06 $sspd_track_width {{bias bottom 6.1}} right
-sspd_track preset 71.16 $sspd_track_width {{bias bottom 7.3}} right
-sspd_track vpreset 72.26 $sspd_track_width {{bias bottom 8.5}} right
-sspd_track vc1 73.36 $sspd_track_width {{bias bottom 9.7}} right
+# bias inputs on their pins
+foreach {net x} {ibias 4.9 sweep 6.1 preset 7.3 vpreset 8.5 vc1 9.7} {
+    sspd_edge_port $net bias bottom $x
+}
 
 # Gm to bias
 # replica's pins lie outside vctrl's on both parts, so replica takes the outer track and vctrl
 # meets it only where its port line climbs to the top edge.
 sspd_track tail_bias 120.15 $sspd_track_width {{gm top 7.0} {bias top 15.7}}
 sspd_track vctrl 121.25 $sspd_track_width {{gm top 32.3} {bias top 21.7}}
+sspd_track_port vctrl gm top 32.3 121.25
 sspd_track replica 122.35 $sspd_track_width {{gm top 31.1} {bias top 22.9}}
 
 # ports on the outer edges
@@ -169,7 +181,6 @@ sspd_edge_port vbuf_n sampler bottom 106.74
 sspd_top_port pol gm 7.8
 sspd_top_port pump_en gm 8.6
 sspd_top_port gear gm 30.3
-sspd_top_port vctrl gm 32.3
 
 select top cell
 save sspd

@@ -318,10 +318,12 @@ proc sampler_half_devices {side phase} {
 }
 
 # Track order in a channel, bottom to top. The hold track lies lowest, so that the hold
-# risers from the devices below stop short of the clock tracks.
+# risers from the devices below stop short of the clock tracks, and the vss track shields it
+# from trk_p. The two clocks switch in opposite directions, so their tracks lie at the two
+# ends of the channel, 4.8 um apart.
 
 proc sampler_track_index {net} {
-    set order {hold vdd trk_p trk_n vbuf gate control off bottom top vss}
+    set order {hold vss trk_p vdd vbuf gate control off bottom top trk_n}
     foreach {pattern role} {
         {^vdd$} vdd {^trk_p$} trk_p {^trk_n$} trk_n {^vbuf_} vbuf {_gate_} gate
         {_control_} control {_off_} off {_bottom_} bottom {_top_} top {hold_} hold {^vss$} vss
@@ -598,17 +600,17 @@ proc draw_sspd_sampler {} {
         [list xboot_cap_n boot_top_n boot_bottom_n 12 [expr {$width - $column_boot - 300 - $boot_width}] 1 ""]]
     lassign [sampler_caps $specs $main_caps_base] main_caps main_caps_top
 
-    # The clock lanes run at the axis with a vss lane on each side, and the hold lanes beyond
-    # them, so that each held node sees both clocks alike and only through the shield. The
-    # shield starts at the lowest track of the lower channel, beside the antiphase hold risers.
-    # The hold lanes are on met4, which carries less capacitance to the substrate.
+    # A vss lane runs on the axis between the two clock lanes, which lie 2.5 um apart, and the
+    # hold lanes lie beyond them on met4, which carries less capacitance to the substrate. trk_n
+    # takes the p side's lane, so that the two clocks cross over each other once in the top's
+    # channel on their way to the Gm part's pins.
     set height [expr {$main_caps_top + 500}]
+    set lane_clock 250
     set lanes [list \
         vss $lane_vss vdd $lane_vdd \
         vss [expr {$width - $lane_vss}] vdd [expr {$width - $lane_vdd}] \
         vbuf_p $lane_vbuf vbuf_n [expr {$width - $lane_vbuf}] \
-        trk_p [expr {$axis - 80}] trk_n [expr {$axis + 80}] \
-        vss [expr {$axis - 230}] vss [expr {$axis + 230}] \
+        trk_n [expr {$axis - $lane_clock}] trk_p [expr {$axis + $lane_clock}] vss $axis \
         hold_p [expr {$axis - 700}] hold_n [expr {$axis + 700}]]
 
     # channels
@@ -623,7 +625,7 @@ proc draw_sspd_sampler {} {
     # lanes
     set track_anti [dict create]
     set track_main [dict create]
-    foreach net {vbuf_p vbuf_n trk_p trk_n} {
+    foreach net {vbuf_p vbuf_n trk_p trk_n vss} {
         dict set track_anti $net [expr {$anti_tracks + [sampler_track_index $net] * $sampler_pitch_track}]
         dict set track_main $net [expr {$main_tracks + [sampler_track_index $net] * $sampler_pitch_track}]
     }
@@ -634,21 +636,13 @@ proc draw_sspd_sampler {} {
         vss [expr {$width - $lane_vss}] $low $high vdd [expr {$width - $lane_vdd}] $low $high \
         vbuf_p $lane_vbuf $low [dict get $track_main vbuf_p] \
         vbuf_n [expr {$width - $lane_vbuf}] $low [dict get $track_main vbuf_n] \
-        trk_p [expr {$axis - 80}] [dict get $track_anti trk_p] $high \
-        trk_n [expr {$axis + 80}] [dict get $track_anti trk_n] $high \
-        vss [expr {$axis - 230}] $anti_tracks $high \
-        vss [expr {$axis + 230}] $anti_tracks $high \
+        trk_n [expr {$axis - $lane_clock}] [dict get $track_anti trk_n] $high \
+        trk_p [expr {$axis + $lane_clock}] [dict get $track_anti trk_p] $high \
+        vss $axis [dict get $track_anti vss] $high \
         hold_p [expr {$axis - 700}] $sampler_lane_foot(hold_p) [expr {$high - 110}] \
         hold_n [expr {$axis + 700}] $sampler_lane_foot(hold_n) [expr {$high - 110}]] {
         set layer [expr {[string match hold_* $net] ? "metal4" : "metal3"}]
         sampler_rect $layer [expr {$x - 33}] [expr {$y1 - 33}] [expr {$x + 33}] [expr {$y2 + 33}]
-    }
-
-    # The shield lanes are doubled on met4, level with the hold lanes.
-    foreach x [list [expr {$axis - 230}] [expr {$axis + 230}]] {
-        sampler_rect metal4 [expr {$x - 33}] [expr {$anti_tracks - 33}] [expr {$x + 33}] [expr {$high + 33}]
-        sampler_via3 $x $anti_tracks
-        sampler_via3 $x $high
     }
 
     # guard ring around the whole sampler, inset so that its implant ends on the cell edge
@@ -659,8 +653,8 @@ proc draw_sspd_sampler {} {
         vbuf_n [expr {$width - $lane_vbuf}] vdd [expr {$width - $lane_vdd}] vss [expr {$width - $lane_vss}]] {
         sampler_pin $net $x 0 1
     }
-    foreach {net x} [list vss $lane_vss vdd $lane_vdd hold_p [expr {$axis - 700}] vss [expr {$axis - 230}] \
-        trk_p [expr {$axis - 80}] trk_n [expr {$axis + 80}] vss [expr {$axis + 230}] hold_n [expr {$axis + 700}] \
+    foreach {net x} [list vss $lane_vss vdd $lane_vdd hold_p [expr {$axis - 700}] \
+        trk_n [expr {$axis - $lane_clock}] vss $axis trk_p [expr {$axis + $lane_clock}] hold_n [expr {$axis + 700}] \
         vdd [expr {$width - $lane_vdd}] vss [expr {$width - $lane_vss}]] {
         sampler_pin $net $x $height -1
     }
