@@ -318,12 +318,13 @@ proc sampler_half_devices {side phase} {
 }
 
 # Track order in a channel, bottom to top. The hold track lies lowest, so that the hold
-# risers from the devices below stop short of the clock tracks, and the vss track shields it
-# from trk_p. The two clocks switch in opposite directions, so their tracks lie at the two
-# ends of the channel, 4.8 um apart.
+# risers from the devices below stop short of the clock tracks, and the vss track shields it.
+# The two clocks switch in opposite directions, so their tracks lie 4.2 um apart. Each clock
+# track lies beside tracks that serve the outer devices, so that its neighbours overlap it
+# for a few microns only.
 
 proc sampler_track_index {net} {
-    set order {hold vss trk_p vdd vbuf gate control off bottom top trk_n}
+    set order {hold vss control trk_p top vdd vbuf gate off bottom trk_n}
     foreach {pattern role} {
         {^vdd$} vdd {^trk_p$} trk_p {^trk_n$} trk_n {^vbuf_} vbuf {_gate_} gate
         {_control_} control {_off_} off {_bottom_} bottom {_top_} top {hold_} hold {^vss$} vss
