@@ -1,8 +1,10 @@
 # Top of the drawn detector. The Gm part sits above the sampler's hold and track pins, and the
 # bias part stands beside it upside down, so that its vctrl, replica and tail_bias pins face the
-# Gm part's across one channel along the top. The sampler joins the Gm part, and the bias inputs
-# leave for the right edge, in the channel below. A signal crosses a channel as a met2 drop from
-# each pin, a via2 and a met3 track, and vdd and vss reach every part on wide met3 straps.
+# Gm part's across one channel along the top. The sampler joins the Gm part in the channel
+# below. A signal crosses a channel as a met2 drop from each pin, a via2 and a met3 track, and
+# vdd and vss reach every part on wide met3 straps. Only vdd and vss run to the block's edge,
+# and every other port is labelled where its net meets a part, so that no net carries a track
+# out to an edge.
 
 set sspd_folder [file dirname [file normalize [info script]]]
 foreach part {sampler gm bias} {
@@ -61,7 +63,8 @@ proc sspd_drop {part edge x y} {
 }
 
 # A met3 track at height y with a drop and a via2 to each pin. It ends at its outermost drops,
-# or runs on to the block's left or right edge and carries the net's port there.
+# or runs on to the block's left or right edge and carries the net's port there. With edge
+# "port" it carries the port over its first drop instead.
 proc sspd_track {net y width drops {edge ""}} {
     global sspd_width
     set half [expr {$width / 2.0}]
@@ -84,15 +87,10 @@ proc sspd_track {net y width drops {edge ""}} {
         sspd_port $net met3 0 [expr {$y - $half}] 0.6 [expr {$y + $half}]
     } elseif {$edge eq "right"} {
         sspd_port $net met3 [expr {$sspd_width - 0.6}] [expr {$y - $half}] $sspd_width [expr {$y + $half}]
+    } elseif {$edge eq "port"} {
+        set x [lindex $xs 0]
+        sspd_port $net met3 [expr {$x - 0.3}] [expr {$y - $half}] [expr {$x + 0.3}] [expr {$y + $half}]
     }
-}
-
-# a port on a track, over the via to a part's pin
-proc sspd_track_port {net part edge x y} {
-    global sspd_track_width
-    set x [lindex [sspd_pin $part $edge $x] 0]
-    set half [expr {$sspd_track_width / 2.0}]
-    sspd_port $net met3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # a port on a part's pin, on met2 just inside the part
@@ -147,20 +145,16 @@ select clear
 # clocks. The sampler's clock pins lie 2.5 um apart about its vss pin, trk_n on the left, and
 # the Gm part's lie 0.8 um apart the other way round, so the two clock tracks cross once just
 # under the Gm part. Each net's port sits on its track where it meets the other part.
-sspd_track hold_p 60.66 $sspd_track_width {{sampler top 51.67} {gm bottom 1.8}}
-sspd_track hold_n 60.66 $sspd_track_width {{sampler top 58.67} {gm bottom 35.9}}
+sspd_track hold_p 60.66 $sspd_track_width {{sampler top 51.67} {gm bottom 1.8}} port
+sspd_track hold_n 60.66 $sspd_track_width {{sampler top 58.67} {gm bottom 35.9}} port
 sspd_track vss 62.46 $sspd_strap_width {
     {sampler top 2.0} {sampler top 55.17} {sampler top 108.34} {gm bottom 5.4} {bias bottom 2.5}
 } left
 sspd_track vdd 64.86 $sspd_strap_width {
     {sampler top 2.8} {sampler top 107.54} {gm bottom 6.2} {bias bottom 3.7}
 } left
-sspd_track trk_p 66.96 $sspd_track_width {{sampler top 56.42} {gm bottom 28.7}}
-sspd_track trk_n 68.06 $sspd_track_width {{sampler top 53.92} {gm bottom 29.5}}
-sspd_track_port hold_p sampler top 51.67 60.66
-sspd_track_port hold_n sampler top 58.67 60.66
-sspd_track_port trk_p sampler top 56.42 66.96
-sspd_track_port trk_n sampler top 53.92 68.06
+sspd_track trk_p 66.96 $sspd_track_width {{sampler top 56.42} {gm bottom 28.7}} port
+sspd_track trk_n 68.06 $sspd_track_width {{sampler top 53.92} {gm bottom 29.5}} port
 
 # bias inputs on their pins
 foreach {net x} {ibias 4.9 sweep 6.1 preset 7.3 vpreset 8.5 vc1 9.7} {
@@ -168,11 +162,9 @@ foreach {net x} {ibias 4.9 sweep 6.1 preset 7.3 vpreset 8.5 vc1 9.7} {
 }
 
 # Gm to bias
-# replica's pins lie outside vctrl's on both parts, so replica takes the outer track and vctrl
-# meets it only where its port line climbs to the top edge.
+# replica's pins lie outside vctrl's on both parts, so replica takes the outer track.
 sspd_track tail_bias 120.15 $sspd_track_width {{gm top 7.0} {bias top 15.7}}
-sspd_track vctrl 121.25 $sspd_track_width {{gm top 32.3} {bias top 21.7}}
-sspd_track_port vctrl gm top 32.3 121.25
+sspd_track vctrl 121.25 $sspd_track_width {{gm top 32.3} {bias top 21.7}} port
 sspd_track replica 122.35 $sspd_track_width {{gm top 31.1} {bias top 22.9}}
 
 # ports on the outer edges
