@@ -145,8 +145,8 @@ select clear
 # clocks. The sampler's clock pins lie 2.5 um apart about its vss pin, trk_n on the left, and
 # the Gm part's lie 0.8 um apart the other way round, so the two clock tracks cross once just
 # under the Gm part. Each net's port sits on its track where it meets the other part.
-sspd_track hold_p 60.66 $sspd_track_width {{sampler top 51.67} {gm bottom 1.8}} port
-sspd_track hold_n 60.66 $sspd_track_width {{sampler top 58.67} {gm bottom 35.9}} port
+sspd_track hold_p 60.66 $sspd_track_width {{sampler top 45.59} {gm bottom 1.8}} port
+sspd_track hold_n 60.66 $sspd_track_width {{sampler top 64.75} {gm bottom 35.9}} port
 sspd_track vss 62.46 $sspd_strap_width {
     {sampler top 2.0} {sampler top 55.17} {sampler top 108.34} {gm bottom 5.4} {bias bottom 2.5}
 } left

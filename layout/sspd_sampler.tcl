@@ -568,6 +568,11 @@ proc draw_sspd_sampler {} {
     set axis [expr {$slice_end + 400}]
     set column_hold [lindex $anti 5]
     set hold_inner_left [expr {$axis - 880 - $hold_width}]
+
+    # The hold lanes rise from the middle of the main hold caps' top plates, over 7 um from the
+    # clock lanes. Level with a clock lane on the same metal or at 2 um beside it, a hold lane
+    # took 0.2 to 1.6 fF more from the clock on its side than from the other one.
+    set lane_hold [expr {880 + $hold_width / 2}]
     if {$column_hold + 300 + $hold_width + 600 > $hold_inner_left} {
         error "sampler: hold caps do not fit between the gap and the axis"
     }
@@ -581,8 +586,8 @@ proc draw_sspd_sampler {} {
     set specs [list \
         [list xanti_boot_p anti_top_p anti_bottom_p 12 [expr {$column_boot + 300}] -1 ""] \
         [list xanti_cap_p anti_hold_p vss 8.5 [expr {$column_hold + 300}] 1 ""] \
-        [list xhold_cap_p hold_p vss 8.5 $hold_inner_left 1 [expr {$axis - 700}]] \
-        [list xhold_cap_n hold_n vss 8.5 [expr {$axis + 880}] -1 [expr {$axis + 700}]] \
+        [list xhold_cap_p hold_p vss 8.5 $hold_inner_left 1 [expr {$axis - $lane_hold}]] \
+        [list xhold_cap_n hold_n vss 8.5 [expr {$axis + 880}] -1 [expr {$axis + $lane_hold}]] \
         [list xanti_cap_n anti_hold_n vss 8.5 [expr {$width - $column_hold - 300 - $hold_width}] -1 ""] \
         [list xanti_boot_n anti_top_n anti_bottom_n 12 [expr {$width - $column_boot - 300 - $boot_width}] 1 ""]]
     lassign [sampler_caps $specs $anti_caps_base] anti_caps anti_caps_top
@@ -602,7 +607,7 @@ proc draw_sspd_sampler {} {
     lassign [sampler_caps $specs $main_caps_base] main_caps main_caps_top
 
     # A vss lane runs on the axis between the two clock lanes, which lie 2.5 um apart, and the
-    # hold lanes lie beyond them on met4, which carries less capacitance to the substrate. trk_n
+    # hold lanes lie well beyond them on met4, which carries less capacitance to the substrate. trk_n
     # takes the p side's lane, so that the two clocks cross over each other once in the top's
     # channel on their way to the Gm part's pins.
     set height [expr {$main_caps_top + 500}]
@@ -612,7 +617,7 @@ proc draw_sspd_sampler {} {
         vss [expr {$width - $lane_vss}] vdd [expr {$width - $lane_vdd}] \
         vbuf_p $lane_vbuf vbuf_n [expr {$width - $lane_vbuf}] \
         trk_n [expr {$axis - $lane_clock}] trk_p [expr {$axis + $lane_clock}] vss $axis \
-        hold_p [expr {$axis - 700}] hold_n [expr {$axis + 700}]]
+        hold_p [expr {$axis - $lane_hold}] hold_n [expr {$axis + $lane_hold}]]
 
     # channels
     foreach {net x} $lanes {
@@ -640,8 +645,8 @@ proc draw_sspd_sampler {} {
         trk_n [expr {$axis - $lane_clock}] [dict get $track_anti trk_n] $high \
         trk_p [expr {$axis + $lane_clock}] [dict get $track_anti trk_p] $high \
         vss $axis [dict get $track_anti vss] $high \
-        hold_p [expr {$axis - 700}] $sampler_lane_foot(hold_p) [expr {$high - 110}] \
-        hold_n [expr {$axis + 700}] $sampler_lane_foot(hold_n) [expr {$high - 110}]] {
+        hold_p [expr {$axis - $lane_hold}] $sampler_lane_foot(hold_p) [expr {$high - 110}] \
+        hold_n [expr {$axis + $lane_hold}] $sampler_lane_foot(hold_n) [expr {$high - 110}]] {
         set layer [expr {[string match hold_* $net] ? "metal4" : "metal3"}]
         sampler_rect $layer [expr {$x - 33}] [expr {$y1 - 33}] [expr {$x + 33}] [expr {$y2 + 33}]
     }
@@ -654,8 +659,8 @@ proc draw_sspd_sampler {} {
         vbuf_n [expr {$width - $lane_vbuf}] vdd [expr {$width - $lane_vdd}] vss [expr {$width - $lane_vss}]] {
         sampler_pin $net $x 0 1
     }
-    foreach {net x} [list vss $lane_vss vdd $lane_vdd hold_p [expr {$axis - 700}] \
-        trk_n [expr {$axis - $lane_clock}] vss $axis trk_p [expr {$axis + $lane_clock}] hold_n [expr {$axis + 700}] \
+    foreach {net x} [list vss $lane_vss vdd $lane_vdd hold_p [expr {$axis - $lane_hold}] \
+        trk_n [expr {$axis - $lane_clock}] vss $axis trk_p [expr {$axis + $lane_clock}] hold_n [expr {$axis + $lane_hold}] \
         vdd [expr {$width - $lane_vdd}] vss [expr {$width - $lane_vss}]] {
         sampler_pin $net $x $height -1
     }
