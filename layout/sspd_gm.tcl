@@ -81,6 +81,7 @@ set gm_group_breaks {sink_diode steer_sink_on mirror_a_out steer_source_on}
 set gm_quiet {hold_p hold_n sample_p sample_n in_p in_n vctrl}
 set gm_pairs {hold_p hold_n sample_p sample_n in_p in_n}
 set gm_trunk_order {hold_p hold_n sample_p sample_n in_p in_n vss vdd vctrl replica tail_bias}
+set gm_clocks {pump_en pump_n pump_t}
 
 # pins in port order, each net with its edge
 set gm_pins {
@@ -141,7 +142,7 @@ proc gm_tap {kind y x0 x1} {
 }
 
 proc draw_sspd_gm {} {
-    global gm_devices gm_rows gm_group_breaks gm_pins gm_pitch gm_margin gm_quiet gm_pairs gm_trunk_order
+    global gm_devices gm_rows gm_group_breaks gm_pins gm_pitch gm_margin gm_quiet gm_pairs gm_trunk_order gm_clocks
 
     # start from an empty cell, even where an older sspd_gm.mag is in the folder
     load sspd_gm
@@ -254,6 +255,14 @@ proc draw_sspd_gm {} {
             set offset [expr {$offset + 0.8 + $spare}]
         }
         set offset [expr {$offset - 0.3}]
+        # Clock trunks go outermost and the tails next, so that no clock trunk runs beside a
+        # mirror trunk. The tails reach only the lower channels and leave a gap there.
+        set sorted {}
+        foreach net $inner {
+            set class [expr {[lsearch $gm_clocks $net] >= 0 ? 0 : [string match gm*_tail $net] ? 1 : 2}]
+            lappend sorted [list $net $class]
+        }
+        set inner [lmap item [lsort -integer -index 1 $sorted] {lindex $item 0}]
         foreach net $inner {
             lappend place($side) $net $offset
             set offset [expr {$offset + $gm_pitch}]
