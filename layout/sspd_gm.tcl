@@ -65,13 +65,13 @@ set gm_rows {
     {gm0_foot gm0_tail gm1_tail gm1_foot gm2_foot gm2_tail gm3_tail gm3_foot}
     {gm0_in_p gm0_in_n gm1_in_n gm1_in_p gm2_in_p gm2_in_n gm3_in_n gm3_in_p}
     {pol_cross_pp pol_straight_pp isolate_pp isolate_pn pol_straight_pn pol_cross_pn}
-    {inv_pol_p inv_pump_p pump_pass_p mirror_a_out mirror_a_diode mirror_b_diode mirror_b_copy
-        steer_source_on steer_source_dummy steer_source_off}
-    {inv_pol_n inv_pump_n pump_pass_n sink_diode sink_out steer_sink_on steer_sink_dummy steer_sink_off}
+    {inv_pol_p inv_pump_p pump_pass_p steer_source_on steer_source_dummy steer_source_off
+        mirror_a_out mirror_a_diode mirror_b_diode mirror_b_copy}
+    {inv_pol_n inv_pump_n pump_pass_n steer_sink_on steer_sink_dummy steer_sink_off sink_out sink_diode}
 }
 
 # a wider gap before each of these
-set gm_group_breaks {sink_diode steer_sink_on mirror_a_out steer_source_on}
+set gm_group_breaks {sink_out steer_sink_on mirror_a_out steer_source_on}
 
 # The filter node and the held voltages keep clear of the pump and track clocks. Each of
 # them gets a track with a free one over it, the lowest next to the tap, and a spare place
@@ -229,6 +229,8 @@ proc draw_sspd_gm {} {
         set pair [lsearch $gm_pairs $net]
         if {$pair >= 0} {
             lappend sides([expr {$pair % 2 == 0 ? "left" : "right"}]) $net
+        } elseif {[lsearch {vctrl replica} $net] >= 0} {
+            lappend sides(right) $net
         } elseif {$net eq "vss" || $net eq "vdd" || $mean < $region_width / 2.0} {
             lappend sides(left) $net
         } else {
