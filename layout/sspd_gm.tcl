@@ -258,10 +258,17 @@ proc draw_sspd_gm {} {
         }
         set offset [expr {$offset - 0.3}]
         # Clock trunks go outermost and the tails next, so that no clock trunk runs beside a
-        # mirror trunk. The tails reach only the lower channels and leave a gap there.
+        # mirror trunk. sink_diode reaches only the top rows and takes the outer place on its
+        # side, which keeps the mirror trunks clear of the trk_p trunk ending below it.
         set sorted {}
         foreach net $inner {
-            set class [expr {[lsearch $gm_clocks $net] >= 0 ? 0 : [string match gm*_tail $net] ? 1 : 2}]
+            if {[lsearch $gm_clocks $net] >= 0 || $net eq "sink_diode"} {
+                set class 0
+            } elseif {[string match gm*_tail $net]} {
+                set class 1
+            } else {
+                set class 2
+            }
             lappend sorted [list $net $class]
         }
         set inner [lmap item [lsort -integer -index 1 $sorted] {lindex $item 0}]
