@@ -33,9 +33,9 @@ set gm_devices {
     gm3_in_p         nfet_01v8_lvt  1    0.5  gm3_tail   in_p       mirror_a
     sink_diode       nfet_01v8      1.4  0.35 vss        sink_diode sink_diode
     sink_out         nfet_01v8      1.4  0.35 sink_out   sink_diode vss
-    steer_sink_on    nfet_01v8      1    0.15 vctrl      pump_t     sink_out
+    steer_sink_on    nfet_01v8      1    0.15 sink_out   pump_t     vctrl
     steer_sink_dummy nfet_01v8      0.5  0.15 vctrl      pump_n     vctrl
-    steer_sink_off   nfet_01v8      1    0.15 sink_out   pump_n     replica
+    steer_sink_off   nfet_01v8      1    0.15 replica    pump_n     sink_out
     inv_pol_n        nfet_01v8      0.42 0.15 pol_n      pol        vss
     inv_pump_n       nfet_01v8      0.84 0.15 pump_n     pump_en    vss
     pump_pass_n      nfet_01v8      0.84 0.15 pump_en    vdd        pump_t
@@ -65,9 +65,9 @@ set gm_rows {
     {gm0_foot gm0_tail gm1_tail gm1_foot gm2_foot gm2_tail gm3_tail gm3_foot}
     {gm0_in_p gm0_in_n gm1_in_n gm1_in_p gm2_in_p gm2_in_n gm3_in_n gm3_in_p}
     {pol_cross_pp pol_straight_pp isolate_pp isolate_pn pol_straight_pn pol_cross_pn}
-    {inv_pol_p inv_pump_p pump_pass_p steer_source_on steer_source_dummy steer_source_off
+    {inv_pump_p pump_pass_p inv_pol_p steer_source_on steer_source_dummy steer_source_off
         mirror_a_out mirror_a_diode mirror_b_diode mirror_b_copy}
-    {inv_pol_n inv_pump_n pump_pass_n steer_sink_on steer_sink_dummy steer_sink_off sink_out sink_diode}
+    {inv_pump_n pump_pass_n inv_pol_n steer_sink_on steer_sink_dummy steer_sink_off sink_out sink_diode}
 }
 
 # a wider gap before each of these
