@@ -466,6 +466,20 @@ proc draw_sspd_gm {} {
         gm_vwire $trunk_x($net) $low $high
     }
 
+    # vss shield beside the trk_p trunk
+    # The tails end below the top of the trk_p trunk and leave the mirror trunks open to it
+    # there. We fill the free place under the sink_diode trunk with vss, from the tap track of
+    # the Gm pairs up past the trk_p track.
+    set x $trunk_x(sink_diode)
+    set y0 $tap_y(2)
+    set y1 [expr {$track(7,trk_p) + 0.3}]
+    if {$y1 + 0.46 > [tcl::mathfunc::min {*}$trunk_y(sink_diode)]} {
+        error "no room for the vss shield under the sink_diode trunk"
+    }
+    gm_hwire $y0 [expr {$region_x + $region_width - 0.2}] $x
+    gm_via1 $x $y0 h
+    gm_vwire $x $y0 $y1
+
     # pins
     # A pin runs through the whole edge margin, so that no other met2 lies there.
     foreach {net edge} $gm_pins {
