@@ -59,7 +59,11 @@ set gm_devices {
 
 # rows from the bottom
 # The pump and its steering sit in the two top rows, so that their clock trunks stay above
-# the held voltages and the Gm inputs.
+# the held voltages and the Gm inputs. In those rows the pump devices and the steering share
+# the left end and the mirrors take the right, so no clock track runs over a mirror node.
+# The static pol inverter sits between the pump devices and the steering, its rail strip next
+# to the steering output. Both steering rows put their output on the same strips, which keeps
+# the source and sink sides' clock coupling alike.
 set gm_rows {
     {pol_cross_np pol_straight_np isolate_np isolate_nn pol_straight_nn pol_cross_nn}
     {gm0_foot gm0_tail gm1_tail gm1_foot gm2_foot gm2_tail gm3_tail gm3_foot}
@@ -230,6 +234,7 @@ proc draw_sspd_gm {} {
         if {$pair >= 0} {
             lappend sides([expr {$pair % 2 == 0 ? "left" : "right"}]) $net
         } elseif {[lsearch {vctrl replica} $net] >= 0} {
+            # beside the bias part's pins, though the steering now sits left of the middle
             lappend sides(right) $net
         } elseif {$net eq "vss" || $net eq "vdd" || $mean < $region_width / 2.0} {
             lappend sides(left) $net
