@@ -33,9 +33,9 @@ set gm_devices {
     gm3_in_p         nfet_01v8_lvt  1    0.5  gm3_tail   in_p       mirror_a
     sink_diode       nfet_01v8      1.4  0.35 vss        sink_diode sink_diode
     sink_out         nfet_01v8      1.4  0.35 sink_out   sink_diode vss
-    steer_sink_on    nfet_01v8      1    0.15 vctrl      pump_t     sink_out
+    steer_sink_on    nfet_01v8      1    0.15 sink_out   pump_t     vctrl
     steer_sink_dummy nfet_01v8      0.5  0.15 vctrl      pump_n     vctrl
-    steer_sink_off   nfet_01v8      1    0.15 sink_out   pump_n     replica
+    steer_sink_off   nfet_01v8      1    0.15 replica    pump_n     sink_out
     inv_pol_n        nfet_01v8      0.42 0.15 pol_n      pol        vss
     inv_pump_n       nfet_01v8      0.84 0.15 pump_n     pump_en    vss
     pump_pass_n      nfet_01v8      0.84 0.15 pump_en    vdd        pump_t
@@ -59,19 +59,23 @@ set gm_devices {
 
 # rows from the bottom
 # The pump and its steering sit in the two top rows, so that their clock trunks stay above
-# the held voltages and the Gm inputs.
+# the held voltages and the Gm inputs. In those rows the pump devices and the steering share
+# the left end and the mirrors take the right, so no clock track runs over a mirror node.
+# The static pol inverter sits between the pump devices and the steering, its rail strip next
+# to the steering output. Both steering rows put their output on the same strips, which keeps
+# the source and sink sides' clock coupling alike.
 set gm_rows {
     {pol_cross_np pol_straight_np isolate_np isolate_nn pol_straight_nn pol_cross_nn}
     {gm0_foot gm0_tail gm1_tail gm1_foot gm2_foot gm2_tail gm3_tail gm3_foot}
     {gm0_in_p gm0_in_n gm1_in_n gm1_in_p gm2_in_p gm2_in_n gm3_in_n gm3_in_p}
     {pol_cross_pp pol_straight_pp isolate_pp isolate_pn pol_straight_pn pol_cross_pn}
-    {inv_pol_p inv_pump_p pump_pass_p mirror_a_out mirror_a_diode mirror_b_diode mirror_b_copy
-        steer_source_on steer_source_dummy steer_source_off}
-    {inv_pol_n inv_pump_n pump_pass_n sink_diode sink_out steer_sink_on steer_sink_dummy steer_sink_off}
+    {inv_pump_p pump_pass_p inv_pol_p steer_source_on steer_source_dummy steer_source_off
+        mirror_a_out mirror_a_diode mirror_b_diode mirror_b_copy}
+    {inv_pump_n pump_pass_n inv_pol_n steer_sink_on steer_sink_dummy steer_sink_off sink_out sink_diode}
 }
 
 # a wider gap before each of these
-set gm_group_breaks {sink_diode steer_sink_on mirror_a_out steer_source_on}
+set gm_group_breaks {sink_out steer_sink_on mirror_a_out steer_source_on}
 
 # The filter node and the held voltages keep clear of the pump and track clocks. Each of
 # them gets a track with a free one over it, the lowest next to the tap, and a spare place
@@ -81,6 +85,7 @@ set gm_group_breaks {sink_diode steer_sink_on mirror_a_out steer_source_on}
 set gm_quiet {hold_p hold_n sample_p sample_n in_p in_n vctrl}
 set gm_pairs {hold_p hold_n sample_p sample_n in_p in_n}
 set gm_trunk_order {hold_p hold_n sample_p sample_n in_p in_n vss vdd vctrl replica tail_bias}
+set gm_clocks {pump_en pump_n pump_t}
 
 # pins in port order, each net with its edge
 set gm_pins {
@@ -141,7 +146,7 @@ proc gm_tap {kind y x0 x1} {
 }
 
 proc draw_sspd_gm {} {
-    global gm_devices gm_rows gm_group_breaks gm_pins gm_pitch gm_margin gm_quiet gm_pairs gm_trunk_order
+    global gm_devices gm_rows gm_group_breaks gm_pins gm_pitch gm_margin gm_quiet gm_pairs gm_trunk_order gm_clocks
 
     # start from an empty cell, even where an older sspd_gm.mag is in the folder
     load sspd_gm
@@ -228,6 +233,9 @@ proc draw_sspd_gm {} {
         set pair [lsearch $gm_pairs $net]
         if {$pair >= 0} {
             lappend sides([expr {$pair % 2 == 0 ? "left" : "right"}]) $net
+        } elseif {[lsearch {vctrl replica} $net] >= 0} {
+            # beside the bias part's pins, though the steering now sits left of the middle
+            lappend sides(right) $net
         } elseif {$net eq "vss" || $net eq "vdd" || $mean < $region_width / 2.0} {
             lappend sides(left) $net
         } else {
@@ -254,6 +262,21 @@ proc draw_sspd_gm {} {
             set offset [expr {$offset + 0.8 + $spare}]
         }
         set offset [expr {$offset - 0.3}]
+        # Clock trunks go outermost and the tails next, so that no clock trunk runs beside a
+        # mirror trunk. sink_diode reaches only the top rows and takes the outer place on its
+        # side, which keeps the mirror trunks clear of the trk_p trunk ending below it.
+        set sorted {}
+        foreach net $inner {
+            if {[lsearch $gm_clocks $net] >= 0 || $net eq "sink_diode"} {
+                set class 0
+            } elseif {[string match gm*_tail $net]} {
+                set class 1
+            } else {
+                set class 2
+            }
+            lappend sorted [list $net $class]
+        }
+        set inner [lmap item [lsort -integer -index 1 $sorted] {lindex $item 0}]
         foreach net $inner {
             lappend place($side) $net $offset
             set offset [expr {$offset + $gm_pitch}]
@@ -447,6 +470,20 @@ proc draw_sspd_gm {} {
         }
         gm_vwire $trunk_x($net) $low $high
     }
+
+    # vss shield beside the trk_p trunk
+    # The tails end below the top of the trk_p trunk and leave the mirror trunks open to it
+    # there. We fill the free place under the sink_diode trunk with vss, from the tap track of
+    # the Gm pairs up past the trk_p track.
+    set x $trunk_x(sink_diode)
+    set y0 $tap_y(2)
+    set y1 [expr {$track(7,trk_p) + 0.3}]
+    if {$y1 + 0.46 > [tcl::mathfunc::min {*}$trunk_y(sink_diode)]} {
+        error "no room for the vss shield under the sink_diode trunk"
+    }
+    gm_hwire $y0 [expr {$region_x + $region_width - 0.2}] $x
+    gm_via1 $x $y0 h
+    gm_vwire $x $y0 $y1
 
     # pins
     # A pin runs through the whole edge margin, so that no other met2 lies there.
