@@ -601,6 +601,41 @@ stated otherwise.
   limit elsewhere and two running taps in the read run took the bench from 28.4 to 19.2 CPU
   minutes at tt and ss, with the staircase now inside the read run and the machine fully loaded.
 
+## Drawn detector
+
+- **KLayout deck that checks nothing.** The kit's KLayout deck runs neither its front-end nor its
+  back-end rules unless `feol` and `beol` are set, so a run with only the input and report
+  passed a layout with a 0.1 um metal sliver. `make layout` sets feol, beol and offgrid, and the
+  slip was shown caught with them.
+- **Resistor lost after a full-rules DRC.** After `drc style drc(full)` in the same Magic
+  session, the extraction dropped the high-resistance poly resistor (and every device of a test
+  cell). `make layout` extracts and checks DRC in separate Magic sessions.
+- **Resistor name.** Magic extracts the core resistor as six `sky130_fd_pr__res_high_po_0p69`
+  segments, which netgen does not match to a plain `sky130_fd_pr__res_high_po`. The schematic now
+  names the 0.69 um device, which in the kit calls the plain model with the same w and l.
+- **Extraction units.** With `extract style ngspice(si)` the extracted w and l came out in metres
+  and netgen reported 200 % property errors. The default style is used.
+- **Track clocks coupled to one held node each.** In the first drawn sampler the hold pins sat
+  beside the track pins, hold_p next to trk_p and hold_n next to trk_n, and their channel tracks
+  ran side by side. Each held node took 4 to 5 fF from the clock beside it, and the two clocks
+  switch in opposite directions (extracted layout, part extraction). vss shield lanes and hold
+  lanes away from the clock lanes made the couplings equal on both sides (difference under
+  0.1 fF in the part).
+- **Track clocks loaded 14 times the estimate.** The first drawn sspd put about 70 fF of wiring
+  on each of trk_p and trk_n, 22 fF of it between the two, against the schematic's 5 fF. The
+  main hold came 128 ps later (hold edge 486.6 ps after tap0 against 358.5 ps), sampling_skew
+  read +132.8 ps and the track gain fell from 0.938 to 0.782 (extracted layout, model bench at
+  tt, build/x14/model_tt). The clock lanes now run 2.5 um apart with a vss lane between them and
+  the ports sit on the nets inside the block instead of at its edge, which brought each net to
+  about 44 fF with 2 fF between them.
+- **Pump clocks on the mirror gates.** The first drawn Gm part ran pump_n, pump_t and pump_en
+  beside the mirror gate nodes (mirror_b 2.4 fF to pump_n, sink_diode 3.2 fF to pump_t). Every
+  pump edge kicked the mirrors, so the pump delivered charge at zero held voltage: held offset
+  -127 mV against -2.9 mV, spur -76.9 against -105.4 dBc (extracted layout, detector bench at tt,
+  build/x14/det_tt), and the loop bench stopped because the pump's zero charge lay outside the
+  held swing. Runs of the same deck with parts of the wiring capacitance removed placed the cause
+  in the pump and mirror nets (build/diag).
+
 ## Run time
 
 - **Benches past their time-outs on a slower machine.** On the 2.0 GHz, 8-core machine of 21
