@@ -17,7 +17,7 @@ xi12_p tap12_b tap12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 
 * track window: trk_p = tap12 and not tap0
 * The window ends on tap0 through a copy of the aux tap path (tri-state inverter onto a bus,
-* then the sampler clock nand2_4), so the main and aux holds share one edge and matched gates.
+* then a sampler clock nand2), so the main and aux holds share one edge and gates of one kind.
 * The bus carries 5 idle tri-state outputs where the aux bus carries 15. The lighter bus moves
 * the edge earlier, which makes up for the heavier switch load on trk_n, the bootstrap turn-off
 * delay and the slower track pole of the main sampler.
@@ -40,10 +40,12 @@ xi12d_n tap12_d tap12_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 xi12d_p tap12_d tap12_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
 
 * switch drivers
-* The nand2_4 is the aux sampler clock gate with tap12 on its second input. It drives the main
-* and dummy track switches as the aux one drives its sampler pfets; the inv_8 copies the aux one.
-xrep_off rep_bus tap12_d vss vss vdd vdd trk_n sky130_fd_sc_hd__nand2_4
-xrep_on trk_n vss vss vdd vdd trk_p sky130_fd_sc_hd__inv_8
+* The nand2 is the aux sampler clock gate with tap12 on its second input, and the inverter
+* after it copies the aux one. Both are twice the aux sizes, because the drawn sampler hangs
+* about 44 fF of clock wiring on each of trk_n and trk_p beside the switch gates. With the aux
+* sizes the main hold came 93 ps late at tt on the extracted sspd.
+xrep_off rep_bus tap12_d vss vss vdd vdd trk_n sky130_fd_sc_hd__nand2_8
+xrep_on trk_n vss vss vdd vdd trk_p sky130_fd_sc_hd__inv_16
 cw_trk_p trk_p vss 5f $ estimated wire load
 cw_trk_n trk_n vss 5f $ estimated wire load
 
