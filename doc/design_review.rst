@@ -243,7 +243,7 @@ run once at tt outside the configuration.
        +-26 ps that the decoder table allows. Only the true-lock pattern was read in a loop, and
        it decodes as i = 0 at any skew.
      - high
-     - refbuf ends the main track window on tap0 through a copy of the aux tap path (tri-state inverter onto a bus with five idle outputs, the sampler clock nand2_4 and inv_8). The main hold then follows the DLL, so the loop and settle benches start the DLL from a pre-run of its own with its real tap loads, which holds its control within 1.4 mV over the whole-deck run.
+     - refbuf ends the main track window on tap0 through a copy of the aux tap path (tri-state inverter onto a bus with five idle outputs, then a sampler clock nand2_8 and inv_16, twice the aux sizes for the drawn sampler's clock wiring). The main hold then follows the DLL, so the loop and settle benches start the DLL from a pre-run of its own with its real tap loads, which holds its control within 1.4 mV over the whole-deck run.
      - Skew bench, row ``sampling_skew`` at every corner: met at tt and ff, missed at ss (pending, three attempts), because the copy's lighter bus saves a gate delay that grows at ss. The model's calibration run uses the budget's worst skew, not the measured one.
    * - V2
      - The calibration path was signed off nowhere on transistors. The aux bench failed under

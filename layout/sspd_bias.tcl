@@ -86,6 +86,19 @@ proc bias_device {name type w l x nets} {
     return $width
 }
 
+# one row of devices from the left, with a wider gap at each "gap"
+proc bias_place_row {x devices} {
+    foreach device $devices {
+        if {$device == "gap"} {
+            set x [expr {$x + 0.6}]
+            continue
+        }
+        lassign $device name type w l nets
+        set x [expr {$x + [bias_device $name $type $w $l $x $nets] + 0.4}]
+    }
+    return $x
+}
+
 # The label covers only the outer 1.5 um of the pin, which holds no via, since Magic trims a
 # label to the plain metal2 under it.
 proc bias_pin {net x edge top} {
@@ -150,8 +163,7 @@ proc draw_sspd_bias {} {
     # nfet row
     # Each row lists the left and right diffusion nets and then the gate. xpreset_vc1 is drawn as
     # two 4 um halves in parallel, which netgen merges back to its 8 um, to keep the row low.
-    set x 2.5
-    foreach device {
+    set row_end [bias_place_row 2.5 {
         {xinv_sweep_n nfet_01v8 0.42 0.15 {vss sweep_n sweep}}
         {xsweep_on_n nfet_01v8 0.42 0.15 {bias_p sweep_gate sweep}}
         {xpreset_vc1_a nfet_01v8 4 0.15 {vpreset vc1 preset}}
@@ -178,19 +190,10 @@ proc draw_sspd_bias {} {
         {gap}
         {xfollow_load_c nfet_01v8 1 0.5 {vss follow_c follow_c}}
         {xfollow_load_d nfet_01v8 1 0.5 {replica vss follow_c}}
-    } {
-        if {$device == "gap"} {
-            set x [expr {$x + 0.6}]
-            continue
-        }
-        lassign $device name type w l nets
-        set x [expr {$x + [bias_device $name $type $w $l $x $nets] + 0.4}]
-    }
-    set row_end $x
+    }]
 
     # pfet row
-    set x 2.5
-    foreach device {
+    set pfet_end [bias_place_row 2.5 {
         {xsweep_off pfet_01v8 0.42 0.15 {vdd sweep_gate sweep}}
         {xinv_sweep_p pfet_01v8 0.84 0.15 {vdd sweep_n sweep}}
         {xsweep_on_p pfet_01v8 0.84 0.15 {bias_p sweep_gate sweep_n}}
@@ -211,15 +214,7 @@ proc draw_sspd_bias {} {
         {xfollow_load_b pfet_01v8_lvt 4 0.5 {replica vdd follow_a}}
         {xfollow_pc pfet_01v8_lvt 4 0.5 {follow_ps follow_c vctrl}}
         {xfollow_pd pfet_01v8_lvt 4 0.5 {replica follow_ps replica}}
-    } {
-        if {$device == "gap"} {
-            set x [expr {$x + 0.6}]
-            continue
-        }
-        lassign $device name type w l nets
-        set x [expr {$x + [bias_device $name $type $w $l $x $nets] + 0.4}]
-    }
-    set pfet_end $x
+    }]
 
     # core resistor
     # Drawn as six 14 um segments joined in series by met1 at alternate ends, so both ends land

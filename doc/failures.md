@@ -457,8 +457,9 @@ stated otherwise.
   60 ps after trk_n, while the aux pfets turn off early in the sampler clock's edge and the aux
   sample lies 60 to 80 ps before its inv_8 output crosses mid-rail. The replica bus carries 5 idle
   outputs, which gives -13.1 ps at tt and +15.7 ps at ff but -79.7 ps at ss, because the lighter
-  bus saves a gate delay that scales with the corner while the offset it cancels does not (open,
-  see the sampling_skew attempts record).
+  bus saves a gate delay that scales with the corner while the offset it cancels does not. Once
+  the sampler was drawn, its clock wiring made the copy's drivers too weak; doubling them (see
+  Drawn detector) also met ss.
 - **Bootstrap uncharged at the start.** The first skew runs began inside the main track window
   from the operating point, where the bootstrap capacitor had never been charged; the held swing
   was 0.43 of the buffer's. The bench now starts in the main hold.
@@ -634,7 +635,15 @@ stated otherwise.
   -127 mV against -2.9 mV, spur -76.9 against -105.4 dBc (extracted layout, detector bench at tt,
   build/x14/det_tt), and the loop bench stopped because the pump's zero charge lay outside the
   held swing. Runs of the same deck with parts of the wiring capacitance removed placed the cause
-  in the pump and mirror nets (build/diag).
+  in the pump and mirror nets (build/diag): without the 13 capacitors between the pump clocks and
+  the mirror and steering nets the held offset was -2.97 mV. The pump devices now sit together at
+  one end of the Gm part's top rows and the mirrors at the other, with no clock track over a
+  mirror (coupling under 0.05 fF), and the detector bench read +5.39 mV and -96.96 dBc at tt.
+- **Track drivers too weak for the drawn clock wiring.** With 44 fF of wiring a clock the main
+  hold still came 93 ps late at tt (sampling_skew +93.4 ps). Taking the idle outputs off the
+  copy's bus met tt but moved ss to -56 ps and ff to +63 ps. Doubling the nand2 and inverter
+  that drive trk_n and trk_p put the skew at +8.9, -7.6 and +24.9 ps (model bench, extracted
+  sspd, single-bench runs; sampling_skew attempt 6).
 
 ## Run time
 
