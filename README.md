@@ -190,12 +190,13 @@ Two commands do all the set-up on a fresh machine with the kit under `PDK_ROOT`:
 | Command | What it does |
 |---|---|
 | `make loop [CORNER=tt]` | the `loop` and `settle` benches at one corner (tt, ss or ff) |
-| `make check` | the tests: pytest, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make check` | the tests: `make layout`, pytest, then `signoff run` on every configuration in `signoff/`, then the pending list |
 
 | Other target | What it does |
 |---|---|
 | `make model CORNER=ff` | fits the model to that corner's block runs and prints bandwidth, phase margin, jitter and acquisition time; writes `doc/img/phase_noise_CORNER.png` |
 | `make sim BENCH=vco CORNER=ss` | one bench at one corner |
+| `make layout` | draws sspd in Magic, runs both DRC decks, extraction and netgen LVS, prints the area and redraws `doc/img/sspd_layout.png`; fails with the count and first items of any DRC error or mismatch |
 | `make logic` | the logic bench |
 | `make crossings` | the vco, divider, dll, detector and refbuf benches at slow-cold, fast-hot at 1.71 V and passives against transistors (`crossings/crossings.toml`), outside CI |
 | `make afc-table N=32 RANGE=0.05` | applies the sampler-count criterion and writes decoder tables for both edge polarities under `build/afc/` |
@@ -205,10 +206,11 @@ Two commands do all the set-up on a fresh machine with the kit under `PDK_ROOT`:
 
 The project needs the machine's `signoff` command, which runs the benches at the typical, slow
 and fast corners of process, supply and temperature and holds each figure to the
-specification's limits (a copy of the locked limits is in `signoff/leanlock.limits.toml`). Its
-last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed stands in `signoff/pending`, the list of rows, cells and faults not yet
-met or built, each with its reason; `make check` prints it.
+specification's limits (copies of the locked limits are in `signoff/leanlock.limits.toml` and
+`signoff/sspd.limits.toml`). For the drawn detector it also requires zero DRC errors and an LVS
+match. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed stands in `signoff/pending`, the list of rows, cells and faults not
+yet met or built, each with its reason; `make check` prints it.
 
 ### Run time
 
@@ -258,14 +260,16 @@ time.
 | Folder | Contents |
 |---|---|
 | `blocks/` | one hand-written SPICE subcircuit a block, and the top level `leanlock` |
+| `layout/` | the Magic Tcl scripts that draw sspd, and the script that draws its picture |
 | `benches/` | ngspice decks and bench scripts (loop, settle, model, aux, logic) |
 | `rtl/` | `leanlock_ctrl`, the generated decoder table package and the d_cosim wrapper |
 | `model/` | the phase-domain model, the per-cycle acquisition plant, the decoder table generator |
 | `meas/` | measurement scripts used by the benches |
 | `tests/` | pytest tests, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations (`leanlock.toml` for the PLL, `sspd.toml` for the drawn detector), the locked limits and the pending list |
 | `crossings/` | the configuration of the corner crossings that CI does not run |
 | `doc/` | block interfaces, design review table, design failures, crossings, attempts at missed limits |
 
-Tools used: ngspice 45 with d_cosim and Icarus Verilog 13, Python 3 with NumPy, SciPy,
-matplotlib, pytest and cocotb (installed by `.ci/run` into `build/venv`), and `signoff`.
+Tools used: ngspice 45 with d_cosim and Icarus Verilog 13, Magic, netgen and KLayout (with its
+Python module) for the drawn block, Python 3 with NumPy, SciPy, matplotlib, pytest and cocotb
+(installed by `.ci/run` into `build/venv`), and `signoff`.
