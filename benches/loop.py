@@ -891,14 +891,34 @@ def lock_voltage(data, gain, end, cycles=LOCK_CYCLES):
     return {"frequency": frequency, "mean_vctrl": mean_vctrl, "vctrl": mean_vctrl + (TARGET_HZ - frequency) / gain}
 
 
-def equilibrium_start(first, second, start_vc1, lock_vc1, gain, zero_v):
+def lag_from_slope(found, held_slope):
+    """The tracked phase that holds zero, from each sample's held voltage on a known held slope."""
+    if not held_slope > 0:
+        raise BenchError(f"the sampler runs' held slope of {held_slope * 1e3:.1f} mV/rad is not positive")
+    lags = []
+    for sample in found:
+        if abs(sample["held"]) >= held_slope:
+            raise BenchError(f"a probe sample held {sample['held'] * 1e3:.1f} mV, beyond the held slope of "
+                             f"{held_slope * 1e3:.1f} mV/rad")
+        lags.append(sample["tracked"] - float(np.degrees(np.arcsin(sample["held"] / held_slope))))
+    return held_slope, circular_mean(lags)
+
+
+def equilibrium_start(first, second, start_vc1, lock_vc1, gain, zero_v, held_slope=None):
     """The sampler's lag from both probes, and the further shift that puts the second probe's first
     sample where the pump nets zero charge, once vc1 starts at lock_vc1 in place of start_vc1.
 
     zero_v is the held voltage at which the pump's charge is zero. The oscillator runs faster by
     gain times the change of vc1 from the start, which moves the sample by that much phase.
     """
-    held_gain, lag = sampler_lag(first + second)
+    # Both probes can start so near the held zero that their samples span too little phase to
+    # fit the held gain and the lag together. The lag then comes from the sampler runs' held slope.
+    try:
+        held_gain, lag = sampler_lag(first + second)
+    except ValueError as error:
+        if held_slope is None or "span less" not in str(error):
+            raise
+        held_gain, lag = lag_from_slope(first + second, held_slope)
     if abs(zero_v) >= held_gain:
         raise BenchError(f"the pump's zero charge at {zero_v * 1e3:.1f} mV lies outside the held swing of "
                          f"{held_gain * 1e3:.0f} mV")
@@ -1058,7 +1078,8 @@ def main():
     print_samples(second, "second probe run")
     lock = lock_voltage(data, gain, SECOND_PROBE_CYCLES * REF_PERIOD)
     start_vc1 = initial["xtop.vc1"]
-    refined = equilibrium_start(first["samples"], second, start_vc1, lock["vctrl"], gain, zero_v)
+    refined = equilibrium_start(first["samples"], second, start_vc1, lock["vctrl"], gain, zero_v,
+                                walks["sampler"]["held_slope_v"])
     ref_delay += refined["shift"]
     initial.update(dll_settled_state(dll["prerun"], ref_delay))
     initial.update({"xtop.vctrl": lock["vctrl"] - kicks["vctrl"], "xtop.vc1": lock["vctrl"]})

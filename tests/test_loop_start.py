@@ -130,3 +130,25 @@ def test_equilibrium_start_rejects_a_zero_beyond_the_swing():
     second = probe_samples([-30.0, -33.0])
     with pytest.raises(loop.BenchError):
         loop.equilibrium_start(first, second, 0.9, 0.9, 100e6, 0.25)
+
+
+def test_equilibrium_start_takes_the_held_slope_when_the_samples_bunch():
+    first = probe_samples([-41.0, -40.5])
+    second = probe_samples([-39.0, -38.0])
+    with pytest.raises(ValueError):
+        loop.equilibrium_start(first, second, 0.9, 0.9, 100e6, 0.0)
+    result = loop.equilibrium_start(first, second, 0.9, 0.9, 100e6, 0.0, held_slope=0.2)
+    assert result["gain"] == pytest.approx(0.2, rel=1e-9)
+    assert result["lag"] == pytest.approx(-40.0, abs=1e-6)
+    assert result["error_deg"] == pytest.approx(1.0, abs=1e-6)
+    # half the slope doubles each sample's phase from the zero: 0.5, 0.5, -1 and -2 degrees become
+    # about 1, 1, -2 and -4, which moves the mean lag by about 0.375 degrees
+    half = loop.equilibrium_start(first, second, 0.9, 0.9, 100e6, 0.0, held_slope=0.1)
+    assert half["lag"] == pytest.approx(-40.376, abs=0.01)
+
+
+def test_equilibrium_start_rejects_a_sample_beyond_the_held_slope():
+    first = probe_samples([-41.0, -40.5], held_gain=0.2, lag=-80.0)
+    second = probe_samples([-39.0, -38.0], held_gain=0.2, lag=-80.0)
+    with pytest.raises(loop.BenchError):
+        loop.equilibrium_start(first, second, 0.9, 0.9, 100e6, 0.0, held_slope=0.1)
