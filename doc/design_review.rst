@@ -244,7 +244,7 @@ run once at tt outside the configuration.
        it decodes as i = 0 at any skew.
      - high
      - refbuf ends the main track window on tap0 through a copy of the aux tap path (tri-state inverter onto a bus with five idle outputs, then a sampler clock nand2_8 and inv_16, twice the aux sizes for the drawn sampler's clock wiring). The main hold then follows the DLL, so the loop and settle benches start the DLL from a pre-run of its own with its real tap loads, which holds its control within 1.4 mV over the whole-deck run.
-     - Skew bench, row ``sampling_skew`` at every corner: met at tt and ff, missed at ss (pending, three attempts), because the copy's lighter bus saves a gate delay that grows at ss. The model's calibration run uses the budget's worst skew, not the measured one.
+     - Row ``sampling_skew`` in the model bench's skew run at every corner: on the extracted sspd with the doubled track drivers +8.92, -7.62 and +24.94 ps, met at all three corners (fourth CI run); on the schematic it had missed ss at -74.74 ps (attempts 1 to 6). The model's calibration run takes the skew measured at its own corner.
    * - V2
      - The calibration path was signed off nowhere on transistors. The aux bench failed under
        signoff (kit cells missing from the netlist) and, run outside it at tt, read 16 of 16 taps
