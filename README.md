@@ -30,8 +30,9 @@ the loop and settle benches start the DLL settled from a pre-run of its own.
 
 ## Results
 
-Every figure is from the schematic (transistors with estimated wire loads; nothing is drawn yet)
-or from the model fitted to schematic block runs, as the last column says. All come from one
+Every figure in this table is from the schematic (transistors with estimated wire loads) or from
+the model fitted to schematic block runs, as the last column says. The detector is now drawn,
+and the benches simulate its extraction; the figures that moved are under Drawn detector below. All come from one
 clean-clone run of `.ci/run` with an empty HOME, started at 23:24 on 21 December on commit
 c318f3c (the "third CI run", Run time below). The corners are tt (1.8 V, 27 C), ss (1.71 V,
 125 C, high passives) and ff (1.89 V, -40 C, low passives).
@@ -88,6 +89,64 @@ Further figures (schematic, third CI run):
 | oscillator gain spread at 3.2 GHz over the bands that reach it | 4.23 | 3.48 | 1.24 | vco bench |
 | held amplitude at the aux comparator, 2.8 to 3.6 GHz, mV | 299 to 269 | 229 to 211 | | aux bench |
 | aux comparator thresholds, held mV | +208, -181 | +197, -183 | | aux bench |
+
+## Drawn detector
+
+The track-and-hold detector and its transconductor pump (`sspd`) are the one drawn block. Magic
+draws them from the kit's own device generators, placed and wired by hand-written coordinates in
+`layout/sspd.tcl`, which sources one script a part: the sampler (main and antiphase track and hold
+with their gate bootstraps, `layout/sspd_sampler.tcl`), the Gm part (isolation and polarity
+switches, four Gm cells, output mirrors and pump steering, `layout/sspd_gm.tcl`) and the bias
+part (constant-gm core, follower, sweep and preset, `layout/sspd_bias.tcl`). The sampler is
+mirrored about its vertical axis with the hold capacitors of both phases in one row, and each
+of its nfets sits in a ptap guard ring. The Gm inputs are interleaved ABBA ABBA. The Gm and bias
+parts sit side by side above the sampler, the bias part upside down so that its vctrl, replica
+and tail_bias pins face the Gm part's.
+
+![sspd layout](doc/img/sspd_layout.png)
+
+`make layout` draws the block, runs Magic's full DRC and the kit's KLayout deck (front end, back
+end and grid), extracts capacitance only, compares the extraction with `blocks/sspd.spice` in
+netgen, prints the area and redraws the picture above (`layout/sspd_png.py` writes it from the
+GDS). The block is 123.2 x 122.7 um, 15,117 um2, with no DRC error in either deck and an LVS
+match. The schematic lost its estimated wire loads. Every bench in `signoff/leanlock.toml` and
+the detector bench in `signoff/sspd.toml` simulate the extracted netlist.
+
+The extraction carries about 960 fF of wiring capacitance in all. The nets that matter most:
+
+| Net | Wiring, fF (extracted layout) | Schematic estimate, fF |
+|---|---|---|
+| trk_p, trk_n | 44.8, 43.2 (2.0 between them) | 5 each, in refbuf |
+| hold_p, hold_n | 31.3, 27.9 | 4 each |
+| vctrl | 31.2 | 3 |
+
+Three findings of the drawing changed the design (doc/failures.md, "Drawn detector"). The pump
+clocks first ran beside the mirror gates and put the held offset at -127 mV, so the pump devices
+and the mirrors now sit at opposite ends of the Gm part's top rows. The hold and track clock
+lanes are now apart and shielded, so that each clock couples alike to both held nodes. The track
+clock wiring made the main hold late by 93 ps at tt, so the refbuf's two track drivers are now
+twice the aux path's sizes (sampling_skew attempt 6).
+
+What the extraction moved, at tt unless the column says otherwise (schematic: third CI run of 21
+December; extracted layout: fourth CI run, started 05:43 on 22 December, with the refbuf's
+doubled track drivers):
+
+| Figure | Schematic | Extracted layout | Run |
+|---|---|---|---|
+| held slope at the crossing, mV/rad | 289.9 | 227.7 | model bench, sampler run, band 6 |
+| track gain | 0.938 | 0.737 | model bench, sampler run |
+| Gm, uS (tt / ss / ff) | 25.7 / 22.4 / 29.5 | 22.4 / 18.8 / 26.4 | detector bench |
+| held offset, mV (tt / ss / ff) | -2.9 / +1.5 / -6.6 | +10.0 / +16.8 / +8.6 | detector bench |
+| reference spur, dBc (tt / ss / ff) | -105.4 / -97.8 / -105.3 | -85.0 / -84.4 / -81.1 | detector bench |
+| bandwidth, MHz (tt / ss / ff) | 4.63 / 0.85 / 5.60 | 3.48 / 0.68 / 3.94 | model bench, worst band |
+| phase margin, degrees (tt / ss / ff) | 56.7 / 55.1 / 57.6 | 57.9 / 50.7 / 59.6 | model bench, worst band |
+| sampling_skew, ps (tt / ss / ff) | -19.95 / -74.74 / +1.92 | +8.92 / -7.62 / +24.94 | model bench, skew run |
+| tap_instant, ps (tt / ss / ff) | 8.08 / 10.96 / 9.67 | 13.04 / 22.20 / 10.59 | model bench, skew run |
+| lock_wander, degrees (tt / ss / ff) | 4.75 / 5.03 / 3.38 | 6.00 / 4.23 / no figure | loop bench, transistor run (tt: single-bench run of the final bench, the fourth CI run having stopped before its transistor run; ff stops at its first time step) |
+| settled phase spread, degrees (tt / ss / ff) | 1.23 / 1.87 / 1.15 | 1.64 / 1.88 / 0.59 | settle bench |
+
+The rows that the extraction leaves missed (tap_instant at tt and ss, acquisition at tt and ss,
+loop_start at ss, and the loop rows at ff) stand in `signoff/pending` with their attempt records.
 
 ## How the loop is simulated
 
