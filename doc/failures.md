@@ -645,6 +645,16 @@ stated otherwise.
   that drive trk_n and trk_p put the skew at +8.9, -7.6 and +24.9 ps (model bench, extracted
   sspd, single-bench runs; sampling_skew attempt 6).
 
+- **Probe samples too close together.** On the extracted sspd at tt both probe runs of the loop
+  bench sampled within 8 degrees of the held zero (the first started only -3.5 mV from it), so
+  the fit of held gain and lag had no spread and the bench stopped (fourth CI run). The lag now
+  comes from the sampler runs' held slope in that case, and the tt run locked with 6.00 degrees
+  of wander (single-bench run of the final bench).
+- **Whole-deck run stops at ff.** On the extracted sspd the ff transistor run stops at its first
+  time step ("timestep too small", on the start-hold source of the DLL's xt16.mid), although both
+  probe runs started the same way went through (fourth CI run). Not traced yet (lock_corners
+  attempt 7).
+
 ## Run time
 
 - **Benches past their time-outs on a slower machine.** On the 2.0 GHz, 8-core machine of 21
