@@ -276,43 +276,40 @@ yet met or built, each with its reason; `make check` prints it.
 CI's budget is 12,000 s of CPU for every bench and fault together, and at most 1,500 s a bench a
 corner, so that a 2-core machine still finishes within two hours. It is not met (pending row
 `ci_budget`, attempt records `doc/attempts/cpu_budget-1.md` and `cpu_budget-2.md`). The table
-gives CPU seconds by bench and corner from the third CI run, on the 2.0 GHz, 8-core machine of
-21 December with one signoff job a core. Each command bench prints its own CPU (`loop_cpu_s`,
-`settle_cpu_s`, the model bench's closing line, the aux bench's `cpu_minutes`), and each deck
-bench prints `cpu_s`, read by `meas.cpu` from the ngspice process's own counters at the deck's
-end. Wall times are from the run folders.
+gives CPU seconds by bench and corner from the fourth CI run (clean clone, empty HOME, started at
+05:43 on 22 December on commit dea4df4, the 2.0 GHz 8-core machine, nine signoff jobs), the first
+with the extracted sspd. Each command bench prints its own CPU (`loop_cpu_s`, `settle_cpu_s`, the
+model bench's closing line, the aux bench's `cpu_minutes`), and each deck bench prints `cpu_s`,
+read by `meas.cpu` from the ngspice process's own counters at the deck's end. Wall times are
+from the run folders.
 
 | Bench | tt | ss | ff | Wall time a corner | Time-out |
 |---|---|---|---|---|---|
-| settle | 2,422 | 2,294 | 2,799 | 41 to 47 minutes | 120 minutes |
-| loop | 2,186 | 2,074 | 2,368 | 36 to 40 minutes | 120 minutes |
-| dll | 1,899 | 1,795 | 1,878 | 30 to 32 minutes | 120 minutes |
-| aux | 1,818 | 1,752 | about 2,160 (wall time: the bench stops at ff before it prints its CPU) | 30 to 36 minutes | 120 minutes |
-| model, with its skew run | 1,295 | 1,480 | 1,497 | 17 to 20 minutes (two runs at once) | 90 minutes |
-| detector | 442 | 441 | 449 | 7 to 10 minutes | 60 minutes |
-| vco | 150 | 155 | 163 | 4 minutes | 30 minutes |
-| divider, 10 mismatch samples | 49 | 43 | 37 | under a minute a sample | 30 minutes |
-| divider, quadrature_crossings, 40 runs | | 184 in all at ss and ff | | under a minute a run | 30 minutes |
-| refbuf | 35 | 31 | 38 | 1 minute | 30 minutes |
+| settle | 2,691 | 2,620 | 2,968 | 53 to 58 minutes | 120 minutes |
+| loop | 2,438 (single-bench run of the final bench; the CI run stopped after 26 minutes) | 2,642 | about 1,780 (wall time: stops at its transistor run's first step) | 30 to 56 minutes | 120 minutes |
+| dll | 2,060 | 1,933 | 1,831 | 37 to 40 minutes | 120 minutes |
+| aux | 2,026 | 1,987 | about 2,660 (wall time: the bench stops at ff before it prints its CPU) | 39 to 44 minutes | 120 minutes |
+| model, with its skew run | 1,730 | 1,739 | 1,906 | 23 to 26 minutes (two runs at once) | 90 minutes |
+| detector (leanlock) | 812 | 800 | 830 | 20 to 21 minutes | 60 minutes |
+| detector (sspd, kind analog) | not timed | not timed | not timed | not timed | 60 minutes |
+| vco | 163 | 178 | 157 | 4 to 5 minutes | 30 minutes |
+| divider, 10 mismatch samples and quadrature_crossings | | 316 in all | | under a minute a run | 30 minutes |
+| refbuf | 32 | 35 | 34 | 1 minute | 30 minutes |
 | logic, no corners | about 16 (wall time) | | | 16 seconds | 30 minutes |
 
-The benches come to about 31,950 s of CPU. The planted faults rerun the vco bench (bank fault,
-163, 133 and 133 s), the model bench (filter fault, 1,212, 1,347 and 1,327 s) and the logic bench
-once, about 4,330 s, so CI took about 36,300 s of CPU in all, three times the budget. Four benches
-still take more than 1,500 s a corner: settle, loop, dll and aux. The third CI run passed its
-tests (372) and the lock check, ended SIGNOFF OPEN with every failing row in `signoff/pending`,
-caught all three faults, and took 6,564 s of wall time (4,842 s for the benches, 1,622 s for the
-faults).
+On the extracted sspd the detector bench took about 1.8 times its CPU of the third CI run, and
+the loop, settle and model benches 10 to 30 % more; which part of that is the extraction's 600-odd
+capacitors and which the load on the machine was not measured. The benches above come to about
+36,400 s of CPU, three times the budget, before the planted faults (the filter fault reruns
+the model bench at three corners) and the sspd configuration's own detector runs. The fourth CI
+run's sspd configuration and faults had not finished when these tables were written, so their
+CPU is not given here.
 
-Every run keeps its own single thread. The third CI run used one signoff job a core; the CPU
-figures above are lower than those of the earlier runs, which used one and a half jobs a core and
-so shared each core between runs. Signoff shares its jobs among the three planted faults, so with
-eight jobs the filter fault ran the model bench two corners at a time, and its third corner added
-about 13 minutes. `make check` therefore runs one job a core and one more (`SIGNOFF_JOBS`, nine on
-eight cores), which lets the fault run its three corners at once; that change came after the
-third CI run and is not yet timed in a whole run. The model bench runs its DLL line search and
-skew run in a thread beside the oscillator runs, so it takes two cores for about half its wall
-time.
+Every run keeps its own single thread. Signoff shares its jobs among the planted faults of a
+configuration, and `make check` runs one job a core and one more (`SIGNOFF_JOBS`, nine on eight
+cores), so the filter fault reruns the model bench's three corners at once. The model bench runs
+its DLL line search and skew run in a thread beside the oscillator runs, so it takes two cores
+for about half its wall time.
 
 ## Layout of the project
 
