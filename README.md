@@ -291,7 +291,7 @@ from the run folders.
 | aux | 2,026 | 1,987 | about 2,660 (wall time: the bench stops at ff before it prints its CPU) | 39 to 44 minutes | 120 minutes |
 | model, with its skew run | 1,730 | 1,739 | 1,906 | 23 to 26 minutes (two runs at once) | 90 minutes |
 | detector (leanlock) | 812 | 800 | 830 | 20 to 21 minutes | 60 minutes |
-| detector (sspd, kind analog) | not timed | not timed | not timed | not timed | 60 minutes |
+| detector (sspd, kind analog) | 666 | 655 | 690 | about 12 minutes | 60 minutes |
 | vco | 163 | 178 | 157 | 4 to 5 minutes | 30 minutes |
 | divider, 10 mismatch samples and quadrature_crossings | | 316 in all | | under a minute a run | 30 minutes |
 | refbuf | 32 | 35 | 34 | 1 minute | 30 minutes |
@@ -301,9 +301,12 @@ On the extracted sspd the detector bench took about 1.8 times its CPU of the thi
 the loop, settle and model benches 10 to 30 % more; which part of that is the extraction's 600-odd
 capacitors and which the load on the machine was not measured. The benches above come to about
 36,400 s of CPU, three times the budget, before the planted faults (the filter fault reruns
-the model bench at three corners) and the sspd configuration's own detector runs. The fourth CI
-run's sspd configuration and faults had not finished when these tables were written, so their
-CPU is not given here.
+the model bench at three corners) and the sspd configuration's own detector runs. The faults' CPU was
+not read out of that run. The fourth CI run caught all four planted faults (three in leanlock, the
+layout fault in sspd by LVS); its leanlock verdict was SIGNOFF FAIL, because its loop bench
+stopped at tt before the bench's probe fallback came in, and its sspd verdict SIGNOFF FAIL on
+reference_spur_drawn, which signoff does not count as drawn while the bench lists the undrawn
+filter and oscillator (pending).
 
 Every run keeps its own single thread. Signoff shares its jobs among the planted faults of a
 configuration, and `make check` runs one job a core and one more (`SIGNOFF_JOBS`, nine on eight
