@@ -112,7 +112,8 @@ GDS). The block is 123.2 x 122.7 um, 15,117 um2, with no DRC error in either dec
 match. The schematic lost its estimated wire loads. Every bench in `signoff/leanlock.toml` and
 the detector bench in `signoff/sspd.toml` simulate the extracted netlist.
 
-The extraction carries about 960 fF of wiring capacitance in all. The nets that matter most:
+The extraction (extracted layout, `make layout` on the committed scripts, 22 December) carries
+about 960 fF of wiring capacitance in all. The nets that matter most:
 
 | Net | Wiring, fF (extracted layout) | Schematic estimate, fF |
 |---|---|---|
