@@ -1,8 +1,15 @@
 divider bench: quadrature, CK duty and skew, power
 
-* supply and bias
+* supply, and the bias cell as the top level wires it, with the other blocks' diodes; the bias
+* cell has a supply source of its own so that the power figure is the divider's
 vsupply vdd 0 {vdd}
-ibias vdd ibias 20u
+vsupply_bias vdd_bias 0 {vdd}
+xbias vdd_bias 0 vdd_bias ib_sspd ib_vco ib_dll ib_aux ibias vpreset bias
+xload_sspd ib_sspd ib_sspd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_dll ib_dll ib_dll 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_aux ib_aux ib_aux 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cpreset vpreset 0 1p
 
 * 3.2 GHz clock from the oscillator's divider buffer: its own load and common-mode resistors,
 * with the 0.56 mA tail steered between the sides as a sine in place of the pair

@@ -3,9 +3,16 @@ vco bench: sixteen bands at five control voltages, buffer swing, supply power an
 xvco vctrl band3 band2 band1 band0 coil_p coil_n vbuf_p vbuf_n vdiv_p vdiv_n ibias vdd 0 vco
 xcoil coil_p coil_n 0 coil
 
-* supply and bias
+* supply, and the bias cell as the top level wires it, with the other blocks' diodes; the bias
+* cell has a supply source of its own so that the power figure is the oscillator's
 vdd vdd 0 {vdd}
-ibias vdd ibias 20u
+vdd_bias vdd_bias 0 {vdd}
+xbias vdd_bias 0 vdd_bias ib_sspd ibias ib_dll ib_aux ib_div vpreset bias
+xload_sspd ib_sspd ib_sspd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_dll ib_dll ib_dll 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_aux ib_aux ib_aux 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_div ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cpreset vpreset 0 1p
 
 * control voltage through 1 kohm, with the filter's C2
 vctrl vctrl_source 0 0.35
@@ -75,36 +82,61 @@ while code < 16
     let vbuf_low = 1
     let supply_current = 1
     let vctrl_swing = -1
-    let tank_high = -1
+    let tank_early = -1
+    let tank_late = -1
+    meas tran tank_early max vtank from=12n to=14n
+    meas tran tank_late max vtank from=18n to=20n
+    if tank_early < 0 or tank_late < 0
+      echo "error: tank swing measure failed at code $&code vctrl $&vc"
+      quit 1
+    end
+
+    * The tank keeps its swing if the last 2 ns hold at least 95 % of the swing 6 ns before and
+    * 0.1 V or more. A decaying ring from the kick still crosses zero, so it is caught here; an
+    * oscillation still growing or settled passes, and 5 % leaves room for the settling overshoot.
+    let sustained = 1
+    if tank_late < 0.1 or tank_late < 0.95*tank_early
+      let sustained = 0
+    end
     meas tran t_first when vtank=0 rise=1 td=12n
     meas tran t_last when vtank=0 rise=21 td=12n
-    meas tran tank_high max vtank from=12n to=20n
-
-    * A decaying ring from the initial kick still crosses zero, so the tank amplitude is checked too.
-    if t_first < 0 or t_last <= t_first or tank_high < 0.1
-      echo "error: no oscillation at code $&code vctrl $&vc"
-      quit 1
+    if sustained = 0
+      echo "code $&code at vctrl $&vc does not keep its swing: $&tank_early V at 12 to 14 ns, $&tank_late V at 18 to 20 ns"
+    else
+      if t_first < 0 or t_last <= t_first
+        echo "error: no zero crossings at code $&code vctrl $&vc though the tank keeps its swing"
+        quit 1
+      end
+    end
+    if t_first < 0 or t_last <= t_first
+      let t_first = 12e-9
+      let t_last = 20e-9
+      let period_count = 0
+    else
+      let period_count = 20
     end
     meas tran vbuf_high max vbuf from=t_first to=t_last
     meas tran vbuf_low min vbuf from=t_first to=t_last
     meas tran supply_current avg vdd#branch from=t_first to=t_last
     meas tran vctrl_swing pp v(vctrl) from=t_first to=t_last
     if vbuf_high < 0 or vbuf_low > 0 or supply_current > 0 or vctrl_swing < 0
-      echo "error: buffer or supply measure failed at code $&code vctrl $&vc"
-      quit 1
+      if sustained = 1
+        echo "error: buffer or supply measure failed at code $&code vctrl $&vc"
+        quit 1
+      end
     end
 
     let run = 5*code + k
-    let freq[run] = 20/(t_last - t_first)
+    let freq[run] = period_count/(t_last - t_first)
     let amplitude[run] = (vbuf_high - vbuf_low)/2
     let power[run] = -supply*supply_current
     let ripple[run] = vctrl_swing
     let f_run = freq[run]
     let a_run = amplitude[run]
     if run = 0
-      echo "$&code $&vc $&f_run $&a_run" > bands.dat
+      echo "$&code $&vc $&f_run $&a_run $&sustained" > bands.dat
     else
-      echo "$&code $&vc $&f_run $&a_run" >> bands.dat
+      echo "$&code $&vc $&f_run $&a_run $&sustained" >> bands.dat
     end
     destroy all
     let k = k + 1

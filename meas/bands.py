@@ -1,4 +1,9 @@
-"""Band figures of the VCO bench: python3 -m meas.bands bands.dat"""
+"""Band figures of the VCO bench: python3 -m meas.bands bands.dat
+
+Each line of bands.dat is code, vctrl, frequency, buffer amplitude and 1 or 0 for whether the
+tank kept its swing to the end of the run. A point that did not keep it is no band: the
+figures are then stopped_points alone, and the band rows have no value at that corner.
+"""
 
 import sys
 
@@ -15,7 +20,7 @@ class BandsError(ValueError):
 
 
 def read_table(path):
-    """Frequency and buffer amplitude by code and control voltage, from lines of code, vctrl, f, amplitude."""
+    """Frequency, buffer amplitude and sustained flag by code and control voltage."""
     try:
         with open(path) as stream:
             lines = stream.readlines()
@@ -29,16 +34,22 @@ def read_table(path):
             continue
 
         where = f"{path} line {number}"
-        if len(fields) != 4:
-            raise BandsError(f"{where}: expected code, vctrl, frequency and amplitude, got {line.strip()!r}")
+        if len(fields) != 5:
+            raise BandsError(f"{where}: expected code, vctrl, frequency, amplitude and sustained, "
+                             f"got {line.strip()!r}")
         try:
-            code = int(fields[0])
-            vctrl, frequency, amplitude = (float(field) for field in fields[1:])
+            code, sustained = int(fields[0]), int(fields[4])
+            vctrl, frequency, amplitude = (float(field) for field in fields[1:4])
         except ValueError:
             raise BandsError(f"{where}: not a number in {line.strip()!r}") from None
         if code not in table:
             raise BandsError(f"{where}: code {code} is not one of 0 to {len(CODES) - 1}")
-        if not (np.isfinite(frequency) and frequency > 0 and np.isfinite(amplitude) and amplitude >= 0):
+        if sustained not in (0, 1):
+            raise BandsError(f"{where}: sustained is {sustained}, not 0 or 1")
+        # A stopped point may have no frequency at all; a sustained one must have one.
+        lowest_frequency = 0 if sustained == 0 else np.nextafter(0, 1)
+        if not (np.isfinite(frequency) and frequency >= lowest_frequency
+                and np.isfinite(amplitude) and amplitude >= 0):
             raise BandsError(f"{where}: frequency or amplitude out of range in {line.strip()!r}")
 
         nominal = [v for v in CONTROL_VOLTAGES if abs(v - vctrl) < 1e-3]
@@ -46,7 +57,7 @@ def read_table(path):
             raise BandsError(f"{where}: vctrl {vctrl} V is not one of {CONTROL_VOLTAGES}")
         if nominal[0] in table[code]:
             raise BandsError(f"{where}: code {code} at {nominal[0]} V appears twice")
-        table[code][nominal[0]] = (frequency, amplitude)
+        table[code][nominal[0]] = (frequency, amplitude, sustained)
 
     for code in CODES:
         missing = [v for v in CONTROL_VOLTAGES if v not in table[code]]
@@ -55,11 +66,19 @@ def read_table(path):
     return table
 
 
+def stopped(table):
+    """(code, vctrl) of every run whose tank did not keep its swing."""
+    return [(code, v) for code in CODES for v in CONTROL_VOLTAGES if not table[code][v][2]]
+
+
 def figures(table):
     """Figures as (name, value) pairs, in MHz, MHz/V, mV and GHz."""
+    dead = stopped(table)
+    if dead:
+        return [("stopped_points", len(dead))]
     vctrl = np.array(CONTROL_VOLTAGES)
     lowest, highest = CONTROL_VOLTAGES[0], CONTROL_VOLTAGES[-1]
-    result = []
+    result = [("stopped_points", 0)]
     fine, gain, amp, lock_gain = {}, {}, {}, {}
 
     for code in CODES:
@@ -123,9 +142,14 @@ def main(argv=None):
     if len(argv) != 1:
         sys.exit("usage: python3 -m meas.bands BANDS_FILE")
     try:
-        lines = [f"{name} = {value:.6g}" for name, value in figures(read_table(argv[0]))]
+        table = read_table(argv[0])
+        lines = [f"{name} = {value:.6g}" for name, value in figures(table)]
     except BandsError as error:
         sys.exit(f"meas.bands: {error}")
+    dead = stopped(table)
+    if dead:
+        points = ", ".join(f"code {code} at {v} V" for code, v in dead)
+        lines.append(f"meas.bands: no band figures, the tank did not keep its swing at {points}")
     print("\n".join(lines))
 
 

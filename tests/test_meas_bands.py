@@ -33,8 +33,9 @@ def table(rising=True):
     return rows
 
 
-def write(path, rows):
-    path.write_text("".join(f"{code} {vctrl:.3f} {hz:.6e} {amp:.4f}\n" for code, vctrl, hz, amp in rows))
+def write(path, rows, stopped=()):
+    path.write_text("".join(f"{code} {vctrl:.3f} {hz:.6e} {amp:.4f} {0 if (code, vctrl) in stopped else 1}\n"
+                            for code, vctrl, hz, amp in rows))
     return path
 
 
@@ -49,7 +50,7 @@ def figures(path):
     pairs = [line.split(" = ") for line in result.stdout.splitlines()]
     names = [name for name, _ in pairs]
     assert len(names) == len(set(names))
-    assert len(names) == 16 * 3 + 13 + sum(name.endswith("_gain_3g2_mhz_per_v") for name in names)
+    assert len(names) == 16 * 3 + 14 + sum(name.endswith("_gain_3g2_mhz_per_v") for name in names)
     return {name: float(value) for name, value in pairs}
 
 
@@ -149,13 +150,15 @@ def test_missing_file(tmp_path):
 
 
 @pytest.mark.parametrize("line, message", [
-    ("3 0.90 3.1e9\n", "expected code"),
-    ("3 0.90 3.1e9 0.3 7\n", "expected code"),
-    ("3 0.90 3.1GHz 0.3\n", "not a number"),
-    ("16 0.90 3.1e9 0.3\n", "code 16"),
-    ("3 1.00 3.1e9 0.3\n", "vctrl 1.0"),
-    ("3 0.90 3.1e9 nan\n", "out of range"),
-    ("3 0.90 3.1e9 0.3\n", "appears twice"),
+    ("3 0.90 3.1e9 0.3\n", "expected code"),
+    ("3 0.90 3.1e9 0.3 1 7\n", "expected code"),
+    ("3 0.90 3.1GHz 0.3 1\n", "not a number"),
+    ("16 0.90 3.1e9 0.3 1\n", "code 16"),
+    ("3 1.00 3.1e9 0.3 1\n", "vctrl 1.0"),
+    ("3 0.90 3.1e9 nan 1\n", "out of range"),
+    ("3 0.90 0 0.3 1\n", "out of range"),
+    ("3 0.90 3.1e9 0.3 2\n", "not 0 or 1"),
+    ("3 0.90 3.1e9 0.3 1\n", "appears twice"),
 ])
 def test_garbled_line(tmp_path, line, message):
     path = write(tmp_path / "bands.dat", table())
@@ -180,3 +183,18 @@ def test_falling_band(tmp_path):
 def test_usage():
     result = subprocess.run([sys.executable, "-m", "meas.bands"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0 and result.stdout == ""
+
+
+def test_all_sustained_counts_no_stopped_point(tmp_path):
+    assert figures(write(tmp_path / "bands.dat", table()))["stopped_points"] == 0
+
+
+def test_stopped_points_leave_no_band_figures(tmp_path):
+    # Two runs of the lowest codes lost their swing; one of them had no zero crossings left.
+    rows = [(code, v, 0.0 if (code, v) == (0, 0.35) else hz, amp) for code, v, hz, amp in table()]
+    result = run(write(tmp_path / "bands.dat", rows, stopped={(0, 0.35), (1, 1.45)}))
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "stopped_points = 2"
+    assert [line for line in lines if " = " in line] == ["stopped_points = 2"]
+    assert "code 0 at 0.35 V, code 1 at 1.45 V" in lines[-1]
