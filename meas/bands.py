@@ -83,7 +83,8 @@ def figures(table):
 
     for code in CODES:
         f = np.array([table[code][v][0] for v in CONTROL_VOLTAGES]) / 1e6
-        falling = np.flatnonzero(np.diff(f) <= 0)
+        # Equal neighbours are a band flat at the end of its range, printed to 6 digits.
+        falling = np.flatnonzero(np.diff(f) < 0)
         if len(falling):
             k = falling[0]
             raise BandsError(f"band {code}: frequency does not rise with vctrl "

@@ -198,3 +198,12 @@ def test_stopped_points_leave_no_band_figures(tmp_path):
     assert lines[0] == "stopped_points = 2"
     assert [line for line in lines if " = " in line] == ["stopped_points = 2"]
     assert "code 0 at 0.35 V, code 1 at 1.45 V" in lines[-1]
+
+
+def test_band_flat_at_its_top_is_not_falling(tmp_path):
+    # Slow-cold bands stop tuning above about 1 V, and two runs can print the same frequency.
+    rows = [(code, v, (hz if v < 1.4 else [r for r in table() if r[0] == code and r[1] == 1.175][0][2]), amp)
+            for code, v, hz, amp in table()]
+    values = figures(write(tmp_path / "bands.dat", rows))
+    assert values["stopped_points"] == 0
+    assert values["band0_fine_mhz"] == pytest.approx(0.825 * 120.0, abs=1e-3)

@@ -81,6 +81,17 @@ stated otherwise.
   the 24 samples fall on 24 phases, and the same ff tree read 356 mV/rad, a track gain of 1.092
   (model bench, schematic, run build/work/lead/m_ff).
 
+- **Low codes stop at slow-cold on the bias cell's current.** The bias cell's constant-gm core
+  gives 13.4 uA at ss, 1.71 V and -40 C with high passives, against 19.9 at tt (its current falls
+  with the higher mobility of the cold die and with the high resistor corner). The vco bench fed
+  an ideal 20 uA, so it never saw this. With the bias cell feeding it, 17 of its 80 runs lost their
+  swing from the kick there: codes 0 to 2 at every control voltage and code 3 at the two lowest
+  (vco bench, schematic, signoff sim of 22 December). Codes 0 to 7 switch in most of the bank, and
+  its switch loss needs about 1.45 mA of tail there, against the 1.2 mA that 90 times 13.4 uA gave.
+  The tail is now 104 times ibias for every code, and 136 times for codes 0 to 7 through a second
+  segment that band3 switches in. Putting 136 on every code lowered the top band at ss to
+  3.288 GHz, so it was not taken. All 80 runs keep their swing at slow-cold (smallest 0.78 V at
+  the tank), and the band rows hold at tt, ss and ff (vco bench, schematic, same day).
 ## Divider
 
 - **Edge skipped by the bench.** At ss the divider read 1.28 GHz because a measurement started
