@@ -2,7 +2,7 @@
 
 * CML latch, transparent while ck_track is high
 .subckt divider_latch d_p d_n q_p q_n ck_track ck_hold nbias vdd vss
-XMtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 30x the bias diode, 600 uA, long for matching
+XMtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 30x the tail diode, 640 uA, long for matching
 XMck_track track ck_track tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ its offset moves the latch edge, area against the clock load
 XMck_hold hold ck_hold tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as ck_track
 XMd_p q_n d_p track vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ full switch on 0.57 V swing
@@ -53,7 +53,7 @@ Cwire_middle middle vss 2f $ estimated wire load
 .subckt divider vdiv_p vdiv_n ck_t ck_c dqs_0 dqs_90 dqs_180 dqs_270 ibias vdd vss
 
 * bias
-XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA diode, tail unit
+XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA diode from the bias cell
 XRclock_top vdd clock_bias vss sky130_fd_pr__res_high_po w=0.35 l=35 $ 35 kohm, bias 0.65 vdd with bottom
 XRclock_bottom clock_bias vss vss sky130_fd_pr__res_high_po w=0.35 l=65 $ 65 kohm
 XCclock_bias clock_bias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF against the 6.4 GHz common mode
@@ -67,8 +67,8 @@ Cwire_clock_p clock_p vss 5f $ estimated wire load
 Cwire_clock_n clock_n vss 5f $ estimated wire load
 
 * divide-by-two ring, I from latch1 and Q from latch2
-Xlatch1 latch2_n latch2_p latch1_p latch1_n clock_p clock_n ibias vdd vss divider_latch
-Xlatch2 latch1_p latch1_n latch2_p latch2_n clock_n clock_p ibias vdd vss divider_latch
+Xlatch1 latch2_n latch2_p latch1_p latch1_n clock_p clock_n nbias vdd vss divider_latch
+Xlatch2 latch1_p latch1_n latch2_p latch2_n clock_n clock_p nbias vdd vss divider_latch
 
 * quadrature paths, one per latch output
 Xconverter_0 latch1_p cmos_0 vdd vss divider_converter
@@ -85,4 +85,33 @@ Xck_t dqs_0 ck_t vdd vss divider_ck_buffer
 Xck_c dqs_180 ck_c vdd vss divider_ck_buffer
 Xdummy_90 dqs_90 vdd vss divider_dummy
 Xdummy_270 dqs_270 vdd vss divider_dummy
+
+* swing reference
+* The latch tails mirror vdd/4 across a res_high_po as wide as the loads, so the latch swing
+* follows the supply and a resistor ratio, not the bias current or the resistor corner.
+* The reference is kept after the ring so that the ring's mismatch draws stay those of earlier runs.
+XRladder1 vdd ladder1 vss sky130_fd_pr__res_high_po w=1 l=60 $ 20 kohm a step, 22 uA ladder
+XRladder2 ladder1 ladder2 vss sky130_fd_pr__res_high_po w=1 l=60 $ as ladder1
+XRladder3 ladder2 vref vss sky130_fd_pr__res_high_po w=1 l=60 $ as ladder1
+XRladder4 vref vss vss sky130_fd_pr__res_high_po w=1 l=60 $ as ladder1
+XCref vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, filters supply steps off the reference
+
+* reference amplifier, biased from ibias
+XMota_bias pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the diode, 10 uA
+XMota_bias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, headroom at 1.71 V and -40 C
+XMota_tail ota_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA tail
+XMota_in_sense ota_mirror vsense ota_tail vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pfet input for the 0.45 V reference
+XMota_in_ref ota_out vref ota_tail vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as in_sense
+XMota_load_diode ota_mirror ota_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for offset
+XMota_load_out ota_out ota_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as load_diode
+XCota vdd ota_out sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ dominant pole, returned to vdd with the pfet gates
+
+* reference current, 21 uA
+* Set for 640 uA tails at tt rather than 600 uA. With 600 uA the schematic mismatch run of ten
+* samples at ss, 1.71 V and -40 C gave 3.01 degrees of quadrature error, with 640 uA 2.96.
+XMref vsense ota_out vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ headroom when slow and cold
+XRref vsense vss vss sky130_fd_pr__res_high_po w=2.82 l=185 $ 21.5 kohm, width of the latch loads
+XMref_mirror nbias ota_out vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of ref
+XMtail_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail unit
+XCnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF against clock kickback from the tails
 .ends divider
