@@ -7,7 +7,8 @@ xcoil coil_p coil_n 0 coil
 * cell has a supply source of its own so that the power figure is the oscillator's
 vdd vdd 0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
-xbias vdd_bias 0 vdd_bias ib_sspd ibias ib_dll ib_aux ib_div vpreset bias
+xbias vdd_bias 0 vdd_bias ib_sspd ib_vco ib_dll ib_aux ib_div vpreset bias
+vib_vco ib_vco ibias 0
 xload_sspd ib_sspd ib_sspd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_dll ib_dll ib_dll 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_aux ib_aux ib_aux 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -42,7 +43,7 @@ cdiv_n vdiv_n 0 20f
 
 .control
 set num_threads=1
-save coil_p coil_n vbuf_p vbuf_n vctrl vdd#branch
+save coil_p coil_n vbuf_p vbuf_n vctrl vdd#branch vib_vco#branch
 
 let supply = @vdd[dc]
 let vctrl_list = vector(5)
@@ -55,6 +56,7 @@ let freq = vector(80)
 let amplitude = vector(80)
 let power = vector(80)
 let ripple = vector(80)
+let vco_bias_ua = 0
 
 * sweep
 let code = 0
@@ -127,6 +129,15 @@ while code < 16
     end
 
     let run = 5*code + k
+    if run = 0
+      let bias_current = 0
+      meas tran bias_current avg vib_vco#branch from=12n to=20n
+      if bias_current <= 0
+        echo "error: bias current measure failed"
+        quit 1
+      end
+      let vco_bias_ua = bias_current*1e6
+    end
     let freq[run] = period_count/(t_last - t_first)
     let amplitude[run] = (vbuf_high - vbuf_low)/2
     let power[run] = -supply*supply_current
@@ -145,6 +156,8 @@ while code < 16
 end
 
 * figures
+* bias cell current into the oscillator, code 0 at the lowest vctrl
+echo "vco_bias_ua = $&vco_bias_ua"
 * The band rows, fine range, gain and amplitude come from meas.bands on bands.dat.
 * highest supply power of all runs
 let vco_power_mw = vecmax(power)*1e3

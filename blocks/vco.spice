@@ -11,16 +11,8 @@ cwire_n tank_n vss 20f
 
 * bias input and core tail
 xmbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 104x mirror, 2.1 mA
-xmtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=52 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* low-band tail
-* Codes 0 to 7 switch most of the bank in, and its switch loss needs a third more tail at
-* slow-cold, where the bias cell gives two thirds of its typical current. Putting it on every
-* code would pull the top band below 3.28 GHz at ss, so band3 low turns it on.
-xmtail_low tail low_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32x more, 0.64 mA
-xmlow_pass ibias bank_on3 low_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror gate for codes 0 to 7
-xmlow_off low_gate band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ held off for codes 8 to 15
+* 90x mirror, 1.8 mA
+xmtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=45 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * filters tail noise
 xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

@@ -461,3 +461,22 @@ row says "not built" and names its pending row.
      - Not built. Rows as the ratio of threshold to held amplitude of the same mode and corner,
        0.4 to 0.6.
      - Pending row ``comparator_thresholds``.
+
+Findings from later runs
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - At slow-cold the bias cell gives 13.4 uA; codes 0 to 2 stop oscillating and
+       quadrature read 3.12 degrees.
+     - high
+     - Divider tails from a swing reference. Vco not mended yet.
+     - Rows quadrature_crossings and oscillation_crossings (pending), bias cell feeding both benches.

@@ -13,6 +13,7 @@ CODES = range(16)
 CONTROL_VOLTAGES = (0.35, 0.625, 0.90, 1.175, 1.45)
 MIDDLE = 0.90
 LOCK_MHZ = 3200.0
+FLAT_PPM = 10
 
 
 class BandsError(ValueError):
@@ -83,8 +84,9 @@ def figures(table):
 
     for code in CODES:
         f = np.array([table[code][v][0] for v in CONTROL_VOLTAGES]) / 1e6
-        # Equal neighbours are a band flat at the end of its range, printed to 6 digits.
-        falling = np.flatnonzero(np.diff(f) < 0)
+        # Slow-cold bands stop tuning above about 1 V, and there two runs can read the same
+        # frequency or one 10 kHz lower. A fall under 10 ppm is such a flat end, not a swapped sign.
+        falling = np.flatnonzero(np.diff(f) < -FLAT_PPM * 1e-6 * f[:-1])
         if len(falling):
             k = falling[0]
             raise BandsError(f"band {code}: frequency does not rise with vctrl "

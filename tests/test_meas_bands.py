@@ -207,3 +207,17 @@ def test_band_flat_at_its_top_is_not_falling(tmp_path):
     values = figures(write(tmp_path / "bands.dat", rows))
     assert values["stopped_points"] == 0
     assert values["band0_fine_mhz"] == pytest.approx(0.825 * 120.0, abs=1e-3)
+
+
+def flat_top(drop_hz):
+    """Band 4 reading its 1.175 V frequency less drop_hz at 1.45 V."""
+    top = [hz for code, v, hz, _ in table() if (code, v) == (4, 1.175)][0] - drop_hz
+    return [(code, v, top if (code, v) == (4, 1.45) else hz, amp) for code, v, hz, amp in table()]
+
+
+def test_band_falling_by_less_than_10_ppm_is_flat(tmp_path):
+    assert figures(write(tmp_path / "bands.dat", flat_top(20e3)))["stopped_points"] == 0
+
+
+def test_band_falling_by_more_than_10_ppm_is_rejected(tmp_path):
+    rejected(write(tmp_path / "bands.dat", flat_top(50e3)), "band 4: frequency does not rise")

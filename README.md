@@ -39,11 +39,12 @@ c318f3c (the "third CI run", Run time below). The corners are tt (1.8 V, 27 C), 
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band_bottom | at most 3.12 GHz | 2.937 | 2.792 | 3.071 | vco bench |
-| band_top | at least 3.28 GHz | 3.467 | 3.323 | 3.612 | vco bench |
-| band_overlap | at least 0 MHz | 115.8 | 100.7 | 139.5 | vco bench |
-| quadrature | at most 3 degrees | 2.44 | 2.00 | 2.71 | divider bench, worst of 10 mismatch samples, clock from a copy of the oscillator's divider buffer loads |
-| quadrature_crossings (own row) | at most 3 degrees | | 2.60 at -40 C, 2.00 at 125 C | 2.87 at -40 C, 2.13 at 125 C | divider bench at 1.71 V, 10 samples |
+| band_bottom | at most 3.12 GHz | 2.937 | 2.789 | 3.071 | vco bench, bias from the bias cell, single-bench runs of 22 December |
+| band_top | at least 3.28 GHz | 3.467 | 3.331 | 3.608 | as band_bottom |
+| band_overlap | at least 0 MHz | 116.0 | 101.9 | 137.9 | as band_bottom |
+| oscillation_crossings (own row) | 0 runs losing their swing | | 17 at 1.71 V and -40 C (missed) | | as band_bottom, 80 runs from a 0.2 V kick |
+| quadrature | at most 3 degrees | 1.97 | 2.53 | 1.98 | divider bench, worst of 10 mismatch samples, bias from the bias cell, clock from a copy of the oscillator's divider buffer loads, single-bench runs of 22 December on the swing reference |
+| quadrature_crossings (own row) | at most 3 degrees | | 2.96 at -40 C, 2.53 at 125 C | 2.12 at -40 C, 1.97 at 125 C | divider bench at 1.71 V, 10 samples, as quadrature |
 | reference_spur | at most -40 dBc | -105.4 | -97.8 | -105.3 | detector bench, oscillator gain from the same run |
 | power | at most 36 mW at tt | 17.64 | | | loop bench, transistor run |
 | aux_power_stretch | at most 1.5 mW (stretch) | 0.525 | | | loop bench, transistor run |
@@ -82,11 +83,11 @@ Every missed row stands in `signoff/pending` with its reason, and its attempts a
 and 17.0 degrees at tt, ss and ff, model bench) and the logic fault (two failures of the logic
 bench).
 
-Further figures (schematic, third CI run):
+Further figures (schematic, third CI run unless the row says otherwise):
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| oscillator gain spread at 3.2 GHz over the bands that reach it | 4.23 | 3.48 | 1.24 | vco bench |
+| oscillator gain spread at 3.2 GHz over the bands that reach it | 4.25 | 3.64 | 1.23 | vco bench, bias from the bias cell, single-bench runs of 22 December |
 | held amplitude at the aux comparator, 2.8 to 3.6 GHz, mV | 299 to 269 | 229 to 211 | | aux bench |
 | aux comparator thresholds, held mV | +208, -181 | +197, -183 | | aux bench |
 

@@ -2,8 +2,18 @@
 
 Every analog block is one subcircuit in `blocks/NAME.spice`, with the ports below in exactly this order.
 Buses are written bit by bit, most significant bit first (`band3 band2 band1 band0`, `tap0 ... tap15`).
-Logic levels are CMOS, 0 V and vdd. Every `ibias` pin receives 20 uA from the bias cell; the block
-sinks it in a diode-connected nfet_01v8 to vss and mirrors it where it needs current.
+Logic levels are CMOS, 0 V and vdd. Every `ibias` pin receives one output of the bias cell's
+constant-gm core, which the block sinks in a diode-connected nfet_01v8 to vss and mirrors where it
+needs current. That current is near 20 uA at tt but follows mobility and the resistor corner, so
+each block must work over the whole range below (`vco_bias_ua` of the vco bench, schematic, runs
+of 22 December).
+
+| Corner | tt | ss | ff | slow_cold | fast_hot_low | slow_low_passives | fast_high_passives |
+|---|---|---|---|---|---|---|---|
+| ibias, uA | 19.9 | 18.2 | 20.6 | 13.4 | 21.8 | 20.9 | 12.5 |
+
+The vco, divider, dll, model, loop and settle benches take ibias from the bias cell itself, and the
+detector and aux benches from an ideal 20 uA source.
 
 | Block | Ports, in order |
 |---|---|

@@ -13,38 +13,43 @@ runs once outside CI through `crossings/crossings.toml`. Every figure here is fr
 
 ## Oscillator
 
-vco bench (`signoff sim crossings/crossings.toml vco --corner C`), single-slice oscillator, run
-with the bench's earlier three-point form (vctrl 0.35, 0.9 and 1.45 V), gain fitted over that span.
+vco bench (`signoff sim crossings/crossings.toml vco --corner C`, runs of 22 December), the oscillator
+fed by the bias cell, five control voltages from 0.35 to 1.45 V, gain fitted over that span.
 
-| Crossing | Band union, GHz | Least overlap, MHz | Least fine range, MHz | Gain, MHz/V | Buffer amplitude, mV |
-|---|---|---|---|---|---|
-| slow_cold | 2.875 to 3.361 | 31.9 | 54 | 49 to 97 | 278 to 312 |
-| fast_hot_low | 3.019 to 3.559 | 154.1 | 173 | 157 to 198 | 266 to 267 |
-| slow_low_passives | 3.054 to 3.562 | 133.3 | 152 | 138 to 171 | 292 to 293 |
-| fast_high_passives | 2.808 to 3.365 | 104.1 | 126 | 114 to 158 | 304 to 307 |
+| Crossing | ibias, uA | Runs that lose their swing | Band union, GHz | Least overlap, MHz | Least fine range, MHz | Gain, MHz/V | Buffer amplitude, mV |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 13.4 | 17 of 80 | no bands | | | | |
+| fast_hot_low | 21.8 | 0 of 80 | 3.018 to 3.549 | 149.4 | 168 | 158 to 197 | 267 to 270 |
+| slow_low_passives | 20.9 | 0 of 80 | 3.054 to 3.557 | 130.8 | 150 | 137 to 171 | 293 to 296 |
+| fast_high_passives | 12.5 | 0 of 80 | 2.794 to 3.388 | 107.3 | 129 | 107 to 178 | 282 to 291 |
 
-The band rows hold at every crossing. At slow-cold the fine range of band 0 falls to 54 MHz and
-the gain to about 50 MHz/V, below the plan's 110 MHz and 100 MHz/V; this is the bent tuning curve
-that stays listed as `vco_tuning_curve`.
+The oscillator misses at slow-cold, where codes 0 to 2 lose their swing at every control voltage
+and code 3 at 0.35 and 0.625 V. The bias cell gives two thirds of its typical current there, and a
+pfet and an nfet threshold in series use up the 1.71 V supply, so the pair and not the tail sets
+the current. Low-threshold pair nfets or more tail current keep every code running, but they move
+the bands enough to break model rows at ss and ff through the bent tuning curve (`vco_tuning_curve`).
+The slow-cold case is the CI row `oscillation_crossings` (ss at 1.71 V and -40 C), pending with
+its four attempts.
 
 ## Divider
 
-divider bench, 10 mismatch samples each (`signoff sim crossings/crossings.toml divider --corner C`),
-with the clock coming from a copy of the oscillator's divider buffer loads (kit resistors, about
-850 ohm a side at tt) and its 0.56 mA tail steered as a sine.
+divider bench, 10 mismatch samples each (`signoff sim crossings/crossings.toml divider --corner C`,
+runs of 22 December), ibias from the bias cell, with the clock coming from a copy of the
+oscillator's divider buffer loads (kit resistors, about 850 ohm a side at tt) and its 0.56 mA tail
+steered as a sine.
 
 | Crossing | Worst quadrature error, degrees (limit 3) |
 |---|---|
-| slow_cold | 2.60 |
-| fast_hot_low | 2.13 |
-| slow_low_passives | 2.19 |
-| fast_high_passives | 2.42 |
+| slow_cold | 2.96 |
+| fast_hot_low | 1.97 |
+| slow_low_passives | 2.17 |
+| fast_high_passives | 1.82 |
 
-The first divider missed at slow-cold (5.13 degrees, 5 of 10 samples over 3), because its
-self-biased CML-to-CMOS converters sat in subthreshold when both thresholds are high and the
-supply is low. The converter pfets are low-threshold now, and the clock pairs and converters are
-larger. The slow-cold case is kept in CI as the row `quadrature_crossings` (ss at -40 and 125 C,
-ff at -40 and 125 C, all at 1.71 V).
+The latch tails mirror a swing reference inside the divider (vdd/4 across a resistor as wide as
+the latch loads), so the latch swing holds at slow-cold, where the bias cell's current is lowest.
+The converter pfets are low-threshold, because with both thresholds high and the supply low the
+self-biased converters sat in subthreshold. Slow-cold is the closest to the limit, and it is kept
+in CI as the row `quadrature_crossings` (ss and ff at 1.71 V, -40 and 125 C).
 
 ## DLL, detector and reference buffer
 

@@ -80,18 +80,18 @@ stated otherwise.
   run with the main hold on tap0 (1.208). The sampler run now sits 13.75 MHz above 3.2 GHz, so
   the 24 samples fall on 24 phases, and the same ff tree read 356 mV/rad, a track gain of 1.092
   (model bench, schematic, run build/work/lead/m_ff).
+- **Low codes stop at slow-cold (open).** The vco bench fed an ideal 20 uA, while the bias cell
+  gives 13.4 uA at ss, 1.71 V and -40 C with high passives (its constant-gm current falls with the
+  higher mobility of the cold die and with the high resistor corner). With the bias cell feeding
+  the bench, 17 of its 80 runs lose their swing there: codes 0 to 2 at every control voltage and
+  code 3 at the two lowest (vco bench, schematic, signoff sim of 22 December). The oscillator's
+  operating point shows the cause. At slow-cold its supply current is 0.72 mA with 13.4 uA into
+  ibias and 0.74 mA with 20 uA, with the tail at 20 mV, so a pfet and an nfet threshold in series
+  use up the supply and set the current instead of the tail. Low-threshold nfets in the pair keep
+  every code running, and so does more tail current, but each change moves the bands by a few MHz.
+  Through the bent tuning curve that moved the model's bandwidth at ff and its phase margin and
+  false locks at ss past their limits (oscillation_crossings attempts 1 to 4), so none is in yet.
 
-- **Low codes stop at slow-cold on the bias cell's current.** The bias cell's constant-gm core
-  gives 13.4 uA at ss, 1.71 V and -40 C with high passives, against 19.9 at tt (its current falls
-  with the higher mobility of the cold die and with the high resistor corner). The vco bench fed
-  an ideal 20 uA, so it never saw this. With the bias cell feeding it, 17 of its 80 runs lost their
-  swing from the kick there: codes 0 to 2 at every control voltage and code 3 at the two lowest
-  (vco bench, schematic, signoff sim of 22 December). Codes 0 to 7 switch in most of the bank, and
-  its switch loss needs about 1.45 mA of tail there, against the 1.2 mA that 90 times 13.4 uA gave.
-  The tail is now 104 times ibias for every code, and 136 times for codes 0 to 7 through a second
-  segment that band3 switches in. Putting 136 on every code lowered the top band at ss to
-  3.288 GHz, so it was not taken. All 80 runs keep their swing at slow-cold (smallest 0.78 V at
-  the tank), and the band rows hold at tt, ss and ff (vco bench, schematic, same day).
 ## Divider
 
 - **Edge skipped by the bench.** At ss the divider read 1.28 GHz because a measurement started
@@ -135,6 +135,18 @@ stated otherwise.
   now copies those loads and steers the buffer's 0.56 mA tail between them as a sine. The worst
   quadrature error went from 2.11, 1.92 and 1.77 degrees to 2.44, 2.00 and 2.71 at tt, ss and ff
   (divider bench, schematic, 10 mismatch samples), still inside 3.
+
+- **Latch swing followed the bias cell's current.** The latch tails were 30 times ibias, and the
+  bias cell gives 13.4 uA at slow-cold against 19.9 at tt, so the swing there fell from 0.73 to
+  0.58 V and the worst of 10 samples read 3.12 degrees (divider bench with the bias cell feeding
+  it, schematic, 22 December). The bench had fed an ideal 20 uA. The tails now mirror a swing
+  reference inside the divider, vdd/4 held across a res_high_po as wide as the loads, so the swing
+  follows the supply and a resistor ratio (0.76 V at tt, 0.77 V at slow-cold). Set for 600 uA of
+  tail at tt, slow-cold still read 3.01 degrees, and larger tails gained little (2.94 at about
+  660 uA), so the reference is set for 640 uA. The same bench now gives 1.97, 2.53 and 1.98
+  degrees at tt, ss and ff and 2.96 at slow-cold, the closest to the limit. The reference sits
+  after the ring in the netlist, because placing it first changed every ring device's mismatch
+  draw and made the before and after figures incomparable.
 
 ## Logic and tables
 
