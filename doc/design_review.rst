@@ -480,3 +480,9 @@ Findings from later runs
      - high
      - Divider tails from a swing reference. Vco not mended yet.
      - Rows quadrature_crossings and oscillation_crossings (pending), bias cell feeding both benches.
+   * - B2
+     - false_locks is 0 only with the model's ladder window; the built comparator misses at ss
+       and ff. Loop power leaves clock outputs unloaded.
+     - medium
+     - Both stated in the README; comparator and aux sampler rebuild.
+     - Pending row ``false_locks_transistors``; aux bench.

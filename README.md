@@ -46,7 +46,7 @@ c318f3c (the "third CI run", Run time below). The corners are tt (1.8 V, 27 C), 
 | quadrature | at most 3 degrees | 1.97 | 2.53 | 1.98 | divider bench, worst of 10 mismatch samples, bias from the bias cell, clock from a copy of the oscillator's divider buffer loads, single-bench runs of 22 December on the swing reference |
 | quadrature_crossings (own row) | at most 3 degrees | | 2.96 at -40 C, 2.53 at 125 C | 2.12 at -40 C, 1.97 at 125 C | divider bench at 1.71 V, 10 samples, as quadrature |
 | reference_spur | at most -40 dBc | -105.4 | -97.8 | -105.3 | detector bench, oscillator gain from the same run |
-| power | at most 36 mW at tt | 17.64 | | | loop bench, transistor run |
+| power | at most 36 mW at tt | 17.64 | | | loop bench, transistor run, with ck_t, ck_c and dqs_0 to dqs_270 unloaded (the specification has each output buffer drive 150 fF), so the output loads' switching power is not in it |
 | aux_power_stretch | at most 1.5 mW (stretch) | 0.525 | | | loop bench, transistor run |
 | lock_typical | at most 10 degrees | 4.75 | | | loop bench, twelve-cycle transistor run |
 | lock_corners | at most 10 degrees | 4.75 | 5.03 | 3.38 | loop bench, twelve-cycle transistor run |
@@ -59,8 +59,8 @@ c318f3c (the "third CI run", Run time below). The corners are tt (1.8 V, 27 C), 
 | bandwidth | 1 to 4 MHz, every band | 4.63 (missed) | 0.85 (missed) | 5.60 (missed) | model bench, worst band |
 | phase_margin | at least 50 degrees | 56.7 | 55.1 | 57.6 | model bench, worst band |
 | jitter | at most 1.5 ps (stretch 1.2) | 0.66 | 0.65 | 0.46 | model bench, an estimate from .noise and the impulse sensitivity |
-| acquisition | at most 20 us | 13.74 | 54.25 (missed) | 10.54 | model bench, RTL around the plant with the measured skew |
-| false_locks | 0 | 0 | 6 (missed) | 0 | model bench, RTL around the plant with the measured skew, 16 codes x 32 phases |
+| acquisition | at most 20 us | 13.74 | 54.25 (missed) | 10.54 | model bench, RTL around the plant with the measured skew; model with the ladder's window; missed on transistors at ss and ff (aux bench) |
+| false_locks | 0 | 0 | 6 (missed) | 0 | model bench, RTL around the plant with the measured skew, 16 codes x 32 phases; model with the ladder's window; missed on transistors at ss and ff (aux bench) |
 | logic_bench | 0 | 0 | | | logic bench, RTL around the plant |
 | logic_reset | 0 | 0 | | | logic bench, reset test in Icarus |
 | dll_tap_error (own row) | at most 12 ps | 5.6 | 9.8 | 3.6 | dll bench |

@@ -40,7 +40,7 @@ the landing run's to its printed digits or within the stated difference.
 The settle figures: settle_start 86.4 and 80.0 mV, settle_phase 1.23 and 1.83 degrees, lock at
 cycle 22 at tt and ss (86.1 and 71.4 mV, 1.29 and 1.87 degrees, 22 in the landing run; the ss
 start now lands 29.5 degrees off lock where it landed 27.3). The loop figures at tt:
-lock_wander 4.76 degrees, start error 0.037 degrees, held peak 15.5 mV, power 17.64 mW, model
+lock_wander 4.76 degrees, start error 0.037 degrees, held peak 15.5 mV, power 17.64 mW (clock outputs unloaded), model
 error 1.61 % (4.76, 0.014, 15.2, 17.64 and 1.62 before). The ss and ff runs of the settle and
 loop work were stopped before they ended, and the DLL pre-run went back from 18 to 28 cycles
 after a 40-cycle DLL run at ss from the forced control settled only by cycle 25. The clean-clone run

@@ -20,7 +20,7 @@ Loop bench, transistor run, schematic, clean-clone CI run of 21 December (commit
 | lock_wander_deg, eighteen-cycle run | 6.00 | 10.53 | 11.76 |
 | start_error_deg | 1.81 | 0.14 | 2.39 |
 | largest held voltage, mV | 64.1 | 31.4 | 65.4 |
-| power, mW | 17.64 | 14.71 | 21.93 |
+| power with the clock outputs unloaded, mW | 17.64 | 14.71 | 21.93 |
 | loop bench CPU time, s | 2395 | 2245 | 2814 |
 
 ## Why it missed

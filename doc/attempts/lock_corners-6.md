@@ -48,7 +48,7 @@ thirteen-cycle run and a second probe of 2.6 cycles, with the same start otherwi
 | start_error_deg | 0.01 | 2.35 | 1.49 |
 | held_peak_mv | 15.2 | 16.8 | 19.1 |
 | vc1 at the start, V | 0.9057 | 0.8229 | 0.8725 |
-| power_mw | 17.64 | 14.70 | 21.93 |
+| power_mw, clock outputs unloaded | 17.64 | 14.70 | 21.93 |
 | model_error_pct | 1.62 | 3.13 | 1.68 |
 | loop bench CPU time, s | 1905 | 1774 | 2154 |
 

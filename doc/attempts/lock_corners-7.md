@@ -16,7 +16,7 @@ slope when that happens (tests/test_loop_start.py), which changes nothing where 
 
 Loop bench, extracted sspd, every other block schematic:
 
-| Corner | lock_wander, deg | start error, deg | held peak, mV | model error, % | Power, mW | Run |
+| Corner | lock_wander, deg | start error, deg | held peak, mV | model error, % | Power with the clock outputs unloaded, mW | Run |
 |---|---|---|---|---|---|---|
 | tt | 6.00 | 0.33 | 14.2 | 2.52 | 17.75 | single-bench run of the final bench (loopfix/build/loop_tt) |
 | ss | 4.23 | 7.12 (missed) | 24.3 | 7.03 | 14.80 | fourth CI run |

@@ -46,7 +46,7 @@ Loop bench, schematic, hold on tap0, DLL pre-run of 20 cycles at a 10 ps step (r
 build/work/skew2/final_loop_CORNER/spec/loop/CORNER, on the work tree before the DLL block's
 latest change):
 
-| Corner | lock_wander, deg | Start error, deg | Held peak, mV | DLL control moved, mV | Power, mW | CPU, s |
+| Corner | lock_wander, deg | Start error, deg | Held peak, mV | DLL control moved, mV | Power with the clock outputs unloaded, mW | CPU, s |
 |---|---|---|---|---|---|---|
 | tt | 5.94 | 1.81 | 64.6 | -0.06 | 17.62 | 1867 |
 | ss | 11.05 | 0.15 | 33.6 | +1.37 | 14.70 | 1758 |

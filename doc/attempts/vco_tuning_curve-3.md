@@ -92,7 +92,7 @@ committed tree with the two-slice oscillator and the whole-deck start at the run
 | start_error_deg | 0.56 | 1.44 | 0.10 |
 | held_peak_mv | 51.9 | 65.9 | 181.3 |
 | samples outside the window | 0 | 0 | 5 |
-| power_mw | 18.07 | 15.03 | 24.54 |
+| power_mw, clock outputs unloaded | 18.07 | 15.03 | 24.54 |
 | loop bench CPU time, s | 1549 | 1502 | 1671 |
 
 With the single-slice oscillator these were 1.79, 11.7 and 19.3 degrees and 69, 38.5 and 141 mV.
