@@ -257,7 +257,7 @@ run once at tt outside the configuration.
        still pulling in, and at ss and ff the run started on the falling crossing.
      - high
      - The loop bench starts the whole deck from a settled oscillator (a 60 ns pre-run of the oscillator alone) and a settled DLL, places the start from two probe runs (held voltage against the sampler's tracked phase, and the vctrl of 3.2 GHz from the second probe's last cycle) at the held voltage where the pump nets zero charge, prints every cycle's held voltage, and runs twelve cycles, the last ten of which are measured.
-     - Rows ``loop_start`` (start within 5 degrees) and ``loop_held`` (held voltage inside +-150 mV) met at every corner; ``lock_typical`` and ``lock_corners`` met at 4.76, 4.97 and 3.38 degrees at tt, ss and ff (clean-clone CI run of 21 December, commit 77d6765, schematic; lock_corners attempt 6). The whole-deck runs use 50 steps an oscillator period, and lock_wander at 200 steps is pending.
+     - Rows ``loop_start`` (start within 5 degrees), ``loop_held`` (held voltage inside +-150 mV), ``lock_typical`` and ``lock_corners``. On the extracted sspd (fifth CI run, commit e6bb589) the wander is 6.28, 4.24 and 2.17 degrees at tt, ss and ff and the held peak at most 24.1 mV, all met; the start error is 0.33, 7.13 and 0.17 degrees, missed at ss and pending (lock_corners attempt 7). The whole-deck runs use 50 steps an oscillator period, and lock_wander at 200 steps is pending.
    * - V4
      - The logic waited 32 cycles for the DLL, which took 46 at tt; with V1's fix the main
        sampling instant rides on the DLL.

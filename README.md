@@ -30,12 +30,14 @@ the loop and settle benches start the DLL settled from a pre-run of its own.
 
 ## Results
 
-Every figure in this table is from the schematic (transistors with estimated wire loads) or from
-the model fitted to schematic block runs, as the last column says. The detector is now drawn,
-and the benches simulate its extraction; the figures that moved are under Drawn detector below. All come from one
-clean-clone run of `.ci/run` with an empty HOME, started at 23:24 on 21 December on commit
-c318f3c (the "third CI run", Run time below). The corners are tt (1.8 V, 27 C), ss (1.71 V,
-125 C, high passives) and ff (1.89 V, -40 C, low passives).
+Unless the last column names another run, every figure in this table comes from one clean-clone
+run of `.ci/run` with an empty HOME, started at 23:24 on 21 December on commit c318f3c (the
+"third CI run"), on the schematic (transistors with estimated wire loads) or the model fitted to
+schematic block runs. The detector is now drawn and the benches simulate its extraction. The
+figures that moved are under Drawn detector below, and the loop rows come from the fifth CI run
+(clean clone, empty HOME, started at 22:41 on 22 December on commit e6bb589), on the extracted
+sspd. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high passives) and ff (1.89 V,
+-40 C, low passives).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -46,13 +48,13 @@ c318f3c (the "third CI run", Run time below). The corners are tt (1.8 V, 27 C), 
 | quadrature | at most 3 degrees | 1.97 | 2.53 | 1.98 | divider bench, worst of 10 mismatch samples, bias from the bias cell, clock from a copy of the oscillator's divider buffer loads, single-bench runs of 22 December on the swing reference |
 | quadrature_crossings (own row) | at most 3 degrees | | 2.96 at -40 C, 2.53 at 125 C | 2.12 at -40 C, 1.97 at 125 C | divider bench at 1.71 V, 10 samples, as quadrature |
 | reference_spur | at most -40 dBc | -105.4 | -97.8 | -105.3 | detector bench, oscillator gain from the same run |
-| power | at most 36 mW at tt | 17.64 | | | loop bench, transistor run, with ck_t, ck_c and dqs_0 to dqs_270 unloaded (the specification has each output buffer drive 150 fF), so the output loads' switching power is not in it |
-| aux_power_stretch | at most 1.5 mW (stretch) | 0.525 | | | loop bench, transistor run |
-| lock_typical | at most 10 degrees | 4.75 | | | loop bench, twelve-cycle transistor run |
-| lock_corners | at most 10 degrees | 4.75 | 5.03 | 3.38 | loop bench, twelve-cycle transistor run |
-| loop_start (own row) | at most 5 degrees | 0.05 | 2.42 | 1.41 | loop bench, transistor run |
-| loop_held (own row) | at most 150 mV | 15.5 | 16.7 | 19.2 | loop bench, twelve-cycle transistor run |
-| model_agreement | at most 20 % | 1.61 | 3.11 | 1.69 | loop bench, reference step run against the model at 25 steps an oscillator period |
+| power | at most 36 mW at tt | 17.94 | | | loop bench on the extracted sspd, fifth CI run, transistor run, with ck_t, ck_c and dqs_0 to dqs_270 unloaded (the specification has each output buffer drive 150 fF), so the output loads' switching power is not in it |
+| aux_power_stretch | at most 1.5 mW (stretch) | 0.525 | | | loop bench on the extracted sspd, fifth CI run, transistor run |
+| lock_typical | at most 10 degrees | 6.28 | | | loop bench on the extracted sspd, fifth CI run, twelve-cycle transistor run |
+| lock_corners | at most 10 degrees | 6.28 | 4.24 | 2.17 | loop bench on the extracted sspd, fifth CI run, twelve-cycle transistor run |
+| loop_start (own row) | at most 5 degrees | 0.33 | 7.13 (missed) | 0.17 | loop bench on the extracted sspd, fifth CI run, transistor run |
+| loop_held (own row) | at most 150 mV | 14.3 | 24.1 | 11.5 | loop bench on the extracted sspd, fifth CI run, twelve-cycle transistor run |
+| model_agreement | at most 20 % | 2.52 | 7.03 | 4.30 | loop bench on the extracted sspd, fifth CI run, reference step run against the model at 25 steps an oscillator period |
 | settle_start (own row) | at most 150 mV | 86.6 | 79.6 | 90.0 | settle bench |
 | settle_phase (own row) | at most 2 degrees | 1.23 | 1.87 | 1.15 | settle bench, last ten of 58 samples on the oscillator's phase node; the ss run starts 29.5 degrees off lock |
 | settle_lock (own row) | cycle 1 to 30 | 22 | 22 | 22 | settle bench |
@@ -144,11 +146,12 @@ doubled track drivers):
 | phase margin, degrees (tt / ss / ff) | 56.7 / 55.1 / 57.6 | 57.9 / 50.7 / 59.6 | model bench, worst band |
 | sampling_skew, ps (tt / ss / ff) | -19.95 / -74.74 / +1.92 | +8.92 / -7.62 / +24.94 | model bench, skew run |
 | tap_instant, ps (tt / ss / ff) | 8.08 / 10.96 / 9.67 | 13.04 / 22.20 / 10.59 | model bench, skew run |
-| lock_wander, degrees (tt / ss / ff) | 4.75 / 5.03 / 3.38 | 6.00 / 4.23 / no figure | loop bench, transistor run (tt: single-bench run of the final bench, the fourth CI run having stopped before its transistor run; ff stops at its first time step) |
+| lock_wander, degrees (tt / ss / ff) | 4.75 / 5.03 / 3.38 | 6.28 / 4.24 / 2.17 | loop bench, transistor run (extracted layout: fifth CI run) |
 | settled phase spread, degrees (tt / ss / ff) | 1.23 / 1.87 / 1.15 | 1.64 / 1.88 / 0.59 | settle bench |
 
 The rows that the extraction leaves missed (tap_instant at tt and ss, acquisition at tt and ss,
-loop_start at ss, and the loop rows at ff) stand in `signoff/pending` with their attempt records.
+loop_start at ss) stand in `signoff/pending` with their attempt records. The whole-deck run at ff,
+which stopped at its first time step in the fourth CI run, went through in the fifth.
 
 ## How the loop is simulated
 
@@ -276,39 +279,36 @@ yet met or built, each with its reason; `make check` prints it.
 ### Run time
 
 CI's budget is 12,000 s of CPU for every bench and fault together, and at most 1,500 s a bench a
-corner, so that a 2-core machine still finishes within two hours. It is not met (pending row
-`ci_budget`, attempt records `doc/attempts/cpu_budget-1.md` and `cpu_budget-2.md`). The table
-gives CPU seconds by bench and corner from the fourth CI run (clean clone, empty HOME, started at
-05:43 on 22 December on commit dea4df4, the 2.0 GHz 8-core machine, nine signoff jobs), the first
-with the extracted sspd. Each command bench prints its own CPU (`loop_cpu_s`, `settle_cpu_s`, the
-model bench's closing line, the aux bench's `cpu_minutes`), and each deck bench prints `cpu_s`,
-read by `meas.cpu` from the ngspice process's own counters at the deck's end. Wall times are
-from the run folders.
+corner, so that a 2-core machine still finishes within two hours. The total is not met (pending
+row `ci_budget`, attempt records `doc/attempts/cpu_budget-1.md` and `cpu_budget-2.md`). The table
+gives CPU seconds by bench and corner from the fifth CI run (clean clone, empty HOME, started at
+22:41 on 22 December on commit e6bb589, an 8-core AMD EPYC machine, nine signoff jobs), which
+took 2,922 s of wall time in all. Each command bench prints its own CPU (`loop_cpu_s`,
+`settle_cpu_s`, the model bench's closing line, the aux bench's `cpu_minutes`), and each deck
+bench prints `cpu_s`, read by `meas.cpu` from the ngspice process's own counters at the deck's
+end. Wall times are from the run folders.
 
 | Bench | tt | ss | ff | Wall time a corner | Time-out |
 |---|---|---|---|---|---|
-| settle | 2,691 | 2,620 | 2,968 | 53 to 58 minutes | 120 minutes |
-| loop | 2,438 (single-bench run of the final bench; the CI run stopped after 26 minutes) | 2,642 | about 1,780 (wall time: stops at its transistor run's first step) | 30 to 56 minutes | 120 minutes |
-| dll | 2,060 | 1,933 | 1,831 | 37 to 40 minutes | 120 minutes |
-| aux | 2,026 | 1,987 | about 2,660 (wall time: the bench stops at ff before it prints its CPU) | 39 to 44 minutes | 120 minutes |
-| model, with its skew run | 1,730 | 1,739 | 1,906 | 23 to 26 minutes (two runs at once) | 90 minutes |
-| detector (leanlock) | 812 | 800 | 830 | 20 to 21 minutes | 60 minutes |
-| detector (sspd, kind analog) | 666 | 655 | 690 | about 12 minutes | 60 minutes |
-| vco | 163 | 178 | 157 | 4 to 5 minutes | 30 minutes |
-| divider, 10 mismatch samples and quadrature_crossings | | 316 in all | | under a minute a run | 30 minutes |
-| refbuf | 32 | 35 | 34 | 1 minute | 30 minutes |
+| settle | 1,177 | 1,150 | 1,295 | 22 to 24 minutes | 120 minutes |
+| loop | 1,144 | 1,099 | 1,228 | 21 to 23 minutes | 120 minutes |
+| dll | 606 | 591 | 622 | 10 to 11 minutes | 120 minutes |
+| aux | 696 | 681 | about 880 (wall time: the bench stops at ff before it prints its CPU) | 13 to 15 minutes | 120 minutes |
+| model, with its skew run | 674 | 685 | 748 | about 10 minutes (two runs at once) | 90 minutes |
+| detector (leanlock) | 313 | 317 | 331 | 7.5 to 8 minutes | 60 minutes |
+| detector (sspd, kind analog) | 271 | 273 | 289 | about 5 minutes | 60 minutes |
+| vco | 152 | 152, and 125 at 1.71 V and -40 C (oscillation_crossings) | 153 | about 4 minutes | 30 minutes |
+| divider, 10 mismatch samples and quadrature_crossings | | 290 in all | | under a minute a run | 30 minutes |
+| refbuf | 15 | 17 | 17 | under a minute | 30 minutes |
 | logic, no corners | about 16 (wall time) | | | 16 seconds | 30 minutes |
 
-On the extracted sspd the detector bench took about 1.8 times its CPU of the third CI run, and
-the loop, settle and model benches 10 to 30 % more; which part of that is the extraction's 600-odd
-capacitors and which the load on the machine was not measured. The benches above come to about
-36,400 s of CPU, three times the budget, before the planted faults (the filter fault reruns
-the model bench at three corners) and the sspd configuration's own detector runs. The faults' CPU was
-not read out of that run. The fourth CI run caught all four planted faults (three in leanlock, the
-layout fault in sspd by LVS); its leanlock verdict was SIGNOFF FAIL, because its loop bench
-stopped at tt before the bench's probe fallback came in, and its sspd verdict SIGNOFF FAIL on
-reference_spur_drawn, which signoff does not count as drawn while the bench lists the undrawn
-filter and oscillator (pending).
+The benches above come to about 15,100 s of CPU, and the planted faults to about 2,330 s more
+(the bank fault's vco runs 389 s, the filter fault's model runs 1,921 s), so the run took some
+17,500 s against the budget of 12,000. No bench took over 1,500 s a corner on this machine. The
+fourth CI run, on another 8-core machine of the same kind, took 2.1 to 2.6 times this CPU for the
+same benches (settle up to 2,968 s a corner, about 36,400 s for the benches alone), so the figures
+follow the machine more than the design. The fifth CI run caught all four planted faults (three
+in leanlock, the layout fault in sspd by LVS), and both configurations ended SIGNOFF OPEN.
 
 Every run keeps its own single thread. Signoff shares its jobs among the planted faults of a
 configuration, and `make check` runs one job a core and one more (`SIGNOFF_JOBS`, nine on eight

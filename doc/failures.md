@@ -673,10 +673,11 @@ stated otherwise.
   the fit of held gain and lag had no spread and the bench stopped (fourth CI run). The lag now
   comes from the sampler runs' held slope in that case, and the tt run locked with 6.00 degrees
   of wander (single-bench run of the final bench).
-- **Whole-deck run stops at ff.** On the extracted sspd the ff transistor run stops at its first
+- **Whole-deck run stopped at ff.** On the extracted sspd the ff transistor run stops at its first
   time step ("timestep too small", on the start-hold source of the DLL's xt16.mid), although both
-  probe runs started the same way went through (fourth CI run). Not traced yet (lock_corners
-  attempt 7).
+  probe runs started the same way went through (fourth CI run). In the fifth CI run, with the
+  divider's swing reference in the deck, the ff run went through and locked (2.17 degrees of
+  wander). The stop was never traced, so which change removed it is not known.
 
 ## Run time
 

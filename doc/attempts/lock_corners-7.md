@@ -26,3 +26,9 @@ The schematic gave 4.75, 5.03 and 3.38 degrees of wander (third CI run). At ff t
 stops at its first time step with "timestep too small" on the start-hold source of the DLL's
 xt16.mid node, after both probe runs went through from the same kind of start. The cause is not
 traced yet.
+
+The fifth CI run of 22 December (clean clone, commit e6bb589, with the divider's swing reference)
+went through at every corner: lock_wander 6.28, 4.24 and 2.17 degrees, start error 0.33, 7.13
+and 0.17 degrees, held peak 14.3, 24.1 and 11.5 mV, model error 2.52, 7.03 and 4.30 % at tt, ss
+and ff. lock_corners, loop_held and model_agreement are met at every corner, and loop_start
+stays missed at ss.
