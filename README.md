@@ -278,37 +278,40 @@ yet met or built, each with its reason; `make check` prints it.
 
 ### Run time
 
-CI's budget is 12,000 s of CPU for every bench and fault together, and at most 1,500 s a bench a
-corner, so that a 2-core machine still finishes within two hours. The total is not met (pending
-row `ci_budget`, attempt records `doc/attempts/cpu_budget-1.md` and `cpu_budget-2.md`). The table
-gives CPU seconds by bench and corner from the fifth CI run (clean clone, empty HOME, started at
-22:41 on 22 December on commit e6bb589, an 8-core AMD EPYC machine, nine signoff jobs), which
-took 2,922 s of wall time in all. Each command bench prints its own CPU (`loop_cpu_s`,
+CI's budget is 12,000 s of CPU for every bench and fault together, and at most 25 minutes a bench
+a corner, so that a 2-core machine still finishes within two hours. Neither is met (pending row
+`ci_budget`, attempt records `doc/attempts/cpu_budget-1.md` and `cpu_budget-2.md`). The table
+gives CPU seconds by bench and corner from the sixth CI run (clean clone, empty HOME, started at
+23:37 on 22 December on commit b2167d5, an 8-core AMD EPYC machine, nine signoff jobs), which
+took 3,247 s of wall time in all. Each command bench prints its own CPU (`loop_cpu_s`,
 `settle_cpu_s`, the model bench's closing line, the aux bench's `cpu_minutes`), and each deck
 bench prints `cpu_s`, read by `meas.cpu` from the ngspice process's own counters at the deck's
-end. Wall times are from the run folders.
+end. Wall times are from the first and last file of each run folder.
 
 | Bench | tt | ss | ff | Wall time a corner | Time-out |
 |---|---|---|---|---|---|
-| settle | 1,177 | 1,150 | 1,295 | 22 to 24 minutes | 120 minutes |
-| loop | 1,144 | 1,099 | 1,228 | 21 to 23 minutes | 120 minutes |
-| dll | 606 | 591 | 622 | 10 to 11 minutes | 120 minutes |
-| aux | 696 | 681 | about 880 (wall time: the bench stops at ff before it prints its CPU) | 13 to 15 minutes | 120 minutes |
-| model, with its skew run | 674 | 685 | 748 | about 10 minutes (two runs at once) | 90 minutes |
-| detector (leanlock) | 313 | 317 | 331 | 7.5 to 8 minutes | 60 minutes |
-| detector (sspd, kind analog) | 271 | 273 | 289 | about 5 minutes | 60 minutes |
-| vco | 152 | 152, and 125 at 1.71 V and -40 C (oscillation_crossings) | 153 | about 4 minutes | 30 minutes |
-| divider, 10 mismatch samples and quadrature_crossings | | 290 in all | | under a minute a run | 30 minutes |
-| refbuf | 15 | 17 | 17 | under a minute | 30 minutes |
-| logic, no corners | about 16 (wall time) | | | 16 seconds | 30 minutes |
+| settle | 1,390 | 1,364 | 1,530 | 26.3 to 28.9 minutes | 120 minutes |
+| loop | 1,318 | 1,245 | 1,418 | 23.4 to 27.1 minutes | 120 minutes |
+| dll | 769 | 792 | 734 | 12.6 to 13.9 minutes | 120 minutes |
+| aux | 803 | 762 | about 1,040 (wall time: the bench stops at ff before it prints its CPU) | 14.2 to 17.3 minutes | 120 minutes |
+| model, with its skew run | 667 | 671 | 773 | 9.1 to 10.6 minutes (two threads for about half of it) | 90 minutes |
+| detector (leanlock) | 311 | 318 | 326 | 7.4 to 8.2 minutes | 60 minutes |
+| detector (sspd, kind analog) | 273 | 274 | 288 | about 5 minutes | 60 minutes |
+| vco | 138 | 139, and 138 at 1.71 V and -40 C (oscillation_crossings) | 139 | 2.6 to 3.9 minutes | 30 minutes |
+| divider, 10 mismatch samples and quadrature_crossings | | 302 in all | | under a minute a run | 30 minutes |
+| refbuf | 21 | 18 | 21 | under a minute | 30 minutes |
+| logic, no corners | about 12 (wall time) | | | 12 seconds | 30 minutes |
 
-The benches above come to about 15,100 s of CPU, and the planted faults to about 2,330 s more
-(the bank fault's vco runs 389 s, the filter fault's model runs 1,921 s), so the run took some
-17,500 s against the budget of 12,000. No bench took over 1,500 s a corner on this machine. The
-fourth CI run, on another 8-core machine of the same kind, took 2.1 to 2.6 times this CPU for the
-same benches (settle up to 2,968 s a corner, about 36,400 s for the benches alone), so the figures
-follow the machine more than the design. The fifth CI run caught all four planted faults (three
-in leanlock, the layout fault in sspd by LVS), and both configurations ended SIGNOFF OPEN.
+The benches above come to about 17,100 s of CPU, the sspd configuration's detector runs to 835 s
+and the planted faults to about 2,500 s more (the bank fault's vco runs 425 s, the filter fault's
+model runs 2,061 s), some 20,500 s against the budget of 12,000. The settle bench took 26 to 29
+minutes a corner and the loop bench 27 minutes at ff, over the 25-minute limit, and settle at ff
+took 1,530 s of CPU. Every time-out is at least twice its bench's wall time. The fifth CI run on
+the same machine and nearly the same tree (commit e6bb589) took up to a fifth less CPU and 22 to
+24 minutes for the settle bench, so the figures move with the machine's load. The fourth CI run,
+on another 8-core machine of the same kind, took 2.1 to 2.6 times this CPU. The sixth CI run
+caught all four planted faults (three in leanlock, the layout fault in sspd by LVS), and both
+configurations ended SIGNOFF OPEN.
 
 Every run keeps its own single thread. Signoff shares its jobs among the planted faults of a
 configuration, and `make check` runs one job a core and one more (`SIGNOFF_JOBS`, nine on eight

@@ -721,3 +721,8 @@ stated otherwise.
   level, so each moves by a whole 12 mV step (schematic, aux work build/dev). The thresholds are
   therefore known to about one staircase step; the comparator rebuild must hold the held sample
   and the threshold apart from the sampler's history.
+- **CPU record test on a fast machine.** The test that compares the deck's recorded CPU with the
+  children's process time failed on the idle 8-core EPYC machine: its deck ran 0.61 s in ngspice,
+  and the recorder's own Python start-up (about 0.14 s) made up a fifth of the children's time
+  against the test's 15 %. The deck now runs 0.6 us of transient, about 1.8 s there, and the test
+  passed three times in a row and in the sixth CI run.

@@ -17,7 +17,7 @@ crossings`. Bands 2.935 to 3.460 GHz at tt, 2.792 to 3.326 at ss and 3.066 to 3.
 12 MHz of the unchanged oscillator.
 
 That small shift still moved where the bands cross 3.2 GHz. At tt band 6 now crosses at 0.99 V
-against 0.91 V, on the flat top of its curve, and at ss band 11 at 1.14 V against about 1.10 V.
+against 0.91 V, on the flat top of its curve, and at ss band 11 at 1.14 V against 1.09 V (vco bench, build/vR_ss).
 Model bench (schematic with the extracted sspd, build/diag/vL/m_CORNER): at ff every row met
 (bandwidth 3.937 MHz, phase margin 58.2 degrees, jitter 0.517 ps). At tt the worst band's bandwidth
 fell to 1.10 MHz (84.5 MHz/V on band 6), still inside 1 to 4. At ss the phase margin fell to 39.7

@@ -11,7 +11,7 @@ side to put the bands back where they crossed 3.2 GHz before (a trim of 25.4 um 
 
 vco bench, schematic, signoff sim of 22 December (build/diag/vF): 0 of 80 runs stopped at
 slow-cold. Bands 2.943 to 3.472 GHz at tt, 2.800 to 3.338 at ss and 3.074 to 3.612 at ff, least
-overlap 102.2 MHz. Band 6 now crosses 3.2 GHz at 0.88 V at tt, and band 11 at 0.97 V at ss.
+overlap 102.2 MHz. Band 6 now crosses 3.2 GHz at 0.88 V at tt (0.91 V before), and band 11 at 0.99 V at ss (1.09 V before).
 
 Model bench (schematic with the extracted sspd, build/diag/vF/m_CORNER): tt met every row it met
 before (bandwidth 3.44 MHz, phase margin 59.7 degrees, jitter 0.42 ps, acquisition 13.38 us). At
