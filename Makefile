@@ -62,7 +62,7 @@ model: corner-check venv rtl
 
 # each block's shortest bench at the corner crossings that CI does not run
 CROSSINGS := slow_cold fast_hot_low slow_low_passives fast_high_passives
-CROSSING_BENCHES ?= vco divider dll detector refbuf
+CROSSING_BENCHES ?= vco vco_start divider dll detector refbuf
 crossings: venv rtl
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$$bench/$$corner || status=1; \

@@ -18,8 +18,12 @@ xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * cross-coupled pair
 * wide for low Vgs at 1.71 V
-xmn_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmn_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Low threshold, a third of the pair: at ss, 1.71 V and -40 C a pfet and a standard nfet threshold
+* in series use up the supply, and without these the lowest codes do not start there.
+xml_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xml_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * sets tank common mode near 1.1 V
 xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -30,8 +34,9 @@ xmvar_p vctrl tank_p vctrl vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=23 ad=1.45 as
 xmvar_n vctrl tank_n vctrl vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=23 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * fixed tank capacitance
-xcfix_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-xcfix_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+* sets the bands' centre with the pair's capacitance as above
+xcfix_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=25.47 l=25.47
+xcfix_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=25.47 l=25.47
 
 * switched bank
 * Each bit is made of equal unit cells so that the MIM edge effect keeps the binary ratio

@@ -475,11 +475,12 @@ Findings from later runs
      - Fix
      - Test or run
    * - B1
-     - At slow-cold the bias cell gives 13.4 uA; codes 0 to 2 stop oscillating and
+     - At slow-cold the bias cell gives 13.4 uA; codes 0 to 2 stopped oscillating and
        quadrature read 3.12 degrees.
      - high
-     - Divider tails from a swing reference. Vco not mended yet.
-     - Rows quadrature_crossings and oscillation_crossings (pending), bias cell feeding both benches.
+     - Divider tails from a swing reference; a third of the oscillator pair low-threshold.
+     - Rows quadrature_crossings, oscillation_crossings and oscillation_start_crossings, bias cell
+       feeding the benches.
    * - B2
      - false_locks is 0 only with the model's ladder window; the built comparator misses at ss
        and ff. Loop power leaves clock outputs unloaded.

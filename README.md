@@ -41,10 +41,12 @@ sspd. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high passives) and ff
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band_bottom | at most 3.12 GHz | 2.937 | 2.789 | 3.071 | vco bench, bias from the bias cell, single-bench runs of 22 December |
-| band_top | at least 3.28 GHz | 3.467 | 3.331 | 3.608 | as band_bottom |
-| band_overlap | at least 0 MHz | 116.0 | 101.9 | 137.9 | as band_bottom |
-| oscillation_crossings (own row) | 0 runs losing their swing | | 17 at 1.71 V and -40 C (missed) | | as band_bottom, 80 runs from a 0.2 V kick |
+| band_bottom | at most 3.12 GHz | 2.937 | 2.791 | 3.070 | vco bench, bias from the bias cell, single-bench runs of 23 December on the oscillator with the partly low-threshold pair |
+| band_top | at least 3.28 GHz | 3.466 | 3.331 | 3.606 | as band_bottom |
+| band_overlap | at least 0 MHz | 115.3 | 101.8 | 137.5 | as band_bottom |
+| oscillation_crossings (own row) | 0 runs losing their swing | | 0 at 1.71 V and -40 C | | as band_bottom, 80 runs from a 0.2 V kick |
+| oscillation_start (own row) | at most 100 ns | 4.9 | 8.3 | 3.4 | vco start bench, codes 0 and 15 at both ends of vctrl from the operating point after a 1 fC kick, single-bench runs of 23 December |
+| oscillation_start_crossings (own row) | at most 100 ns | | 39.4 at 1.71 V and -40 C | | as oscillation_start |
 | quadrature | at most 3 degrees | 1.97 | 2.53 | 1.98 | divider bench, worst of 10 mismatch samples, bias from the bias cell, clock from a copy of the oscillator's divider buffer loads, single-bench runs of 22 December on the swing reference |
 | quadrature_crossings (own row) | at most 3 degrees | | 2.96 at -40 C, 2.53 at 125 C | 2.12 at -40 C, 1.97 at 125 C | divider bench at 1.71 V, 10 samples, as quadrature |
 | reference_spur | at most -40 dBc | -105.4 | -97.8 | -105.3 | detector bench, oscillator gain from the same run |
@@ -89,7 +91,7 @@ Further figures (schematic, third CI run unless the row says otherwise):
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| oscillator gain spread at 3.2 GHz over the bands that reach it | 4.25 | 3.64 | 1.23 | vco bench, bias from the bias cell, single-bench runs of 22 December |
+| oscillator gain spread at 3.2 GHz over the bands that reach it | 4.32 | 3.66 | 1.24 | vco bench, bias from the bias cell, single-bench runs of 23 December |
 | held amplitude at the aux comparator, 2.8 to 3.6 GHz, mV | 299 to 269 | 229 to 211 | | aux bench |
 | aux comparator thresholds, held mV | +208, -181 | +197, -183 | | aux bench |
 
@@ -262,7 +264,7 @@ Two commands do all the set-up on a fresh machine with the kit under `PDK_ROOT`:
 | `make sim BENCH=vco CORNER=ss` | one bench at one corner |
 | `make layout` | draws sspd in Magic, runs both DRC decks, extraction and netgen LVS, prints the area and redraws `doc/img/sspd_layout.png`; fails with the count and first items of any DRC error or mismatch |
 | `make logic` | the logic bench |
-| `make crossings` | the vco, divider, dll, detector and refbuf benches at slow-cold, fast-hot at 1.71 V and passives against transistors (`crossings/crossings.toml`), outside CI |
+| `make crossings` | the vco, vco start, divider, dll, detector and refbuf benches at slow-cold, fast-hot at 1.71 V and passives against transistors (`crossings/crossings.toml`), outside CI |
 | `make afc-table N=32 RANGE=0.05` | applies the sampler-count criterion and writes decoder tables for both edge polarities under `build/afc/` |
 | `make rtl` | compiles the logic for ngspice's d_cosim |
 

@@ -12,7 +12,7 @@ of 22 December).
 |---|---|---|---|---|---|---|---|
 | ibias, uA | 19.9 | 18.2 | 20.6 | 13.4 | 21.8 | 20.9 | 12.5 |
 
-The vco, divider, dll, model, loop and settle benches take ibias from the bias cell itself, and the
+The vco, vco start, divider, dll, model, loop and settle benches take ibias from the bias cell itself, and the
 detector and aux benches from an ideal 20 uA source.
 
 | Block | Ports, in order |

@@ -13,23 +13,27 @@ runs once outside CI through `crossings/crossings.toml`. Every figure here is fr
 
 ## Oscillator
 
-vco bench (`signoff sim crossings/crossings.toml vco --corner C`, runs of 22 December), the oscillator
-fed by the bias cell, five control voltages from 0.35 to 1.45 V, gain fitted over that span.
+vco bench (`signoff sim crossings/crossings.toml vco --corner C`, runs of 23 December), the
+oscillator with its partly low-threshold pair fed by the bias cell, five control voltages from
+0.35 to 1.45 V, gain fitted over that span; start time from the vco start bench
+(`signoff sim crossings/crossings.toml vco_start --corner C`, same day), the latest of codes 0
+and 15 at both ends of vctrl to reach 0.2 V of tank swing after a 1 fC kick at the operating
+point.
 
-| Crossing | ibias, uA | Runs that lose their swing | Band union, GHz | Least overlap, MHz | Least fine range, MHz | Gain, MHz/V | Buffer amplitude, mV |
-|---|---|---|---|---|---|---|---|
-| slow_cold | 13.4 | 17 of 80 | no bands | | | | |
-| fast_hot_low | 21.8 | 0 of 80 | 3.018 to 3.549 | 149.4 | 168 | 158 to 197 | 267 to 270 |
-| slow_low_passives | 20.9 | 0 of 80 | 3.054 to 3.557 | 130.8 | 150 | 137 to 171 | 293 to 296 |
-| fast_high_passives | 12.5 | 0 of 80 | 2.794 to 3.388 | 107.3 | 129 | 107 to 178 | 282 to 291 |
+| Crossing | ibias, uA | Runs that lose their swing | Start, ns | Band union, GHz | Least overlap, MHz | Least fine range, MHz | Gain, MHz/V | Buffer amplitude, mV |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | 13.4 | 0 of 80 | 39.4 | 2.882 to 3.379 | 7.1 | 30 | 23 to 76 | 182 to 290 |
+| fast_hot_low | 21.8 | 0 of 80 | 5.4 | 3.018 to 3.547 | 148.7 | 167 | 157 to 197 | 267 to 270 |
+| slow_low_passives | 20.9 | 0 of 80 | 5.1 | 3.053 to 3.557 | 130.8 | 150 | 137 to 171 | 293 to 296 |
+| fast_high_passives | 12.5 | 0 of 80 | 6.9 | 2.795 to 3.389 | 107.6 | 129 | 107 to 178 | 282 to 292 |
 
-The oscillator misses at slow-cold, where codes 0 to 2 lose their swing at every control voltage
-and code 3 at 0.35 and 0.625 V. The bias cell gives two thirds of its typical current there, and a
-pfet and an nfet threshold in series use up the 1.71 V supply, so the pair and not the tail sets
-the current. Low-threshold pair nfets or more tail current keep every code running, but they move
-the bands enough to break model rows at ss and ff through the bent tuning curve (`vco_tuning_curve`).
-The slow-cold case is the CI row `oscillation_crossings` (ss at 1.71 V and -40 C), pending with
-its four attempts.
+At slow-cold a pfet and a standard nfet threshold in series use up the 1.71 V supply. Four of
+the pair's twelve fingers a side are low-threshold so that every code starts there from rest.
+The oscillator runs at every crossing, but at slow-cold its bands tune over only 30 to 46 MHz in
+codes 0 to 5 and overlap by 7.1 MHz. The tank's common mode in oscillation, set by the pfets, is 0.82 V there
+against 1.11 V at tt (code 0, vctrl 0.9 V, scratch deck of 23 December), so most of the control
+range sits on the flat part of the varactors' curve (pending row `vco_tuning_curve`). The CI rows at slow-cold are `oscillation_crossings` and
+`oscillation_start_crossings` (ss at 1.71 V and -40 C).
 
 ## Divider
 

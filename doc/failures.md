@@ -80,17 +80,24 @@ stated otherwise.
   run with the main hold on tap0 (1.208). The sampler run now sits 13.75 MHz above 3.2 GHz, so
   the 24 samples fall on 24 phases, and the same ff tree read 356 mV/rad, a track gain of 1.092
   (model bench, schematic, run build/work/lead/m_ff).
-- **Low codes stop at slow-cold (open).** The vco bench fed an ideal 20 uA, while the bias cell
-  gives 13.4 uA at ss, 1.71 V and -40 C with high passives (its constant-gm current falls with the
+- **Low codes stop at slow-cold.** The vco bench fed an ideal 20 uA, while the bias cell gives
+  13.4 uA at ss, 1.71 V and -40 C with high passives (its constant-gm current falls with the
   higher mobility of the cold die and with the high resistor corner). With the bias cell feeding
-  the bench, 17 of its 80 runs lose their swing there: codes 0 to 2 at every control voltage and
-  code 3 at the two lowest (vco bench, schematic, signoff sim of 22 December). The oscillator's
-  operating point shows the cause. At slow-cold its supply current is 0.72 mA with 13.4 uA into
-  ibias and 0.74 mA with 20 uA, with the tail at 20 mV, so a pfet and an nfet threshold in series
-  use up the supply and set the current instead of the tail. Low-threshold nfets in the pair keep
-  every code running, and so does more tail current, but each change moves the bands by a few MHz.
-  Through the bent tuning curve that moved the model's bandwidth at ff and its phase margin and
-  false locks at ss past their limits (oscillation_crossings attempts 1 to 4), so none is in yet.
+  the bench, 17 of its 80 runs lost their swing there: codes 0 to 2 at every control voltage and
+  code 3 at the two lowest (vco bench, schematic, signoff sim of 22 December). Cause: at that
+  corner a pfet and a standard nfet threshold in series use up the supply. At rest the tank sits
+  at 0.79 V, the pfets barely conduct and the tail is at 14 to 25 mV, so the oscillator draws 0.71
+  to 0.76 mA for any ibias from 10 to 30 uA. Code 0 then did not start from a 1 fC kick at its
+  operating point even with an ideal 20 or 30 uA (scratch deck, signoff sim of 23 December), so a
+  larger bias current would only have hidden the fault behind the bench's 0.2 V kick. Fix: a third
+  of the pair (four fingers of twelve a side) is nfet_01v8_lvt, and the fixed tank capacitors went
+  from 25.5 to 25.47 um to take back the bands' shift of about 3 MHz. An all-low-threshold pair
+  shifted the bands by up to 8 MHz, unevenly across corners, which broke model rows through the
+  bent tuning curve (oscillation_crossings attempts 1 to 4). A first trim to 25.45 um left the ss
+  bands 1.5 MHz high, which moved the settle bench's code choice at ss, a near tie between bands
+  11 and 12, to band 11 on its flat top, where settle_phase missed (4.26 degrees); at 25.47 um
+  codes 10 to 15 at ss are back within 0.5 MHz (attempt 5). The new vco start bench checks that
+  codes 0 and 15 start from rest after a 1 fC kick, at every corner and at slow-cold.
 
 ## Divider
 
