@@ -31,48 +31,46 @@ the loop and settle benches start the DLL settled from a pre-run of its own.
 ## Results
 
 Unless the last column names another run, every figure in this table comes from one clean-clone
-run of `.ci/run` with an empty HOME, started at 23:24 on 21 December on commit c318f3c (the
-"third CI run"), on the schematic (transistors with estimated wire loads) or the model fitted to
-schematic block runs. The detector is now drawn and the benches simulate its extraction. The
-figures that moved are under Drawn detector below, and the loop rows come from the fifth CI run
-(clean clone, empty HOME, started at 22:41 on 22 December on commit e6bb589), on the extracted
-sspd. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high passives) and ff (1.89 V,
--40 C, low passives).
+run of `.ci/run` with an empty HOME, started at 03:03 on 23 December on commit 2c1b995 (the
+"seventh CI run"), on the schematic blocks with the extracted sspd (transistors with estimated
+wire loads, the detector from its drawn layout), or on the model fitted to those block runs. The
+corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high passives) and ff (1.89 V, -40 C, low
+passives).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band_bottom | at most 3.12 GHz | 2.937 | 2.791 | 3.070 | vco bench, bias from the bias cell, single-bench runs of 23 December on the oscillator with the partly low-threshold pair |
+| band_bottom | at most 3.12 GHz | 2.937 | 2.791 | 3.070 | vco bench, bias from the bias cell |
 | band_top | at least 3.28 GHz | 3.466 | 3.331 | 3.606 | as band_bottom |
 | band_overlap | at least 0 MHz | 115.3 | 101.8 | 137.5 | as band_bottom |
 | oscillation_crossings (own row) | 0 runs losing their swing | | 0 at 1.71 V and -40 C | | as band_bottom, 80 runs from a 0.2 V kick |
-| oscillation_start (own row) | at most 100 ns | 4.9 | 8.3 | 3.4 | vco start bench, codes 0 and 15 at both ends of vctrl from the operating point after a 1 fC kick, single-bench runs of 23 December |
+| oscillation_start (own row) | at most 100 ns | 4.9 | 8.3 | 3.4 | vco start bench, codes 0 and 15 at both ends of vctrl from the operating point after a 1 fC kick |
 | oscillation_start_crossings (own row) | at most 100 ns | | 39.4 at 1.71 V and -40 C | | as oscillation_start |
-| quadrature | at most 3 degrees | 1.97 | 2.53 | 1.98 | divider bench, worst of 10 mismatch samples, bias from the bias cell, clock from a copy of the oscillator's divider buffer loads, single-bench runs of 22 December on the swing reference |
+| quadrature | at most 3 degrees | 1.97 | 2.53 | 1.98 | divider bench, worst of 10 mismatch samples, bias from the bias cell, clock from a copy of the oscillator's divider buffer loads |
 | quadrature_crossings (own row) | at most 3 degrees | | 2.96 at -40 C, 2.53 at 125 C | 2.12 at -40 C, 1.97 at 125 C | divider bench at 1.71 V, 10 samples, as quadrature |
-| reference_spur | at most -40 dBc | -105.4 | -97.8 | -105.3 | detector bench, oscillator gain from the same run |
-| power | at most 36 mW at tt | 17.94 | | | loop bench on the extracted sspd, fifth CI run, transistor run, with ck_t, ck_c and dqs_0 to dqs_270 unloaded (the specification has each output buffer drive 150 fF), so the output loads' switching power is not in it |
-| aux_power_stretch | at most 1.5 mW (stretch) | 0.525 | | | loop bench on the extracted sspd, fifth CI run, transistor run |
-| lock_typical | at most 10 degrees | 6.28 | | | loop bench on the extracted sspd, fifth CI run, twelve-cycle transistor run |
-| lock_corners | at most 10 degrees | 6.28 | 4.24 | 2.17 | loop bench on the extracted sspd, fifth CI run, twelve-cycle transistor run |
-| loop_start (own row) | at most 5 degrees | 0.33 | 7.13 (missed) | 0.17 | loop bench on the extracted sspd, fifth CI run, transistor run |
-| loop_held (own row) | at most 150 mV | 14.3 | 24.1 | 11.5 | loop bench on the extracted sspd, fifth CI run, twelve-cycle transistor run |
-| model_agreement | at most 20 % | 2.52 | 7.03 | 4.30 | loop bench on the extracted sspd, fifth CI run, reference step run against the model at 25 steps an oscillator period |
-| settle_start (own row) | at most 150 mV | 86.6 | 79.6 | 90.0 | settle bench |
-| settle_phase (own row) | at most 2 degrees | 1.23 | 1.87 | 1.15 | settle bench, last ten of 58 samples on the oscillator's phase node; the ss run starts 29.5 degrees off lock |
+| reference_spur | at most -40 dBc | -85.4 | -84.5 | -81.1 | detector bench, oscillator gain from the same run |
+| power | at most 36 mW at tt | 17.96 | | | loop bench, transistor run, with ck_t, ck_c and dqs_0 to dqs_270 unloaded (the specification has each output buffer drive 150 fF), so the output loads' switching power is not in it |
+| aux_power_stretch | at most 1.5 mW (stretch) | 0.525 | | | loop bench, transistor run |
+| lock_typical | at most 10 degrees | 5.67 | | | loop bench, twelve-cycle transistor run |
+| lock_corners | at most 10 degrees | 5.67 | 4.07 | 1.98 | loop bench, twelve-cycle transistor run |
+| loop_start (own row) | at most 5 degrees | 0.21 | 7.15 (missed) | 0.23 | loop bench, transistor run |
+| loop_held (own row) | at most 150 mV | 11.4 | 23.0 | 11.1 | loop bench, twelve-cycle transistor run |
+| model_agreement | at most 20 % | 2.38 | 7.03 | 4.23 | loop bench, reference step run against the model at 25 steps an oscillator period |
+| settle_start (own row) | at most 150 mV | 75.5 | 68.5 | 75.2 | settle bench |
+| settle_phase (own row) | at most 2 degrees | 1.82 | 1.84 | 0.58 | settle bench, last ten of 58 samples on the oscillator's phase node |
 | settle_lock (own row) | cycle 1 to 30 | 22 | 22 | 22 | settle bench |
-| bandwidth | 1 to 4 MHz, every band | 4.63 (missed) | 0.85 (missed) | 5.60 (missed) | model bench, worst band |
-| phase_margin | at least 50 degrees | 56.7 | 55.1 | 57.6 | model bench, worst band |
-| jitter | at most 1.5 ps (stretch 1.2) | 0.66 | 0.65 | 0.46 | model bench, an estimate from .noise and the impulse sensitivity |
-| acquisition | at most 20 us | 13.74 | 54.25 (missed) | 10.54 | model bench, RTL around the plant with the measured skew; model with the ladder's window; missed on transistors at ss and ff (aux bench) |
-| false_locks | 0 | 0 | 6 (missed) | 0 | model bench, RTL around the plant with the measured skew, 16 codes x 32 phases; model with the ladder's window; missed on transistors at ss and ff (aux bench) |
+| bandwidth | 1 to 4 MHz, every band | 3.47 | 0.68 (missed) | 3.82 | model bench, worst band |
+| phase_margin | at least 50 degrees | 57.2 | 50.9 | 59.2 | model bench, worst band |
+| jitter | at most 1.5 ps (stretch 1.2) | 0.68 | 0.83 | 0.55 | model bench, an estimate from .noise and the impulse sensitivity |
+| acquisition | at most 20 us | 16.84 | 27.13 (missed) | 19.09 | model bench, RTL around the plant with the measured skew; model with the ladder's window; missed on transistors at ss and ff (aux bench) |
+| false_locks | 0 | 0 | 0 | 0 | model bench, RTL around the plant with the measured skew, 16 codes x 32 phases; model with the ladder's window; missed on transistors at ss and ff (aux bench) |
 | logic_bench | 0 | 0 | | | logic bench, RTL around the plant |
 | logic_reset | 0 | 0 | | | logic bench, reset test in Icarus |
 | dll_tap_error (own row) | at most 12 ps | 5.6 | 9.8 | 3.6 | dll bench |
 | dll_lock (own row) | at most 96 cycles | 45.2 | 60.2 | 37.2 | dll bench |
 | aux_wrong_codes (own row) | 0 | 8 (missed) | 32 (missed) | no figure (missed) | aux bench |
-| sampling_skew (own row) | -26 to 26 ps | -19.95 | -74.74 (missed) | +1.92 | model bench, its skew run |
-| tap_instant (own row) | at most 12 ps | 8.08 | 10.96 | 9.67 | model bench, its skew run |
-| duty_hold (own row) | at least 0 ns | 2.46 | 2.65 | 2.34 | refbuf bench with a 45 % duty reference |
+| sampling_skew (own row) | -26 to 26 ps | +8.75 | -7.81 | +24.95 | model bench, its skew run |
+| tap_instant (own row) | at most 12 ps | 13.12 (missed) | 22.22 (missed) | 10.59 | model bench, its skew run |
+| duty_hold (own row) | at least 0 ns | 2.36 | 2.49 | 2.26 | refbuf bench with a 45 % duty reference |
 | flow_setup, flow_hold, flow_violations | | not built | | | |
 
 The model rows (bandwidth to false_locks) rest on two inputs that are not measured yet. The
@@ -82,10 +80,10 @@ band amplitude, not the aux sampler's own. The skew and the tap errors are measu
 bench's skew run at the same corner.
 
 Every missed row stands in `signoff/pending` with its reason, and its attempts are in
-`doc/attempts/`. The third CI run caught all three planted faults: the bank fault
-(band_bottom 3.161 GHz at ff, vco bench, schematic), the filter fault (phase margin 16.6, 14.5
-and 17.0 degrees at tt, ss and ff, model bench) and the logic fault (two failures of the logic
-bench).
+`doc/attempts/`. The seventh CI run caught all three planted faults of this configuration: the
+bank fault (band_bottom over 3.12 GHz at ff, vco bench; 3.159 GHz in a single-bench run of the
+patched copy on 23 December), the filter fault (phase margin, model bench) and the logic fault
+(logic bench).
 
 Further figures (schematic, third CI run unless the row says otherwise):
 
@@ -151,8 +149,9 @@ doubled track drivers):
 | lock_wander, degrees (tt / ss / ff) | 4.75 / 5.03 / 3.38 | 6.28 / 4.24 / 2.17 | loop bench, transistor run (extracted layout: fifth CI run) |
 | settled phase spread, degrees (tt / ss / ff) | 1.23 / 1.87 / 1.15 | 1.64 / 1.88 / 0.59 | settle bench |
 
-The rows that the extraction leaves missed (tap_instant at tt and ss, acquisition at tt and ss,
-loop_start at ss) stand in `signoff/pending` with their attempt records. The whole-deck run at ff,
+The rows that the extraction leaves missed (tap_instant at tt and ss, acquisition at ss, loop_start
+at ss) stand in `signoff/pending` with their attempt records. Acquisition at tt, missed in the
+fourth CI run, is met since the oscillator change of 23 December (16.84 us, seventh CI run). The whole-deck run at ff,
 which stopped at its first time step in the fourth CI run, went through in the fifth.
 
 ## How the loop is simulated
@@ -283,37 +282,36 @@ yet met or built, each with its reason; `make check` prints it.
 CI's budget is 12,000 s of CPU for every bench and fault together, and at most 25 minutes a bench
 a corner, so that a 2-core machine still finishes within two hours. Neither is met (pending row
 `ci_budget`, attempt records `doc/attempts/cpu_budget-1.md` and `cpu_budget-2.md`). The table
-gives CPU seconds by bench and corner from the sixth CI run (clean clone, empty HOME, started at
-23:37 on 22 December on commit b2167d5, an 8-core AMD EPYC machine, nine signoff jobs), which
-took 3,247 s of wall time in all. Each command bench prints its own CPU (`loop_cpu_s`,
+gives CPU seconds by bench and corner from the seventh CI run (clean clone, empty HOME, started at
+03:03 on 23 December on commit 2c1b995, an 8-core AMD EPYC machine, nine signoff jobs), which
+took 3,347 s of wall time in all. Each command bench prints its own CPU (`loop_cpu_s`,
 `settle_cpu_s`, the model bench's closing line, the aux bench's `cpu_minutes`), and each deck
 bench prints `cpu_s`, read by `meas.cpu` from the ngspice process's own counters at the deck's
 end. Wall times are from the first and last file of each run folder.
 
 | Bench | tt | ss | ff | Wall time a corner | Time-out |
 |---|---|---|---|---|---|
-| settle | 1,390 | 1,364 | 1,530 | 26.3 to 28.9 minutes | 120 minutes |
-| loop | 1,318 | 1,245 | 1,418 | 23.4 to 27.1 minutes | 120 minutes |
-| dll | 769 | 792 | 734 | 12.6 to 13.9 minutes | 120 minutes |
-| aux | 803 | 762 | about 1,040 (wall time: the bench stops at ff before it prints its CPU) | 14.2 to 17.3 minutes | 120 minutes |
-| model, with its skew run | 667 | 671 | 773 | 9.1 to 10.6 minutes (two threads for about half of it) | 90 minutes |
-| detector (leanlock) | 311 | 318 | 326 | 7.4 to 8.2 minutes | 60 minutes |
-| detector (sspd, kind analog) | 273 | 274 | 288 | about 5 minutes | 60 minutes |
-| vco | 138 | 139, and 138 at 1.71 V and -40 C (oscillation_crossings) | 139 | 2.6 to 3.9 minutes | 30 minutes |
-| divider, 10 mismatch samples and quadrature_crossings | | 302 in all | | under a minute a run | 30 minutes |
-| refbuf | 21 | 18 | 21 | under a minute | 30 minutes |
-| logic, no corners | about 12 (wall time) | | | 12 seconds | 30 minutes |
+| settle | 1,290 | 1,257 | 1,467 | 24.4 to 27.6 minutes | 120 minutes |
+| loop | 1,207 | 1,187 | 1,311 | 22.5 to 25.0 minutes | 120 minutes |
+| dll | 786 | 770 | 815 | 13.6 to 14.1 minutes | 120 minutes |
+| aux | 745 | 705 | about 920 (wall time: the bench stops at ff before it prints its CPU) | 13.2 to 15.3 minutes | 120 minutes |
+| model, with its skew run | 723 | 735 | 801 | 9.9 to 10.8 minutes (two threads for about half of it) | 90 minutes |
+| detector (leanlock) | 335 | 338 | 347 | 8.2 to 8.5 minutes | 60 minutes |
+| detector (sspd, kind analog) | 319 | 322 | 341 | about 5 minutes | 60 minutes |
+| vco | 166 | 162, and 129 at 1.71 V and -40 C (oscillation_crossings) | 177 | 2.4 to 4.5 minutes | 30 minutes |
+| vco start | 40 | 38, and 38 at 1.71 V and -40 C (oscillation_start_crossings) | 38 | under a minute | 30 minutes |
+| divider, 10 mismatch samples and quadrature_crossings | | 313 in all | | under a minute a run | 30 minutes |
+| refbuf | 16 | 17 | 16 | under a minute | 30 minutes |
+| logic, no corners | about 6 (wall time) | | | 6 seconds | 30 minutes |
 
-The benches above come to about 17,100 s of CPU, the sspd configuration's detector runs to 835 s
-and the planted faults to about 2,500 s more (the bank fault's vco runs 425 s, the filter fault's
-model runs 2,061 s), some 20,500 s against the budget of 12,000. The settle bench took 26 to 29
-minutes a corner and the loop bench 27 minutes at ff, over the 25-minute limit, and settle at ff
-took 1,530 s of CPU. Every time-out is at least twice its bench's wall time. The fifth CI run on
-the same machine and nearly the same tree (commit e6bb589) took up to a fifth less CPU and 22 to
-24 minutes for the settle bench, so the figures move with the machine's load. The fourth CI run,
-on another 8-core machine of the same kind, took 2.1 to 2.6 times this CPU. The sixth CI run
-caught all four planted faults (three in leanlock, the layout fault in sspd by LVS), and both
-configurations ended SIGNOFF OPEN.
+The benches above come to about 16,900 s of CPU, the sspd configuration's detector runs to 982 s
+and the planted faults to about 2,850 s more (the bank fault's vco runs 505 s, the filter fault's
+model runs 2,328 s), some 20,700 s against the budget of 12,000. The settle bench took 24 to 28
+minutes a corner and the loop bench 25 minutes at ff, over or at the 25-minute limit. Every
+time-out is at least twice its bench's wall time. The sixth CI run on the same kind of machine
+(commit b2167d5) took about 20,500 s, and the fourth CI run, on another 8-core machine of the
+same kind, took 2.1 to 2.6 times this CPU. The seventh CI run caught all four planted faults
+(three in leanlock, the layout fault in sspd by LVS), and both configurations ended SIGNOFF OPEN.
 
 Every run keeps its own single thread. Signoff shares its jobs among the planted faults of a
 configuration, and `make check` runs one job a core and one more (`SIGNOFF_JOBS`, nine on eight

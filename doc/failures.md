@@ -86,7 +86,7 @@ stated otherwise.
   the bench, 17 of its 80 runs lost their swing there: codes 0 to 2 at every control voltage and
   code 3 at the two lowest (vco bench, schematic, signoff sim of 22 December). Cause: at that
   corner a pfet and a standard nfet threshold in series use up the supply. At rest the tank sits
-  at 0.79 V, the pfets barely conduct and the tail is at 14 to 25 mV, so the oscillator draws 0.71
+  at 0.79 V, 0.92 V below the supply, and the tail is at 14 to 25 mV, so the oscillator draws 0.71
   to 0.76 mA for any ibias from 10 to 30 uA. Code 0 then did not start from a 1 fC kick at its
   operating point even with an ideal 20 or 30 uA (scratch deck, signoff sim of 23 December), so a
   larger bias current would only have hidden the fault behind the bench's 0.2 V kick. Fix: a third

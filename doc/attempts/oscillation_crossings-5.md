@@ -4,8 +4,8 @@ Row as in attempt 1.
 
 ## Why attempts 1 to 4 moved the model rows
 
-At ss, 1.71 V and -40 C the oscillator at rest sits with its tank at 0.79 V, its pfets barely on
-and its tail at 14 to 25 mV, drawing 0.71 to 0.76 mA for any ibias from 10 to 30 uA (operating
+At ss, 1.71 V and -40 C the oscillator at rest sits with its tank at 0.78 to 0.79 V, 0.92 V below
+the supply, and its tail at 14 to 25 mV, drawing 0.71 to 0.76 mA for any ibias from 10 to 30 uA (operating
 point of the oscillator alone, scratch deck build/diag/ib, signoff sim of 23 December). From a 1
 fC kick at that operating point code 0 did not start with 13.4, 20 or 30 uA (150 ns run), while
 code 15 started; with all twelve pair fingers low-threshold both started within 20 ns. So the
@@ -31,8 +31,8 @@ A first trim to 25.45 um (build/diag/c1) left the bands within 0.8 MHz at tt and
 MHz high at ss. Every model row held there (acquisition 15.23, 32.04 and 14.70 us at tt, ss and
 ff), and so did the loop bench's, but the settle bench missed settle_phase at ss: 4.26 degrees
 against at most 2 (1.88 in the sixth CI run). The settle bench takes the code whose frequency at 0.9 V
-is nearest 3.2 GHz. At ss the landed oscillator's band 11 sat 15.0 MHz below and band 12 14.0 MHz
-above, so 1.5 MHz more moved the choice to band 11, which reaches 3.2 GHz at 1.05 V on the flat
+is nearest 3.2 GHz. At ss the landed oscillator's band 11 sat 14.6 MHz below and band 12 13.6 MHz
+above at 0.9 V, so a rise of 0.5 MHz flips the choice, and 1.5 MHz moved the choice to band 11, which reaches 3.2 GHz at 1.05 V on the flat
 top of its curve (58 MHz/V, against 180 MHz/V for band 12), and the loop there had not settled by
 the run's end. The trim went on to 25.47 um, which puts codes 10 to 15 at ss within -0.25 to +0.43
 MHz of the landed bands, for 0.3 to 1.8 MHz low at tt and ff.
@@ -40,7 +40,8 @@ MHz of the landed bands, for 0.3 to 1.8 MHz low at tt and ff.
 ## Figures
 
 All on the schematic with the extracted sspd, signoff sim of 23 December, on the netlist committed
-with this attempt (build/diag/c2). The landed oscillator was rerun the same day as the baseline
+with this attempt: vco, model, loop and settle benches in build/diag/c2, vco start bench in
+build/st23, crossings in build/x23. The landed oscillator was rerun the same day as the baseline
 (build/diag/base); its loop figures are from the fifth CI run.
 
 vco bench, bias from the bias cell: 0 of 80 runs stopped at ss with 1.71 V and -40 C (and at tt
