@@ -28,8 +28,9 @@ point.
 | fast_high_passives | 12.5 | 0 of 80 | 6.9 | 2.795 to 3.389 | 107.6 | 129 | 107 to 178 | 282 to 292 |
 
 At slow-cold a pfet and a standard nfet threshold in series use up the 1.71 V supply. Four of
-the pair's twelve fingers a side are low-threshold, so that codes 0 and 15 start there from rest
-(vco start bench) and every code keeps its swing from the vco bench's kick.
+the pair's twelve fingers a side are low-threshold, so that every code starts there from rest. A
+scratch copy of the vco start bench ran all sixteen codes at both ends of vctrl at slow_cold (23
+December, schematic), and the latest start was code 0's 39.4 ns, as in the bench's own four runs.
 The oscillator runs at every crossing, but at slow-cold its bands tune over only 30 to 46 MHz in
 codes 0 to 5 and overlap by 7.1 MHz. The tank's common mode in oscillation is 0.82 V there against 1.14 V at
 tt (code 0, vctrl 0.9 V, ibias from an ideal source at the bias cell's 13.4 and 19.9 uA, scratch

@@ -53,7 +53,9 @@ Oscillator.
 
 vco start bench (new: codes 0 and 15 at vctrl 0.35 and 1.45 V, 1 fC kick at the operating point,
 time to 0.2 V of tank swing): the landed oscillator did not start code 0 by 120 ns at ss with 1.71
-V and -40 C (build/diag/st); this one starts every run there.
+V and -40 C (build/diag/st); this one starts every run there. A scratch copy of the bench with all
+sixteen codes at both ends of vctrl started every run at slow_cold, the latest code 0 at 39.4 ns
+(build/diag/allst).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
