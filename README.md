@@ -282,36 +282,38 @@ yet met or built, each with its reason; `make check` prints it.
 CI's budget is 12,000 s of CPU for every bench and fault together, and at most 25 minutes a bench
 a corner, so that a 2-core machine still finishes within two hours. Neither is met (pending row
 `ci_budget`, attempt records `doc/attempts/cpu_budget-1.md` and `cpu_budget-2.md`). The table
-gives CPU seconds by bench and corner from the seventh CI run (clean clone, empty HOME, started at
-03:03 on 23 December on commit 2c1b995, an 8-core AMD EPYC machine, nine signoff jobs), which
-took 3,347 s of wall time in all. Each command bench prints its own CPU (`loop_cpu_s`,
+gives CPU seconds by bench and corner from the eighth CI run (clean clone, empty HOME, started at
+04:07 on 23 December on commit 7a35b02, an 8-core AMD EPYC machine, nine signoff jobs), which
+took 3,757 s of wall time in all. Each command bench prints its own CPU (`loop_cpu_s`,
 `settle_cpu_s`, the model bench's closing line, the aux bench's `cpu_minutes`), and each deck
 bench prints `cpu_s`, read by `meas.cpu` from the ngspice process's own counters at the deck's
 end. Wall times are from the first and last file of each run folder.
 
 | Bench | tt | ss | ff | Wall time a corner | Time-out |
 |---|---|---|---|---|---|
-| settle | 1,290 | 1,257 | 1,467 | 24.4 to 27.6 minutes | 120 minutes |
-| loop | 1,207 | 1,187 | 1,311 | 22.5 to 25.0 minutes | 120 minutes |
-| dll | 786 | 770 | 815 | 13.6 to 14.1 minutes | 120 minutes |
-| aux | 745 | 705 | about 920 (wall time: the bench stops at ff before it prints its CPU) | 13.2 to 15.3 minutes | 120 minutes |
-| model, with its skew run | 723 | 735 | 801 | 9.9 to 10.8 minutes (two threads for about half of it) | 90 minutes |
-| detector (leanlock) | 335 | 338 | 347 | 8.2 to 8.5 minutes | 60 minutes |
-| detector (sspd, kind analog) | 319 | 322 | 341 | about 5 minutes | 60 minutes |
-| vco | 166 | 162, and 129 at 1.71 V and -40 C (oscillation_crossings) | 177 | 2.4 to 4.5 minutes | 30 minutes |
-| vco start | 40 | 38, and 38 at 1.71 V and -40 C (oscillation_start_crossings) | 38 | under a minute | 30 minutes |
-| divider, 10 mismatch samples and quadrature_crossings | | 313 in all | | under a minute a run | 30 minutes |
-| refbuf | 16 | 17 | 16 | under a minute | 30 minutes |
+| settle | 1,397 | 1,391 | 1,582 | 26.7 to 29.8 minutes | 120 minutes |
+| loop | 1,356 | 1,306 | 1,457 | 25.3 to 28.0 minutes | 120 minutes |
+| dll | 746 | 788 | 851 | 13.3 to 14.8 minutes | 120 minutes |
+| aux | 860 | 816 | about 1,030 (wall time: the bench stops at ff before it prints its CPU) | 15.2 to 17.2 minutes | 120 minutes |
+| model, with its skew run | 853 | 883 | 935 | 11.6 to 12.3 minutes (two threads for about half of it) | 90 minutes |
+| detector (leanlock) | 401 | 398 | 407 | 9.8 to 10.0 minutes | 60 minutes |
+| detector (sspd, kind analog) | 348 | 348 | 382 | about 6 minutes | 60 minutes |
+| vco | 179 | 184, and 161 at 1.71 V and -40 C (oscillation_crossings) | 186 | 3.0 to 5.0 minutes | 30 minutes |
+| vco start | 46 | 45, and 39 at 1.71 V and -40 C (oscillation_start_crossings) | 41 | under a minute | 30 minutes |
+| divider, 10 mismatch samples and quadrature_crossings | | 340 in all | | under a minute a run | 30 minutes |
+| refbuf | 17 | 17 | 16 | under a minute | 30 minutes |
 | logic, no corners | about 6 (wall time) | | | 6 seconds | 30 minutes |
 
-The benches above come to about 16,900 s of CPU, the sspd configuration's detector runs to 982 s
-and the planted faults to about 2,850 s more (the bank fault's vco runs 505 s, the filter fault's
-model runs 2,328 s), some 20,700 s against the budget of 12,000. The settle bench took 24 to 28
-minutes a corner and the loop bench 25 minutes at ff, over or at the 25-minute limit. Every
-time-out is at least twice its bench's wall time. The sixth CI run on the same kind of machine
-(commit b2167d5) took about 20,500 s, and the fourth CI run, on another 8-core machine of the
-same kind, took 2.1 to 2.6 times this CPU. The seventh CI run caught all four planted faults
-(three in leanlock, the layout fault in sspd by LVS), and both configurations ended SIGNOFF OPEN.
+The benches above come to about 18,700 s of CPU, the sspd configuration's detector runs to
+1,078 s and the planted faults to about 3,270 s more (the bank fault's vco runs 546 s, the filter
+fault's model runs 2,710 s), some 23,000 s against the budget of 12,000. The settle bench took 27
+to 30 minutes a corner and the loop bench 25 to 28, over the 25-minute limit. Every time-out is at
+least twice its bench's wall time. The seventh CI run, on the same machine an hour earlier with
+the same circuits (commit 2c1b995), took about 20,700 s and 3,347 s of wall time, so the figures
+move with the machine's state by a tenth or more. The fourth CI run, on another 8-core machine of
+the same kind, took 2.1 to 2.6 times the seventh run's CPU. The eighth CI run caught all four
+planted faults (three in leanlock, the layout fault in sspd by LVS), and both configurations ended
+SIGNOFF OPEN.
 
 Every run keeps its own single thread. Signoff shares its jobs among the planted faults of a
 configuration, and `make check` runs one job a core and one more (`SIGNOFF_JOBS`, nine on eight
