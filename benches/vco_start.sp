@@ -36,7 +36,7 @@ cbuf_n vbuf_n 0 155f
 cdiv_p vdiv_p 0 20f
 cdiv_n vdiv_n 0 20f
 
-* 1 fC into one side of the tank at 1 ns, a few hundred times the tank's thermal charge
+* 1 fC into one side of the tank at 1 ns, about fifteen times the thermal noise charge of 1 pF
 ikick 0 xvco.tank_p pulse(0 10u 1n 10p 10p 90p 1)
 
 .options method=trap klu
